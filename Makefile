@@ -1,0 +1,36 @@
+KIT ?= sky130
+CELLS = th_tswitch
+BUILD = build/$(KIT)
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all size netlist layout signoff test clean
+.DELETE_ON_ERROR:
+
+all: netlist layout
+
+size: $(BUILD)/sizes.tcl
+
+$(BUILD)/sizes.tcl: sizing/hand_$(KIT).tcl
+	mkdir -p $(BUILD)
+	cp $< $@
+
+netlist: $(CELLS:%=$(BUILD)/spice/%.spice)
+
+$(BUILD)/spice/%.spice: cells/%.spice $(BUILD)/sizes.tcl bin/netlist maktee/*.tcl
+	tclsh bin/netlist $(BUILD)/sizes.tcl $< $@
+
+layout: $(CELLS:%=$(BUILD)/gds/%.gds)
+
+$(BUILD)/gds/%.gds: layout/%.tcl layout/$(KIT).tcl layout/common.tcl $(BUILD)/sizes.tcl
+	mkdir -p $(BUILD)/gds
+	cd $(BUILD)/gds && magic -dnull -noconsole -rcfile $(MAGICRC) \
+		$(CURDIR)/layout/$*.tcl $(CURDIR)/$(BUILD)/sizes.tcl $(CURDIR)/$@ < /dev/null
+
+signoff: netlist layout
+	signoff run signoff/th_$(KIT).toml
+
+test:
+	tclsh tests/run.tcl
+
+clean:
+	rm -rf build

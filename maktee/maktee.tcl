@@ -1,0 +1,9 @@
+package provide maktee 0.1
+
+namespace eval maktee {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+foreach part {sizes netlist measure} {
+    source [file join [file dirname [file normalize [info script]]] $part.tcl]
+}

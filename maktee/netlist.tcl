@@ -1,0 +1,23 @@
+namespace eval maktee::netlist {}
+
+proc maktee::netlist::render {template sizes} {
+    set names [regexp -all -inline {\$\{([a-z_]+)\}} $template]
+    foreach {whole name} $names {
+        if {![dict exists $sizes $name]} {
+            error "template asks for $name, which the sizes do not give"
+        }
+    }
+    dict with sizes {}
+    return [subst -nocommands -nobackslashes $template]
+}
+
+proc maktee::netlist::write {template_path sizes output_path} {
+    set channel [open $template_path]
+    set template [::read $channel]
+    close $channel
+    set text [render $template $sizes]
+    file mkdir [file dirname $output_path]
+    set channel [open $output_path w]
+    puts -nonewline $channel $text
+    close $channel
+}
