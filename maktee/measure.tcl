@@ -1,1 +1,311 @@
-namespace eval maktee::measure {}
+namespace eval maktee::measure {
+    namespace export read_table crossings value_at settling droop worst nonoverlap run_directory print post
+}
+
+# waveform files
+
+proc maktee::measure::read_table {path columns} {
+    if {![file readable $path]} {
+        error "waveform file $path is missing"
+    }
+    set channel [open $path]
+    set lines [split [string trim [::read $channel]] \n]
+    close $channel
+    if {[llength $lines] < 3} {
+        error "waveform file $path holds [llength $lines] lines, too few to measure"
+    }
+
+    set header [lindex $lines 0]
+    foreach name $columns {
+        set index [lsearch -exact $header $name]
+        if {$index < 0} {
+            error "waveform file $path has no column $name"
+        }
+        dict set position $name $index
+        dict set table $name {}
+    }
+
+    set width [llength $header]
+    set number 1
+    set previous -Inf
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[llength $line] != $width} {
+            error "waveform file $path, line $number: [llength $line] fields where the header has $width"
+        }
+        foreach field $line {
+            if {![string is double -strict $field] || [string match -nocase *n* $field]} {
+                error "waveform file $path, line $number: '$field' is not a number"
+            }
+        }
+        set time [lindex $line [dict get $position time]]
+        if {$time < $previous} {
+            error "waveform file $path, line $number: time runs backwards"
+        }
+        set previous $time
+        foreach name $columns {
+            dict lappend table $name [lindex $line [dict get $position $name]]
+        }
+    }
+    return $table
+}
+
+# crossings and values
+
+proc maktee::measure::crossings {times values level sense {from -Inf} {to Inf}} {
+    set found {}
+    set count [llength $times]
+    for {set i 1} {$i < $count} {incr i} {
+        set t0 [lindex $times [expr {$i - 1}]]
+        set t1 [lindex $times $i]
+        if {$t1 < $from || $t0 > $to || $t1 == $t0} {
+            continue
+        }
+        set v0 [expr {[lindex $values [expr {$i - 1}]] - $level}]
+        set v1 [expr {[lindex $values $i] - $level}]
+        set rising [expr {$v0 < 0 && $v1 >= 0}]
+        set falling [expr {$v0 > 0 && $v1 <= 0}]
+        if {($sense eq "rise" && $rising) || ($sense eq "fall" && $falling)} {
+            set time [expr {$t0 + ($t1 - $t0) * $v0 / ($v0 - $v1)}]
+            if {$time >= $from && $time <= $to} {
+                lappend found $time
+            }
+        }
+    }
+    return $found
+}
+
+proc maktee::measure::value_at {times values time} {
+    set count [llength $times]
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "time [format %.4g $time] s lies outside the waveform"
+    }
+    set low 0
+    set high [expr {$count - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+proc maktee::measure::clock_edges {table sense} {
+    set clock [dict get $table v(clk)]
+    set times [dict get $table time]
+    set low [tcl::mathfunc::min {*}$clock]
+    set high [tcl::mathfunc::max {*}$clock]
+    if {$high - $low < 0.1} {
+        error "the clock never switches"
+    }
+    return [crossings $times $clock [expr {($low + $high) / 2.0}] $sense]
+}
+
+# settling of a full-range step
+
+proc maktee::measure::settling {table {fraction 0.001}} {
+    set times [dict get $table time]
+    set input [dict get $table v(in)]
+    set output [dict get $table v(out)]
+    set rises [clock_edges $table rise]
+    set falls [clock_edges $table fall]
+    if {[llength $rises] < 2} {
+        error "found [llength $rises] tracking edges where a step each way needs two"
+    }
+
+    set results {}
+    foreach edge $rises {
+        set before [lmap fall $falls {expr {$fall < $edge ? $fall : [continue]}}]
+        set after [lmap fall $falls {expr {$fall > $edge ? $fall : [continue]}}]
+        if {[llength $before] == 0} {
+            continue
+        }
+        set start [lindex $before end]
+        set end [expr {[llength $after] ? [lindex $after 0] : [lindex $times end]}]
+
+        set previous [value_at $times $input $start]
+        set target [value_at $times $input $end]
+        set step [expr {$target - $previous}]
+        if {abs($step) < 1e-3} {
+            error "no input step before the tracking edge at [format %.4g $edge] s"
+        }
+        set band [expr {abs($step) * $fraction}]
+
+        set window {}
+        set count [llength $times]
+        for {set i 0} {$i < $count} {incr i} {
+            set time [lindex $times $i]
+            if {$time >= $edge && $time <= $end} {
+                lappend window $i
+            }
+        }
+        set outside -1
+        foreach i $window {
+            if {abs([lindex $output $i] - $target) > $band} {
+                set outside $i
+            }
+        }
+        if {$outside < 0} {
+            error "out is inside the band already at the tracking edge at [format %.4g $edge] s"
+        }
+        set settled [expr {$outside != [lindex $window end]}]
+        if {$settled} {
+            set t0 [lindex $times $outside]
+            set t1 [lindex $times [expr {$outside + 1}]]
+            set e0 [expr {abs([lindex $output $outside] - $target)}]
+            set e1 [expr {abs([lindex $output [expr {$outside + 1}]] - $target)}]
+            set exit [expr {$t0 + ($t1 - $t0) * ($e0 - $band) / ($e0 - $e1)}]
+        } else {
+            set exit $end
+        }
+        set direction [expr {$step > 0 ? "up" : "down"}]
+        dict set results $direction [dict create \
+            settle_ns [expr {($exit - $edge) * 1e9}] settled $settled \
+            step_v $step window_ns [expr {($end - $edge) * 1e9}]]
+    }
+    foreach direction {up down} {
+        if {![dict exists $results $direction]} {
+            error "no $direction step was found"
+        }
+    }
+    return $results
+}
+
+# held value over the hold time
+
+proc maktee::measure::hold_edge {table} {
+    set falls [clock_edges $table fall]
+    if {[llength $falls] != 1} {
+        error "found [llength $falls] hold edges where the bench makes one"
+    }
+    return [lindex $falls 0]
+}
+
+proc maktee::measure::droop {table cases {start 0.1e-6} {stop 10e-6}} {
+    set times [dict get $table time]
+    set edge [hold_edge $table]
+    set results {}
+    foreach {name level reference} $cases {
+        set output [dict get $table v($name)]
+        set first [value_at $times $output [expr {$edge + $start}]]
+        set last [value_at $times $output [expr {$edge + $stop}]]
+        dict set results $name first $first
+        dict set results $name droop_mv [expr {($last - $first) * 1e3}]
+        dict set results $name level $level
+        dict set results $name reference $reference
+    }
+    return $results
+}
+
+proc maktee::measure::worst {values} {
+    if {[llength $values] == 0} {
+        error "nothing to pick the worst of"
+    }
+    set worst [lindex $values 0]
+    foreach value $values {
+        if {abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
+# non-overlap of the switch phases
+
+proc maktee::measure::phase_times {table from to threshold_low threshold_high} {
+    set times [dict get $table time]
+    set result {}
+    foreach name {hold_side_n input_side_n shunt_n} {
+        set values [dict get $table v($name)]
+        dict set result $name,rise [crossings $times $values $threshold_low rise $from $to]
+        dict set result $name,fall [crossings $times $values $threshold_low fall $from $to]
+    }
+    foreach name {hold_side_p input_side_p shunt_p} {
+        set values [dict get $table v($name)]
+        dict set result $name,rise [crossings $times $values $threshold_high rise $from $to]
+        dict set result $name,fall [crossings $times $values $threshold_high fall $from $to]
+    }
+    return $result
+}
+
+proc maktee::measure::first_of {times what} {
+    if {[llength $times] == 0} {
+        error "$what never happens after the clock edge"
+    }
+    return [lindex $times 0]
+}
+
+proc maktee::measure::nonoverlap {table vdd {fraction 0.1}} {
+    set low [expr {$vdd * $fraction}]
+    set high [expr {$vdd * (1 - $fraction)}]
+    set falls [clock_edges $table fall]
+    set rises [clock_edges $table rise]
+    if {[llength $falls] != 1 || [llength $rises] != 1} {
+        error "the bench makes one hold edge and one track edge, found [llength $falls] and [llength $rises]"
+    }
+    set hold_edge [lindex $falls 0]
+    set track_edge [lindex $rises 0]
+    if {$track_edge < $hold_edge} {
+        error "the track edge comes before the hold edge"
+    }
+
+    # series off, then shunt on
+    set at [phase_times $table $hold_edge $track_edge $low $high]
+    set series_off [tcl::mathfunc::max \
+        [first_of [dict get $at hold_side_n,fall] "hold-side nmos gate falling"] \
+        [first_of [dict get $at hold_side_p,rise] "hold-side pmos gate rising"] \
+        [first_of [dict get $at input_side_n,fall] "input-side nmos gate falling"] \
+        [first_of [dict get $at input_side_p,rise] "input-side pmos gate rising"]]
+    set shunt_on [tcl::mathfunc::min \
+        [first_of [dict get $at shunt_n,rise] "shunt nmos gate rising"] \
+        [first_of [dict get $at shunt_p,fall] "shunt pmos gate falling"]]
+    set hold_side_off [tcl::mathfunc::max \
+        [first_of [dict get $at hold_side_n,fall] "hold-side nmos gate falling"] \
+        [first_of [dict get $at hold_side_p,rise] "hold-side pmos gate rising"]]
+
+    # shunt off, then series on
+    set at [phase_times $table $track_edge Inf $low $high]
+    set shunt_off [tcl::mathfunc::max \
+        [first_of [dict get $at shunt_n,fall] "shunt nmos gate falling"] \
+        [first_of [dict get $at shunt_p,rise] "shunt pmos gate rising"]]
+    set series_on [tcl::mathfunc::min \
+        [first_of [dict get $at hold_side_n,rise] "hold-side nmos gate rising"] \
+        [first_of [dict get $at hold_side_p,fall] "hold-side pmos gate falling"] \
+        [first_of [dict get $at input_side_n,rise] "input-side nmos gate rising"] \
+        [first_of [dict get $at input_side_p,fall] "input-side pmos gate falling"]]
+
+    return [dict create \
+        hold_gap_ns [expr {($shunt_on - $series_off) * 1e9}] \
+        track_gap_ns [expr {($series_on - $shunt_off) * 1e9}] \
+        hold_delay_ns [expr {($hold_side_off - $hold_edge) * 1e9}]]
+}
+
+# bench post-processing
+
+proc maktee::measure::run_directory {} {
+    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+        error "SIGNOFF_DIR is not set"
+    }
+    return $::env(SIGNOFF_DIR)
+}
+
+proc maktee::measure::print {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+proc maktee::measure::post {body} {
+    if {[catch {uplevel 1 $body} message]} {
+        puts stderr "measure: $message"
+        exit 1
+    }
+}

@@ -10,7 +10,7 @@ dict set sizes minimum_width 0.42
 dict set sizes switch_n_width 0.42
 dict set sizes switch_n_length 0.15
 dict set sizes switch_p_width 0.84
-dict set sizes switch_p_length 0.35
+dict set sizes switch_p_length 0.5
 
 dict set sizes logic_n_width 0.42
 dict set sizes logic_p_width 0.84
@@ -18,7 +18,7 @@ dict set sizes nor_p_width 1.68
 dict set sizes logic_length 0.15
 dict set sizes delay_n_width 0.42
 dict set sizes delay_p_width 0.42
-dict set sizes delay_length 2.5
+dict set sizes delay_length 2
 
 dict set sizes capacitor_width 22.2
 dict set sizes capacitor_length 22.2

@@ -1,0 +1,37 @@
+lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
+package require maktee
+namespace import maktee::measure::*
+
+post {
+    set columns {time v(clk) v(in5) v(in6) v(low_vss) v(low_vdd) v(high_vss) v(high_vdd) v(low) v(high)}
+    set table [read_table [file join [run_directory] droop.data] $columns]
+    set results [droop $table {
+        low_vss low low
+        low_vdd low low
+        high_vss high high
+        high_vdd high high
+        low low {}
+        high high {}
+    }]
+    set edge [maktee::measure::hold_edge $table]
+    set times [dict get $table time]
+    set levels [dict create \
+        low [value_at $times [dict get $table v(in5)] $edge] \
+        high [value_at $times [dict get $table v(in6)] $edge]]
+
+    set droops {}
+    set moves {}
+    foreach name {low_vss low_vdd high_vss high_vdd} {
+        set reference [dict get $results $name reference]
+        lappend droops [dict get $results $name droop_mv]
+        lappend moves [expr {([dict get $results $name first] - [dict get $results $reference first]) * 1e3}]
+        print droop_${name}_mv [dict get $results $name droop_mv]
+    }
+    set pedestals {}
+    foreach name {low high} {
+        lappend pedestals [expr {([dict get $results $name first] - [dict get $levels $name]) * 1e3}]
+    }
+    print droop_mv [expr {abs([worst $droops])}]
+    print input_move_mv [expr {abs([worst $moves])}]
+    print pedestal_mv [worst $pedestals]
+}

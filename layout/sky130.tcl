@@ -1,0 +1,141 @@
+namespace eval kit {
+    # drawn layers by role
+    variable layers {
+        li locali m1 metal1 m2 metal2 m3 metal3 m4 metal4
+        mcon mcon via1 via1 via2 via2 via3 via3
+        ptap psubdiff ptap_contact psubdiffcont
+        ntap nsubdiff ntap_contact nsubdiffcont
+        nwell nwell
+    }
+
+    # rules in nm, as Magic's contact types draw them
+    variable rules {
+        grid 5
+        m1_width 140 m1_space 140 m2_width 140 m2_space 140
+        wire 200
+        via1 260 via1_extra 30
+        via2 280 via2_extra 45 via2_m3 25
+        via3 320 via3_extra 30 via3_m4 5
+        m3_min_side 600 m4_width 800
+        mcon 170
+        tap_height 410 tap_contact 170 tap_contact_end 120 rail_height 480
+        tap_to_diff 300 well_enclosure 180 well_to_tap 180
+        column_space 400 track_pitch 460 pad_space 140 diff_space 280
+        plate_space 1340 plate_via_space 100
+    }
+
+    variable enclosure {diff 60 strip_x 30 strip_y 60}
+    variable cells {}
+}
+
+proc kit::layer {role} {
+    variable layers
+    return [dict get $layers $role]
+}
+
+proc kit::rule {name} {
+    variable rules
+    return [dict get $rules $name]
+}
+
+proc kit::classify {model} {
+    switch -glob -- [string tolower $model] {
+        sky130_fd_pr__nfet_* { return nmos }
+        sky130_fd_pr__pfet_* { return pmos }
+        sky130_fd_pr__cap_mim_m3_* { return capacitor }
+    }
+    return ""
+}
+
+# The generators assume internal units; the rest of the build works in microns.
+proc kit::generate {device args} {
+    units internal
+    set name [magic::gencell_makecell sky130::$device {*}$args]
+    units microns
+    return $name
+}
+
+proc kit::selected_box {cell layers x1 y1 x2 y2} {
+    load $cell
+    select clear
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    select area $layers
+    set found [select bbox]
+    select clear
+    set result {}
+    foreach value $found {
+        lappend result [expr {round($value * 1000.0)}]
+    }
+    lassign $result a b c d
+    if {$c - $a <= 5 && $d - $b <= 5} {
+        return {}
+    }
+    return $result
+}
+
+# A transistor with its gate contact on one side only ("top" or "bottom"),
+# with the contact geometry that routing needs, in nm from the cell origin.
+proc kit::transistor {model w l side} {
+    variable cells
+    variable enclosure
+    set key [list $model $w $l $side]
+    if {[dict exists $cells $key]} {
+        return [dict get $cells $key]
+    }
+    set top [expr {$side eq "top"}]
+    set name [generate $model w $w l $l nf 1 m 1 guard 0 topc $top botc [expr {!$top}]]
+
+    set all [selected_box $name * -100 -100 100 100]
+    set gate [selected_box $name polycont -100 -100 100 100]
+    if {$gate eq ""} {
+        error "the generator drew no gate contact for $model w=$w l=$l"
+    }
+    set gate_x [expr {([lindex $gate 0] + [lindex $gate 2]) / 2}]
+    set contact [expr {[classify $model] eq "nmos" ? "ndiffc" : "pdiffc"}]
+    set split [expr {$gate_x / 1000.0}]
+    set left [selected_box $name $contact -100 -100 $split 100]
+    set right [selected_box $name $contact $split -100 100 100]
+    if {$left eq "" || $right eq ""} {
+        error "the generator drew no diffusion contacts for $model w=$w l=$l"
+    }
+
+    set diff_y1 [expr {[lindex $left 1] - [dict get $enclosure diff]}]
+    set diff_y2 [expr {[lindex $left 3] + [dict get $enclosure diff]}]
+    set diff_x1 [expr {[lindex $left 0] - [dict get $enclosure diff]}]
+    set diff_x2 [expr {[lindex $right 2] + [dict get $enclosure diff]}]
+    set strips {}
+    foreach box [list $left $right] {
+        lassign $box x1 y1 x2 y2
+        lappend strips [list [expr {$x1 - [dict get $enclosure strip_x]}] \
+            [expr {$y1 - [dict get $enclosure strip_y]}] \
+            [expr {$x2 + [dict get $enclosure strip_x]}] \
+            [expr {$y2 + [dict get $enclosure strip_y]}]]
+    }
+    set geometry [dict create cell $name bbox $all gate_x $gate_x \
+        gate_y [expr {([lindex $gate 1] + [lindex $gate 3]) / 2}] \
+        gate $gate diff [list $diff_x1 $diff_y1 $diff_x2 $diff_y2] strips $strips]
+    dict set cells $key $geometry
+    return $geometry
+}
+
+# The MIM capacitor: plate (bottom metal), capm and top-contact boxes in nm.
+proc kit::capacitor {model w l} {
+    variable cells
+    set key [list $model $w $l]
+    if {[dict exists $cells $key]} {
+        return [dict get $cells $key]
+    }
+    set name [generate $model w $w l $l nx 1 ny 1]
+    set geometry [dict create cell $name \
+        plate [selected_box $name metal3 -100 -100 100 100] \
+        dielectric [selected_box $name mimcap -100 -100 100 100] \
+        contact [selected_box $name mimcapcontact -100 -100 100 100]]
+    dict set cells $key $geometry
+    return $geometry
+}
+
+proc kit::start {} {
+    drc off
+    units microns
+    snap internal
+}
