@@ -21,10 +21,10 @@ $(BUILD)/spice/%.spice: cells/%.spice $(BUILD)/sizes.tcl bin/netlist maktee/*.tc
 
 layout: $(CELLS:%=$(BUILD)/gds/%.gds)
 
-$(BUILD)/gds/%.gds: layout/%.tcl layout/$(KIT).tcl layout/common.tcl $(BUILD)/sizes.tcl
+$(BUILD)/gds/%.gds: layout/%.tcl layout/$(KIT).tcl layout/common.tcl $(BUILD)/sizes.tcl $(BUILD)/spice/%.spice
 	mkdir -p $(BUILD)/gds
-	cd $(BUILD)/gds && magic -dnull -noconsole -rcfile $(MAGICRC) \
-		$(CURDIR)/layout/$*.tcl $(CURDIR)/$(BUILD)/sizes.tcl $(CURDIR)/$@ < /dev/null
+	cd $(BUILD)/gds && SIZES=$(CURDIR)/$(BUILD)/sizes.tcl NETLIST=$(CURDIR)/$(BUILD)/spice/$*.spice \
+		GDS=$(CURDIR)/$@ magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null
 
 signoff: netlist layout
 	signoff run signoff/th_$(KIT).toml

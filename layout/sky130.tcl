@@ -12,14 +12,14 @@ namespace eval kit {
     variable rules {
         grid 5
         m1_width 140 m1_space 140 m2_width 140 m2_space 140
-        wire 200
+        wire 260
         via1 260 via1_extra 30
         via2 280 via2_extra 45 via2_m3 25
         via3 320 via3_extra 30 via3_m4 5
         m3_min_side 600 m4_width 800
         mcon 170
-        tap_height 410 tap_contact 170 tap_contact_end 120 rail_height 480
-        tap_to_diff 300 well_enclosure 180 well_to_tap 180
+        tap_height 410 tap_contact 170 tap_contact_end 120 li_end 80 rail_height 480
+        tap_to_diff 300 tap_reach 200 well_enclosure 180
         column_space 400 track_pitch 460 pad_space 140 diff_space 280
         plate_space 1340 plate_via_space 100
     }
@@ -136,6 +136,6 @@ proc kit::capacitor {model w l} {
 
 proc kit::start {} {
     drc off
-    units microns
     snap internal
+    units microns
 }
