@@ -1,0 +1,76 @@
+# a current I into 1 pF moves the held value by I 9.9 us / 1 pF between 0.1 us and 10 us into hold
+
+proc leak_everywhere {current} {
+    return [dict create leak_low_vss $current leak_low_vdd $current leak_high_vss $current leak_high_vdd $current]
+}
+
+test droop.leak_50pA {
+    set figures [bench_figures droop hold_leak [leak_everywhere 50p]]
+    foreach name {low_vss low_vdd high_vss high_vdd} {
+        check_near droop_${name}_mv [figure $figures droop_${name}_mv] 0.495
+    }
+    check_near droop_mv [figure $figures droop_mv] 0.495
+}
+
+test droop.just_over_limit {
+    set figures [bench_figures droop hold_leak [leak_everywhere 102p]]
+    check_near droop_mv [figure $figures droop_mv] 1.0098
+    check_above droop_mv [figure $figures droop_mv] 1
+}
+
+test droop.just_under_limit {
+    set figures [bench_figures droop hold_leak [leak_everywhere 99p]]
+    check_near droop_mv [figure $figures droop_mv] 0.9801
+    check_below droop_mv [figure $figures droop_mv] 1
+}
+
+test droop.leak_out_of_node {
+    set figures [bench_figures droop hold_leak [leak_everywhere -50p]]
+    check_near droop_low_vss_mv [figure $figures droop_low_vss_mv] -0.495
+    check_near droop_mv [figure $figures droop_mv] 0.495
+}
+
+# largest magnitude first and negative, while the largest signed value is elsewhere
+test droop.worst_first_negative {
+    set figures [bench_figures droop hold_leak {
+        leak_low_vss -80p leak_low_vdd 60p leak_high_vss 40p leak_high_vdd 20p
+    }]
+    check_near droop_low_vss_mv [figure $figures droop_low_vss_mv] -0.792
+    check_near droop_low_vdd_mv [figure $figures droop_low_vdd_mv] 0.594
+    check_near droop_high_vss_mv [figure $figures droop_high_vss_mv] 0.396
+    check_near droop_high_vdd_mv [figure $figures droop_high_vdd_mv] 0.198
+    check_near droop_mv [figure $figures droop_mv] 0.792
+}
+
+# largest magnitude last and positive, while the smallest signed value is elsewhere
+test droop.worst_last_positive {
+    set figures [bench_figures droop hold_leak {
+        leak_low_vss -20p leak_low_vdd -40p leak_high_vss -60p leak_high_vdd 70p
+    }]
+    check_near droop_low_vss_mv [figure $figures droop_low_vss_mv] -0.198
+    check_near droop_low_vdd_mv [figure $figures droop_low_vdd_mv] -0.396
+    check_near droop_high_vss_mv [figure $figures droop_high_vss_mv] -0.594
+    check_near droop_high_vdd_mv [figure $figures droop_high_vdd_mv] 0.693
+    check_near droop_mv [figure $figures droop_mv] 0.693
+}
+
+# a coupling capacitor C moves out by 1.35 V C / (1 pF + C) when the input goes rail to rail
+test droop.input_move_under_limit {
+    set figures [bench_figures droop hold_coupling {coupling 0.1f}]
+    check_near input_move_mv [figure $figures input_move_mv] 0.13499
+    check_below input_move_mv [figure $figures input_move_mv] 0.25
+    check_within droop_mv [figure $figures droop_mv] 0 1e-3
+}
+
+test droop.input_move_over_limit {
+    set figures [bench_figures droop hold_coupling {coupling 0.2f}]
+    check_near input_move_mv [figure $figures input_move_mv] 0.26995
+    check_above input_move_mv [figure $figures input_move_mv] 0.25
+}
+
+test droop.ideal_switch {
+    set figures [bench_figures droop hold_leak [leak_everywhere 0]]
+    foreach name {droop_mv input_move_mv pedestal_mv} {
+        check_within $name [figure $figures $name] 0 1e-3
+    }
+}

@@ -1,0 +1,141 @@
+set hand_figures {
+    track {
+        settle_up_ns 198.15
+        settle_down_ns 481.95
+        settle_ns 481.95
+    }
+    droop {
+        droop_low_vss_mv -0.3
+        droop_low_vdd_mv 0.4
+        droop_high_vss_mv -0.7
+        droop_high_vdd_mv 0.2
+        droop_mv 0.7
+        input_move_mv 0.3
+        pedestal_mv -0.2
+    }
+    phases {
+        hold_gap_ns 2.2
+        track_gap_ns 3.2
+        nonoverlap_ns 2.2
+        hold_delay_ns 1.85
+    }
+}
+
+# tables are cut before the second tracking edge, the end of the droop window and the track edge
+set cut_times {track 4e-6 droop 5e-6 phases 100e-9}
+
+proc table_rows {text} {
+    set rows {}
+    foreach line [split [string trim $text] \n] {
+        lappend rows [regexp -all -inline {\S+} $line]
+    }
+    return $rows
+}
+
+proc table_text {rows} {
+    return [join [lmap row $rows {join $row " "}] \n]\n
+}
+
+proc garble {text kind cut_time} {
+    set rows [table_rows $text]
+    set header [lindex $rows 0]
+    set body [lrange $rows 1 end]
+    set last [expr {[llength $header] - 1}]
+    switch $kind {
+        empty {
+            return ""
+        }
+        too_few_lines {
+            return [table_text [list $header [lindex $body 0]]]
+        }
+        short_row {
+            lset body end [lrange [lindex $body end] 0 1]
+        }
+        cut_mid_run {
+            set body [lmap row $body {expr {[lindex $row 0] < $cut_time ? $row : [continue]}}]
+        }
+        non_numeric {
+            lset body 2 $last abc
+        }
+        nan_field {
+            lset body 2 $last nan
+        }
+        missing_column {
+            set header [lrange $header 0 end-1]
+            set body [lmap row $body {lrange $row 0 end-1}]
+        }
+        time_backwards {
+            set early [lindex $body 3 0]
+            lset body 3 0 [lindex $body 4 0]
+            lset body 4 0 $early
+        }
+        clock_still {
+            set level [lindex $body 0 1]
+            set body [lmap row $body {lreplace $row 1 1 $level}]
+        }
+        default {
+            error "no garbling called $kind"
+        }
+    }
+    return [table_text [concat [list $header] $body]]
+}
+
+set reasons {
+    empty "*too few*"
+    too_few_lines "*too few*"
+    short_row "*fields where the header has*"
+    cut_mid_run "*"
+    non_numeric "*'abc' is not a number*"
+    nan_field "*'nan' is not a number*"
+    missing_column "*has no column*"
+    time_backwards "*time runs backwards*"
+    clock_still "*clock never switches*"
+}
+
+proc check_refused {post {reason *}} {
+    if {[dict get $post status] == 0} {
+        error "post exited with status 0"
+    }
+    if {[regexp -line {^\s*\w+\s*=.*$} [dict get $post stdout] line]} {
+        error "post printed a figure line: $line"
+    }
+    set message [string trim [dict get $post stderr]]
+    if {$message eq ""} {
+        error "post gave no reason on stderr"
+    }
+    if {![string match $reason $message]} {
+        error "post refused for another reason: $message"
+    }
+}
+
+foreach bench {track droop phases} {
+    test post.$bench.hand_table [list apply {{bench figures} {
+        set folder [test_folder]
+        file copy [file join $::root tests cases $bench.data] $folder
+        set post [run_post $bench $folder]
+        check_equal "status" [dict get $post status] 0
+        dict for {name expected} $figures {
+            check_near $name [figure [dict get $post figures] $name] $expected 1e-5
+        }
+    }} $bench [dict get $hand_figures $bench]]
+
+    test post.$bench.missing_file [list apply {{bench} {
+        check_refused [run_post $bench [test_folder]] "*is missing*"
+    }} $bench]
+
+    test post.$bench.no_signoff_dir [list apply {{bench} {
+        set folder [test_folder]
+        file copy [file join $::root tests cases $bench.data] $folder
+        set post [run_command $::root [file join $folder post] [list tclsh [file join $::root benches $bench.tcl]]]
+        check_refused $post "*SIGNOFF_DIR*"
+    }} $bench]
+
+    dict for {kind reason} $reasons {
+        test post.$bench.$kind [list apply {{bench kind cut_time reason} {
+            set folder [test_folder]
+            set text [read_text [file join $::root tests cases $bench.data]]
+            write_text [file join $folder $bench.data] [garble $text $kind $cut_time]
+            check_refused [run_post $bench $folder] $reason
+        }} $bench $kind [dict get $cut_times $bench] $reason]
+    }
+}

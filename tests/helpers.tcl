@@ -1,0 +1,174 @@
+# files
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc test_folder_path {} {
+    return [file join $::root build tests $::current_test]
+}
+
+proc test_folder {} {
+    set folder [test_folder_path]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+# commands
+
+proc run_command {where log command} {
+    set here [pwd]
+    cd $where
+    set failed [catch {exec {*}$command >$log.out 2>$log.err} message options]
+    cd $here
+    if {!$failed} {
+        set status 0
+    } elseif {[lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
+        set status [lindex [dict get $options -errorcode] 2]
+    } else {
+        error "cannot run [lindex $command 0]: $message"
+    }
+    return [dict create status $status stdout [read_text $log.out] stderr [read_text $log.err]]
+}
+
+proc run_post {bench folder} {
+    set folder [file normalize $folder]
+    set ::env(SIGNOFF_DIR) $folder
+    try {
+        set post [run_command $::root [file join $folder post] \
+            [list tclsh [file join $::root benches $bench.tcl]]]
+    } finally {
+        unset ::env(SIGNOFF_DIR)
+    }
+    dict set post figures [figure_lines [dict get $post stdout]]
+    return $post
+}
+
+proc figure_lines {text} {
+    set figures [dict create]
+    foreach {whole name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $text] {
+        if {[string is double -strict $value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+# bench runs on a stand-in
+
+proc simulate {bench case {parameters {}}} {
+    set folder [test_folder]
+
+    set cells ""
+    dict for {key value} $parameters {
+        append cells ".param $key=$value\n"
+    }
+    append cells [read_text [file join $::root tests cases $case.spice]]
+    write_text [file join $folder cells.spice] $cells
+
+    set deck [split [read_text [file join $::root benches $bench.sp]] \n]
+    set header [list "* $bench bench on the $case stand-in" \
+        ".param vdd=1.8" ".temp 85" ".option gmin=1e-15" ".include cells.spice"]
+    write_text [file join $folder run.sp] [join [concat $header [lrange $deck 1 end]] \n]
+    write_text [file join $folder .spiceinit] "set num_threads=1\n"
+
+    set result [dict create folder $folder stage done figures {} stdout ""]
+    set run [run_command $folder [file join $folder run] {ngspice -b run.sp}]
+
+    # ngspice exits with status 0 after some errors, a missing vector in wrdata among them
+    set log [dict get $run stdout]\n[dict get $run stderr]
+    if {[dict get $run status] != 0} {
+        return [dict merge $result [dict create stage ngspice \
+            message "ngspice exited with status [dict get $run status]"]]
+    }
+    if {[regexp -line -nocase {^\s*error\M.*$} $log line]} {
+        return [dict merge $result [dict create stage ngspice message "ngspice: [string trim $line]"]]
+    }
+
+    set post [run_post $bench $folder]
+    dict set result stdout [dict get $post stdout]
+    if {[dict get $post status] != 0} {
+        set reason [lindex [split [string trim [dict get $post stderr]] \n] 0]
+        return [dict merge $result [dict create stage post \
+            message "post exited with status [dict get $post status]: $reason"]]
+    }
+    dict set result figures [dict get $post figures]
+    return $result
+}
+
+proc bench_figures {bench case {parameters {}}} {
+    set result [simulate $bench $case $parameters]
+    if {[dict get $result stage] ne "done"} {
+        error "run failed, [dict get $result message]"
+    }
+    return [dict get $result figures]
+}
+
+proc figure {figures name} {
+    if {![dict exists $figures $name]} {
+        error "no figure $name was printed"
+    }
+    return [dict get $figures $name]
+}
+
+# checks
+
+proc check_near {label value expected {tolerance 0.01}} {
+    if {abs($value - $expected) > $tolerance * abs($expected)} {
+        error "$label = $value where $expected is expected within [expr {$tolerance * 100}] %"
+    }
+}
+
+proc check_within {label value expected margin} {
+    if {abs($value - $expected) > $margin} {
+        error "$label = $value where $expected is expected within $margin"
+    }
+}
+
+proc check_below {label value limit} {
+    if {!($value < $limit)} {
+        error "$label = $value is not below $limit"
+    }
+}
+
+proc check_above {label value limit} {
+    if {!($value > $limit)} {
+        error "$label = $value is not above $limit"
+    }
+}
+
+proc check_numbers {label values expected {margin 1e-12}} {
+    if {[llength $values] != [llength $expected]} {
+        error "$label is '$values' where '$expected' is expected"
+    }
+    foreach value $values target $expected {
+        if {abs($value - $target) > $margin} {
+            error "$label is '$values' where '$expected' is expected"
+        }
+    }
+}
+
+proc check_equal {label value expected} {
+    if {$value ne $expected} {
+        error "$label is '$value' where '$expected' is expected"
+    }
+}
+
+proc check_error {script {pattern *}} {
+    if {![catch {uplevel 1 $script} message]} {
+        error "no error from: [string trim $script]"
+    }
+    if {![string match $pattern $message]} {
+        error "error '$message' does not match '$pattern'"
+    }
+}

@@ -1,0 +1,75 @@
+test measure.value_at.inside {
+    set times {0 1e-9 3e-9}
+    set values {0 1 -1}
+    check_near "value at 0.5 ns" [maktee::measure::value_at $times $values 0.5e-9] 0.5 1e-9
+    check_within "value at 2 ns" [maktee::measure::value_at $times $values 2e-9] 0 1e-12
+    check_near "value at 3 ns" [maktee::measure::value_at $times $values 3e-9] -1 1e-9
+}
+
+test measure.value_at.integer_fields {
+    check_numbers "value at 1" [maktee::measure::value_at {0 2} {0 1} 1] 0.5
+}
+
+test measure.value_at.before_start {
+    check_error {maktee::measure::value_at {1e-9 2e-9 3e-9} {0 1 2} 0.5e-9} "*outside the waveform*"
+}
+
+test measure.value_at.after_end {
+    check_error {maktee::measure::value_at {1e-9 2e-9 3e-9} {0 1 2} 3.5e-9} "*outside the waveform*"
+}
+
+test measure.crossings.interpolated {
+    set times {0 1 2 3 4}
+    set values {0 1 0 -1 0}
+    check_numbers "rise at 0.25" [maktee::measure::crossings $times $values 0.25 rise] 0.25
+    check_numbers "fall at 0.25" [maktee::measure::crossings $times $values 0.25 fall] 1.75
+    check_numbers "fall at -0.5" [maktee::measure::crossings $times $values -0.5 fall] 2.5
+    check_numbers "rise at -0.5" [maktee::measure::crossings $times $values -0.5 rise] 3.5
+    check_numbers "rise at 2" [maktee::measure::crossings $times $values 2 rise] {}
+}
+
+test measure.crossings.several {
+    set times {0 1 2 3 4 5}
+    set values {0 2 0 2 0 2}
+    check_numbers "rises" [maktee::measure::crossings $times $values 1 rise] {0.5 2.5 4.5}
+    check_numbers "falls" [maktee::measure::crossings $times $values 1 fall] {1.5 3.5}
+}
+
+test measure.crossings.window {
+    set times {0 1 2 3 4 5}
+    set values {0 2 0 2 0 2}
+    check_numbers "rises from 1" [maktee::measure::crossings $times $values 1 rise 1] {2.5 4.5}
+    check_numbers "rises to 3" [maktee::measure::crossings $times $values 1 rise -Inf 3] {0.5 2.5}
+    check_numbers "rises from 2.6 to 4.4" [maktee::measure::crossings $times $values 1 rise 2.6 4.4] {}
+}
+
+# a table may step at a repeated time point, and read_table accepts one
+test measure.crossings.step_at_repeated_time {
+    set times {0 1 1 2}
+    set values {0 0 1.8 1.8}
+    check_numbers "rise" [maktee::measure::crossings $times $values 0.9 rise] 1
+    check_numbers "fall" [maktee::measure::crossings $times [lreverse $values] 0.9 fall] 1
+}
+
+test measure.worst.orders_and_signs {
+    check_equal "-3 then 2" [maktee::measure::worst {-3 2}] -3
+    check_equal "2 then -3" [maktee::measure::worst {2 -3}] -3
+    check_equal "3 then -2" [maktee::measure::worst {3 -2}] 3
+    check_equal "-2 then 3" [maktee::measure::worst {-2 3}] 3
+    check_equal "largest in the middle" [maktee::measure::worst {1 -2 0.5 -0.1}] -2
+    check_equal "one value" [maktee::measure::worst {-0.4}] -0.4
+}
+
+test measure.worst.empty {
+    check_error {maktee::measure::worst {}} "*nothing*"
+}
+
+test measure.read_table.columns {
+    set folder [test_folder]
+    set path [file join $folder table.data]
+    write_text $path " time v(a) v(b)\n 0 1 2\n 1e-9 3 4\n 2e-9 5 6\n"
+    set table [maktee::measure::read_table $path {time v(b)}]
+    check_equal "time" [dict get $table time] {0 1e-9 2e-9}
+    check_equal "v(b)" [dict get $table v(b)] {2 4 6}
+    check_equal "columns kept" [lsort [dict keys $table]] {time v(b)}
+}
