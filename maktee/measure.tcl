@@ -58,7 +58,7 @@ proc maktee::measure::crossings {times values level sense {from -Inf} {to Inf}} 
     for {set i 1} {$i < $count} {incr i} {
         set t0 [lindex $times [expr {$i - 1}]]
         set t1 [lindex $times $i]
-        if {$t1 < $from || $t0 > $to || $t1 == $t0} {
+        if {$t1 < $from || $t0 > $to} {
             continue
         }
         set v0 [expr {[lindex $values [expr {$i - 1}]] - $level}]
@@ -66,7 +66,7 @@ proc maktee::measure::crossings {times values level sense {from -Inf} {to Inf}} 
         set rising [expr {$v0 < 0 && $v1 >= 0}]
         set falling [expr {$v0 > 0 && $v1 <= 0}]
         if {($sense eq "rise" && $rising) || ($sense eq "fall" && $falling)} {
-            set time [expr {$t0 + ($t1 - $t0) * $v0 / ($v0 - $v1)}]
+            set time [expr {$t0 + ($t1 - $t0) * double($v0) / ($v0 - $v1)}]
             if {$time >= $from && $time <= $to} {
                 lappend found $time
             }
@@ -97,7 +97,7 @@ proc maktee::measure::value_at {times values time} {
     if {$t1 == $t0} {
         return $v1
     }
-    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+    return [expr {$v0 + ($v1 - $v0) * double($time - $t0) / ($t1 - $t0)}]
 }
 
 proc maktee::measure::clock_edges {table sense} {
