@@ -72,7 +72,6 @@ proc layout::number {value} {
     return [expr {double($value)}]
 }
 
-# Flat list of devices below cell, each with its instance path, kind, sizes and nets.
 proc layout::flatten {circuits cell {path ""} {map {}}} {
     set devices {}
     foreach item [dict get $circuits $cell items] {
@@ -311,8 +310,6 @@ proc layout::extent {slot} {
     return [expr {max([dict get $slot offset] + $pad, [dict get $slot half])}]
 }
 
-# Split the slot sequence at instance boundaries into count rows of nearly
-# equal length.
 proc layout::split_rows {slots count} {
     set groups {}
     set widths {}
@@ -416,7 +413,7 @@ proc layout::rail_net {rail rails} {
 }
 
 # Columns that each net reaches from the nmos row (band 0) and the pmos row
-# (band 1) of a slice; terminals on the row's own supply go to the rail.
+# (band 1). Terminals on the row's own supply go to the rail instead.
 proc layout::slice_terminals {slice rails} {
     set terminals {}
     set points [dict create 0 {} 1 {}]
@@ -483,7 +480,7 @@ proc layout::span {xs} {
     return [list [expr {[lindex $sorted 0] - $pad}] [expr {[lindex $sorted end] + $pad}]]
 }
 
-# Left-edge packing of {net left right} intervals; returns {net track} and the count.
+# left-edge packing
 proc layout::pack {intervals} {
     set ends {}
     set tracks [dict create]
@@ -518,7 +515,6 @@ proc layout::crowding {intervals left right} {
     return $count
 }
 
-# Tracks of one slice as {band,net {y-independent columns}} plus their order in each band.
 proc layout::assign_tracks {slice extras} {
     set points [dict get $slice points]
     set needs [dict get $slice needs]
@@ -610,7 +606,6 @@ proc layout::supplies {devices} {
     return [list $rails [lindex $capacitors 0]]
 }
 
-# Rows about as long as the capacitor is wide, each slot at its x.
 proc layout::make_slices {slots length} {
     set total 0
     foreach slot $slots {
@@ -638,7 +633,7 @@ proc layout::make_slices {slots length} {
 }
 
 # Nets that join slices, rows with no common column, or rails of one supply
-# climb the spine; the bottom plate's column comes last, under the plate's edge.
+# climb the spine. The bottom plate's line comes last, under the plate's edge.
 proc layout::plan_spine {} {
     variable floor
     set slices [dict get $floor slices]
@@ -673,7 +668,7 @@ proc layout::plan_spine {} {
 
     set spine_x [dict create]
     set pitch [kit::rule track_pitch]
-    set x [expr {-[kit::rule pad_space] - [kit::rule via2] - [kit::rule via2_extra]}]
+    set x [expr {-[kit::rule pad_space] - [kit::rule plate_via_pad]}]
     foreach net $spine {
         dict set spine_x $net $x
         incr x -$pitch
@@ -682,11 +677,10 @@ proc layout::plan_spine {} {
     dict set floor seen $seen
     dict set floor spine $spine
     dict set floor spine_x $spine_x
-    dict set floor left [expr {$x + $pitch - [kit::rule via2] - [kit::rule pad_space]}]
+    dict set floor left [expr {$x + $pitch - [kit::rule plate_via_pad] / 2 - [kit::rule pad_space]}]
 }
 
-# The capacitor's spare bottom-plate edge goes over the bottom plate's spine
-# column, and the top plate leaves beyond the far edge.
+# The plate's spare strip goes over the bottom plate's spine line.
 proc layout::plan_capacitor {} {
     variable floor
     set cap [dict get $floor cap]
@@ -699,8 +693,8 @@ proc layout::plan_capacitor {} {
         lassign [list [expr {-$px2}] [expr {-$px1}] [expr {-$dx2}] [expr {-$dx1}] \
             [expr {-$cx2}] [expr {-$cx1}]] px1 px2 dx1 dx2 cx1 cx2
     }
-    set via_offset [expr {($dx1 - $px1) - [kit::rule plate_via_space] - [kit::rule via2] / 2 - 300}]
-    if {$via_offset < [kit::rule via2] / 2 + [kit::rule via2_m3]} {
+    set via_offset [expr {($dx1 - $px1) - [kit::rule plate_via_space] - [kit::rule plate_via_pad] / 2 - 300}]
+    if {$via_offset < [kit::rule plate_via_pad] / 2} {
         error "the capacitor's bottom plate leaves no room for a via beside the dielectric"
     }
     set x [grid [expr {[dict get $floor spine_x [dict get $floor cap_bottom]] - $via_offset - $px1}]]
@@ -708,16 +702,15 @@ proc layout::plan_capacitor {} {
     foreach slice [dict get $floor slices] {
         set rows_right [expr {max($rows_right, [dict get $slice width])}]
     }
-    set island [expr {[kit::rule m3_min_side] / 2}]
     set out_x [grid [expr {max($rows_right + [kit::rule track_pitch], \
-        $x + $dx2 + [kit::rule plate_space] + $island + 50)}]]
+        $x + $dx2 + [kit::rule plate_space] + [kit::rule stack_side] / 2 + 50)}]]
     dict set floor rows_right $rows_right
     dict set floor out_x $out_x
     dict set floor cap_x $x
     dict set floor cap_orientation $orientation
     dict set floor cap_boxes [list $px1 $py1 $px2 $py2 $cx1 $cy1 $cx2 $cy2]
     dict set floor left [expr {min([dict get $floor left], $x + $px1)}]
-    dict set floor right [expr {max($out_x + [kit::rule m4_width] / 2, $x + $px2)}]
+    dict set floor right [expr {max($out_x + [kit::rule strap_width] / 2, $x + $px2)}]
 }
 
 # drawing
@@ -936,15 +929,6 @@ proc layout::draw_spine {} {
     }
 }
 
-proc layout::via2 {x y} {
-    set size [kit::rule via2]
-    set m2_long [expr {$size + 2 * [kit::rule via2_extra]}]
-    set m3_side [expr {$size + 2 * [kit::rule via2_m3]}]
-    centred m2 $x $y $size $m2_long
-    centred m3 $x $y $m3_side $m3_side
-    centred via2 $x $y $size $size
-}
-
 proc layout::draw_capacitor {bottom_edge top_edge} {
     variable floor
     lassign [dict get $floor cap_boxes] px1 py1 px2 py2 cx1 cy1 cx2 cy2
@@ -961,7 +945,7 @@ proc layout::draw_capacitor {bottom_edge top_edge} {
         error "the bottom plate's spine column lies outside the plate"
     }
     for {set y $low} {$y <= $high} {incr y 2000} {
-        via2 $x $y
+        kit::plate_via $x $y
     }
 
     # top plate through a via stack beyond the bottom plate to its track
@@ -970,23 +954,19 @@ proc layout::draw_capacitor {bottom_edge top_edge} {
     }
     set out_x [dict get $floor out_x]
     set out_y [dict get $floor out_y]
-    via2 $out_x $out_y
-    set island [kit::rule m3_min_side]
-    centred m3 $out_x $out_y $island $island
-    set size [kit::rule via3]
-    centred via3 $out_x $out_y $size $size
-    set strap [expr {[kit::rule m4_width] / 2}]
+    kit::plate_stack $out_x $out_y
+    set strap [expr {[kit::rule strap_width] / 2}]
     set low [expr {$cap_y + $cy1 + $strap + 500}]
     set high [expr {$cap_y + $cy2 - $strap - 500}]
     set strap_y [expr {min(max($out_y, $low), $high)}]
-    draw_global m4 [expr {$out_x - $strap}] [expr {min($out_y, $strap_y) - $strap}] \
+    draw_global plate_top [expr {$out_x - $strap}] [expr {min($out_y, $strap_y) - $strap}] \
         [expr {$out_x + $strap}] [expr {max($out_y, $strap_y) + $strap}]
-    draw_global m4 [expr {$cap_x + $cx2 - 1000}] [expr {$strap_y - $strap}] \
+    draw_global plate_top [expr {$cap_x + $cx2 - 1000}] [expr {$strap_y - $strap}] \
         [expr {$out_x + $strap}] [expr {$strap_y + $strap}]
     return [list [expr {min($bottom_edge, $cap_y + $py1)}] [expr {max($top_edge, $cap_y + $py2)}]]
 }
 
-# Ports in netlist order, then plain labels on the probed nets.
+# ports in netlist order, then the probes
 proc layout::draw_labels {ports probes} {
     variable floor
     set index 0

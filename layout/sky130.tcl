@@ -1,27 +1,26 @@
 namespace eval kit {
     # drawn layers by role
     variable layers {
-        li locali m1 metal1 m2 metal2 m3 metal3 m4 metal4
+        li locali m1 metal1 m2 metal2 m3 metal3 m4 metal4 plate_top metal4
         mcon mcon via1 via1 via2 via2 via3 via3
         ptap psubdiff ptap_contact psubdiffcont
         ntap nsubdiff ntap_contact nsubdiffcont
         nwell nwell
     }
 
-    # rules in nm, as Magic's contact types draw them
+    # Rules in nm, as Magic's contact types draw them. The deck measures the
+    # metal3 clearance of the bottom plate from the dielectric grown by 0.14 um,
+    # hence 1.34 um for plate_space.
     variable rules {
         grid 5
-        m1_width 140 m1_space 140 m2_width 140 m2_space 140
-        wire 260
+        m1_space 140 wire 260
         via1 260 via1_extra 30
-        via2 280 via2_extra 45 via2_m3 25
-        via3 320 via3_extra 30 via3_m4 5
-        m3_min_side 600 m4_width 800
-        mcon 170
+        via2 280 via2_extra 45 via2_m3 25 via3 320
+        plate_via_pad 370 plate_via_space 100 plate_space 1340
+        stack_side 600 strap_width 800
         tap_height 410 tap_contact 170 tap_contact_end 120 li_end 80 rail_height 480
         tap_to_diff 300 tap_reach 200 well_enclosure 180
         column_space 400 track_pitch 460 pad_space 140 diff_space 280
-        plate_space 1340 plate_via_space 100
     }
 
     variable enclosure {diff 60 strip_x 30 strip_y 60}
@@ -47,7 +46,7 @@ proc kit::classify {model} {
     return ""
 }
 
-# The generators assume internal units; the rest of the build works in microns.
+# The generators assume internal units, and the rest of the build works in microns.
 proc kit::generate {device args} {
     units internal
     set name [magic::gencell_makecell sky130::$device {*}$args]
@@ -118,7 +117,6 @@ proc kit::transistor {model w l side} {
     return $geometry
 }
 
-# The MIM capacitor: plate (bottom metal), capm and top-contact boxes in nm.
 proc kit::capacitor {model w l} {
     variable cells
     set key [list $model $w $l]
@@ -132,6 +130,21 @@ proc kit::capacitor {model w l} {
         contact [selected_box $name mimcapcontact -100 -100 100 100]]
     dict set cells $key $geometry
     return $geometry
+}
+
+# bottom plate from metal2
+proc kit::plate_via {x y} {
+    set size [rule via2]
+    layout::centred m2 $x $y $size [expr {$size + 2 * [rule via2_extra]}]
+    layout::centred m3 $x $y [expr {$size + 2 * [rule via2_m3]}] [expr {$size + 2 * [rule via2_m3]}]
+    layout::centred via2 $x $y $size $size
+}
+
+# metal2 up to the top plate's metal
+proc kit::plate_stack {x y} {
+    plate_via $x $y
+    layout::centred m3 $x $y [rule stack_side] [rule stack_side]
+    layout::centred via3 $x $y [rule via3] [rule via3]
 }
 
 proc kit::start {} {

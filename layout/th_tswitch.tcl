@@ -1,4 +1,3 @@
-# Run by Magic with SIZES, NETLIST and GDS set in the environment.
 set here [file dirname [file normalize [info script]]]
 
 # nets that the testbenches probe after extraction
