@@ -245,6 +245,18 @@ proc maktee::measure::first_of {times what} {
     return [lindex $times 0]
 }
 
+# a gate that crosses its threshold again before the next clock edge is a glitch, and no gap can be read
+proc maktee::measure::single_changes {at expected half} {
+    dict for {key times} $at {
+        set count [llength $times]
+        set wanted [expr {$key in $expected ? 1 : 0}]
+        if {$count > $wanted} {
+            lassign [split $key ,] name sense
+            error "$name crosses its threshold ($sense) $count times in the $half half, a glitch"
+        }
+    }
+}
+
 proc maktee::measure::nonoverlap {table vdd {fraction 0.1}} {
     set low [expr {$vdd * $fraction}]
     set high [expr {$vdd * (1 - $fraction)}]
@@ -261,6 +273,7 @@ proc maktee::measure::nonoverlap {table vdd {fraction 0.1}} {
 
     # series off, then shunt on
     set at [phase_times $table $hold_edge $track_edge $low $high]
+    single_changes $at {hold_side_n,fall hold_side_p,rise input_side_n,fall input_side_p,rise shunt_n,rise shunt_p,fall} hold
     set series_off [tcl::mathfunc::max \
         [first_of [dict get $at hold_side_n,fall] "hold-side nmos gate falling"] \
         [first_of [dict get $at hold_side_p,rise] "hold-side pmos gate rising"] \
@@ -275,6 +288,7 @@ proc maktee::measure::nonoverlap {table vdd {fraction 0.1}} {
 
     # shunt off, then series on
     set at [phase_times $table $track_edge Inf $low $high]
+    single_changes $at {hold_side_n,rise hold_side_p,fall input_side_n,rise input_side_p,fall shunt_n,fall shunt_p,rise} track
     set shunt_off [tcl::mathfunc::max \
         [first_of [dict get $at shunt_n,fall] "shunt nmos gate falling"] \
         [first_of [dict get $at shunt_p,rise] "shunt pmos gate rising"]]
@@ -300,7 +314,7 @@ proc maktee::measure::run_directory {} {
 }
 
 proc maktee::measure::print {name value} {
-    puts [format "%s = %.6g" $name $value]
+    puts [format "%s = %.9g" $name $value]
 }
 
 proc maktee::measure::post {body} {

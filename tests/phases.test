@@ -66,3 +66,14 @@ test phases.shunt_on_before_clock_edge {
         check_below nonoverlap_ns [figure [dict get $result figures] nonoverlap_ns] 1
     }
 }
+
+# the hold-side nmos gate turns on again for 2 ns in hold, which must not read as a clean gap
+test phases.series_glitch_in_hold {
+    set folder [test_folder]
+    file copy -force [file join $::root tests/cases/phases_glitch.data] [file join $folder phases.data]
+    set result [run_post phases $folder]
+    check_equal "post figures" [dict get $result figures] {}
+    if {[dict get $result status] == 0} {
+        error "post script passed a glitching gate"
+    }
+}
