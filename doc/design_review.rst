@@ -1,0 +1,49 @@
+Design review findings
+======================
+
+Each finding of the design review of the track-and-hold plan, and each case of the second reading, is listed with the test or run that covers it. A finding that is still open names the step that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 6 32 32
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - A plain gate at the kit's minimum width needs a dummy of half that width, which has no model and no legal layout.
+     - high
+     - Every switch device is drawn from unit fingers of at least 0.42 um. Series gates are four fingers per type, the dummy two.
+     - tests/run.tcl, sizes tests: the hand sizes and a copy with a width under 0.42 um, and every kit transistor of the built netlist at 0.42 um or wider. Signoff's lvs compares the drawn widths.
+   * - 2
+     - The switch that meets the sndr row settles far inside 1000 ns, so halving a series gate does not fail the tracking row.
+     - high
+     - A project row, settling_target, on track.settle_ns at 1.25 times the worst extracted settling. The half_series_width fault must fail it. The second entry, half_series_width_tracking, names the tracking row and is listed in signoff/pending because tracking cannot catch it.
+     - signoff faults check in CI, entries half_series_width and half_series_width_tracking.
+   * - 3
+     - A failed crossing would add a whole cold corner, whose leakage ratio can never close.
+     - high
+     - Only the failed figure is kept as a row with its own temperature and supply, or listed as pending.
+     - Open. The crossing study is not run yet (maktee:crossing_study in signoff/pending).
+   * - 4
+     - Settling predicted from the small-signal resistance overstates the transient by about 1.5 times.
+     - medium
+     - Characterisation sweeps the large-signal current and the sizer integrates it.
+     - Open. The characterisation and the sizer are not built yet (maktee:characterisation and maktee:sizer in signoff/pending).
+   * - 5
+     - The droop budget is 89 pA at the ff corner with the low capacitor corner, not 100 pA, and SG13G2 gate current is not counted.
+     - medium
+     - The droop row is read at every corner of the limits file, among them ff with the low capacitor corner (0.88 pF). The SG13G2 part waits for that block.
+     - signoff spec check, droop row at ff. SG13G2 is open (th_sg13g2 in signoff/pending).
+   * - 6.1
+     - The input may move at the clk edge, before the hold-side gate is off, and the droop row reads only from 0.1 us on.
+     - medium
+     - The port table states a valid time of 1 ns after clk falls. The droop bench moves the input to a rail exactly then and compares the held value with a copy whose input stays still.
+     - Project row input_valid (droop.input_move_mv at most 0.25 mV) at every corner.
+   * - 6.2
+     - The 1 ns non-overlap between series and shunt conduction was required but never measured.
+     - medium
+     - The phases bench reads the gap on the extracted gate nodes at both clock edges.
+     - Project row nonoverlap (phases.nonoverlap_ns at least 1 ns) at every corner.

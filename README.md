@@ -1,0 +1,43 @@
+# maktee
+
+maktee sizes leakage-suppressed analog switches and signs off the blocks built from them on the SKY130 and SG13G2 open PDKs. The first block, th_tswitch, is a track-and-hold whose sampling switch is a complementary analog T-switch after Ishida et al., "Managing Subthreshold Leakage in Charge-Based Analog Circuits With Low-VTH Transistors by Analog T-Switch (AT-Switch) and Super Cut-off CMOS (SCCMOS)", Section III. Two transmission gates in series carry the input to a 1 pF MIM hold capacitor. In hold their common node is tied to analog ground by a shunt pair, so the hold-side gate sees a reverse gate-source voltage whatever the input does. A phase generator of static CMOS gates inside the block derives the gate phases from clk with break-before-make timing. The block is described in doc/th_tswitch.md.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make signoff` | sizes, writes the netlists, draws the layout with Magic and runs `signoff run signoff/th_sky130.toml` |
+| `make test` | runs the tests of the netlist writer, the sizes and the bench measurements; the last line reads `N passed, N failed` |
+
+`make size`, `make netlist` and `make layout` run the steps one at a time. Everything they write goes under build/, which is never committed. `bash .ci/run` installs the distribution packages it needs, runs the tests, builds from source and signs off.
+
+## Sign-off
+
+`signoff` is the project's sign-off tool. It checks DRC and LVS, extracts the layout and runs the benches of benches/ on the extracted netlist at every corner of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the project's one list of open items, which CI prints.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| signoff | sign-off: DRC, LVS, extraction and the specification's rows |
+| ngspice 45 | every simulation |
+| Magic 8.3 | layout from Tcl scripts with the PDK's device generators, extraction |
+| Netgen | LVS, through signoff |
+| KLayout | DRC, through signoff |
+| Tcl 8.6 and tcllib | the maktee package, the netlist writer, the measurements and the tests |
+| GNU Make | the steps |
+
+The SKY130 PDK (sky130A) is expected under $PDK_ROOT.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells/ | schematic templates, one file per cell |
+| sizing/ | hand sizes per kit, until the sizer replaces them |
+| maktee/ | the Tcl package: sizes reader, netlist writer, measurements |
+| layout/ | Magic Tcl scripts |
+| benches/ | ngspice testbenches and their Tcl post-processing |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | tests, stand-in cells (tests/cases/) and planted faults (tests/faults/) |
+| doc/ | block description and the design review table |
