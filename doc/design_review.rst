@@ -26,7 +26,7 @@ Each finding of the design review of the track-and-hold plan, and each case of t
      - A failed crossing would add a whole cold corner, whose leakage ratio can never close.
      - high
      - Only the failed figure is kept as a row with its own temperature and supply, or listed as pending.
-     - Open. The crossing study is not run yet (maktee:crossing_study in signoff/pending).
+     - Partly. The track, droop and phases benches ran once at the crossings (doc/th_tswitch.md, Crossings), and every row held, so no row was added. The crossing study with the leakage and sndr benches is open (maktee:crossing_study in signoff/pending).
    * - 4
      - Settling predicted from the small-signal resistance overstates the transient by about 1.5 times.
      - medium
@@ -40,7 +40,7 @@ Each finding of the design review of the track-and-hold plan, and each case of t
    * - 6.1
      - The input may move at the clk edge, before the hold-side gate is off, and the droop row reads only from 0.1 us on.
      - medium
-     - The port table states a valid time of 1 ns after clk falls. The droop bench moves the input to a rail exactly then and compares the held value with a copy whose input stays still.
+     - The port table states a valid time of 3 ns after clk falls, twice the hold-side gate's turn-off delay at ss after extraction. The droop bench moves the input to a rail exactly then and compares the held value with a copy whose input stays still. At 1 ns the extracted block missed by 1.9 mV at ss.
      - Project row input_valid (droop.input_move_mv at most 0.25 mV) at every corner.
    * - 6.2
      - The 1 ns non-overlap between series and shunt conduction was required but never measured.

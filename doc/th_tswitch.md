@@ -12,7 +12,7 @@ The input reaches the hold node (out) through two complementary transmission gat
 | agnd | input | analog ground, VDD/2 |
 | vdd, vss | supply | 1.8 V |
 
-The input must stay at the value to be held for 1 ns after clk falls (t_valid). After that it may move anywhere between the rails. The hold-side gate is off 0.33 ns after clk falls at the slow corner, so t_valid holds a margin of three.
+The input must stay at the value to be held for 3 ns after clk falls (t_valid). After that it may move anywhere between the rails. On the extracted block the hold-side gate is off 1.55 ns after clk falls at the ss corner (1.58 ns at ss and -40 C), so t_valid holds a margin of about two. An input that moved 1 ns after clk falls changed the held value by 1.9 mV at ss, because the hold-side gate was still on.
 
 ## Devices
 
@@ -48,4 +48,32 @@ These nets and mid are labelled in the layout, so the benches can probe them aft
 | droop | droop_mv, input_move_mv, pedestal_mv | six copies of the block: held at VDD/4 and 3VDD/4 with the input moved to either rail t_valid after clk falls, and two with the input kept still; droop from 0.1 us to 10 us of hold, the input move's effect against the still copy at 0.1 us, and the pedestal of the still copies |
 | phases | nonoverlap_ns, hold_gap_ns, track_gap_ns, hold_delay_ns | one hold and one track edge, thresholds as above |
 
-Every bench sets gmin to 1e-15 S. The waveforms are written by ngspice and measured by the Tcl post scripts beside each deck (benches/*.tcl), which fail on a missing, short or garbled file.
+Every simulation runs with gmin of 1e-15 S and reltol of 1e-5, set in signoff/th_sky130.toml. At the default reltol of 1e-3 the droop of the extracted block at tt read 0.002, 0.045 and 0.016 mV with the input moved at 2, 3 and 5 ns, which is simulator noise. With 1e-5 it read 0.013 mV with the input moved at 3 ns. The waveforms are written by ngspice and measured by the Tcl post scripts beside each deck (benches/*.tcl), which fail on a missing, short or garbled file.
+
+## Results
+
+The figures below come from `signoff run signoff/th_sky130.toml` on the extracted layout (Magic extraction with wiring capacitance), at 85 C and the corners of the specification. Each is the worst of its bench at that corner.
+
+| row | limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| tracking, settle_ns | at most 1000 ns | 53.2 | 87.3 | 34.6 | 73.5 | 60.1 |
+| settling_target, settle_ns | at most 109 ns | 53.2 | 87.3 | 34.6 | 73.5 | 60.1 |
+| droop, droop_mv | at most 1 mV | 0.013 | 0.020 | 0.020 | 0.023 | 0.066 |
+| input_valid, input_move_mv | at most 0.25 mV | 0.039 | 0.031 | 0.050 | 0.034 | 0.061 |
+| nonoverlap, nonoverlap_ns | at least 1 ns | 5.64 | 8.82 | 3.99 | 8.02 | 6.77 |
+| pedestal_mv (printed) | | 1.75 | 1.67 | 1.88 | 1.42 | 1.96 |
+| hold_delay_ns (printed) | | 1.04 | 1.55 | 0.78 | 1.16 | 1.32 |
+
+The block measures 26.10 x 22.60 um (589.9 um2), against the specification's stretch goal of 800 um2. The settling_target row is 1.25 times the worst settling above. With the hold-side gate at half width (the half_series_width fault) the block settles in 122.5 ns at ss and fails it, while the tracking row's 1000 ns cannot catch that fault.
+
+## Crossings
+
+The track, droop and phases benches were run once on the extracted block at the crossings that the operating range allows, with `signoff sim signoff/th_sky130.toml BENCH --corner C --at temp=-40` (or `--at vdd=1.62`), and with a copy of the configuration whose corners set the capacitor corner against the transistor corner. Every row held.
+
+| crossing | settle_ns | droop_mv | input_move_mv | nonoverlap_ns | hold_delay_ns |
+|---|---|---|---|---|---|
+| ss, 1.62 V, -40 C | 84.8 | 0.0002 | 0.031 | 8.33 | 1.58 |
+| ff, 1.62 V, 85 C | 50.1 | 0.032 | 0.043 | 6.25 | 0.99 |
+| ff, 1.98 V, -40 C | 28.2 | 0.0003 | 0.047 | 3.32 | 0.74 |
+| ss with low capacitor and resistor corner | 72.3 | 0.025 | 0.039 | 8.82 | 1.55 |
+| ff with high capacitor and resistor corner | 41.8 | 0.016 | 0.040 | 3.99 | 0.78 |
