@@ -15,6 +15,16 @@ xlow_vdd in2 low_vdd clk agnd vdd vss th_tswitch
 xhigh_vss in3 high_vss clk agnd vdd vss th_tswitch
 xhigh_vdd in4 high_vdd clk agnd vdd vss th_tswitch
 
+* the same four cases on the plain gate and on the stack
+xplain_low_vss in1 plain_low_vss clk agnd vdd vss th_plain
+xplain_low_vdd in2 plain_low_vdd clk agnd vdd vss th_plain
+xplain_high_vss in3 plain_high_vss clk agnd vdd vss th_plain
+xplain_high_vdd in4 plain_high_vdd clk agnd vdd vss th_plain
+xstack_low_vss in1 stack_low_vss clk agnd vdd vss th_stack
+xstack_low_vdd in2 stack_low_vdd clk agnd vdd vss th_stack
+xstack_high_vss in3 stack_high_vss clk agnd vdd vss th_stack
+xstack_high_vdd in4 stack_high_vdd clk agnd vdd vss th_stack
+
 * input kept still, for the pedestal and as reference
 vin5 in5 0 {vdd/4}
 vin6 in6 0 {3*vdd/4}
@@ -27,5 +37,7 @@ set wr_vecnames
 option numdgt=9
 tran 1n 12.2u 0 10n
 wrdata droop.data v(clk) v(in5) v(in6) v(low_vss) v(low_vdd) v(high_vss) v(high_vdd) v(low) v(high)
++ v(plain_low_vss) v(plain_low_vdd) v(plain_high_vss) v(plain_high_vdd)
++ v(stack_low_vss) v(stack_low_vdd) v(stack_high_vss) v(stack_high_vdd)
 .endc
 .end

@@ -3,7 +3,11 @@ package require maktee
 namespace import maktee::measure::*
 
 post {
-    set columns {time v(clk) v(in5) v(in6) v(low_vss) v(low_vdd) v(high_vss) v(high_vdd) v(low) v(high)}
+    set cases {low_vss low_vdd high_vss high_vdd}
+    set columns [concat time v(clk) v(in5) v(in6) v(low) v(high) [lmap name [concat $cases \
+        [lmap name $cases {string cat plain_ $name}] [lmap name $cases {string cat stack_ $name}]] {
+        string cat v( $name )
+    }]]
     set table [read_table [file join [run_directory] droop.data] $columns]
     set results [droop $table {
         low_vss low low
@@ -32,6 +36,11 @@ post {
         lappend pedestals [expr {([dict get $results $name first] - [dict get $levels $name]) * 1e3}]
     }
     print droop_mv [expr {abs([worst $droops])}]
+    foreach cell {plain stack} {
+        set names [lmap name $cases {string cat ${cell}_ $name}]
+        set others [droop $table [concat {*}[lmap name $names {list $name {} {}}]]]
+        print ${cell}_droop_mv [expr {abs([worst [lmap name $names {dict get $others $name droop_mv}]])}]
+    }
     print input_move_mv [expr {abs([worst $moves])}]
     print pedestal_mv [worst $pedestals]
 }

@@ -966,10 +966,26 @@ proc layout::draw_capacitor {bottom_edge top_edge} {
     return [list [expr {min($bottom_edge, $cap_y + $py1)}] [expr {max($top_edge, $cap_y + $py2)}]]
 }
 
+# a port that no device uses, kept so that every block has the same pins
+proc layout::draw_pad {net y} {
+    variable floor
+    set size [kit::rule pad]
+    set x [expr {[dict get $floor left] - [kit::rule pad_clearance] - $size / 2}]
+    draw_global m2 [expr {$x - $size / 2}] [expr {$y - $size / 2}] [expr {$x + $size / 2}] [expr {$y + $size / 2}]
+    dict set floor spots $net [list m2 $x $y]
+}
+
 # ports in netlist order, then the probes
 proc layout::draw_labels {ports probes} {
     variable floor
     set index 0
+    set pad_y 0
+    foreach net $ports {
+        if {![dict exists $floor spots $net]} {
+            draw_pad $net $pad_y
+            incr pad_y [expr {2 * [kit::rule pad_clearance]}]
+        }
+    }
     foreach net [concat $ports $probes] {
         if {![dict exists $floor spots $net]} {
             error "no metal of net $net to label"

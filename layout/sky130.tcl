@@ -21,6 +21,7 @@ namespace eval kit {
         tap_height 410 tap_contact 170 tap_contact_end 120 li_end 80 rail_height 480
         tap_to_diff 300 tap_reach 200 well_enclosure 180
         column_space 400 track_pitch 460 pad_space 140 diff_space 280
+        pad 500 pad_clearance 1000
     }
 
     variable enclosure {diff 60 strip_x 30 strip_y 60}

@@ -1,5 +1,5 @@
 namespace eval maktee::measure {
-    namespace export read_table crossings value_at settling droop worst nonoverlap run_directory print post
+    namespace export read_table crossings value_at settling droop worst nonoverlap leakage gmin_floor on_resistance run_directory print post
 }
 
 # waveform files
@@ -38,11 +38,11 @@ proc maktee::measure::read_table {path columns} {
                 error "waveform file $path, line $number: '$field' is not a number"
             }
         }
-        set time [lindex $line [dict get $position time]]
-        if {$time < $previous} {
-            error "waveform file $path, line $number: time runs backwards"
+        set scale [lindex $line [dict get $position [lindex $columns 0]]]
+        if {$scale < $previous} {
+            error "waveform file $path, line $number: [lindex $columns 0] runs backwards"
         }
-        set previous $time
+        set previous $scale
         foreach name $columns {
             dict lappend table $name [lindex $line [dict get $position $name]]
         }
@@ -322,4 +322,44 @@ proc maktee::measure::post {body} {
         puts stderr "measure: $message"
         exit 1
     }
+}
+
+# hold-node leakage over an input sweep
+
+proc maktee::measure::largest_magnitude {values} {
+    return [tcl::mathfunc::max {*}[lmap value $values {expr {abs($value)}}]]
+}
+
+proc maktee::measure::leakage {table cells} {
+    set results {}
+    foreach cell $cells {
+        dict set results $cell [expr {[largest_magnitude [dict get $table i(v$cell)]] * 1e12}]
+    }
+    return $results
+}
+
+# the current that gmin itself carries, from a second sweep at ten times gmin
+proc maktee::measure::gmin_floor {table raised_table cell} {
+    if {[dict get $table v-sweep] ne [dict get $raised_table v-sweep]} {
+        error "the two sweeps do not run over the same points"
+    }
+    set shifts [lmap low [dict get $table i(v$cell)] high [dict get $raised_table i(v$cell)] {
+        expr {($high - $low) / 9.0}
+    }]
+    return [expr {[largest_magnitude $shifts] * 1e12}]
+}
+
+# on-resistance from a small sweep about one point
+proc maktee::measure::on_resistance {table cell} {
+    set sweep [dict get $table v-sweep]
+    set current [dict get $table i(v$cell)]
+    set span [expr {[lindex $sweep end] - [lindex $sweep 0]}]
+    set change [expr {abs([lindex $current end] - [lindex $current 0])}]
+    if {!($span > 0)} {
+        error "the sweep does not rise"
+    }
+    if {!($change > 0)} {
+        error "the current through $cell does not change with the input, so it is not conducting"
+    }
+    return [expr {$span / $change}]
 }

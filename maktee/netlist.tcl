@@ -11,11 +11,17 @@ proc maktee::netlist::render {template sizes} {
     return [subst -nocommands -nobackslashes $template]
 }
 
-proc maktee::netlist::write {template_path sizes output_path} {
-    set channel [open $template_path]
-    set template [::read $channel]
-    close $channel
-    set text [render $template $sizes]
+proc maktee::netlist::write {template_paths sizes output_path} {
+    set parts {}
+    foreach path $template_paths {
+        if {![file readable $path]} {
+            error "template $path is missing"
+        }
+        set channel [open $path]
+        lappend parts [render [::read $channel] $sizes]
+        close $channel
+    }
+    set text [join $parts \n]
     file mkdir [file dirname $output_path]
     set channel [open $output_path w]
     puts -nonewline $channel $text

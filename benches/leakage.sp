@@ -1,0 +1,29 @@
+track-and-hold hold-node leakage with out at analog ground and the input swept in hold
+vdd vdd 0 {vdd}
+vss vss 0 0
+vagnd agnd 0 {vdd/2}
+vclk clk 0 0
+
+* in = vdd * sweep, so the sweep runs from 0 to 1
+vsweep sweep 0 0
+bin in 0 v = v(sweep) * v(vdd)
+
+* out forced to analog ground through each ammeter
+vplain agnd plain_out 0
+vtswitch agnd tswitch_out 0
+xplain in plain_out clk agnd vdd vss th_plain
+xtswitch in tswitch_out clk agnd vdd vss th_tswitch
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+dc vsweep 0 1 0.025
+wrdata leakage.data v(in) i(vplain) i(vtswitch)
+
+* the same at ten times gmin, to read the floor that gmin leaves
+option gmin=1e-14
+dc vsweep 0 1 0.025
+wrdata leakage_gmin.data v(in) i(vplain) i(vtswitch)
+.endc
+.end

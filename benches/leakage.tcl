@@ -1,0 +1,28 @@
+lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
+package require maktee
+namespace import maktee::measure::*
+
+post {
+    set cells [expr {$argc ? $argv : {plain tswitch}}]
+    set columns [concat v-sweep v(in) [lmap cell $cells {string cat "i(v$cell)"}]]
+    set table [read_table [file join [run_directory] leakage.data] $columns]
+    set worst [leakage $table $cells]
+    foreach cell $cells {
+        print ${cell}_pa [dict get $worst $cell]
+    }
+
+    if {"tswitch" in $cells} {
+        set raised [read_table [file join [run_directory] leakage_gmin.data] $columns]
+        set floor [gmin_floor $table $raised tswitch]
+        set tswitch [dict get $worst tswitch]
+        if {!($tswitch > 0)} {
+            error "the T-switch's leakage reads $tswitch pA, so no ratio can be formed"
+        }
+        if {!($floor > 0)} {
+            error "the gmin floor under the T-switch reads $floor pA and cannot be judged"
+        }
+        print ratio [expr {[dict get $worst plain] / $tswitch}]
+        print floor_pa $floor
+        print floor_margin [expr {$tswitch / $floor}]
+    }
+}
