@@ -16,7 +16,7 @@ Each finding of the design review of the track-and-hold plan, and each case of t
      - A plain gate at the kit's minimum width needs a dummy of half that width, which has no model and no legal layout.
      - high
      - Every switch device is drawn from unit fingers of at least 0.42 um. Series gates are four fingers per type, the dummy two.
-     - tests/run.tcl, sizes tests: the hand sizes and a copy with a width under 0.42 um, and every kit transistor of the built netlist at 0.42 um or wider. Signoff's lvs compares the drawn widths.
+     - tests/run.tcl, sizes tests: the hand sizes and a copy with a width under 0.42 um, and every kit transistor of the built netlist at 0.42 um or wider. Signoff's lvs compares the drawn widths of all three cells, th_plain's one-finger dummy among them, and the droop and leakage benches run th_plain at every corner.
    * - 2
      - The switch that meets the sndr row settles far inside 1000 ns, so halving a series gate does not fail the tracking row.
      - high

@@ -1,6 +1,6 @@
 # maktee
 
-maktee sizes leakage-suppressed analog switches and signs off the blocks built from them on the SKY130 and SG13G2 open PDKs. The first block, th_tswitch, is a track-and-hold whose sampling switch is a complementary analog T-switch after Ishida et al., "Managing Subthreshold Leakage in Charge-Based Analog Circuits With Low-VTH Transistors by Analog T-Switch (AT-Switch) and Super Cut-off CMOS (SCCMOS)", Section III. Two transmission gates in series carry the input to a 1 pF MIM hold capacitor. In hold their common node is tied to analog ground by a shunt pair, so the hold-side gate sees a reverse gate-source voltage whatever the input does. A phase generator of static CMOS gates inside the block derives the gate phases from clk with break-before-make timing. The block is described in doc/th_tswitch.md.
+maktee sizes leakage-suppressed analog switches and signs off the blocks built from them on the SKY130 and SG13G2 open PDKs. The first block, th_tswitch, is a track-and-hold whose sampling switch is a complementary analog T-switch after Ishida et al., "Managing Subthreshold Leakage in Charge-Based Analog Circuits With Low-VTH Transistors by Analog T-Switch (AT-Switch) and Super Cut-off CMOS (SCCMOS)", Section III. Two transmission gates in series carry the input to a 1 pF MIM hold capacitor. In hold their common node is tied to analog ground by a shunt pair, so the hold-side gate sees a reverse gate-source voltage whatever the input does. A phase generator of static CMOS gates inside the block derives the gate phases from clk with break-before-make timing. Two cells of the same frame, th_plain (a plain transmission gate of equal conductance) and th_stack (the two series gates without the shunt), are signed off beside it for comparison. The blocks are described in doc/th_tswitch.md.
 
 ## Commands
 

@@ -40,6 +40,17 @@ The generator contains an inverter on clk, two NOR2 gates with cross-coupled fee
 
 These nets and mid are labelled in the layout, so the benches can probe them after extraction.
 
+## Comparison cells
+
+Two cells of the same ports, phase generator, capacitor and floorplan differ from th_tswitch only in the switch. Their layouts are drawn by the same script from their own netlists.
+
+| cell | switch | dummy |
+|---|---|---|
+| th_plain | one transmission gate of two unit fingers per type, in to out, on the hold-side phases | one finger per type |
+| th_stack | the input-side and hold-side gates of th_tswitch, with no shunt, so mid floats in hold | two fingers per type |
+
+th_plain has half the width of each T-switch series gate, so its on-resistance equals that of the two series gates in series (Ishida et al., Section IV). The agnd port of th_plain and th_stack connects to nothing and is drawn as a pad beside the rows, so that the three blocks have the same pins.
+
 ## Benches
 
 | bench | figures | method |
@@ -47,6 +58,12 @@ These nets and mid are labelled in the layout, so the benches can probe them aft
 | track | settle_ns, settle_up_ns, settle_down_ns | input steps VDD/4 to 3VDD/4 and back in hold; time from the clk edge that opens tracking to the last exit from the band of 0.1 % of the step around the input |
 | droop | droop_mv, input_move_mv, pedestal_mv | six copies of the block: held at VDD/4 and 3VDD/4 with the input moved to either rail t_valid after clk falls, and two with the input kept still; droop from 0.1 us to 10 us of hold, the input move's effect against the still copy at 0.1 us, and the pedestal of the still copies |
 | phases | nonoverlap_ns, hold_gap_ns, track_gap_ns, hold_delay_ns | one hold and one track edge, thresholds as above |
+| leakage | plain_pa, tswitch_pa, ratio, floor_pa, floor_margin | clk low, out of th_plain and th_tswitch held at agnd through an ammeter, input swept from VSS to VDD in steps of VDD/40; worst current magnitude over the sweep, and the sweep again at ten times gmin to read the floor |
+| stack_leakage | stack_pa | the same sweep on th_stack alone |
+| ron | plain_kohm, stack_kohm, tswitch_kohm, ratio | clk high, out held at agnd, input swept 1 mV either side of agnd; 2 mV over the change of current |
+| droop (comparison) | plain_droop_mv, stack_droop_mv | the droop bench's four rail cases on th_plain and th_stack |
+
+The stack has a bench of its own for leakage because its floating mid makes every DC point of the sweep fall back to ngspice's transient operating point, and with the stack in the same deck every point of the other two cells did so as well. The gmin floor is the largest change of the T-switch's current between gmin of 1e-15 S and 1e-14 S, divided by nine. Because it is millions of times below tswitch_pa, the leakage ratio is a reading and not a bound.
 
 Every simulation runs with gmin of 1e-15 S and reltol of 1e-5, set in signoff/th_sky130.toml. At the default reltol of 1e-3 the droop of the extracted block at tt read 0.002, 0.045 and 0.016 mV with the input moved at 2, 3 and 5 ns, which is simulator noise. With 1e-5 it read 0.013 mV with the input moved at 3 ns. The waveforms are written by ngspice and measured by the Tcl post scripts beside each deck (benches/*.tcl), which fail on a missing, short or garbled file.
 
@@ -64,7 +81,32 @@ The figures below come from `signoff run signoff/th_sky130.toml` on the extracte
 | pedestal_mv (printed) | | 1.75 | 1.67 | 1.88 | 1.42 | 1.96 |
 | hold_delay_ns (printed) | | 1.04 | 1.55 | 0.78 | 1.16 | 1.32 |
 
-The block measures 26.10 x 22.60 um (589.9 um2), against the specification's stretch goal of 800 um2. The settling_target row is 1.25 times the worst settling above. With the hold-side gate at half width (the half_series_width fault) the block settles in 122.5 ns at ss and fails it, while the tracking row's 1000 ns cannot catch that fault.
+| leakage_ratio, ratio | at least 20 | 2610 | 222 | 21995 | 58.7 | 52221 |
+| leakage_floor, floor_margin | at least 10 | 5.7e6 | 5.7e6 | 5.7e6 | 5.7e6 | 5.7e6 |
+| equal_conductance, ratio | 0.9 to 1.1 | 1.0004 | 1.0008 | 1.0001 | 1.0004 | 1.0005 |
+
+The comparison figures come from the same run.
+
+| figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| tswitch_pa | 3.31 | 3.31 | 3.31 | 3.31 | 3.31 |
+| plain_pa | 8650 | 736 | 72893 | 194 | 173064 |
+| stack_pa | 4312 | 368 | 38564 | 116 | 109651 |
+| droop_mv of th_tswitch | 0.013 | 0.020 | 0.020 | 0.023 | 0.066 |
+| plain_droop_mv | 104 | 8.07 | 791 | 2.39 | 1176 |
+| stack_droop_mv | 37.8 | 1.74 | 416 | 0.60 | 969 |
+| plain_kohm | 4.09 | 13.41 | 2.10 | 4.42 | 10.04 |
+| tswitch_kohm | 4.09 | 13.42 | 2.10 | 4.42 | 10.04 |
+
+The T-switch's 3.31 pA is the reverse current of the drain junctions on out, which the models set by process-independent parameters, so it is the same at every corner at 85 C. The plain gate leaks most with the input at a rail, where its low-threshold pmos sees no gate-source voltage. The droop of th_plain and th_stack is far past the linear range at ff and fs, where the held value runs towards the rail within the hold time.
+
+| block | width x height | area |
+|---|---|---|
+| th_tswitch | 26.10 x 22.60 um | 589.9 um2 |
+| th_plain | 27.45 x 22.60 um | 620.4 um2 |
+| th_stack | 27.45 x 22.60 um | 620.4 um2 |
+
+th_tswitch meets the specification's stretch goal of 800 um2. The pad for the unused agnd port makes th_plain and th_stack larger than th_tswitch. The settling_target row is 1.25 times the worst settling above. With the hold-side gate at half width (the half_series_width fault) the block settles in 122.5 ns at ss and fails it, while the tracking row's 1000 ns cannot catch that fault.
 
 ## Crossings
 
