@@ -7,10 +7,8 @@ post {
     set columns [concat v-sweep v(in) [lmap cell $cells {string cat "i(v$cell)"}]]
     set table [read_table [file join [run_directory] leakage.data] $columns]
     set worst [leakage $table $cells]
-    foreach cell $cells {
-        print ${cell}_pa [dict get $worst $cell]
-    }
 
+    # both sweeps are read and judged before the first figure, so a refused run prints none
     if {"tswitch" in $cells} {
         set raised [read_table [file join [run_directory] leakage_gmin.data] $columns]
         set floor [gmin_floor $table $raised tswitch]
@@ -21,6 +19,12 @@ post {
         if {!($floor > 0)} {
             error "the gmin floor under the T-switch reads $floor pA and cannot be judged"
         }
+    }
+
+    foreach cell $cells {
+        print ${cell}_pa [dict get $worst $cell]
+    }
+    if {"tswitch" in $cells} {
         print ratio [expr {[dict get $worst plain] / $tswitch}]
         print floor_pa $floor
         print floor_margin [expr {$tswitch / $floor}]
