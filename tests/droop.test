@@ -4,6 +4,15 @@ proc leak_everywhere {current} {
     return [dict create leak_low_vss $current leak_low_vdd $current leak_high_vss $current leak_high_vdd $current]
 }
 
+# th_plain and th_stack take the same four cases under their own prefix
+proc leak_by_case {cell currents} {
+    set parameters [dict create]
+    foreach name {low_vss low_vdd high_vss high_vdd} current $currents {
+        dict set parameters ${cell}_leak_$name $current
+    }
+    return $parameters
+}
+
 test droop.leak_50pA {
     set figures [bench_figures droop hold_leak [leak_everywhere 50p]]
     foreach name {low_vss low_vdd high_vss high_vdd} {
@@ -70,7 +79,37 @@ test droop.input_move_over_limit {
 
 test droop.ideal_switch {
     set figures [bench_figures droop hold_leak [leak_everywhere 0]]
-    foreach name {droop_mv input_move_mv pedestal_mv} {
+    foreach name {droop_mv plain_droop_mv stack_droop_mv input_move_mv pedestal_mv} {
         check_within $name [figure $figures $name] 0 1e-3
+    }
+}
+
+# each cell's worst is picked from its own four cases
+test droop.plain_worst_first_stack_worst_last {
+    set figures [bench_figures droop hold_leak [dict merge [leak_everywhere 10p] \
+        [leak_by_case plain {-80p 60p 40p 20p}] [leak_by_case stack {-20p -40p -60p 70p}]]]
+    check_near droop_mv [figure $figures droop_mv] 0.099
+    check_near plain_droop_mv [figure $figures plain_droop_mv] 0.792
+    check_near stack_droop_mv [figure $figures stack_droop_mv] 0.693
+}
+
+test droop.plain_worst_last_stack_worst_first {
+    set figures [bench_figures droop hold_leak [dict merge [leak_everywhere 0] \
+        [leak_by_case plain {-20p -40p -60p 70p}] [leak_by_case stack {-80p 60p 40p 20p}]]]
+    check_within droop_mv [figure $figures droop_mv] 0 1e-3
+    check_near plain_droop_mv [figure $figures plain_droop_mv] 0.693
+    check_near stack_droop_mv [figure $figures stack_droop_mv] 0.792
+}
+
+# one case of one cell at a time, so that a column read for the wrong cell or case shows
+test droop.plain_and_stack_cases_apart {
+    foreach cell {plain stack} other {stack plain} {
+        foreach index {0 1 2 3} {
+            set currents [lreplace {0 0 0 0} $index $index -90p]
+            set figures [bench_figures droop hold_leak [dict merge [leak_everywhere 0] [leak_by_case $cell $currents]]]
+            check_near ${cell}_droop_mv [figure $figures ${cell}_droop_mv] 0.891
+            check_within ${other}_droop_mv [figure $figures ${other}_droop_mv] 0 1e-3
+            check_within droop_mv [figure $figures droop_mv] 0 1e-3
+        }
     }
 }

@@ -10,6 +10,8 @@ set hand_figures {
         droop_high_vss_mv -0.7
         droop_high_vdd_mv 0.2
         droop_mv 0.7
+        plain_droop_mv 0.9
+        stack_droop_mv 0.6
         input_move_mv 0.3
         pedestal_mv -0.2
     }
@@ -18,6 +20,40 @@ set hand_figures {
         track_gap_ns 3.2
         nonoverlap_ns 2.2
         hold_delay_ns 1.85
+    }
+    leakage {
+        plain_pa 240
+        tswitch_pa 4
+        ratio 60
+        floor_pa 0.05
+        floor_margin 80
+    }
+    stack_leakage {
+        stack_pa 0.6
+    }
+    ron {
+        plain_kohm 4
+        stack_kohm 8
+        tswitch_kohm 4.1666667
+        ratio 1.0416667
+    }
+}
+
+# the files each post reads, each with the hand table in tests/cases it is copied from
+set bench_files {
+    track {track.data track.data}
+    droop {droop.data droop.data}
+    phases {phases.data phases.data}
+    leakage {leakage.data leakage.data leakage_gmin.data leakage_gmin.data}
+    stack_leakage {leakage.data stack_leakage.data}
+    ron {ron.data ron.data}
+}
+
+proc copy_hand_tables {bench folder {except ""}} {
+    foreach {name source} [dict get $::bench_files $bench] {
+        if {$name ne $except} {
+            file copy [file join $::root tests cases $source] [file join $folder $name]
+        }
     }
 }
 
@@ -73,6 +109,19 @@ proc garble {text kind cut_time} {
             set level [lindex $body 0 1]
             set body [lmap row $body {lreplace $row 1 1 $level}]
         }
+        sweep_backwards {
+            set early [lindex $body end-1 0]
+            lset body end-1 0 [lindex $body end 0]
+            lset body end 0 $early
+        }
+        fewer_points {
+            set body [lrange $body 0 end-1]
+        }
+        other_points {
+            set low [lindex $body 1 0]
+            set high [lindex $body 2 0]
+            lset body 1 0 [expr {($low + $high) / 2.0}]
+        }
         default {
             error "no garbling called $kind"
         }
@@ -92,6 +141,22 @@ set reasons {
     clock_still "*clock never switches*"
 }
 
+set sweep_reasons {
+    empty "*too few*"
+    too_few_lines "*too few*"
+    short_row "*fields where the header has*"
+    non_numeric "*'abc' is not a number*"
+    nan_field "*'nan' is not a number*"
+    missing_column "*has no column*"
+    sweep_backwards "*v-sweep runs backwards*"
+}
+
+# the leakage post subtracts its two sweeps point by point
+set pair_reasons {
+    fewer_points "*same points*"
+    other_points "*same points*"
+}
+
 proc check_refused {post {reason *}} {
     if {[dict get $post status] == 0} {
         error "post exited with status 0"
@@ -108,10 +173,10 @@ proc check_refused {post {reason *}} {
     }
 }
 
-foreach bench {track droop phases} {
+foreach bench [dict keys $bench_files] {
     test post.$bench.hand_table [list apply {{bench figures} {
         set folder [test_folder]
-        file copy [file join $::root tests cases $bench.data] $folder
+        copy_hand_tables $bench $folder
         set post [run_post $bench $folder]
         check_equal "status" [dict get $post status] 0
         dict for {name expected} $figures {
@@ -119,15 +184,17 @@ foreach bench {track droop phases} {
         }
     }} $bench [dict get $hand_figures $bench]]
 
-    test post.$bench.missing_file [list apply {{bench} {
-        check_refused [run_post $bench [test_folder]] "*is missing*"
-    }} $bench]
-
     test post.$bench.no_signoff_dir [list apply {{bench} {
         set folder [test_folder]
-        file copy [file join $::root tests cases $bench.data] $folder
-        set post [run_command $::root [file join $folder post] [list tclsh [file join $::root benches $bench.tcl]]]
+        copy_hand_tables $bench $folder
+        set post [run_command $::root [file join $folder post] [post_command $bench]]
         check_refused $post "*SIGNOFF_DIR*"
+    }} $bench]
+}
+
+foreach bench {track droop phases} {
+    test post.$bench.missing_file [list apply {{bench} {
+        check_refused [run_post $bench [test_folder]] "*is missing*"
     }} $bench]
 
     dict for {kind reason} $reasons {
@@ -137,5 +204,35 @@ foreach bench {track droop phases} {
             write_text [file join $folder $bench.data] [garble $text $kind $cut_time]
             check_refused [run_post $bench $folder] $reason
         }} $bench $kind [dict get $cut_times $bench] $reason]
+    }
+}
+
+# one table garbled and the others intact
+foreach bench {leakage stack_leakage ron} {
+    foreach {name source} [dict get $bench_files $bench] {
+        set prefix post.$bench
+        if {$name eq "leakage_gmin.data"} {
+            append prefix .gmin
+        }
+        set garblings $sweep_reasons
+        if {$bench eq "leakage"} {
+            set garblings [dict merge $garblings $pair_reasons]
+        }
+
+        test $prefix.missing_file [list apply {{bench name} {
+            set folder [test_folder]
+            copy_hand_tables $bench $folder $name
+            check_refused [run_post $bench $folder] "*/$name is missing*"
+        }} $bench $name]
+
+        dict for {kind reason} $garblings {
+            test $prefix.$kind [list apply {{bench name source kind reason} {
+                set folder [test_folder]
+                copy_hand_tables $bench $folder $name
+                set text [read_text [file join $::root tests cases $source]]
+                write_text [file join $folder $name] [garble $text $kind {}]
+                check_refused [run_post $bench $folder] $reason
+            }} $bench $name $source $kind $reason]
+        }
     }
 }

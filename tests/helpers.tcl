@@ -41,12 +41,19 @@ proc run_command {where log command} {
     return [dict create status $status stdout [read_text $log.out] stderr [read_text $log.err]]
 }
 
+# benches that share another bench's post script, as in the sign-off configuration
+set shared_posts {stack_leakage {leakage stack}}
+
+proc post_command {bench} {
+    set command [expr {[dict exists $::shared_posts $bench] ? [dict get $::shared_posts $bench] : $bench}]
+    return [concat tclsh [file join $::root benches [lindex $command 0].tcl] [lrange $command 1 end]]
+}
+
 proc run_post {bench folder} {
     set folder [file normalize $folder]
     set ::env(SIGNOFF_DIR) $folder
     try {
-        set post [run_command $::root [file join $folder post] \
-            [list tclsh [file join $::root benches $bench.tcl]]]
+        set post [run_command $::root [file join $folder post] [post_command $bench]]
     } finally {
         unset ::env(SIGNOFF_DIR)
     }
@@ -66,21 +73,13 @@ proc figure_lines {text} {
 
 # bench runs on a stand-in
 
-proc simulate {bench case {parameters {}}} {
-    set folder [test_folder]
-
-    set cells ""
-    dict for {key value} $parameters {
-        append cells ".param $key=$value\n"
-    }
-    append cells [read_text [file join $::root tests cases $case.spice]]
+proc run_deck {bench folder title cells {init {{set num_threads=1}}}} {
     write_text [file join $folder cells.spice] $cells
-
     set deck [split [read_text [file join $::root benches $bench.sp]] \n]
-    set header [list "* $bench bench on the $case stand-in" \
+    set header [list "* $bench bench on $title" \
         ".param vdd=1.8" ".temp 85" ".option gmin=1e-15" ".include cells.spice"]
     write_text [file join $folder run.sp] [join [concat $header [lrange $deck 1 end]] \n]
-    write_text [file join $folder .spiceinit] "set num_threads=1\n"
+    write_text [file join $folder .spiceinit] [join $init \n]\n
 
     set result [dict create folder $folder stage done figures {} stdout ""]
     set run [run_command $folder [file join $folder run] {ngspice -b run.sp}]
@@ -104,6 +103,15 @@ proc simulate {bench case {parameters {}}} {
     }
     dict set result figures [dict get $post figures]
     return $result
+}
+
+# the test's parameters go after the stand-in because the last .param wins over its defaults
+proc simulate {bench case {parameters {}}} {
+    set cells [string trimright [read_text [file join $::root tests cases $case.spice]]]\n
+    dict for {key value} $parameters {
+        append cells ".param $key=$value\n"
+    }
+    return [run_deck $bench [test_folder] "the $case stand-in" $cells]
 }
 
 proc bench_figures {bench case {parameters {}}} {
@@ -161,6 +169,24 @@ proc check_numbers {label values expected {margin 1e-12}} {
 proc check_equal {label value expected} {
     if {$value ne $expected} {
         error "$label is '$value' where '$expected' is expected"
+    }
+}
+
+proc check_post_failed {result {reason *}} {
+    if {[dict get $result stage] ne "post"} {
+        error "the run ended at stage [dict get $result stage], not with a failed post script"
+    }
+    if {![string match $reason [dict get $result message]]} {
+        error "post failed for another reason: [dict get $result message]"
+    }
+}
+
+proc check_unprinted {result names} {
+    set printed [figure_lines [dict get $result stdout]]
+    foreach name $names {
+        if {[dict exists $printed $name]} {
+            error "$name = [dict get $printed $name] was printed"
+        }
     }
 }
 

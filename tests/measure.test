@@ -73,3 +73,43 @@ test measure.read_table.columns {
     check_equal "v(b)" [dict get $table v(b)] {2 4 6}
     check_equal "columns kept" [lsort [dict keys $table]] {time v(b)}
 }
+
+test measure.read_table.sweep_order {
+    set folder [test_folder]
+    set path [file join $folder sweep.data]
+    write_text $path " v-sweep v(in) i(vplain)\n 0 0 1\n 0.5 0.9 2\n 0.25 0.45 3\n"
+    check_error [list maktee::measure::read_table $path {v-sweep i(vplain)}] "*line 4: v-sweep runs backwards*"
+}
+
+test measure.largest_magnitude.signs {
+    check_equal "-3 then 2" [maktee::measure::largest_magnitude {-3 2}] 3
+    check_equal "2 then -3" [maktee::measure::largest_magnitude {2 -3}] 3
+    check_equal "largest in the middle" [maktee::measure::largest_magnitude {0.1 -0.2 0.05}] 0.2
+}
+
+test measure.gmin_floor.largest_shift {
+    set table {v-sweep {0 0.5 1} i(vtswitch) {1e-12 2e-12 -3e-12}}
+    set raised {v-sweep {0 0.5 1} i(vtswitch) {1.09e-12 1.1e-12 -3.18e-12}}
+    check_near "floor" [maktee::measure::gmin_floor $table $raised tswitch] 0.1 1e-9
+}
+
+test measure.gmin_floor.other_points {
+    set table {v-sweep {0 0.5 1} i(vtswitch) {1e-12 2e-12 3e-12}}
+    set raised {v-sweep {0 0.6 1} i(vtswitch) {1e-12 2e-12 3e-12}}
+    check_error [list maktee::measure::gmin_floor $table $raised tswitch] "*same points*"
+}
+
+test measure.on_resistance.either_sign {
+    set sweep {-1e-3 0 1e-3}
+    check_near "falling current" [maktee::measure::on_resistance \
+        [dict create v-sweep $sweep i(vplain) {2e-7 0 -2e-7}] plain] 5000 1e-9
+    check_near "rising current" [maktee::measure::on_resistance \
+        [dict create v-sweep $sweep i(vplain) {-2e-7 0 2e-7}] plain] 5000 1e-9
+}
+
+test measure.on_resistance.refusals {
+    check_error {maktee::measure::on_resistance {v-sweep {-1e-3 0 1e-3} i(vplain) {0 0 0}} plain} \
+        "*plain*not conducting*"
+    check_error {maktee::measure::on_resistance {v-sweep {1e-3 0 1e-3} i(vplain) {1e-7 0 -1e-7}} plain} \
+        "*does not rise*"
+}
