@@ -8,6 +8,8 @@ post {
     set table [read_table [file join [run_directory] ron.data] $columns]
     foreach cell $cells {
         set resistance($cell) [on_resistance $table $cell]
+    }
+    foreach cell $cells {
         print ${cell}_kohm [expr {$resistance($cell) / 1e3}]
     }
     print ratio [expr {$resistance(tswitch) / $resistance(plain)}]

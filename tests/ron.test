@@ -23,7 +23,7 @@ test ron.ratio_just_over_range {
 test ron.open_tswitch {
     set result [simulate ron switch_open]
     check_post_failed $result "*tswitch*not conducting*"
-    check_unprinted $result {tswitch_kohm ratio}
+    check_unprinted $result {plain_kohm stack_kohm tswitch_kohm ratio}
 }
 
 # hand check on the kit
