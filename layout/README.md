@@ -1,12 +1,13 @@
 # Layout
 
-The layout of th_tswitch is drawn by Magic from the built netlist, so a change to cells/th_tswitch.spice or to the sizes reaches the GDS through `make netlist layout` with no edit here. `make layout` runs layout/th_tswitch.tcl in batch Magic with three variables in the environment:
+Every block (th_tswitch, th_plain, th_stack) is drawn by Magic from its built netlist, so a change to a schematic template or to the sizes reaches the GDS through `make netlist layout` with no edit here. `make layout` runs layout/block.tcl in batch Magic once for each block, with four variables in the environment:
 
 | variable | value |
 | --- | --- |
+| CELL | the block's name, which also picks the nets that get probe labels |
 | SIZES | build/KIT/sizes.tcl, whose `kit` entry selects layout/KIT.tcl |
-| NETLIST | build/KIT/spice/th_tswitch.spice |
-| GDS | build/KIT/gds/th_tswitch.gds, the only output |
+| NETLIST | build/KIT/spice/CELL.spice |
+| GDS | build/KIT/gds/CELL.gds, the only output |
 
 ## Floorplan
 
@@ -16,7 +17,7 @@ Every gate and every drain or source that is not on its row's supply gets a meta
 
 Nets that join slices, rails of one supply, and nets with no common column climb a spine of metal2 lines left of the rows. The capacitor lies over all slices with its bottom plate on metal3, and the spare strip of that plate sits over the bottom-plate net's spine line, where via2 joins them. The top plate leaves on metal4 beyond the far edge of the plate and drops through a via stack to its own track.
 
-Ports are labelled on metal in netlist order, and the nets that the testbenches probe get plain labels.
+Ports are labelled on metal in netlist order, and the nets that the testbenches probe get plain labels. A port that no device uses (agnd of th_plain and th_stack) is drawn as a metal2 pad left of the spine, so that every block has the same pins.
 
 ## Kit file
 
