@@ -185,7 +185,7 @@ proc layout::centred {role x y width height} {
         [expr {$x + $half_width}] [expr {$y + $half_height}]
 }
 
-# Via1 with its metal1 stretched along x and its metal2 along y, which is how
+# via1 with its metal1 stretched along x and its metal2 along y, which is how
 # every via here meets its wires.
 proc layout::via1 {x y} {
     set size [kit::rule via1]
@@ -228,7 +228,7 @@ proc layout::terminal_orders {device} {
     return [list [list $drain $source] [list $source $drain]]
 }
 
-# Pair the nmos and pmos of each instance in netlist order, and turn each
+# pair the nmos and pmos of each instance in netlist order, and turn each
 # pair so that equal nets share a column.
 proc layout::make_slots {devices} {
     set groups {}
@@ -406,13 +406,13 @@ proc layout::lookup {dictionary args} {
     return {}
 }
 
-# Rails alternate between the nmos and the pmos supply, since every other
+# rails alternate between the nmos and the pmos supply, since every other
 # slice is drawn upside down.
 proc layout::rail_net {rail rails} {
     return [dict get $rails [expr {$rail % 2 ? "pmos" : "nmos"}]]
 }
 
-# Columns that each net reaches from the nmos row (band 0) and the pmos row
+# columns that each net reaches from the nmos row (band 0) and the pmos row
 # (band 1). Terminals on the row's own supply go to the rail instead.
 proc layout::slice_terminals {slice rails} {
     set terminals {}
@@ -441,8 +441,8 @@ proc layout::slice_terminals {slice rails} {
     return [list $terminals $points]
 }
 
-# The band that each net needs a track in: 0, 1, both, either or none.
-# A column that a net holds in both rows is a bridge, one wire through both bands.
+# the band that each net needs a track in: 0, 1, both, either or none.
+# a column that a net holds in both rows is a bridge, one wire through both bands.
 proc layout::track_needs {points} {
     set needs [dict create]
     set nets [unique [concat [dict keys [dict get $points 0]] [dict keys [dict get $points 1]]]]
@@ -632,7 +632,7 @@ proc layout::make_slices {slots length} {
     return $slices
 }
 
-# Nets that join slices, rows with no common column, or rails of one supply
+# nets that join slices, rows with no common column, or rails of one supply
 # climb the spine. The bottom plate's line comes last, under the plate's edge.
 proc layout::plan_spine {} {
     variable floor
@@ -680,7 +680,7 @@ proc layout::plan_spine {} {
     dict set floor left [expr {$x + $pitch - [kit::rule plate_via_pad] / 2 - [kit::rule pad_space]}]
 }
 
-# The plate's spare strip goes over the bottom plate's spine line.
+# the plate's spare strip goes over the bottom plate's spine line.
 proc layout::plan_capacitor {} {
     variable floor
     set cap [dict get $floor cap]

@@ -8,7 +8,7 @@ namespace eval kit {
         nwell nwell
     }
 
-    # Rules in nm, as Magic's contact types draw them. The deck measures the
+    # rules in nm, as Magic's contact types draw them. The deck measures the
     # metal3 clearance of the bottom plate from the dielectric grown by 0.14 um,
     # hence 1.34 um for plate_space.
     variable rules {
@@ -47,7 +47,7 @@ proc kit::classify {model} {
     return ""
 }
 
-# The generators assume internal units, and the rest of the build works in microns.
+# the generators assume internal units, and the rest of the build works in microns.
 proc kit::generate {device args} {
     units internal
     set name [magic::gencell_makecell sky130::$device {*}$args]
@@ -73,7 +73,7 @@ proc kit::selected_box {cell layers x1 y1 x2 y2} {
     return $result
 }
 
-# A transistor with its gate contact on one side only ("top" or "bottom"),
+# a transistor with its gate contact on one side only ("top" or "bottom"),
 # with the contact geometry that routing needs, in nm from the cell origin.
 proc kit::transistor {model w l side} {
     variable cells
