@@ -1,0 +1,475 @@
+namespace eval maktee::char {
+    variable loaded [dict create]
+
+    variable kits {
+        sky130 {
+            limits signoff/th_sky130.limits.toml
+            library sky130A/libs.tech/combined/sky130.lib.spice
+            section {$process}
+            spiceinit {}
+            options {{set ngbehavior=hsa} {set ng_nomodcheck}}
+            environment {}
+            unit ""
+            width 0.84
+            devices {
+                nfet_01v8_lvt {model sky130_fd_pr__nfet_01v8_lvt polarity n lengths {0.15 0.3 0.5}}
+                pfet_01v8_lvt {model sky130_fd_pr__pfet_01v8_lvt polarity p lengths {0.35 0.5 1.0}}
+            }
+            decks {off_current on_resistance large_signal channel_charge}
+        }
+        sg13g2 {
+            limits signoff/th_sg13g2.limits.toml
+            library ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib
+            section {mos_$process}
+            spiceinit ihp-sg13g2/libs.tech/ngspice/.spiceinit
+            options {}
+            environment {PDK ihp-sg13g2}
+            unit u
+            width 0.3
+            devices {
+                sg13_lv_nmos {model sg13_lv_nmos polarity n lengths {0.13 0.2 0.5}}
+                sg13_lv_pmos {model sg13_lv_pmos polarity p lengths {0.13 0.2 0.5}}
+            }
+            decks {off_current on_resistance large_signal channel_charge gate_current}
+        }
+    }
+
+    # tables each deck writes, with their axes and units
+    variable decks {
+        off_current {off_current junction}
+        on_resistance {on_resistance}
+        large_signal {large_signal}
+        channel_charge {channel_charge overlap released_charge}
+        gate_current {gate_current}
+    }
+    variable tables {
+        off_current {axes {vgs vds} unit A/um}
+        junction {axes {v} unit A/um}
+        on_resistance {axes {vin} unit ohm*um}
+        large_signal {axes {vs vds} unit A/um}
+        channel_charge {axes {vin} unit C/um2}
+        overlap {axes {vin} unit F/um}
+        released_charge {axes {vin} unit C/um2}
+        gate_current {axes {vg vs vd} unit A/um}
+    }
+}
+
+# kits and corners
+
+proc maktee::char::kit {name} {
+    variable kits
+    if {![dict exists $kits $name]} {
+        error "no characterisation kit $name, the kits are [join [dict keys $kits] {, }]"
+    }
+    return [dict get $kits $name]
+}
+
+proc maktee::char::pdk_root {} {
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+        return $::env(PDK_ROOT)
+    }
+    return /opt/pdk
+}
+
+# only the [[corner]] entries of the limits file are read
+proc maktee::char::limits_corners {path} {
+    if {![file readable $path]} {
+        error "limits file $path is missing"
+    }
+    set channel [open $path]
+    set lines [split [::read $channel] \n]
+    close $channel
+
+    set corners {}
+    set current {}
+    set inside 0
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string match #* $line]} {
+            continue
+        }
+        if {[string match {\[*} $line]} {
+            if {$inside} {
+                lappend corners $current
+            }
+            set inside [expr {$line eq {[[corner]]}}]
+            set current {}
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {![regexp {^(\w+)\s*=\s*(.*?)\s*(#.*)?$} $line -> key value]} {
+            error "limits file $path, line $number: cannot read '$line'"
+        }
+        if {[regexp {^"(.*)"$} $value -> text]} {
+            set value $text
+        } elseif {![string is double -strict $value]} {
+            error "limits file $path, line $number: $key = $value is neither a string nor a number"
+        }
+        dict set current $key $value
+    }
+    if {$inside} {
+        lappend corners $current
+    }
+
+    set result {}
+    foreach corner $corners {
+        foreach key {name process vdd temp} {
+            if {![dict exists $corner $key]} {
+                error "limits file $path has a corner without $key"
+            }
+        }
+        dict set result [dict get $corner name] [dict filter $corner key process vdd temp]
+    }
+    if {[dict size $result] == 0} {
+        error "limits file $path has no \[\[corner\]\] entries"
+    }
+    return $result
+}
+
+# every corner of the limits file, then tt at its own supply and 27 C
+proc maktee::char::corners {name} {
+    variable ::maktee::root
+    set limits [file join $root [dict get [kit $name] limits]]
+    set corners [limits_corners $limits]
+    if {![dict exists $corners tt]} {
+        error "limits file $limits has no tt corner"
+    }
+    dict set corners tt_27 [dict create process tt vdd [dict get $corners tt vdd] temp 27]
+    return $corners
+}
+
+# run folder set-up
+
+proc maktee::char::spiceinit {name} {
+    set kit [kit $name]
+    set text ""
+    if {[dict get $kit spiceinit] ne ""} {
+        set path [file join [pdk_root] [dict get $kit spiceinit]]
+        if {![file readable $path]} {
+            error "kit $name: $path is missing"
+        }
+        set channel [open $path]
+        set text [string trimright [::read $channel]]\n
+        close $channel
+    }
+    foreach option [dict get $kit options] {
+        append text "$option\n"
+    }
+    append text "set num_threads=1\n"
+    return $text
+}
+
+proc maktee::char::setup {name corner_name} {
+    set kit [kit $name]
+    set corners [corners $name]
+    if {![dict exists $corners $corner_name]} {
+        error "kit $name has no corner $corner_name"
+    }
+    set corner [dict get $corners $corner_name]
+    set library [file join [pdk_root] [dict get $kit library]]
+    if {![file readable $library]} {
+        error "kit $name: model library $library is missing"
+    }
+    set process [dict get $corner process]
+    set section [subst -nocommands [dict get $kit section]]
+    return [join [list \
+        ".lib $library $section" \
+        ".temp [dict get $corner temp]" \
+        ".param vdd=[dict get $corner vdd]" \
+        ".option gmin=1e-15" \
+        ""] \n]
+}
+
+proc maktee::char::instance {name device width length terminals} {
+    set kit [kit $name]
+    set unit [dict get $kit unit]
+    set model [dict get $kit devices $device model]
+    return "$terminals $model w=$width$unit l=$length$unit"
+}
+
+proc maktee::char::prepare {folder name corner_name} {
+    file mkdir $folder
+    foreach {file text} [list .spiceinit [spiceinit $name] setup.spice [setup $name $corner_name]] {
+        set channel [open [file join $folder $file] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+}
+
+proc maktee::char::environment {name} {
+    dict for {key value} [dict get [kit $name] environment] {
+        set ::env($key) $value
+    }
+    set ::env(PDK_ROOT) [pdk_root]
+}
+
+# ngspice wrdata files, one header line before each block
+proc maktee::char::read_data {path} {
+    if {![file readable $path]} {
+        error "data file $path is missing"
+    }
+    set channel [open $path]
+    set lines [split [string trim [::read $channel]] \n]
+    close $channel
+
+    set header {}
+    set rows {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![string is double -strict [lindex $line 0]]} {
+            if {$header ne "" && [lrange $line 0 end] ne $header} {
+                error "data file $path, line $number: the columns change"
+            }
+            set header [lrange $line 0 end]
+            continue
+        }
+        if {$header eq ""} {
+            error "data file $path has no header line"
+        }
+        if {[llength $line] != [llength $header]} {
+            error "data file $path, line $number: [llength $line] fields where the header has [llength $header]"
+        }
+        foreach field $line {
+            if {![string is double -strict $field] || [string match -nocase *n* $field]} {
+                error "data file $path, line $number: '$field' is not a number"
+            }
+        }
+        lappend rows $line
+    }
+    if {[llength $rows] == 0} {
+        error "data file $path holds no rows"
+    }
+    return [dict create columns $header rows $rows]
+}
+
+proc maktee::char::column {data name} {
+    set index [lsearch -exact [dict get $data columns] $name]
+    if {$index < 0} {
+        error "data has no column $name"
+    }
+    return [lmap row [dict get $data rows] {lindex $row $index}]
+}
+
+# table files
+
+proc maktee::char::load {name {path {}}} {
+    variable loaded
+    variable ::maktee::root
+    if {$path eq ""} {
+        set path [file join $root char $name.tcl]
+    }
+    if {![file readable $path]} {
+        error "no characterisation table for kit $name ($path is missing)"
+    }
+    set channel [open $path]
+    set text [::read $channel]
+    close $channel
+
+    set interpreter [interp create -safe]
+    try {
+        if {[catch {$interpreter eval $text} message]} {
+            error "characterisation table $path does not load: $message"
+        }
+        if {[catch {$interpreter eval {set char}} char]} {
+            error "characterisation table $path sets no char"
+        }
+    } finally {
+        interp delete $interpreter
+    }
+    check $char $path
+    dict set loaded $name $char
+    return $char
+}
+
+proc maktee::char::check {char path} {
+    variable tables
+    if {[catch {dict size $char}]} {
+        error "characterisation table $path: char is not a dictionary"
+    }
+    foreach key {kit width corners devices data} {
+        if {![dict exists $char $key]} {
+            error "characterisation table $path has no $key"
+        }
+    }
+    if {![string is double -strict [dict get $char width]] || [dict get $char width] <= 0} {
+        error "characterisation table $path: width '[dict get $char width]' is not a positive number"
+    }
+    dict for {table devices} [dict get $char data] {
+        if {![dict exists $tables $table]} {
+            error "characterisation table $path: unknown table $table"
+        }
+        set count [llength [dict get $tables $table axes]]
+        dict for {device corners} $devices {
+            dict for {corner lengths} $corners {
+                dict for {length entry} $lengths {
+                    set where "$table $device $corner $length"
+                    if {![string is double -strict $length] || [catch {dict get $entry axes} axes]
+                        || [catch {dict get $entry values} values]} {
+                        error "characterisation table $path: $where is garbled"
+                    }
+                    if {[llength $axes] != $count} {
+                        error "characterisation table $path: $where has [llength $axes] axes where $count are expected"
+                    }
+                    set size 1
+                    foreach axis $axes {
+                        set previous -Inf
+                        foreach point $axis {
+                            if {![string is double -strict $point] || $point <= $previous} {
+                                error "characterisation table $path: $where has an axis that is not rising numbers"
+                            }
+                            set previous $point
+                        }
+                        if {[llength $axis] < 2} {
+                            error "characterisation table $path: $where has an axis of one point"
+                        }
+                        set size [expr {$size * [llength $axis]}]
+                    }
+                    if {[llength $values] != $size} {
+                        error "characterisation table $path: $where has [llength $values] values where $size are expected"
+                    }
+                    foreach value $values {
+                        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+                            error "characterisation table $path: $where holds '$value', not a number"
+                        }
+                    }
+                }
+            }
+        }
+    }
+}
+
+proc maktee::char::table {name} {
+    variable loaded
+    if {![dict exists $loaded $name]} {
+        load $name
+    }
+    return [dict get $loaded $name]
+}
+
+# interpolation
+
+proc maktee::char::bracket {axis point label} {
+    set count [llength $axis]
+    set low [lindex $axis 0]
+    set high [lindex $axis end]
+    set slack [expr {1e-9 * max(1.0, abs($low), abs($high))}]
+    if {$point < $low - $slack || $point > $high + $slack} {
+        error "$label = $point lies outside the table, which runs from $low to $high"
+    }
+    for {set i 0} {$i < $count - 2} {incr i} {
+        if {$point < [lindex $axis [expr {$i + 1}]]} {
+            break
+        }
+    }
+    set x0 [lindex $axis $i]
+    set x1 [lindex $axis [expr {$i + 1}]]
+    set fraction [expr {double($point - $x0) / ($x1 - $x0)}]
+    return [list $i [expr {min(1.0, max(0.0, $fraction))}]]
+}
+
+proc maktee::char::grid {entry point names} {
+    set axes [dict get $entry axes]
+    set values [dict get $entry values]
+    set brackets {}
+    set strides {}
+    set stride 1
+    foreach axis [lreverse $axes] {
+        set strides [linsert $strides 0 $stride]
+        set stride [expr {$stride * [llength $axis]}]
+    }
+    foreach axis $axes coordinate $point label $names {
+        lappend brackets [bracket $axis $coordinate $label]
+    }
+
+    set total 0.0
+    set dimensions [llength $axes]
+    for {set corner 0} {$corner < (1 << $dimensions)} {incr corner} {
+        set weight 1.0
+        set index 0
+        for {set d 0} {$d < $dimensions} {incr d} {
+            lassign [lindex $brackets $d] i fraction
+            if {($corner >> $d) & 1} {
+                set weight [expr {$weight * $fraction}]
+                incr i
+            } else {
+                set weight [expr {$weight * (1.0 - $fraction)}]
+            }
+            incr index [expr {$i * [lindex $strides $d]}]
+        }
+        if {$weight != 0.0} {
+            set total [expr {$total + $weight * [lindex $values $index]}]
+        }
+    }
+    return $total
+}
+
+proc maktee::char::value {name table device corner length args} {
+    variable tables
+    set char [table $name]
+    set data [dict get $char data]
+    if {![dict exists $data $table]} {
+        error "characterisation table for $name has no table $table"
+    }
+    if {![dict exists $data $table $device]} {
+        error "characterisation table for $name has no device $device in $table"
+    }
+    if {![dict exists $data $table $device $corner]} {
+        error "characterisation table for $name has no corner $corner for $device in $table"
+    }
+    set names [dict get $tables $table axes]
+    if {[llength $args] != [llength $names]} {
+        error "$table takes [llength $names] coordinates ([join $names {, }]), not [llength $args]"
+    }
+    foreach argument $args {
+        if {![string is double -strict $argument]} {
+            error "$table coordinate '$argument' is not a number"
+        }
+    }
+
+    set entries [dict get $data $table $device $corner]
+    set keys [dict create]
+    dict for {key entry} $entries {
+        dict set keys [expr {double($key)}] $key
+    }
+    set lengths [lsort -real [dict keys $keys]]
+    if {[llength $lengths] < 1} {
+        error "characterisation table for $name has no lengths for $device at $corner in $table"
+    }
+    set label "length of $device"
+    if {[llength $lengths] == 1} {
+        if {abs($length - [lindex $lengths 0]) > 1e-9} {
+            error "$label = $length is not in the table, which holds only [lindex $lengths 0]"
+        }
+        return [grid [dict get $entries [dict get $keys [lindex $lengths 0]]] $args $names]
+    }
+    lassign [bracket $lengths $length $label] i fraction
+    set near [dict get $entries [dict get $keys [lindex $lengths $i]]]
+    set far [dict get $entries [dict get $keys [lindex $lengths [expr {$i + 1}]]]]
+    set low [grid $near $args $names]
+    if {$fraction == 0.0} {
+        return $low
+    }
+    set high [grid $far $args $names]
+    return [expr {$low + $fraction * ($high - $low)}]
+}
+
+proc maktee::char::axes {name table device corner length} {
+    set char [table $name]
+    if {![dict exists $char data $table $device $corner]} {
+        error "characterisation table for $name has no $table for $device at $corner"
+    }
+    dict for {key entry} [dict get $char data $table $device $corner] {
+        if {abs($key - $length) < 1e-9} {
+            return [dict get $entry axes]
+        }
+    }
+    error "characterisation table for $name has no length $length for $device at $corner in $table"
+}
