@@ -3,7 +3,7 @@ CELLS = th_tswitch th_plain th_stack
 BUILD = build/$(KIT)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all size netlist layout signoff test clean
+.PHONY: all size netlist layout signoff test char clean
 .DELETE_ON_ERROR:
 
 all: netlist layout
@@ -31,6 +31,13 @@ signoff: netlist layout
 
 test:
 	tclsh tests/run.tcl
+
+# device tables, committed; JOBS is the number of parallel ngspice runs
+JOBS ?= 2
+
+char:
+	tclsh bin/characterise sky130 -jobs $(JOBS)
+	tclsh bin/characterise sg13g2 -jobs $(JOBS)
 
 clean:
 	rm -rf build
