@@ -43,14 +43,38 @@ namespace eval maktee::char {
         gate_current {gate_current}
     }
     variable tables {
-        off_current {axes {vgs vds} unit A/um}
-        junction {axes {v} unit A/um}
-        on_resistance {axes {vin} unit ohm*um}
-        large_signal {axes {vs vds} unit A/um}
-        channel_charge {axes {vin} unit C/um2}
-        overlap {axes {vin} unit F/um}
-        released_charge {axes {vin} unit C/um2}
-        gate_current {axes {vg vs vd} unit A/um}
+        off_current {
+            axes {vgs vds} unit A/um
+            about {drain current with the source and body at the off rail, pmos mirrored (source-gate, source-drain, source to drain)}
+        }
+        junction {
+            axes {v} unit A/um
+            about {current of one junction, source and drain together v from the body and the gate at the source}
+        }
+        on_resistance {
+            axes {vin} unit ohm*um
+            about {resistance times width at 1 mV drain-source, source at vin, gate and body at the rails}
+        }
+        large_signal {
+            axes {vs vds} unit A/um
+            about {drain current with gate and body at the rails, source at vs, the pmos source being the upper terminal}
+        }
+        channel_charge {
+            axes {vin} unit C/um2
+            about {gate charge between the off and on rails with source and drain at vin, less the overlap charge}
+        }
+        overlap {
+            axes {vin} unit F/um
+            about {gate to source and drain capacitance with the channel deep off}
+        }
+        released_charge {
+            axes {vin} unit C/um2
+            about {charge leaving source and drain together as the gate turns off, less the overlap charge}
+        }
+        gate_current {
+            axes {vg vs vd} unit A/um
+            about {current into the gate at absolute gate, source and drain voltages, body at its rail}
+        }
     }
 }
 
