@@ -10,6 +10,7 @@ namespace eval maktee::char {
             options {{set ngbehavior=hsa} {set ng_nomodcheck}}
             environment {}
             unit ""
+            diffusion 0.29
             width 0.84
             devices {
                 nfet_01v8_lvt {model sky130_fd_pr__nfet_01v8_lvt polarity n lengths {0.15 0.3 0.5}}
@@ -25,6 +26,7 @@ namespace eval maktee::char {
             options {}
             environment {PDK ihp-sg13g2}
             unit u
+            diffusion {}
             width 0.3
             devices {
                 sg13_lv_nmos {model sg13_lv_nmos polarity n lengths {0.13 0.2 0.5}}
@@ -208,11 +210,20 @@ proc maktee::char::setup {name corner_name} {
         ""] \n]
 }
 
+# sky130 instances carry no junction area unless given one, so the diffusion length
+# customary in its schematics is put on every instance to keep junction leakage in the tables
 proc maktee::char::instance {name device width length terminals} {
     set kit [kit $name]
     set unit [dict get $kit unit]
     set model [dict get $kit devices $device model]
-    return "$terminals $model w=$width$unit l=$length$unit"
+    set line "$terminals $model w=$width$unit l=$length$unit"
+    set diffusion [dict get $kit diffusion]
+    if {$diffusion ne ""} {
+        set area [format %.6g [expr {$width * $diffusion}]]
+        set perimeter [format %.6g [expr {2 * ($width + $diffusion)}]]
+        append line " ad=$area$unit as=$area$unit pd=$perimeter$unit ps=$perimeter$unit"
+    }
+    return $line
 }
 
 proc maktee::char::prepare {folder name corner_name} {
