@@ -10,7 +10,7 @@ proc test {name body} {
 }
 
 source [file join $root tests helpers.tcl]
-foreach part {measure garbled sizes runner track droop phases leakage ron} {
+foreach part {measure garbled sizes runner track droop phases leakage ron char} {
     source [file join $root tests $part.test]
 }
 

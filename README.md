@@ -7,9 +7,9 @@ maktee sizes leakage-suppressed analog switches and signs off the blocks built f
 | command | what it does |
 |---|---|
 | `make signoff` | sizes, writes the netlists, draws the layout with Magic and runs `signoff run signoff/th_sky130.toml` |
-| `make test` | runs the tests of the netlist writer, the sizes and the bench measurements; the last line reads `N passed, N failed` |
+| `make test` | runs the tests of the netlist writer, the sizes, the bench measurements and the device tables; the last line reads `N passed, N failed` |
 
-`make size`, `make netlist` and `make layout` run the steps one at a time. Everything they write goes under build/, which is never committed. `bash .ci/run` installs the distribution packages it needs, runs the tests, builds from source and signs off.
+`make size`, `make netlist` and `make layout` run the steps one at a time. `make char` regenerates the committed device tables of char/ for both kits (char/README.md). Everything they write goes under build/, which is never committed. `bash .ci/run` installs the distribution packages it needs, runs the tests, builds from source and signs off.
 
 ## Sign-off
 
@@ -24,18 +24,19 @@ maktee sizes leakage-suppressed analog switches and signs off the blocks built f
 | Magic 8.3 | layout from Tcl scripts with the PDK's device generators, extraction |
 | Netgen | LVS, through signoff |
 | KLayout | DRC, through signoff |
-| Tcl 8.6 and tcllib | the maktee package, the netlist writer, the measurements and the tests |
+| Tcl 8.6 and tcllib | the maktee package, the netlist writer, the characterisation driver, the measurements and the tests |
 | GNU Make | the steps |
 
-The SKY130 PDK (sky130A) is expected under $PDK_ROOT.
+The SKY130 (sky130A) and IHP SG13G2 (ihp-sg13g2) PDKs are expected under $PDK_ROOT. SG13G2 is used so far only for device characterisation.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | schematic templates, one file per cell |
+| char/ | characterisation decks and the generated device tables |
 | sizing/ | hand sizes per kit, until the sizer replaces them |
-| maktee/ | the Tcl package: sizes reader, netlist writer, measurements |
+| maktee/ | the Tcl package: sizes reader, netlist writer, measurements, table reader |
 | layout/ | Magic Tcl scripts |
 | benches/ | ngspice testbenches and their Tcl post-processing |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
