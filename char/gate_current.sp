@@ -26,7 +26,7 @@ set wr_singlescale
 set wr_vecnames
 set appendwrite
 option numdgt=9
-let step = vdd/8
+let step = vdd/4
 let gate_step = vdd/2
 let level = 0
 while level < vdd + gate_step/2

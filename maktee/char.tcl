@@ -11,10 +11,9 @@ namespace eval maktee::char {
             environment {}
             unit ""
             diffusion 0.29
-            width 0.84
             devices {
-                nfet_01v8_lvt {model sky130_fd_pr__nfet_01v8_lvt polarity n lengths {0.15 0.3 0.5}}
-                pfet_01v8_lvt {model sky130_fd_pr__pfet_01v8_lvt polarity p lengths {0.35 0.5 1.0}}
+                nfet_01v8_lvt {model sky130_fd_pr__nfet_01v8_lvt polarity n widths {0.42 0.84 1.68} lengths {0.15 0.3 0.5}}
+                pfet_01v8_lvt {model sky130_fd_pr__pfet_01v8_lvt polarity p widths {0.42 0.84 1.68} lengths {0.35 0.5 1.0}}
             }
             decks {off_current on_resistance large_signal channel_charge}
         }
@@ -27,10 +26,9 @@ namespace eval maktee::char {
             environment {PDK ihp-sg13g2}
             unit u
             diffusion {}
-            width 0.3
             devices {
-                sg13_lv_nmos {model sg13_lv_nmos polarity n lengths {0.13 0.2 0.5}}
-                sg13_lv_pmos {model sg13_lv_pmos polarity p lengths {0.13 0.2 0.5}}
+                sg13_lv_nmos {model sg13_lv_nmos polarity n widths {0.15 0.3 1.0} lengths {0.13 0.2 0.5}}
+                sg13_lv_pmos {model sg13_lv_pmos polarity p widths {0.15 0.3 1.0} lengths {0.13 0.2 0.5}}
             }
             decks {off_current on_resistance large_signal channel_charge gate_current}
         }
@@ -329,13 +327,20 @@ proc maktee::char::check {char path} {
     if {[catch {dict size $char}]} {
         error "characterisation table $path: char is not a dictionary"
     }
-    foreach key {kit width corners devices data} {
+    foreach key {kit corners devices data} {
         if {![dict exists $char $key]} {
             error "characterisation table $path has no $key"
         }
     }
-    if {![string is double -strict [dict get $char width]] || [dict get $char width] <= 0} {
-        error "characterisation table $path: width '[dict get $char width]' is not a positive number"
+    dict for {device properties} [dict get $char devices] {
+        if {[catch {dict get $properties widths} widths] || [llength $widths] == 0} {
+            error "characterisation table $path: device $device has no widths"
+        }
+        foreach width $widths {
+            if {![positive $width]} {
+                error "characterisation table $path: width '$width' of $device is not a positive number"
+            }
+        }
     }
     dict for {table devices} [dict get $char data] {
         if {![dict exists $tables $table]} {
@@ -343,40 +348,55 @@ proc maktee::char::check {char path} {
         }
         set count [llength [dict get $tables $table axes]]
         dict for {device corners} $devices {
-            dict for {corner lengths} $corners {
-                dict for {length entry} $lengths {
-                    set where "$table $device $corner $length"
-                    if {![string is double -strict $length] || [catch {dict get $entry axes} axes]
-                        || [catch {dict get $entry values} values]} {
-                        error "characterisation table $path: $where is garbled"
+            dict for {corner widths} $corners {
+                dict for {width lengths} $widths {
+                    if {![positive $width]} {
+                        error "characterisation table $path: $table $device $corner has width '$width', not a positive number"
                     }
-                    if {[llength $axes] != $count} {
-                        error "characterisation table $path: $where has [llength $axes] axes where $count are expected"
-                    }
-                    set size 1
-                    foreach axis $axes {
-                        set previous -Inf
-                        foreach point $axis {
-                            if {![string is double -strict $point] || $point <= $previous} {
-                                error "characterisation table $path: $where has an axis that is not rising numbers"
-                            }
-                            set previous $point
+                    dict for {length entry} $lengths {
+                        set where "$table $device $corner $width $length"
+                        if {![string is double -strict $length]} {
+                            error "characterisation table $path: $where is garbled"
                         }
-                        if {[llength $axis] < 2} {
-                            error "characterisation table $path: $where has an axis of one point"
-                        }
-                        set size [expr {$size * [llength $axis]}]
-                    }
-                    if {[llength $values] != $size} {
-                        error "characterisation table $path: $where has [llength $values] values where $size are expected"
-                    }
-                    foreach value $values {
-                        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
-                            error "characterisation table $path: $where holds '$value', not a number"
-                        }
+                        check_entry $entry $count $where $path
                     }
                 }
             }
+        }
+    }
+}
+
+proc maktee::char::positive {text} {
+    return [expr {[string is double -strict $text] && ![string match -nocase *n* $text] && $text > 0}]
+}
+
+proc maktee::char::check_entry {entry count where path} {
+    if {[catch {dict get $entry axes} axes] || [catch {dict get $entry values} values]} {
+        error "characterisation table $path: $where is garbled"
+    }
+    if {[llength $axes] != $count} {
+        error "characterisation table $path: $where has [llength $axes] axes where $count are expected"
+    }
+    set size 1
+    foreach axis $axes {
+        set previous -Inf
+        foreach point $axis {
+            if {![string is double -strict $point] || $point <= $previous} {
+                error "characterisation table $path: $where has an axis that is not rising numbers"
+            }
+            set previous $point
+        }
+        if {[llength $axis] < 2} {
+            error "characterisation table $path: $where has an axis of one point"
+        }
+        set size [expr {$size * [llength $axis]}]
+    }
+    if {[llength $values] != $size} {
+        error "characterisation table $path: $where has [llength $values] values where $size are expected"
+    }
+    foreach value $values {
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            error "characterisation table $path: $where holds '$value', not a number"
         }
     }
 }
@@ -446,10 +466,35 @@ proc maktee::char::grid {entry point names} {
     return $total
 }
 
-proc maktee::char::value {name table device corner length args} {
-    variable tables
-    set char [table $name]
-    set data [dict get $char data]
+# table keys around a width or a length, with their weights
+proc maktee::char::neighbours {entries point label} {
+    if {![string is double -strict $point]} {
+        error "$label '$point' is not a number"
+    }
+    set keys [dict create]
+    foreach key [dict keys $entries] {
+        dict set keys [expr {double($key)}] $key
+    }
+    set sizes [lsort -real [dict keys $keys]]
+    if {[llength $sizes] == 1} {
+        if {abs($point - [lindex $sizes 0]) > 1e-9} {
+            error "$label = $point is not in the table, which holds only [lindex $sizes 0]"
+        }
+        return [list [dict get $keys [lindex $sizes 0]] 1.0]
+    }
+    lassign [bracket $sizes $point $label] i fraction
+    set result {}
+    if {$fraction != 1.0} {
+        lappend result [dict get $keys [lindex $sizes $i]] [expr {1.0 - $fraction}]
+    }
+    if {$fraction != 0.0} {
+        lappend result [dict get $keys [lindex $sizes [expr {$i + 1}]]] $fraction
+    }
+    return $result
+}
+
+proc maktee::char::entries {name table device corner} {
+    set data [dict get [table $name] data]
     if {![dict exists $data $table]} {
         error "characterisation table for $name has no table $table"
     }
@@ -459,6 +504,16 @@ proc maktee::char::value {name table device corner length args} {
     if {![dict exists $data $table $device $corner]} {
         error "characterisation table for $name has no corner $corner for $device in $table"
     }
+    set entries [dict get $data $table $device $corner]
+    if {[dict size $entries] == 0} {
+        error "characterisation table for $name has no widths for $device at $corner in $table"
+    }
+    return $entries
+}
+
+proc maktee::char::value {name table device corner width length args} {
+    variable tables
+    set entries [entries $name $table $device $corner]
     set names [dict get $tables $table axes]
     if {[llength $args] != [llength $names]} {
         error "$table takes [llength $names] coordinates ([join $names {, }]), not [llength $args]"
@@ -469,42 +524,31 @@ proc maktee::char::value {name table device corner length args} {
         }
     }
 
-    set entries [dict get $data $table $device $corner]
-    set keys [dict create]
-    dict for {key entry} $entries {
-        dict set keys [expr {double($key)}] $key
-    }
-    set lengths [lsort -real [dict keys $keys]]
-    if {[llength $lengths] < 1} {
-        error "characterisation table for $name has no lengths for $device at $corner in $table"
-    }
-    set label "length of $device"
-    if {[llength $lengths] == 1} {
-        if {abs($length - [lindex $lengths 0]) > 1e-9} {
-            error "$label = $length is not in the table, which holds only [lindex $lengths 0]"
+    set total 0.0
+    foreach {width_key width_weight} [neighbours $entries $width "width of $device"] {
+        set lengths [dict get $entries $width_key]
+        if {[dict size $lengths] == 0} {
+            error "characterisation table for $name has no lengths for $device at $corner, w = $width_key in $table"
         }
-        return [grid [dict get $entries [dict get $keys [lindex $lengths 0]]] $args $names]
+        foreach {length_key length_weight} [neighbours $lengths $length "length of $device"] {
+            set point [grid [dict get $lengths $length_key] $args $names]
+            set total [expr {$total + $width_weight * $length_weight * $point}]
+        }
     }
-    lassign [bracket $lengths $length $label] i fraction
-    set near [dict get $entries [dict get $keys [lindex $lengths $i]]]
-    set far [dict get $entries [dict get $keys [lindex $lengths [expr {$i + 1}]]]]
-    set low [grid $near $args $names]
-    if {$fraction == 0.0} {
-        return $low
-    }
-    set high [grid $far $args $names]
-    return [expr {$low + $fraction * ($high - $low)}]
+    return $total
 }
 
-proc maktee::char::axes {name table device corner length} {
-    set char [table $name]
-    if {![dict exists $char data $table $device $corner]} {
-        error "characterisation table for $name has no $table for $device at $corner"
-    }
-    dict for {key entry} [dict get $char data $table $device $corner] {
-        if {abs($key - $length) < 1e-9} {
-            return [dict get $entry axes]
+proc maktee::char::axes {name table device corner width length} {
+    set entries [entries $name $table $device $corner]
+    dict for {width_key lengths} $entries {
+        if {abs($width_key - $width) < 1e-9} {
+            dict for {length_key entry} $lengths {
+                if {abs($length_key - $length) < 1e-9} {
+                    return [dict get $entry axes]
+                }
+            }
+            error "characterisation table for $name has no length $length for $device at $corner, w = $width_key in $table"
         }
     }
-    error "characterisation table for $name has no length $length for $device at $corner in $table"
+    error "characterisation table for $name has no width $width for $device at $corner in $table"
 }

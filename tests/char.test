@@ -6,48 +6,69 @@ proc char_small {} {
 
 test char.reader_nokit {
     check_error {maktee::char::load nokit} "*kit nokit*"
-    check_error {maktee::char::value nokit on_resistance nfet tt 0.1 0.5} "*kit nokit*"
+    check_error {maktee::char::value nokit on_resistance nfet tt 1.0 0.1 0.5} "*kit nokit*"
     check_error {maktee::char::kit nokit} "*nokit*"
 }
 
 test char.reader_missing_names {
     char_small
-    check_error {maktee::char::value small gate_current nfet tt 0.1 0 0 0} "*no table gate_current*"
-    check_error {maktee::char::value small on_resistance pfet tt 0.1 0.5} "*no device pfet*"
-    check_error {maktee::char::value small on_resistance nfet ss 0.1 0.5} "*no corner ss*"
-    check_error {maktee::char::value small on_resistance nfet tt 0.1 0.5 0.5} "*coordinates*"
+    check_error {maktee::char::value small gate_current nfet tt 1.0 0.1 0 0 0} "*no table gate_current*"
+    check_error {maktee::char::value small on_resistance pfet tt 1.0 0.1 0.5} "*no device pfet*"
+    check_error {maktee::char::value small on_resistance nfet ss 1.0 0.1 0.5} "*no corner ss*"
+    check_error {maktee::char::value small on_resistance nfet tt 1.0 0.1 0.5 0.5} "*coordinates*"
 }
 
 test char.reader_length_outside {
     char_small
-    check_error {maktee::char::value small on_resistance nfet tt 0.099 0.5} "*length of nfet = 0.099*outside*"
-    check_error {maktee::char::value small on_resistance nfet tt 0.301 0.5} "*length of nfet = 0.301*outside*"
+    check_error {maktee::char::value small on_resistance nfet tt 1.0 0.099 0.5} "*length of nfet = 0.099*outside*"
+    check_error {maktee::char::value small on_resistance nfet tt 1.0 0.301 0.5} "*length of nfet = 0.301*outside*"
+}
+
+test char.reader_width_outside {
+    char_small
+    check_error {maktee::char::value small on_resistance nfet tt 0.999 0.1 0.5} "*width of nfet = 0.999*outside*1.0 to 2.0*"
+    check_error {maktee::char::value small on_resistance nfet tt 2.001 0.1 0.5} "*width of nfet = 2.001*outside*1.0 to 2.0*"
+    check_error {maktee::char::axes small on_resistance nfet tt 1.5 0.1} "*no width 1.5*"
+    check_near "on the edge" [maktee::char::value small on_resistance nfet tt 2.0 0.1 0] 300 1e-12
 }
 
 test char.reader_point_just_outside {
     char_small
-    check_error {maktee::char::value small on_resistance nfet tt 0.1 1.001} "*vin = 1.001*outside*"
-    check_error {maktee::char::value small on_resistance nfet tt 0.1 -0.001} "*vin = -0.001*outside*"
-    check_error {maktee::char::value small off_current nfet tt 0.1 0.001 0.5} "*vgs = 0.001*outside*"
-    check_error {maktee::char::value small off_current nfet tt 0.1 -0.25 1.001} "*vds = 1.001*outside*"
-    check_near "on the edge" [maktee::char::value small on_resistance nfet tt 0.1 1.0] 200 1e-12
+    check_error {maktee::char::value small on_resistance nfet tt 1.0 0.1 1.001} "*vin = 1.001*outside*"
+    check_error {maktee::char::value small on_resistance nfet tt 1.0 0.1 -0.001} "*vin = -0.001*outside*"
+    check_error {maktee::char::value small off_current nfet tt 1.0 0.1 0.001 0.5} "*vgs = 0.001*outside*"
+    check_error {maktee::char::value small off_current nfet tt 1.0 0.1 -0.25 1.001} "*vds = 1.001*outside*"
+    check_near "on the edge" [maktee::char::value small on_resistance nfet tt 1.0 0.1 1.0] 200 1e-12
 }
 
 test char.interpolation_unequal_neighbours {
     char_small
     # rising then falling neighbours along the input
-    check_near "rising" [maktee::char::value small on_resistance nfet tt 0.1 0.25] 200 1e-12
-    check_near "falling" [maktee::char::value small on_resistance nfet tt 0.1 0.75] 250 1e-12
-    check_near "falling first" [maktee::char::value small on_resistance nfet tt 0.3 0.25] 300 1e-12
-    check_near "rising second" [maktee::char::value small on_resistance nfet tt 0.3 0.75] 250 1e-12
+    check_near "rising" [maktee::char::value small on_resistance nfet tt 1.0 0.1 0.25] 200 1e-12
+    check_near "falling" [maktee::char::value small on_resistance nfet tt 1.0 0.1 0.75] 250 1e-12
+    check_near "falling first" [maktee::char::value small on_resistance nfet tt 1.0 0.3 0.25] 300 1e-12
+    check_near "rising second" [maktee::char::value small on_resistance nfet tt 1.0 0.3 0.75] 250 1e-12
 
     # between the lengths, both orders
-    check_near "length, rising" [maktee::char::value small on_resistance nfet tt 0.15 0] 200 1e-12
-    check_near "length, falling" [maktee::char::value small on_resistance nfet tt 0.15 0.5] 250 1e-12
+    check_near "length, rising" [maktee::char::value small on_resistance nfet tt 1.0 0.15 0] 200 1e-12
+    check_near "length, falling" [maktee::char::value small on_resistance nfet tt 1.0 0.15 0.5] 250 1e-12
 
     # both axes of a grid
-    check_near "grid" [maktee::char::value small off_current nfet tt 0.1 -0.25 0.25] 10.75 1e-12
-    check_near "grid, falling" [maktee::char::value small off_current nfet tt 0.1 -0.25 0.75] 14 1e-12
+    check_near "grid" [maktee::char::value small off_current nfet tt 1.0 0.1 -0.25 0.25] 10.75 1e-12
+    check_near "grid, falling" [maktee::char::value small off_current nfet tt 1.0 0.1 -0.25 0.75] 14 1e-12
+}
+
+test char.interpolation_width {
+    char_small
+    # rising then falling neighbours across the width
+    check_near "width, rising" [maktee::char::value small on_resistance nfet tt 1.25 0.1 0] 150 1e-12
+    check_near "width, falling" [maktee::char::value small on_resistance nfet tt 1.25 0.1 0.5] 250 1e-12
+    check_near "width, wide end" [maktee::char::value small on_resistance nfet tt 2.0 0.3 0.5] 300 1e-12
+
+    # width, length and input together
+    check_near "width and length" [maktee::char::value small on_resistance nfet tt 1.5 0.2 0] 400 1e-12
+    check_near "width, length and input" [maktee::char::value small on_resistance nfet tt 1.5 0.2 0.25] 300 1e-12
+    check_near "width and grid" [maktee::char::value small off_current nfet tt 1.5 0.2 -0.25 0.25] 10.75 1e-12
 }
 
 test char.reader_missing_file {
@@ -63,7 +84,8 @@ test char.reader_garbled_file {
         values [string map {{values {100 300 200}} {values {100 300}}} $text] \
         number [string map {{values {100 300 200}} {values {100 x 200}}} $text] \
         order [string map {{axes {{0 0.5 1.0}}} {axes {{0 1.0 0.5}}}} $text] \
-        width [string map {{width 1.0} {width wide}} $text] \
+        width [string map {{nfet tt 2.0 0.1} {nfet tt wide 0.1}} $text] \
+        widths [string map {{widths {1.0 2.0}} {widths {1.0 -2.0}}} $text] \
         empty "" \
     ]
     dict for {name body} $cases {
@@ -90,9 +112,11 @@ test char.committed_tables_complete {
         foreach table $tables {
             dict for {device settings} [dict get $properties devices] {
                 foreach corner [concat [char_limits_corners $kit] tt_27] {
-                    foreach length [dict get $settings lengths] {
-                        if {![dict exists $char data $table $device $corner $length]} {
-                            error "$kit table has no $table for $device at $corner, l = $length"
+                    foreach width [dict get $settings widths] {
+                        foreach length [dict get $settings lengths] {
+                            if {![dict exists $char data $table $device $corner $width $length]} {
+                                error "$kit table has no $table for $device at $corner, w = $width, l = $length"
+                            }
                         }
                     }
                 }
@@ -105,12 +129,30 @@ test char.committed_tables_complete {
     }
 }
 
+test char.committed_width_outside {
+    foreach kit {sky130 sg13g2} {
+        maktee::char::load $kit
+        dict for {device settings} [dict get [maktee::char::kit $kit] devices] {
+            set widths [dict get $settings widths]
+            set length [lindex [dict get $settings lengths] 0]
+            set level [expr {[char_vdd $kit tt] / 2}]
+            foreach width [list [expr {[lindex $widths 0] - 0.001}] [expr {[lindex $widths end] + 0.001}]] {
+                check_error [list maktee::char::value $kit on_resistance $device tt $width $length $level] \
+                    "*width of $device = $width*outside*"
+            }
+        }
+    }
+}
+
 # second simulations
 
+# the middle width and the shortest length
 proc char_device {kit polarity} {
     dict for {device properties} [dict get [maktee::char::kit $kit] devices] {
         if {[dict get $properties polarity] eq $polarity} {
-            return [list $device [lindex [dict get $properties lengths] 0]]
+            set widths [dict get $properties widths]
+            set width [lindex $widths [expr {[llength $widths] / 2}]]
+            return [list $device $width [lindex [dict get $properties lengths] 0]]
         }
     }
     error "kit $kit has no $polarity device"
@@ -136,17 +178,12 @@ proc char_vdd {kit corner} {
     return [dict get [maktee::char::corners $kit] $corner vdd]
 }
 
-proc char_width {kit} {
-    return [dict get [maktee::char::kit $kit] width]
-}
-
 # on-resistance against the time constant of a 1 pF capacitor settling 2 mV onto the input
 proc char_check_on_resistance {kit polarity} {
-    lassign [char_device $kit $polarity] device length
+    lassign [char_device $kit $polarity] device width length
     set vdd [char_vdd $kit tt]
-    set width [char_width $kit]
     set level [expr {$vdd / 2}]
-    set resistance [expr {[maktee::char::value $kit on_resistance $device tt $length $level] / $width}]
+    set resistance [expr {[maktee::char::value $kit on_resistance $device tt $width $length $level] / $width}]
     set tau [expr {$resistance * 1e-12}]
     set gate [expr {$polarity eq "n" ? $vdd : 0}]
     set body [expr {$polarity eq "n" ? 0 : $vdd}]
@@ -164,7 +201,7 @@ proc char_check_on_resistance {kit polarity} {
         error "the capacitor never settles to 1/e of its step"
     }
     set measured [expr {$crossing / 1e-12}]
-    puts "  $kit $device l=$length tt, vin $level V: table [format %.4g $resistance] ohm, RC [format %.4g $measured] ohm"
+    puts "  $kit $device w=$width l=$length tt, vin $level V: table [format %.4g $resistance] ohm, RC [format %.4g $measured] ohm"
     check_near "$kit $device on-resistance from RC" $measured $resistance 0.05
 }
 
@@ -178,10 +215,9 @@ test char.check_on_resistance_sg13g2 {
 
 # off-current against the droop of 1 pF on the drain, gate at the source
 proc char_check_off_current {kit polarity} {
-    lassign [char_device $kit $polarity] device length
+    lassign [char_device $kit $polarity] device width length
     set vdd [char_vdd $kit tt]
-    set width [char_width $kit]
-    set current [expr {[maktee::char::value $kit off_current $device tt $length 0 $vdd] * $width}]
+    set current [expr {[maktee::char::value $kit off_current $device tt $width $length 0 $vdd] * $width}]
     set window [expr {1e-12 * 0.01 * $vdd / $current}]
     if {$polarity eq "n"} {
         set bias [list "vsource s 0 0" "vgate g 0 0" "vbody b 0 0" ".ic v(out)=$vdd"]
@@ -198,8 +234,8 @@ proc char_check_off_current {kit polarity} {
     set sign [expr {$polarity eq "n" ? -1 : 1}]
     set measured [expr {$sign * 1e-12 * $step / [lindex [maktee::char::column $data time] end]}]
     set middle [expr {$vdd - abs($step) / 2}]
-    set expected [expr {[maktee::char::value $kit off_current $device tt $length 0 $middle] * $width}]
-    puts "  $kit $device l=$length tt, vgs 0: table [format %.4g $expected] A, droop [format %.4g $measured] A"
+    set expected [expr {[maktee::char::value $kit off_current $device tt $width $length 0 $middle] * $width}]
+    puts "  $kit $device w=$width l=$length tt, vgs 0: table [format %.4g $expected] A, droop [format %.4g $measured] A"
     check_near "$kit $device off-current from droop" $measured $expected 0.05
 }
 
@@ -213,9 +249,8 @@ test char.check_off_current_sg13g2 {
 
 # gate charge against the step on 1 pF holding source, drain and body, the gate turned off as in the table
 proc char_check_channel_charge {kit polarity} {
-    lassign [char_device $kit $polarity] device length
+    lassign [char_device $kit $polarity] device width length
     set vdd [char_vdd $kit tt]
-    set width [char_width $kit]
     if {$polarity eq "n"} {
         set level 0
         set ramp "pwl(0 $vdd 10n $vdd 110n 0)"
@@ -225,8 +260,8 @@ proc char_check_channel_charge {kit polarity} {
         set ramp "pwl(0 0 10n 0 110n $vdd)"
         set sign -1
     }
-    set charge [expr {[maktee::char::value $kit channel_charge $device tt $length $level] * $width * $length
-        + [maktee::char::value $kit overlap $device tt $length $level] * $width * $vdd}]
+    set charge [expr {[maktee::char::value $kit channel_charge $device tt $width $length $level] * $width * $length
+        + [maktee::char::value $kit overlap $device tt $width $length $level] * $width * $vdd}]
     set expected [expr {-$sign * $charge / 1e-12}]
     set data [char_simulate $kit tt "channel charge check" [join [list \
         "vgate g 0 $ramp" \
@@ -237,7 +272,7 @@ proc char_check_channel_charge {kit polarity} {
     set times [maktee::char::column $data time]
     set values [maktee::char::column $data v(out)]
     set measured [expr {[lindex $values end] - [maktee::measure::value_at $times $values 10e-9]}]
-    puts "  $kit $device l=$length tt, input $level V: table [format %.4g $expected] V, step [format %.4g $measured] V"
+    puts "  $kit $device w=$width l=$length tt, input $level V: table [format %.4g $expected] V, step [format %.4g $measured] V"
     check_near "$kit $device step from gate charge" $measured $expected 0.05
 }
 
@@ -252,12 +287,11 @@ test char.check_channel_charge_sg13g2 {
 # released charge against the step on 1 pF holding source and drain only, body at its rail
 test char.check_released_charge_sky130 {
     set kit sky130
-    lassign [char_device $kit n] device length
+    lassign [char_device $kit n] device width length
     set vdd [char_vdd $kit tt]
-    set width [char_width $kit]
     set level [expr {$vdd / 4}]
-    set charge [expr {[maktee::char::value $kit released_charge $device tt $length $level] * $width * $length
-        + [maktee::char::value $kit overlap $device tt $length $level] * $width * $vdd}]
+    set charge [expr {[maktee::char::value $kit released_charge $device tt $width $length $level] * $width * $length
+        + [maktee::char::value $kit overlap $device tt $width $length $level] * $width * $vdd}]
     set expected [expr {-$charge / 1e-12}]
     set data [char_simulate $kit tt "released charge check" [join [list \
         "vgate g 0 pwl(0 $vdd 10n $vdd 110n 0)" "vbody b 0 0" \
@@ -268,18 +302,17 @@ test char.check_released_charge_sky130 {
     set times [maktee::char::column $data time]
     set values [maktee::char::column $data v(out)]
     set measured [expr {[lindex $values end] - [maktee::measure::value_at $times $values 10e-9]}]
-    puts "  $kit $device l=$length tt, input $level V: table [format %.4g $expected] V, step [format %.4g $measured] V"
+    puts "  $kit $device w=$width l=$length tt, input $level V: table [format %.4g $expected] V, step [format %.4g $measured] V"
     check_near "$kit $device step from released charge" $measured $expected 0.05
 }
 
 # junction current against the droop of 1 pF on drain, source and gate, body at the rail
 test char.check_junction_sky130 {
     set kit sky130
-    lassign [char_device $kit n] device length
+    lassign [char_device $kit n] device width length
     set vdd [char_vdd $kit tt]
-    set width [char_width $kit]
     set level [expr {$vdd / 2}]
-    set current [expr {2 * [maktee::char::value $kit junction $device tt $length $level] * $width}]
+    set current [expr {2 * [maktee::char::value $kit junction $device tt $width $length $level] * $width}]
     set window [expr {1e-12 * 0.01 * $vdd / $current}]
     set data [char_simulate $kit tt "junction check" [join [list \
         "vbody b 0 0" \
@@ -290,16 +323,15 @@ test char.check_junction_sky130 {
     set values [maktee::char::column $data v(out)]
     set step [expr {[lindex $values end] - [lindex $values 0]}]
     set measured [expr {-1e-12 * $step / [lindex [maktee::char::column $data time] end]}]
-    set expected [expr {2 * [maktee::char::value $kit junction $device tt $length [expr {$level + $step / 2}]] * $width}]
-    puts "  $kit $device l=$length tt, both junctions at $level V: table [format %.4g $expected] A, droop [format %.4g $measured] A"
+    set expected [expr {2 * [maktee::char::value $kit junction $device tt $width $length [expr {$level + $step / 2}]] * $width}]
+    puts "  $kit $device w=$width l=$length tt, both junctions at $level V: table [format %.4g $expected] A, droop [format %.4g $measured] A"
     check_near "$kit $device junction current from droop" $measured $expected 0.05
 }
 
 # large-signal current against the slope of 1 pF discharging from vdd/2 away from the source
 proc char_check_large_signal {kit polarity} {
-    lassign [char_device $kit $polarity] device length
+    lassign [char_device $kit $polarity] device width length
     set vdd [char_vdd $kit tt]
-    set width [char_width $kit]
     if {$polarity eq "n"} {
         set source [expr {$vdd / 4}]
         set start [expr {$source + $vdd / 2}]
@@ -311,7 +343,7 @@ proc char_check_large_signal {kit polarity} {
         set bias [list "vsource s 0 $source" "vgate g 0 0" "vbody b 0 $vdd"]
         set sense rise
     }
-    set current [expr {[maktee::char::value $kit large_signal $device tt $length $source [expr {$vdd / 4}]] * $width}]
+    set current [expr {[maktee::char::value $kit large_signal $device tt $width $length $source [expr {$vdd / 4}]] * $width}]
     set duration [expr {1e-12 * $vdd / $current}]
     set data [char_simulate $kit tt "large-signal check" [join [concat $bias [list \
         [maktee::char::instance $kit $device $width $length {x1 out g s b}] \
@@ -327,7 +359,7 @@ proc char_check_large_signal {kit polarity} {
         error "the capacitor never passes [format %.3f $middle] V"
     }
     set measured [expr {1e-12 * 0.01 / abs($after - $before)}]
-    puts "  $kit $device l=$length tt, source $source V, vds vdd/4: table [format %.4g $current] A, slope [format %.4g $measured] A"
+    puts "  $kit $device w=$width l=$length tt, source $source V, vds vdd/4: table [format %.4g $current] A, slope [format %.4g $measured] A"
     check_near "$kit $device current from the slope" $measured $current 0.05
 }
 
@@ -342,13 +374,12 @@ test char.check_large_signal_sg13g2 {
 # gate current against the droop of 1 pF on source and drain, gate high against gate low
 test char.check_gate_current_sg13g2 {
     set kit sg13g2
-    lassign [char_device $kit n] device
+    lassign [char_device $kit n] device width
     set length 0.5
     set vdd [char_vdd $kit tt]
-    set width [char_width $kit]
     set level [expr {$vdd / 4}]
-    set expected [expr {([maktee::char::value $kit gate_current $device tt $length $vdd $level $level]
-        - [maktee::char::value $kit gate_current $device tt $length 0 $level $level]) * $width}]
+    set expected [expr {([maktee::char::value $kit gate_current $device tt $width $length $vdd $level $level]
+        - [maktee::char::value $kit gate_current $device tt $width $length 0 $level $level]) * $width}]
     set window 100e-6
     set data [char_simulate $kit tt "gate current check" [join [list \
         "vhigh high 0 $vdd" "vlow low 0 0" \
@@ -360,8 +391,37 @@ test char.check_gate_current_sg13g2 {
     set on [maktee::char::column $data v(on)]
     set off [maktee::char::column $data v(off)]
     set measured [expr {1e-12 * (([lindex $on end] - [lindex $on 0]) - ([lindex $off end] - [lindex $off 0])) / $window}]
-    puts "  $kit $device l=$length tt, held $level V: table [format %.4g $expected] A, droop [format %.4g $measured] A"
+    puts "  $kit $device w=$width l=$length tt, held $level V: table [format %.4g $expected] A, droop [format %.4g $measured] A"
     check_near "$kit $device gate current from droop" $measured $expected 0.05
+}
+
+# on-resistance between two table widths against a direct run at that width, drain 1 mV above the source
+proc char_check_width {kit polarity width} {
+    lassign [char_device $kit $polarity] device - length
+    set vdd [char_vdd $kit tt]
+    set level [expr {$vdd / 2}]
+    set expected [expr {[maktee::char::value $kit on_resistance $device tt $width $length $level] / $width}]
+    set gate [expr {$polarity eq "n" ? $vdd : 0}]
+    set body [expr {$polarity eq "n" ? 0 : $vdd}]
+    set data [char_simulate $kit tt "width interpolation check" [join [list \
+        "vin in 0 $level" "vdelta top 0 [expr {$level + 1e-3}]" "vgate g 0 $gate" "vbody b 0 $body" \
+        "vd top d 0" "vs in s 0" \
+        [maktee::char::instance $kit $device $width $length {x1 d g s b}] \
+        ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=9" \
+        "dc vin $level $level 0.1" "wrdata check.data vd#branch vs#branch" ".endc"] \n]]
+    set drain [lindex [maktee::char::column $data vd#branch] 0]
+    set source [lindex [maktee::char::column $data vs#branch] 0]
+    set measured [expr {1e-3 / (($drain - $source) / 2)}]
+    puts "  $kit $device w=$width l=$length tt, vin $level V: table [format %.4g $expected] ohm, direct [format %.4g $measured] ohm"
+    check_near "$kit $device on-resistance at w=$width" $measured $expected 0.10
+}
+
+test char.check_width_sky130 {
+    char_check_width sky130 n 1.26
+}
+
+test char.check_width_sg13g2 {
+    char_check_width sg13g2 n 0.6
 }
 
 # regeneration of one corner of one table against the committed file
@@ -376,18 +436,21 @@ proc char_drift {kit corner table} {
     set fresh [maktee::char::load fresh_$kit $output]
     set committed [maktee::char::load $kit]
     set compared 0
-    dict for {device lengths} [dict get $fresh data $table] {
-        dict for {length entry} [dict get $lengths $corner] {
-            if {![dict exists $committed data $table $device $corner $length]} {
-                error "the committed $kit table has no $table for $device at $corner, l = $length"
-            }
-            set old [dict get $committed data $table $device $corner $length]
-            if {[dict get $old axes] ne [dict get $entry axes]} {
-                error "$table for $device at $corner, l = $length: the axes have changed"
-            }
-            foreach new [dict get $entry values] value [dict get $old values] {
-                check_near "$table $device $corner l=$length" $new $value 0.01
-                incr compared
+    dict for {device corners} [dict get $fresh data $table] {
+        dict for {width lengths} [dict get $corners $corner] {
+            dict for {length entry} $lengths {
+                set where "$table for $device at $corner, w = $width, l = $length"
+                if {![dict exists $committed data $table $device $corner $width $length]} {
+                    error "the committed $kit table has no $where"
+                }
+                set old [dict get $committed data $table $device $corner $width $length]
+                if {[dict get $old axes] ne [dict get $entry axes]} {
+                    error "$where: the axes have changed"
+                }
+                foreach new [dict get $entry values] value [dict get $old values] {
+                    check_near "$table $device $corner w=$width l=$length" $new $value 0.01
+                    incr compared
+                }
             }
         }
     }
