@@ -2,15 +2,17 @@
 
 The sizer works from device tables measured with ngspice. `make char` runs bin/characterise once per kit. The driver reads the corners from the kit's limits file, writes one run folder per corner and deck under build/char/KIT/, runs the decks of this folder in parallel with one ngspice thread each, and reduces the results to char/sky130.tcl and char/sg13g2.tcl. Both files are generated, committed and byte-stable, so a rerun on an unchanged PDK leaves git clean.
 
-Every device of a kit is simulated at one reference width and stored per µm of it. All lengths of a kit share one netlist and one sweep, so a deck runs once per corner.
+Every device of a kit is simulated at three widths and three lengths, and every value is stored per µm of the width it was simulated at. All widths and lengths of a kit share one netlist and one sweep, so a deck runs once per corner. The widths and lengths are listed in the kit description in maktee/char.tcl and in the devices entries of each generated file. The full `make char` takes about 3 minutes on 2 cores.
 
-| kit | devices | lengths (µm) | reference width (µm) |
+| kit | devices | widths (µm) | lengths (µm) |
 |---|---|---|---|
-| sky130 | nfet_01v8_lvt | 0.15, 0.3, 0.5 | 0.84 |
-| sky130 | pfet_01v8_lvt | 0.35, 0.5, 1.0 | 0.84 |
-| sg13g2 | sg13_lv_nmos, sg13_lv_pmos | 0.13, 0.2, 0.5 | 0.3 |
+| sky130 | nfet_01v8_lvt | 0.42, 0.84, 1.68 | 0.15, 0.3, 0.5 |
+| sky130 | pfet_01v8_lvt | 0.42, 0.84, 1.68 | 0.35, 0.5, 1.0 |
+| sg13g2 | sg13_lv_nmos, sg13_lv_pmos | 0.15, 0.3, 1.0 | 0.13, 0.2, 0.5 |
 
-The corners are every `[[corner]]` of signoff/th_KIT.limits.toml at its own supply and 85 °C, and tt_27, which is the tt corner at 27 °C. Every run uses gmin = 1e-15 S. SKY130 instances are given drain and source areas for a 0.29 µm diffusion (ad = as = 0.29 W), because the model has no junction otherwise. SG13G2 instances take the areas the kit's subcircuit computes.
+The smallest SG13G2 width is the minimum the kit allows.
+
+The corners are every `[[corner]]` of signoff/th_KIT.limits.toml at its own supply and 85 °C, and tt_27, which is the tt corner at 27 °C. Every run uses gmin = 1e-15 S. SKY130 instances are given drain and source areas for a 0.29 µm diffusion (ad = as = 0.29 W at each width), because the model has no junction otherwise. SG13G2 instances take the areas the kit's subcircuit computes.
 
 ## Tables
 
@@ -23,7 +25,7 @@ The corners are every `[[corner]]` of signoff/th_KIT.limits.toml at its own supp
 | channel_charge | vin (0 to VDD) | C/µm² | gate charge between the off and on rails, source and drain at vin, less the overlap charge |
 | overlap | vin | F/µm | gate to source and drain, channel deep off |
 | released_charge | vin | C/µm² | charge leaving source and drain together as the gate turns off, less the overlap charge |
-| gate_current | vg (0, VDD/2, VDD), vs and vd (0 to VDD in VDD/8 steps) | A/µm | SG13G2 only, absolute voltages, body at its rail |
+| gate_current | vg (0, VDD/2, VDD), vs and vd (0 to VDD in VDD/4 steps) | A/µm | SG13G2 only, absolute voltages, body at its rail |
 
 For the pmos, off_current is mirrored (vgs is the source-gate voltage, vds the source-drain voltage, and the current flows from source to drain), and in large_signal the source is the upper terminal. Currents are positive in the conducting direction. The gate current is the current into the gate, signed. The on-resistance is taken from half the difference of drain and source current, which removes the junction current of an off device.
 
@@ -46,25 +48,40 @@ The channel charge follows its definition and so contains the gate-to-body part,
 | procedure | returns |
 |---|---|
 | `maktee::char::load KIT ?PATH?` | the table of char/KIT.tcl (or PATH), checked |
-| `maktee::char::value KIT TABLE DEVICE CORNER LENGTH COORDINATE...` | the value, linear in every axis and in length |
-| `maktee::char::axes KIT TABLE DEVICE CORNER LENGTH` | the axes of one entry |
+| `maktee::char::value KIT TABLE DEVICE CORNER WIDTH LENGTH COORDINATE...` | the value, linear in width, length and every axis |
+| `maktee::char::axes KIT TABLE DEVICE CORNER WIDTH LENGTH` | the axes of one entry |
 | `maktee::char::corners KIT` | the corners the tables are made at |
 
-A missing kit, table, device or corner, a length or coordinate outside the table, and a file that is garbled or incomplete all stop with an error that names what is missing. Nothing is extrapolated.
+Widths and lengths are in µm. A missing kit, table, device or corner, a width, length or coordinate outside the table, and a file that is garbled or incomplete all stop with an error that names what is missing, or the value and the range it falls outside. Nothing is extrapolated.
 
 ## Verification
 
-tests/char.test compares one point of each table with a second ngspice run at tt, within 5 %. The on-resistance is checked against the time constant of 1 pF, the off-current and the junction current against the droop of 1 pF, the channel charge and the released charge against the step the gate leaves on 1 pF, the large-signal current against the slope of a 1 pF discharge, and the SG13G2 gate current against the droop of 1 pF with the gate high and low. The drift tests regenerate on_resistance (SKY130) and gate_current (SG13G2) at tt into build/tests/ and compare every value with the committed file within 1 %.
+tests/char.test compares one point of each table with a second ngspice run at tt, within 5 %. These checks use the middle width of the device (0.84 µm on SKY130, 0.3 µm on SG13G2) and its shortest length, except the gate current, which is checked at a length of 0.5 µm. The on-resistance is checked against the time constant of 1 pF, the off-current and the junction current against the droop of 1 pF, the channel charge and the released charge against the step the gate leaves on 1 pF, the large-signal current against the slope of a 1 pF discharge, and the SG13G2 gate current against the droop of 1 pF with the gate high and low. The width checks read on_resistance at mid-rail and tt between two table widths (nfet_01v8_lvt at 1.26 µm, sg13_lv_nmos at 0.6 µm, both at the shortest length) and compare it with a direct ngspice run at that width, within 10 %. The drift tests regenerate on_resistance (SKY130) and gate_current (SG13G2) at tt into build/tests/ and compare every value at every width with the committed file within 1 %.
 
 ## Limitations
 
-The per-µm values depend on width, so a device far from the reference width is predicted less well. The table below gives per-µm figures at tt relative to the reference width, at the shortest length. They come from one ngspice run outside the tests and are not regenerated by make.
+The per-µm values are not linear in width, so a finger between two table widths carries an interpolation error. The first table gives the interpolated value over a simulated one at tt and the shortest length, at a width halfway between each pair of table widths. The figures come from tables generated once at those widths outside the tests and compared with the committed ones. They are not regenerated by make.
 
-| device | width (µm) | mid-rail conductance | off-current (vgs = 0, vds = VDD) |
+| device | width (µm) | mid-rail on-resistance | off-current (vgs = 0, vds = VDD) |
 |---|---|---|---|
-| nfet_01v8_lvt | 0.42, 1.68, 3.36 | 0.89, 1.11, 1.18 | 0.78, 2.27, 2.94 |
-| pfet_01v8_lvt | 0.42, 1.68, 3.36 | 0.99, 0.99, 1.00 | 1.67, 0.91, 0.77 |
-| sg13_lv_nmos | 0.15, 1.0, 2.0 | 1.97, 1.17, 1.36 | 1.47, 1.32, 1.60 |
-| sg13_lv_pmos | 0.15, 1.0, 2.0 | 1.65, 1.09, 1.09 | 0.48, 1.01, 0.93 |
+| nfet_01v8_lvt | 0.63, 1.26 | 1.03, 1.01 | 0.96, 1.05 |
+| pfet_01v8_lvt | 0.63, 1.26 | 1.02, 1.00 | 1.12, 1.05 |
+| sg13_lv_nmos | 0.2, 0.6 | 0.80, 0.99 | 1.26, 0.98 |
+| sg13_lv_pmos | 0.2, 0.6 | 0.77, 1.03 | 0.89, 0.94 |
+
+SG13G2 fingers between 0.15 and 0.3 µm are predicted worst, because the per-µm values change fastest with width there. The second table gives the largest deviation found over every length and grid point of the same comparison, with points below 0.1 % of an entry's largest value left out. The large figures occur where a device is near threshold, that is on_resistance near the rail at which the device stops conducting and off_current and large_signal at small vds.
+
+| table | sky130 | sg13g2 |
+|---|---|---|
+| off_current | 40 % | 34 % |
+| junction | 6 % | 8 % |
+| on_resistance | 16 % | 58 % |
+| large_signal | 13 % | 42 % |
+| channel_charge | 2 % | 2 % |
+| overlap | 1 % | 0.5 % |
+| released_charge | 14 % | 5 % |
+| gate_current | not made | 35 % |
+
+The gate_current grid has VDD/4 steps in source and drain voltage, so a bias between grid points is interpolated coarsely. The hold-state bias (source and drain at VDD/4) is a grid point.
 
 Currents below about 1 fA per device are set by gmin and carry no information.
