@@ -24,7 +24,7 @@ ebp bp rail 0 0 1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-let step = vdd/40
+let step = vdd/20
 let half = vdd/2
 let source_step = vdd/20
 dc vds 0 $&half $&step vsource 0 $&vdd $&source_step

@@ -1,6 +1,6 @@
 # Device characterisation
 
-The sizer works from device tables measured with ngspice. `make char` runs bin/characterise once per kit. The driver reads the corners from the kit's limits file, writes one run folder per corner and deck under build/char/KIT/, runs the decks of this folder in parallel with one ngspice thread each, and reduces the results to char/sky130.tcl and char/sg13g2.tcl. Both files are generated, committed and byte-stable, so a rerun on an unchanged PDK leaves git clean.
+The sizer works from device tables measured with ngspice. `make char` runs bin/characterise once per kit. The driver reads the corners from the kit's limits file, writes one run folder per corner and deck under build/char/KIT/, runs the decks of this folder in parallel with one ngspice thread each, and reduces the results to char/sky130.tcl and char/sg13g2.tcl. Both files are generated, committed and byte-stable, so a rerun on an unchanged PDK leaves git clean. Values are written to four significant digits, which keeps each file under 1 MB.
 
 Every device of a kit is simulated at three widths and three lengths, and every value is stored per µm of the width it was simulated at. All widths and lengths of a kit share one netlist and one sweep, so a deck runs once per corner. The widths and lengths are listed in the kit description in maktee/char.tcl and in the devices entries of each generated file. The full `make char` takes about 3 minutes on 2 cores.
 
@@ -21,7 +21,7 @@ The corners are every `[[corner]]` of signoff/th_KIT.limits.toml at its own supp
 | off_current | vgs (−VDD/2 to 0), vds (0 to VDD) | A/µm | source and body at the off rail |
 | junction | v (0 to VDD) | A/µm | one junction, drain and source together at v from the body, gate at the source |
 | on_resistance | vin (0 to VDD in 50 mV steps) | Ω·µm | source at vin, drain 1 mV above, gate and body at the rails |
-| large_signal | vs (0 to VDD), vds (0 to VDD/2) | A/µm | gate and body at the rails |
+| large_signal | vs (0 to VDD in VDD/20 steps), vds (0 to VDD/2 in VDD/20 steps) | A/µm | gate and body at the rails |
 | channel_charge | vin (0 to VDD) | C/µm² | gate charge between the off and on rails, source and drain at vin, less the overlap charge |
 | overlap | vin | F/µm | gate to source and drain, channel deep off |
 | released_charge | vin | C/µm² | charge leaving source and drain together as the gate turns off, less the overlap charge |
@@ -82,6 +82,6 @@ SG13G2 fingers between 0.15 and 0.3 µm are predicted worst, because the per-µm
 | released_charge | 14 % | 5 % |
 | gate_current | not made | 35 % |
 
-The gate_current grid has VDD/4 steps in source and drain voltage, so a bias between grid points is interpolated coarsely. The hold-state bias (source and drain at VDD/4) is a grid point.
+Both tables of this section were made while large_signal still had vds steps of VDD/40 and values had five digits. They compare grid points of equal voltage, so the coarser vds grid of the committed tables does not enter them, but a large_signal value between the present grid points carries an interpolation error in vds that was not measured. The gate_current grid has VDD/4 steps in source and drain voltage, so a bias between grid points is interpolated coarsely. The hold-state bias (source and drain at VDD/4) is a grid point.
 
 Currents below about 1 fA per device are set by gmin and carry no information.
