@@ -31,12 +31,12 @@ Each finding of the design review of the track-and-hold plan, and each case of t
      - Settling predicted from the small-signal resistance overstates the transient by about 1.5 times.
      - medium
      - Characterisation sweeps the large-signal current and the sizer integrates it.
-     - The large_signal table (char/, made by ``make char``) and its check in tests/char.test against the slope of a 1 pF discharge (4.214e-5 A from the table, 4.21e-5 A from the transient, SKY130 pfet at tt). For the SKY130 unit switch at ss, C R ln 1000 with R at the step's final value over the large-signal integral is 0.96 for the rising step and 0.84 for the falling one; with R at mid-rail it is 1.27 and 4.1. The sizer that uses the integral is open (maktee:sizer in signoff/pending).
+     - The large_signal table (char/, made by ``make char``) and its check in tests/char.test against the slope of a 1 pF discharge (4.214e-5 A from the table, 4.21e-5 A from the transient, SKY130 pfet at tt). For the SKY130 unit switch at ss, C R ln 1000 with R at the step's final value over the large-signal integral was 0.96 for the rising step and 0.84 for the falling one, and 1.27 and 4.1 with R at mid-rail. These ratios were computed once outside the tests, from the first tables, which had a single reference width. The sizer that uses the integral is open (maktee:sizer in signoff/pending).
    * - 5
      - The droop budget is 89 pA at the ff corner with the low capacitor corner, not 100 pA, and SG13G2 gate current is not counted.
      - medium
      - The droop row is read at every corner of the limits file, among them ff with the low capacitor corner (0.88 pF). The SG13G2 part waits for that block.
-     - signoff spec check, droop row at ff. The gate_current table of SG13G2 (tests/char.test checks it against the droop of 1 pF with the gate high and low) gives 3.4e-12 A/um at tt and 2.5e-11 A/um at ff into an nmos gate at VDD with source and drain at VDD/4 (L = 0.13 um, 85 C), the dummy's bias in hold. The SG13G2 block is open (th_sg13g2 in signoff/pending).
+     - signoff spec check, droop row at ff. The gate_current table of SG13G2 (tests/char.test checks it against the droop of 1 pF with the gate high and low) gives 0.24 pA at tt and 1.6 pA at ff into the gate of one 0.15/0.13 um sg13_lv_nmos at VDD with source and drain at VDD/4 (85 C), the dummy's bias in hold, and 0.52 pA and 2.4 pA out of one sg13_lv_pmos gate at 0 with source and drain at 3VDD/4. The SG13G2 block is open (th_sg13g2 in signoff/pending).
    * - 6.1
      - The input may move at the clk edge, before the hold-side gate is off, and the droop row reads only from 0.1 us on.
      - medium
