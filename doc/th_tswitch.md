@@ -69,13 +69,13 @@ Every simulation runs with gmin of 1e-15 S and reltol of 1e-5, set in signoff/th
 
 ## Results
 
-The figures below come from `signoff run signoff/th_sky130.toml` on the extracted layout (Magic extraction with wiring capacitance), at 85 C and the corners of the specification. Each is the worst of its bench at that corner.
+The figures below come from `signoff run signoff/th_sky130.toml`, as run by `bash .ci/run` on a clean clone pinned to two cores, on the extracted layout (Magic extraction with wiring capacitance), at 85 C and the corners of the specification. Each is the worst of its bench at that corner.
 
 | row | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | tracking, settle_ns | at most 1000 ns | 53.2 | 87.3 | 34.6 | 73.5 | 60.1 |
 | settling_target, settle_ns | at most 109 ns | 53.2 | 87.3 | 34.6 | 73.5 | 60.1 |
-| droop, droop_mv | at most 1 mV | 0.013 | 0.020 | 0.020 | 0.023 | 0.066 |
+| droop, droop_mv | at most 1 mV | 0.013 | 0.020 | 0.020 | 0.022 | 0.065 |
 | input_valid, input_move_mv | at most 0.25 mV | 0.039 | 0.031 | 0.050 | 0.034 | 0.061 |
 | nonoverlap, nonoverlap_ns | at least 1 ns | 5.64 | 8.82 | 3.99 | 8.02 | 6.77 |
 | pedestal_mv (printed) | | 1.75 | 1.67 | 1.88 | 1.42 | 1.96 |
@@ -92,7 +92,7 @@ The comparison figures come from the same run.
 | tswitch_pa | 3.31 | 3.31 | 3.31 | 3.31 | 3.31 |
 | plain_pa | 8650 | 736 | 72893 | 194 | 173064 |
 | stack_pa | 4312 | 368 | 38564 | 116 | 109651 |
-| droop_mv of th_tswitch | 0.013 | 0.020 | 0.020 | 0.023 | 0.066 |
+| droop_mv of th_tswitch | 0.013 | 0.020 | 0.020 | 0.022 | 0.065 |
 | plain_droop_mv | 104 | 8.07 | 791 | 2.39 | 1176 |
 | stack_droop_mv | 37.8 | 1.74 | 416 | 0.60 | 969 |
 | plain_kohm | 4.09 | 13.41 | 2.10 | 4.42 | 10.04 |
