@@ -9,14 +9,8 @@ post {
         string cat v( $name )
     }]]
     set table [read_table [file join [run_directory] droop.data] $columns]
-    set results [droop $table {
-        low_vss low low
-        low_vdd low low
-        high_vss high high
-        high_vdd high high
-        low low {}
-        high high {}
-    }]
+    set references {low_vss low low_vdd low high_vss high high_vdd high}
+    set results [droop $table [concat $cases low high]]
     set edge [maktee::measure::hold_edge $table]
     set times [dict get $table time]
     set levels [dict create \
@@ -25,8 +19,8 @@ post {
 
     set droops {}
     set moves {}
-    foreach name {low_vss low_vdd high_vss high_vdd} {
-        set reference [dict get $results $name reference]
+    foreach name $cases {
+        set reference [dict get $references $name]
         lappend droops [dict get $results $name droop_mv]
         lappend moves [expr {([dict get $results $name first] - [dict get $results $reference first]) * 1e3}]
         print droop_${name}_mv [dict get $results $name droop_mv]
@@ -38,7 +32,7 @@ post {
     print droop_mv [expr {abs([worst $droops])}]
     foreach cell {plain stack} {
         set names [lmap name $cases {string cat ${cell}_ $name}]
-        set others [droop $table [concat {*}[lmap name $names {list $name {} {}}]]]
+        set others [droop $table $names]
         print ${cell}_droop_mv [expr {abs([worst [lmap name $names {dict get $others $name droop_mv}]])}]
     }
     print input_move_mv [expr {abs([worst $moves])}]

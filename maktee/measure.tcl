@@ -191,18 +191,16 @@ proc maktee::measure::hold_edge {table} {
     return [lindex $falls 0]
 }
 
-proc maktee::measure::droop {table cases {start 0.1e-6} {stop 10e-6}} {
+proc maktee::measure::droop {table names {start 0.1e-6} {stop 10e-6}} {
     set times [dict get $table time]
     set edge [hold_edge $table]
     set results {}
-    foreach {name level reference} $cases {
+    foreach name $names {
         set output [dict get $table v($name)]
         set first [value_at $times $output [expr {$edge + $start}]]
         set last [value_at $times $output [expr {$edge + $stop}]]
         dict set results $name first $first
         dict set results $name droop_mv [expr {($last - $first) * 1e3}]
-        dict set results $name level $level
-        dict set results $name reference $reference
     }
     return $results
 }
