@@ -4,13 +4,13 @@ proc char_small {} {
     maktee::char::load small [file join $::root tests cases char_small.tcl]
 }
 
-test char.reader_nokit {
+case char.reader_nokit {
     check_error {maktee::char::load nokit} "*kit nokit*"
     check_error {maktee::char::value nokit on_resistance nfet tt 1.0 0.1 0.5} "*kit nokit*"
     check_error {maktee::char::kit nokit} "*nokit*"
 }
 
-test char.reader_missing_names {
+case char.reader_missing_names {
     char_small
     check_error {maktee::char::value small gate_current nfet tt 1.0 0.1 0 0 0} "*no table gate_current*"
     check_error {maktee::char::value small on_resistance pfet tt 1.0 0.1 0.5} "*no device pfet*"
@@ -18,13 +18,13 @@ test char.reader_missing_names {
     check_error {maktee::char::value small on_resistance nfet tt 1.0 0.1 0.5 0.5} "*coordinates*"
 }
 
-test char.reader_length_outside {
+case char.reader_length_outside {
     char_small
     check_error {maktee::char::value small on_resistance nfet tt 1.0 0.099 0.5} "*length of nfet = 0.099*outside*"
     check_error {maktee::char::value small on_resistance nfet tt 1.0 0.301 0.5} "*length of nfet = 0.301*outside*"
 }
 
-test char.reader_width_outside {
+case char.reader_width_outside {
     char_small
     check_error {maktee::char::value small on_resistance nfet tt 0.999 0.1 0.5} "*width of nfet = 0.999*outside*1.0 to 2.0*"
     check_error {maktee::char::value small on_resistance nfet tt 2.001 0.1 0.5} "*width of nfet = 2.001*outside*1.0 to 2.0*"
@@ -32,7 +32,7 @@ test char.reader_width_outside {
     check_near "on the edge" [maktee::char::value small on_resistance nfet tt 2.0 0.1 0] 300 1e-12
 }
 
-test char.reader_point_just_outside {
+case char.reader_point_just_outside {
     char_small
     check_error {maktee::char::value small on_resistance nfet tt 1.0 0.1 1.001} "*vin = 1.001*outside*"
     check_error {maktee::char::value small on_resistance nfet tt 1.0 0.1 -0.001} "*vin = -0.001*outside*"
@@ -41,7 +41,7 @@ test char.reader_point_just_outside {
     check_near "on the edge" [maktee::char::value small on_resistance nfet tt 1.0 0.1 1.0] 200 1e-12
 }
 
-test char.interpolation_unequal_neighbours {
+case char.interpolation_unequal_neighbours {
     char_small
     # rising then falling neighbours along the input
     check_near "rising" [maktee::char::value small on_resistance nfet tt 1.0 0.1 0.25] 200 1e-12
@@ -58,7 +58,7 @@ test char.interpolation_unequal_neighbours {
     check_near "grid, falling" [maktee::char::value small off_current nfet tt 1.0 0.1 -0.25 0.75] 14 1e-12
 }
 
-test char.interpolation_width {
+case char.interpolation_width {
     char_small
     # rising then falling neighbours across the width
     check_near "width, rising" [maktee::char::value small on_resistance nfet tt 1.25 0.1 0] 150 1e-12
@@ -71,12 +71,12 @@ test char.interpolation_width {
     check_near "width and grid" [maktee::char::value small off_current nfet tt 1.5 0.2 -0.25 0.25] 10.75 1e-12
 }
 
-test char.reader_missing_file {
+case char.reader_missing_file {
     set folder [test_folder]
     check_error [list maktee::char::load absent [file join $folder absent.tcl]] "*kit absent*missing*"
 }
 
-test char.reader_garbled_file {
+case char.reader_garbled_file {
     set folder [test_folder]
     set text [read_text [file join $::root tests cases char_small.tcl]]
     set cases [dict create \
@@ -97,11 +97,15 @@ test char.reader_garbled_file {
 
 # committed tables
 
+proc char_vdd {kit corner} {
+    return [dict get [maktee::char::corners $kit] $corner vdd]
+}
+
 proc char_limits_corners {kit} {
     return [dict keys [maktee::char::limits_corners [file join $::root signoff th_$kit.limits.toml]]]
 }
 
-test char.committed_tables_complete {
+case char.committed_tables_complete {
     foreach kit {sky130 sg13g2} {
         set char [maktee::char::load $kit]
         set properties [maktee::char::kit $kit]
@@ -129,7 +133,7 @@ test char.committed_tables_complete {
     }
 }
 
-test char.committed_width_outside {
+case char.committed_width_outside {
     foreach kit {sky130 sg13g2} {
         maktee::char::load $kit
         dict for {device settings} [dict get [maktee::char::kit $kit] devices] {
@@ -174,9 +178,6 @@ proc char_simulate {kit corner title body} {
     return [maktee::char::read_data [file join $folder check.data]]
 }
 
-proc char_vdd {kit corner} {
-    return [dict get [maktee::char::corners $kit] $corner vdd]
-}
 
 # on-resistance against the time constant of a 1 pF capacitor settling 2 mV onto the input
 proc char_check_on_resistance {kit polarity} {
@@ -205,11 +206,11 @@ proc char_check_on_resistance {kit polarity} {
     check_near "$kit $device on-resistance from RC" $measured $resistance 0.05
 }
 
-test char.check_on_resistance_sky130 {
+case char.check_on_resistance_sky130 {
     char_check_on_resistance sky130 n
 }
 
-test char.check_on_resistance_sg13g2 {
+case char.check_on_resistance_sg13g2 {
     char_check_on_resistance sg13g2 p
 }
 
@@ -239,11 +240,11 @@ proc char_check_off_current {kit polarity} {
     check_near "$kit $device off-current from droop" $measured $expected 0.05
 }
 
-test char.check_off_current_sky130 {
+case char.check_off_current_sky130 {
     char_check_off_current sky130 p
 }
 
-test char.check_off_current_sg13g2 {
+case char.check_off_current_sg13g2 {
     char_check_off_current sg13g2 n
 }
 
@@ -276,16 +277,16 @@ proc char_check_channel_charge {kit polarity} {
     check_near "$kit $device step from gate charge" $measured $expected 0.05
 }
 
-test char.check_channel_charge_sky130 {
+case char.check_channel_charge_sky130 {
     char_check_channel_charge sky130 n
 }
 
-test char.check_channel_charge_sg13g2 {
+case char.check_channel_charge_sg13g2 {
     char_check_channel_charge sg13g2 p
 }
 
 # released charge against the step on 1 pF holding source and drain only, body at its rail
-test char.check_released_charge_sky130 {
+case char.check_released_charge_sky130 {
     set kit sky130
     lassign [char_device $kit n] device width length
     set vdd [char_vdd $kit tt]
@@ -307,7 +308,7 @@ test char.check_released_charge_sky130 {
 }
 
 # junction current against the droop of 1 pF on drain, source and gate, body at the rail
-test char.check_junction_sky130 {
+case char.check_junction_sky130 {
     set kit sky130
     lassign [char_device $kit n] device width length
     set vdd [char_vdd $kit tt]
@@ -363,16 +364,16 @@ proc char_check_large_signal {kit polarity} {
     check_near "$kit $device current from the slope" $measured $current 0.05
 }
 
-test char.check_large_signal_sky130 {
+case char.check_large_signal_sky130 {
     char_check_large_signal sky130 p
 }
 
-test char.check_large_signal_sg13g2 {
+case char.check_large_signal_sg13g2 {
     char_check_large_signal sg13g2 n
 }
 
 # gate current against the droop of 1 pF on source and drain, gate high against gate low
-test char.check_gate_current_sg13g2 {
+case char.check_gate_current_sg13g2 {
     set kit sg13g2
     lassign [char_device $kit n] device width
     set length 0.5
@@ -416,11 +417,11 @@ proc char_check_width {kit polarity width} {
     check_near "$kit $device on-resistance at w=$width" $measured $expected 0.10
 }
 
-test char.check_width_sky130 {
+case char.check_width_sky130 {
     char_check_width sky130 n 1.26
 }
 
-test char.check_width_sg13g2 {
+case char.check_width_sg13g2 {
     char_check_width sg13g2 n 0.6
 }
 
@@ -459,10 +460,10 @@ proc char_drift {kit corner table} {
     }
 }
 
-test char.drift_sky130 {
+case char.drift_sky130 {
     char_drift sky130 tt on_resistance
 }
 
-test char.drift_sg13g2 {
+case char.drift_sg13g2 {
     char_drift sg13g2 tt gate_current
 }

@@ -174,7 +174,7 @@ proc check_refused {post {reason *}} {
 }
 
 foreach bench [dict keys $bench_files] {
-    test post.$bench.hand_table [list apply {{bench figures} {
+    case post.$bench.hand_table [list apply {{bench figures} {
         set folder [test_folder]
         copy_hand_tables $bench $folder
         set post [run_post $bench $folder]
@@ -184,7 +184,7 @@ foreach bench [dict keys $bench_files] {
         }
     }} $bench [dict get $hand_figures $bench]]
 
-    test post.$bench.no_signoff_dir [list apply {{bench} {
+    case post.$bench.no_signoff_dir [list apply {{bench} {
         set folder [test_folder]
         copy_hand_tables $bench $folder
         set post [run_command $::root [file join $folder post] [post_command $bench]]
@@ -193,12 +193,12 @@ foreach bench [dict keys $bench_files] {
 }
 
 foreach bench {track droop phases} {
-    test post.$bench.missing_file [list apply {{bench} {
+    case post.$bench.missing_file [list apply {{bench} {
         check_refused [run_post $bench [test_folder]] "*is missing*"
     }} $bench]
 
     dict for {kind reason} $reasons {
-        test post.$bench.$kind [list apply {{bench kind cut_time reason} {
+        case post.$bench.$kind [list apply {{bench kind cut_time reason} {
             set folder [test_folder]
             set text [read_text [file join $::root tests cases $bench.data]]
             write_text [file join $folder $bench.data] [garble $text $kind $cut_time]
@@ -219,14 +219,14 @@ foreach bench {leakage stack_leakage ron} {
             set garblings [dict merge $garblings $pair_reasons]
         }
 
-        test $prefix.missing_file [list apply {{bench name} {
+        case $prefix.missing_file [list apply {{bench name} {
             set folder [test_folder]
             copy_hand_tables $bench $folder $name
             check_refused [run_post $bench $folder] "*/$name is missing*"
         }} $bench $name]
 
         dict for {kind reason} $garblings {
-            test $prefix.$kind [list apply {{bench name source kind reason} {
+            case $prefix.$kind [list apply {{bench name source kind reason} {
                 set folder [test_folder]
                 copy_hand_tables $bench $folder $name
                 set text [read_text [file join $::root tests cases $source]]

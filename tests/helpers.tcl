@@ -41,12 +41,29 @@ proc run_command {where log command} {
     return [dict create status $status stdout [read_text $log.out] stderr [read_text $log.err]]
 }
 
-# benches that share another bench's post script, as in the sign-off configuration
-set shared_posts {stack_leakage {leakage stack}}
+# simulator settings, corner and post commands of the sign-off configuration
+set signoff_config [maktee::config::read_with_include [file join $root signoff th_sky130.toml] $root]
+
+proc signoff_bench {bench} {
+    foreach entry [dict get $::signoff_config bench] {
+        if {[dict get $entry name] eq $bench} {
+            return $entry
+        }
+    }
+    error "signoff/th_sky130.toml has no bench $bench"
+}
+
+proc signoff_corner {name} {
+    foreach corner [dict get $::signoff_config corner] {
+        if {[dict get $corner name] eq $name} {
+            return $corner
+        }
+    }
+    error "the sign-off configuration has no corner $name"
+}
 
 proc post_command {bench} {
-    set command [expr {[dict exists $::shared_posts $bench] ? [dict get $::shared_posts $bench] : $bench}]
-    return [concat tclsh [file join $::root benches [lindex $command 0].tcl] [lrange $command 1 end]]
+    return [dict get [signoff_bench $bench] post]
 }
 
 proc run_post {bench folder} {
@@ -73,11 +90,17 @@ proc figure_lines {text} {
 
 # bench runs on a stand-in
 
-proc run_deck {bench folder title cells {init {{set num_threads=1}}}} {
+# the stand-in runs at tt with the options and init of the sign-off configuration
+proc run_deck {bench folder title cells {init {}}} {
+    if {$init eq ""} {
+        set init [dict get $::signoff_config spice init]
+    }
+    set corner [signoff_corner tt]
     write_text [file join $folder cells.spice] $cells
-    set deck [split [read_text [file join $::root benches $bench.sp]] \n]
+    set deck [split [read_text [file join $::root [dict get [signoff_bench $bench] deck]]] \n]
     set header [list "* $bench bench on $title" \
-        ".param vdd=1.8" ".temp 85" ".option gmin=1e-15" ".include cells.spice"]
+        ".param vdd=[dict get $corner vdd]" ".temp [dict get $corner temp]" \
+        ".option [dict get $::signoff_config spice options]" ".include cells.spice"]
     write_text [file join $folder run.sp] [join [concat $header [lrange $deck 1 end]] \n]
     write_text [file join $folder .spiceinit] [join $init \n]\n
 

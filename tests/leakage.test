@@ -1,7 +1,7 @@
 # stand-in currents run into out and are linear in the input, so the worst lies at an end of the sweep
 # the T-switch's gmin part reaches its full value at in = vdd
 
-test leakage.hand_figures {
+case leakage.hand_figures {
     set figures [bench_figures leakage hold_current {
         plain_at_vss 120p plain_at_vdd -400p
         tswitch_at_vss -8p tswitch_at_vdd 2p tswitch_gmin_current 0.05p
@@ -14,7 +14,7 @@ test leakage.hand_figures {
 }
 
 # worst at in = vss, negative on th_plain and positive on th_tswitch
-test leakage.worst_at_vss {
+case leakage.worst_at_vss {
     set figures [bench_figures leakage hold_current {
         plain_at_vss -300p plain_at_vdd 100p
         tswitch_at_vss 6p tswitch_at_vdd -2p tswitch_gmin_current 0.1p
@@ -26,7 +26,7 @@ test leakage.worst_at_vss {
 }
 
 # worst at in = vdd, positive on th_plain and negative on th_tswitch
-test leakage.worst_at_vdd {
+case leakage.worst_at_vdd {
     set figures [bench_figures leakage hold_current {
         plain_at_vss 100p plain_at_vdd 300p
         tswitch_at_vss -2p tswitch_at_vdd -6p tswitch_gmin_current 0.1p
@@ -37,7 +37,7 @@ test leakage.worst_at_vdd {
     check_near floor_margin [figure $figures floor_margin] 59
 }
 
-test leakage.ratio_just_under_limit {
+case leakage.ratio_just_under_limit {
     set figures [bench_figures leakage hold_current {
         plain_at_vss 199p plain_at_vdd 199p
         tswitch_at_vss 9.9p tswitch_at_vdd 9.9p tswitch_gmin_current 0.1p
@@ -46,7 +46,7 @@ test leakage.ratio_just_under_limit {
     check_below ratio [figure $figures ratio] 20
 }
 
-test leakage.ratio_just_over_limit {
+case leakage.ratio_just_over_limit {
     set figures [bench_figures leakage hold_current {
         plain_at_vss 201p plain_at_vdd 201p
         tswitch_at_vss 9.9p tswitch_at_vdd 9.9p tswitch_gmin_current 0.1p
@@ -55,7 +55,7 @@ test leakage.ratio_just_over_limit {
     check_above ratio [figure $figures ratio] 20
 }
 
-test leakage.floor_margin_just_under_limit {
+case leakage.floor_margin_just_under_limit {
     set figures [bench_figures leakage hold_current {
         plain_at_vss 100p plain_at_vdd 100p
         tswitch_at_vss 0.89p tswitch_at_vdd 0.89p tswitch_gmin_current 0.1p
@@ -66,7 +66,7 @@ test leakage.floor_margin_just_under_limit {
 }
 
 # the same with both currents out of the node
-test leakage.floor_margin_just_over_limit {
+case leakage.floor_margin_just_over_limit {
     set figures [bench_figures leakage hold_current {
         plain_at_vss 100p plain_at_vdd 100p
         tswitch_at_vss -0.92p tswitch_at_vdd -0.92p tswitch_gmin_current -0.1p
@@ -76,13 +76,13 @@ test leakage.floor_margin_just_over_limit {
     check_above floor_margin [figure $figures floor_margin] 10
 }
 
-test leakage.no_tswitch_current {
+case leakage.no_tswitch_current {
     set result [simulate leakage hold_current {plain_at_vss 100p plain_at_vdd 100p}]
     check_post_failed $result "*no ratio*"
     check_equal "figures printed" [figure_lines [dict get $result stdout]] {}
 }
 
-test leakage.floor_unread {
+case leakage.floor_unread {
     set result [simulate leakage hold_current {
         plain_at_vss 100p plain_at_vdd 100p tswitch_at_vss 2p tswitch_at_vdd -3p
     }]
@@ -90,7 +90,7 @@ test leakage.floor_unread {
     check_equal "figures printed" [figure_lines [dict get $result stdout]] {}
 }
 
-test leakage.stack_bench {
+case leakage.stack_bench {
     foreach {at_vss at_vdd expected} {3p -7p 7 -9p 2p 9} {
         set figures [bench_figures stack_leakage hold_current [list stack_at_vss $at_vss stack_at_vdd $at_vdd]]
         check_equal "figures" [dict keys $figures] stack_pa

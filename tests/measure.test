@@ -1,4 +1,4 @@
-test measure.value_at.inside {
+case measure.value_at.inside {
     set times {0 1e-9 3e-9}
     set values {0 1 -1}
     check_near "value at 0.5 ns" [maktee::measure::value_at $times $values 0.5e-9] 0.5 1e-9
@@ -6,19 +6,19 @@ test measure.value_at.inside {
     check_near "value at 3 ns" [maktee::measure::value_at $times $values 3e-9] -1 1e-9
 }
 
-test measure.value_at.integer_fields {
+case measure.value_at.integer_fields {
     check_numbers "value at 1" [maktee::measure::value_at {0 2} {0 1} 1] 0.5
 }
 
-test measure.value_at.before_start {
+case measure.value_at.before_start {
     check_error {maktee::measure::value_at {1e-9 2e-9 3e-9} {0 1 2} 0.5e-9} "*outside the waveform*"
 }
 
-test measure.value_at.after_end {
+case measure.value_at.after_end {
     check_error {maktee::measure::value_at {1e-9 2e-9 3e-9} {0 1 2} 3.5e-9} "*outside the waveform*"
 }
 
-test measure.crossings.interpolated {
+case measure.crossings.interpolated {
     set times {0 1 2 3 4}
     set values {0 1 0 -1 0}
     check_numbers "rise at 0.25" [maktee::measure::crossings $times $values 0.25 rise] 0.25
@@ -28,14 +28,14 @@ test measure.crossings.interpolated {
     check_numbers "rise at 2" [maktee::measure::crossings $times $values 2 rise] {}
 }
 
-test measure.crossings.several {
+case measure.crossings.several {
     set times {0 1 2 3 4 5}
     set values {0 2 0 2 0 2}
     check_numbers "rises" [maktee::measure::crossings $times $values 1 rise] {0.5 2.5 4.5}
     check_numbers "falls" [maktee::measure::crossings $times $values 1 fall] {1.5 3.5}
 }
 
-test measure.crossings.window {
+case measure.crossings.window {
     set times {0 1 2 3 4 5}
     set values {0 2 0 2 0 2}
     check_numbers "rises from 1" [maktee::measure::crossings $times $values 1 rise 1] {2.5 4.5}
@@ -44,14 +44,14 @@ test measure.crossings.window {
 }
 
 # a table may step at a repeated time point, and read_table accepts one
-test measure.crossings.step_at_repeated_time {
+case measure.crossings.step_at_repeated_time {
     set times {0 1 1 2}
     set values {0 0 1.8 1.8}
     check_numbers "rise" [maktee::measure::crossings $times $values 0.9 rise] 1
     check_numbers "fall" [maktee::measure::crossings $times [lreverse $values] 0.9 fall] 1
 }
 
-test measure.worst.orders_and_signs {
+case measure.worst.orders_and_signs {
     check_equal "-3 then 2" [maktee::measure::worst {-3 2}] -3
     check_equal "2 then -3" [maktee::measure::worst {2 -3}] -3
     check_equal "3 then -2" [maktee::measure::worst {3 -2}] 3
@@ -60,11 +60,11 @@ test measure.worst.orders_and_signs {
     check_equal "one value" [maktee::measure::worst {-0.4}] -0.4
 }
 
-test measure.worst.empty {
+case measure.worst.empty {
     check_error {maktee::measure::worst {}} "*nothing*"
 }
 
-test measure.read_table.columns {
+case measure.read_table.columns {
     set folder [test_folder]
     set path [file join $folder table.data]
     write_text $path " time v(a) v(b)\n 0 1 2\n 1e-9 3 4\n 2e-9 5 6\n"
@@ -74,32 +74,32 @@ test measure.read_table.columns {
     check_equal "columns kept" [lsort [dict keys $table]] {time v(b)}
 }
 
-test measure.read_table.sweep_order {
+case measure.read_table.sweep_order {
     set folder [test_folder]
     set path [file join $folder sweep.data]
     write_text $path " v-sweep v(in) i(vplain)\n 0 0 1\n 0.5 0.9 2\n 0.25 0.45 3\n"
     check_error [list maktee::measure::read_table $path {v-sweep i(vplain)}] "*line 4: v-sweep runs backwards*"
 }
 
-test measure.largest_magnitude.signs {
+case measure.largest_magnitude.signs {
     check_equal "-3 then 2" [maktee::measure::largest_magnitude {-3 2}] 3
     check_equal "2 then -3" [maktee::measure::largest_magnitude {2 -3}] 3
     check_equal "largest in the middle" [maktee::measure::largest_magnitude {0.1 -0.2 0.05}] 0.2
 }
 
-test measure.gmin_floor.largest_shift {
+case measure.gmin_floor.largest_shift {
     set table {v-sweep {0 0.5 1} i(vtswitch) {1e-12 2e-12 -3e-12}}
     set raised {v-sweep {0 0.5 1} i(vtswitch) {1.09e-12 1.1e-12 -3.18e-12}}
     check_near "floor" [maktee::measure::gmin_floor $table $raised tswitch] 0.1 1e-9
 }
 
-test measure.gmin_floor.other_points {
+case measure.gmin_floor.other_points {
     set table {v-sweep {0 0.5 1} i(vtswitch) {1e-12 2e-12 3e-12}}
     set raised {v-sweep {0 0.6 1} i(vtswitch) {1e-12 2e-12 3e-12}}
     check_error [list maktee::measure::gmin_floor $table $raised tswitch] "*same points*"
 }
 
-test measure.on_resistance.either_sign {
+case measure.on_resistance.either_sign {
     set sweep {-1e-3 0 1e-3}
     check_near "falling current" [maktee::measure::on_resistance \
         [dict create v-sweep $sweep i(vplain) {2e-7 0 -2e-7}] plain] 5000 1e-9
@@ -107,7 +107,7 @@ test measure.on_resistance.either_sign {
         [dict create v-sweep $sweep i(vplain) {-2e-7 0 2e-7}] plain] 5000 1e-9
 }
 
-test measure.on_resistance.refusals {
+case measure.on_resistance.refusals {
     check_error {maktee::measure::on_resistance {v-sweep {-1e-3 0 1e-3} i(vplain) {0 0 0}} plain} \
         "*plain*not conducting*"
     check_error {maktee::measure::on_resistance {v-sweep {1e-3 0 1e-3} i(vplain) {1e-7 0 -1e-7}} plain} \

@@ -16,7 +16,7 @@ set ramps_hold_gap_smaller {
 }
 
 # series off at 51.18 ns, shunt on at 54.18 ns, shunt off at 150.48 ns, series on at 152.48 ns
-test phases.track_gap_smaller {
+case phases.track_gap_smaller {
     set figures [bench_figures phases phase_ramps $::ramps_track_gap_smaller]
     check_near hold_gap_ns [figure $figures hold_gap_ns] 3.0
     check_near track_gap_ns [figure $figures track_gap_ns] 2.0
@@ -25,7 +25,7 @@ test phases.track_gap_smaller {
 }
 
 # series off at 51.78 ns, shunt on at 53.28 ns, shunt off at 150.88 ns, series on at 154.88 ns
-test phases.hold_gap_smaller {
+case phases.hold_gap_smaller {
     set figures [bench_figures phases phase_ramps $::ramps_hold_gap_smaller]
     check_near hold_gap_ns [figure $figures hold_gap_ns] 1.5
     check_near track_gap_ns [figure $figures track_gap_ns] 4.0
@@ -33,7 +33,7 @@ test phases.hold_gap_smaller {
     check_near hold_delay_ns [figure $figures hold_delay_ns] 1.15
 }
 
-test phases.gap_just_under_limit {
+case phases.gap_just_under_limit {
     set ramps [dict merge $::ramps_track_gap_smaller {shunt_n_on 52.11n shunt_p_on 52.3n}]
     set figures [bench_figures phases phase_ramps $ramps]
     check_near hold_gap_ns [figure $figures hold_gap_ns] 0.95
@@ -41,14 +41,14 @@ test phases.gap_just_under_limit {
     check_below nonoverlap_ns [figure $figures nonoverlap_ns] 1
 }
 
-test phases.shunt_on_before_series_off {
+case phases.shunt_on_before_series_off {
     set ramps [dict merge $::ramps_track_gap_smaller {shunt_n_on 50.48n shunt_p_on 50.6n}]
     set figures [bench_figures phases phase_ramps $ramps]
     check_near hold_gap_ns [figure $figures hold_gap_ns] -0.68
     check_below nonoverlap_ns [figure $figures nonoverlap_ns] 0
 }
 
-test phases.series_on_before_shunt_off {
+case phases.series_on_before_shunt_off {
     set ramps [dict merge $::ramps_track_gap_smaller {hold_n_on 150.3n}]
     set figures [bench_figures phases phase_ramps $ramps]
     check_near track_gap_ns [figure $figures track_gap_ns] -0.16
@@ -56,7 +56,7 @@ test phases.series_on_before_shunt_off {
 }
 
 # a shunt already on at the hold edge can fail the post script or read low, but never pass
-test phases.shunt_on_before_clock_edge {
+case phases.shunt_on_before_clock_edge {
     set ramps [dict merge $::ramps_track_gap_smaller {shunt_n_on 49n}]
     set result [simulate phases phase_ramps $ramps]
     if {[dict get $result stage] eq "ngspice"} {
@@ -68,7 +68,7 @@ test phases.shunt_on_before_clock_edge {
 }
 
 # the hold-side nmos gate turns on again for 2 ns in hold, which must not read as a clean gap
-test phases.series_glitch_in_hold {
+case phases.series_glitch_in_hold {
     set folder [test_folder]
     file copy -force [file join $::root tests/cases/phases_glitch.data] [file join $folder phases.data]
     set result [run_post phases $folder]

@@ -1,4 +1,4 @@
-test ron.hand_figures {
+case ron.hand_figures {
     set figures [bench_figures ron switch_resistors {
         plain_resistance 4.5k stack_resistance 9k tswitch_resistance 4.2k
     }]
@@ -8,19 +8,19 @@ test ron.hand_figures {
     check_near ratio [figure $figures ratio] 0.93333
 }
 
-test ron.ratio_just_under_range {
+case ron.ratio_just_under_range {
     set figures [bench_figures ron switch_resistors {plain_resistance 4k tswitch_resistance 3.56k}]
     check_near ratio [figure $figures ratio] 0.89
     check_below ratio [figure $figures ratio] 0.9
 }
 
-test ron.ratio_just_over_range {
+case ron.ratio_just_over_range {
     set figures [bench_figures ron switch_resistors {plain_resistance 4k tswitch_resistance 4.44k}]
     check_near ratio [figure $figures ratio] 1.11
     check_above ratio [figure $figures ratio] 1.1
 }
 
-test ron.open_tswitch {
+case ron.open_tswitch {
     set result [simulate ron switch_open]
     check_post_failed $result "*tswitch*not conducting*"
     check_unprinted $result {plain_kohm stack_kohm tswitch_kohm ratio}
@@ -55,7 +55,7 @@ proc kit_fingers {folder sizes} {
     return $currents
 }
 
-test ron.kit_plain_by_hand {
+case ron.kit_plain_by_hand {
     if {![file readable $::kit_library]} {
         error "the SKY130 models are not at $::kit_library"
     }

@@ -1,65 +1,73 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
 package require maktee
+package require tcltest
 cd $root
 unset -nocomplain env(SIGNOFF_DIR)
 
-set tests {}
-proc test {name body} {
-    lappend ::tests $name $body
-}
-
-source [file join $root tests helpers.tcl]
-foreach part {measure garbled sizes runner track droop phases leakage ron char} {
-    source [file join $root tests $part.test]
-}
-
-# known misses
+# a case listed in tests/known_misses.txt carries the known_miss constraint, so it is
+# skipped in the counted run; -misses runs those cases alone to show whether they still fail
 set misses [dict create]
 set list_path [file join $root tests known_misses.txt]
 if {[file exists $list_path]} {
-    foreach line [split [read_text $list_path] \n] {
+    set channel [open $list_path]
+    foreach line [split [read $channel] \n] {
         if {[regexp {^\s*([^\s#]\S*)\s+(.*)$} $line -> name reason]} {
             dict set misses $name $reason
         }
     }
+    close $channel
 }
 
-set pattern [expr {[llength $argv] ? [lindex $argv 0] : "*"}]
+set run_misses 0
+set pattern *
+foreach argument $argv {
+    if {$argument eq "-misses"} {
+        set run_misses 1
+    } else {
+        set pattern $argument
+    }
+}
+tcltest::configure -verbose {pass skip error} -match $pattern
+tcltest::testConstraint known_miss $run_misses
+if {$run_misses} {
+    tcltest::configure -match [dict keys $misses]
+}
+
+proc case {name body} {
+    set constraints [expr {[dict exists $::misses $name] ? "known_miss" : ""}]
+    tcltest::test $name [expr {$constraints eq "" ? "" : [dict get $::misses $name]}] \
+        -constraints $constraints -setup [list set ::current_test $name] \
+        -body [list apply [list {} $body]] -match glob -result *
+}
+
 file delete -force [file join $root build tests]
 set started [clock milliseconds]
-set passed 0
-set failed 0
-set missed 0
-
-foreach {name body} $tests {
-    if {![string match $pattern $name]} {
-        continue
-    }
-    set current_test $name
-    set known [dict exists $misses $name]
-    if {[catch {apply [list {} $body]} message]} {
-        if {$known} {
-            puts "miss  $name: $message"
-            incr missed
-        } else {
-            puts "FAIL  $name: $message"
-            incr failed
-        }
-    } else {
-        if {$known} {
-            puts "pass  $name (listed in tests/known_misses.txt, which can now drop it)"
-        } else {
-            puts "pass  $name"
-        }
-        incr passed
-    }
+source [file join $root tests helpers.tcl]
+foreach part {config measure garbled sizes runner track droop phases leakage ron char} {
+    source [file join $root tests $part.test]
 }
+
+set passed $tcltest::numTests(Passed)
+set failed $tcltest::numTests(Failed)
+set skipped [expr {$run_misses ? 0 : [llength [lmap name [dict keys $misses] {
+    expr {[string match $pattern $name] ? $name : [continue]}
+}]]}]
+tcltest::cleanupTests
 
 puts ""
-if {$missed} {
-    puts "$missed known misses, see tests/known_misses.txt"
+if {$skipped} {
+    puts "$skipped known misses, not run (tests/known_misses.txt, run them with -misses):"
+    dict for {name reason} $misses {
+        if {[string match $pattern $name]} {
+            puts "  $name: $reason"
+        }
+    }
 }
 puts "time [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
+if {$run_misses} {
+    puts "known misses: $passed passed, $failed failed"
+    exit 0
+}
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

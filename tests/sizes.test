@@ -31,18 +31,18 @@ proc instance_model {line} {
     return ""
 }
 
-test sizes.built_file_passes {
+case sizes.built_file_passes {
     build_netlist
     set sizes [maktee::sizes::read [file join $::root build sky130 sizes.tcl]]
     check_equal "kit" [dict get $sizes kit] sky130
     check_near "minimum_width" [dict get $sizes minimum_width] $::kit_minimum_width 1e-9
 }
 
-test sizes.hand_file_passes {
+case sizes.hand_file_passes {
     maktee::sizes::read [file join $::root sizing hand_sky130.tcl]
 }
 
-test sizes.width_under_minimum_fails {
+case sizes.width_under_minimum_fails {
     set folder [test_folder]
     set text [read_text [file join $::root sizing hand_sky130.tcl]]
     foreach key $maktee::sizes::widths {
@@ -52,14 +52,14 @@ test sizes.width_under_minimum_fails {
     }
 }
 
-test sizes.minimum_width_missing_fails {
+case sizes.minimum_width_missing_fails {
     set folder [test_folder]
     set path [file join $folder sizes.tcl]
     write_text $path "[read_text [file join $::root sizing hand_sky130.tcl]]\ndict unset sizes minimum_width\n"
     check_error [list maktee::sizes::read $path] "*minimum_width*"
 }
 
-test sizes.unknown_kit_does_not_build {
+case sizes.unknown_kit_does_not_build {
     set folder [test_folder]
     set make [run_command $::root [file join $folder make] {make size KIT=nokit}]
     if {[dict get $make status] == 0} {
@@ -110,14 +110,14 @@ proc multiplied_cells {path} {
     return $found
 }
 
-test netlist.device_widths {
+case netlist.device_widths {
     set found [narrow_devices [build_netlist]]
     if {[llength $found]} {
         error "under $::kit_minimum_width um: [join $found {; }]"
     }
 }
 
-test netlist.no_multiplier_on_own_cells {
+case netlist.no_multiplier_on_own_cells {
     set found [multiplied_cells [build_netlist]]
     if {[llength $found]} {
         error "multiplier on an own cell: [join $found {; }]"
@@ -125,7 +125,7 @@ test netlist.no_multiplier_on_own_cells {
 }
 
 # the two checks above must see a doctored netlist
-test netlist.checks_catch_faults {
+case netlist.checks_catch_faults {
     set text [read_text [build_netlist]]
     set folder [test_folder]
 
@@ -138,7 +138,7 @@ test netlist.checks_catch_faults {
     check_equal "multiplied cells" [llength [multiplied_cells $path]] 1
 }
 
-test netlist.fully_substituted {
+case netlist.fully_substituted {
     set text [read_text [build_netlist]]
     if {[regexp -line {^.*\$\{.*$} $text line]} {
         error "unsubstituted size: $line"
