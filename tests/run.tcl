@@ -41,7 +41,6 @@ proc case {name body} {
         -body [list apply [list {} $body]] -match glob -result *
 }
 
-file delete -force [file join $root build tests]
 set started [clock milliseconds]
 source [file join $root tests helpers.tcl]
 foreach part {config measure garbled sizes runner track droop phases leakage ron char} {
