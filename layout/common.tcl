@@ -715,11 +715,6 @@ proc layout::plan_capacitor {} {
 
 # drawing
 
-proc layout::remember {key net value} {
-    variable floor
-    dict set floor $key $net [linsert [lookup $floor $key $net] end $value]
-}
-
 proc layout::draw_slice {index base} {
     variable floor
     variable transform
@@ -963,7 +958,6 @@ proc layout::draw_capacitor {bottom_edge top_edge} {
         [expr {$out_x + $strap}] [expr {max($out_y, $strap_y) + $strap}]
     draw_global plate_top [expr {$cap_x + $cx2 - 1000}] [expr {$strap_y - $strap}] \
         [expr {$out_x + $strap}] [expr {$strap_y + $strap}]
-    return [list [expr {min($bottom_edge, $cap_y + $py1)}] [expr {max($top_edge, $cap_y + $py2)}]]
 }
 
 # a port that no device uses, kept so that every block has the same pins
@@ -1033,13 +1027,15 @@ proc layout::build {cell netlist_path gds_path probes} {
     draw_rails $rail_ys
     draw_spine
     set reach [expr {[kit::rule tap_height] / 2 + [kit::rule well_enclosure]}]
-    lassign [draw_capacitor -$reach [expr {$base + $reach}]] bottom top
+    draw_capacitor -$reach [expr {$base + $reach}]
     draw_labels [dict get $circuits $cell ports] $probes
     gds write $gds_path
 
-    set left [dict get $floor left]
-    set right [dict get $floor right]
+    # size from magic's bounding box, so that the agnd pad and the device cells count
+    select top cell
+    lassign [select bbox] left bottom right top
+    select clear
     puts [format "layout: %s is %.2f um x %.2f um in %d slices, %d nets on the spine" $cell \
-        [expr {($right - $left) / 1000.0}] [expr {($top - $bottom) / 1000.0}] \
+        [expr {$right - $left}] [expr {$top - $bottom}] \
         [llength [dict get $floor slices]] [llength [dict get $floor spine]]]
 }

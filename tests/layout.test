@@ -1,0 +1,53 @@
+set layout_build build/tests/layout/sky130
+set layout_sizes {
+    th_tswitch {26.10 22.60}
+    th_plain {27.45 22.60}
+    th_stack {27.45 22.60}
+}
+
+proc make_in_layout_build {folder target} {
+    set make [run_command $::root [file join $folder make] [list make $target BUILD=$::layout_build]]
+    if {[dict get $make status] != 0} {
+        error "make $target failed: [string trim [dict get $make stderr]]"
+    }
+    return [dict get $make stdout]
+}
+
+# the build folder is removed first, because make prints no size for a block that is up to date
+case layout.printed_sizes {
+    set folder [test_folder]
+    file delete -force [file join $::root $::layout_build]
+    set printed [dict create]
+    foreach {whole cell width height} [regexp -all -inline -line \
+            {^layout: (\S+) is (\S+) um x (\S+) um} [make_in_layout_build $folder layout]] {
+        dict set printed $cell [list $width $height]
+    }
+    dict for {cell size} $::layout_sizes {
+        if {![dict exists $printed $cell]} {
+            error "no size printed for $cell"
+        }
+        lassign [dict get $printed $cell] width height
+        check_within "$cell width" $width [lindex $size 0] 0.01
+        check_within "$cell height" $height [lindex $size 1] 0.01
+    }
+}
+
+case layout.garbled_sizes_path_fails {
+    set folder [test_folder]
+    make_in_layout_build $folder netlist
+    set gds [file join $folder th_tswitch.gds]
+    set command [list env CELL=th_tswitch SIZES=[file join $folder no_such_folder sizes.tcl] \
+        NETLIST=[file join $::root $::layout_build spice th_tswitch.spice] GDS=$gds \
+        magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+        [file join $::root layout block.tcl] < /dev/null]
+    set run [run_command $folder [file join $folder magic] $command]
+    if {[dict get $run status] == 0} {
+        error "the layout script exited with status 0"
+    }
+    if {![string match *no_such_folder* [dict get $run stderr]]} {
+        error "the layout script failed for another reason: [string trim [dict get $run stderr]]"
+    }
+    if {[file exists $gds]} {
+        error "$gds was written"
+    }
+}

@@ -26,7 +26,7 @@ Every switch device is built from one unit finger per type. The hand sizes are k
 | dummy, source and drain on out | same | 2 | same |
 | hold capacitor | cap_mim_m3_1 | 22.2 x 22.2 um | |
 
-The pmos unit finger is 0.5 um long, not the 0.35 um minimum. At the minimum length the low-threshold pmos of the fs corner leaks about 0.4 uA at zero gate-source voltage at 85 C, and the reverse bias of VDD/4 left about 18 pA per finger in the hold-side gate. At 0.5 um the same bias leaves a tenth of that.
+The pmos unit finger is 0.5 um long, not the 0.35 um minimum. The off_current table of the device tables (char/sky130.tcl) gives the following for one 0.84 um finger of pfet_01v8_lvt at the fs corner (1.62 V, 85 C), where this device leaks most. With no gate-source voltage and the full supply from source to drain, a finger of minimum length leaks 0.69 uA. With the bias of the hold-side gate in hold, the gate VDD/4 above the source and VDD/4 from source to drain, it leaks 193 pA at 0.35 um and 20 pA at 0.5 um.
 
 ## Phase generator
 
@@ -73,17 +73,17 @@ The figures below come from `signoff run signoff/th_sky130.toml`, as run by `bas
 
 | row | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| tracking, settle_ns | at most 1000 ns | 53.2 | 87.3 | 34.6 | 73.5 | 60.1 |
-| settling_target, settle_ns | at most 109 ns | 53.2 | 87.3 | 34.6 | 73.5 | 60.1 |
+| tracking and settling_target, settle_ns | at most 1000 ns (tracking) and 109 ns (settling_target) | 53.2 | 87.3 | 34.6 | 73.5 | 60.1 |
 | droop, droop_mv | at most 1 mV | 0.013 | 0.020 | 0.020 | 0.022 | 0.065 |
 | input_valid, input_move_mv | at most 0.25 mV | 0.039 | 0.031 | 0.050 | 0.034 | 0.061 |
 | nonoverlap, nonoverlap_ns | at least 1 ns | 5.64 | 8.82 | 3.99 | 8.02 | 6.77 |
-| pedestal_mv (printed) | | 1.75 | 1.67 | 1.88 | 1.42 | 1.96 |
-| hold_delay_ns (printed) | | 1.04 | 1.55 | 0.78 | 1.16 | 1.32 |
-
 | leakage_ratio, ratio | at least 20 | 2610 | 222 | 21995 | 58.7 | 52221 |
 | leakage_floor, floor_margin | at least 10 | 5.7e6 | 5.7e6 | 5.7e6 | 5.7e6 | 5.7e6 |
 | equal_conductance, ratio | 0.9 to 1.1 | 1.0004 | 1.0008 | 1.0001 | 1.0004 | 1.0005 |
+| pedestal_mv (printed) | | 1.76 | 1.67 | 1.88 | 1.42 | 1.96 |
+| hold_delay_ns (printed) | | 1.04 | 1.55 | 0.78 | 1.16 | 1.32 |
+
+The settling_target limit is 1.25 times the worst settling above (87.3 ns at ss). With the hold-side gate at half width (the half_series_width fault) the block settles in 122.5 ns at ss and fails it, while the tracking row's 1000 ns cannot catch that fault.
 
 The comparison figures come from the same run.
 
@@ -100,13 +100,15 @@ The comparison figures come from the same run.
 
 The T-switch's 3.31 pA is the reverse current of the drain junctions on out, which the models set by process-independent parameters, so it is the same at every corner at 85 C. The plain gate leaks most with the input at a rail, where its low-threshold pmos sees no gate-source voltage. The droop of th_plain and th_stack is far past the linear range at ff and fs, where the held value runs towards the rail within the hold time.
 
+The widths and heights are those that `make layout` prints for the whole drawn cell, agnd pad included. The areas come from the sign-off run above.
+
 | block | width x height | area |
 |---|---|---|
 | th_tswitch | 26.10 x 22.60 um | 589.9 um2 |
 | th_plain | 27.45 x 22.60 um | 620.4 um2 |
 | th_stack | 27.45 x 22.60 um | 620.4 um2 |
 
-th_tswitch meets the specification's stretch goal of 800 um2. The pad for the unused agnd port makes th_plain and th_stack larger than th_tswitch. The settling_target row is 1.25 times the worst settling above. With the hold-side gate at half width (the half_series_width fault) the block settles in 122.5 ns at ss and fails it, while the tracking row's 1000 ns cannot catch that fault.
+th_tswitch meets the specification's stretch goal of 800 um2. The pad for the unused agnd port makes th_plain and th_stack larger than th_tswitch.
 
 ## Crossings
 

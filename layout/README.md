@@ -7,7 +7,9 @@ Every block (th_tswitch, th_plain, th_stack) is drawn by Magic from its built ne
 | CELL | the block's name, which also picks the nets that get probe labels |
 | SIZES | build/KIT/sizes.tcl, whose `kit` entry selects layout/KIT.tcl |
 | NETLIST | build/KIT/spice/CELL.spice |
-| GDS | build/KIT/gds/CELL.gds, the only output |
+| GDS | build/KIT/gds/CELL.gds, the only file written |
+
+`make layout BUILD=FOLDER` puts the sizes, netlists and GDS under FOLDER in place of build/KIT. Each block prints a line with its width and height, the number of slices and the number of spine nets. The size is Magic's bounding box of the finished cell, so the device cells and the pad of an unused port are included.
 
 ## Floorplan
 
