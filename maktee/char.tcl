@@ -76,6 +76,19 @@ namespace eval maktee::char {
             about {current into the gate at absolute gate, source and drain voltages, body at its rail}
         }
     }
+
+    # values that no device can give: a current above 10 mA per um, or a resistance,
+    # channel charge or overlap capacitance of zero or below
+    variable bounds {
+        off_current {within 0.01}
+        junction {within 0.01}
+        on_resistance {above 0}
+        large_signal {within 0.01}
+        channel_charge {above 0}
+        overlap {above 0}
+        released_charge {}
+        gate_current {within 0.01}
+    }
 }
 
 # kits and corners
@@ -95,61 +108,51 @@ proc maktee::char::pdk_root {} {
     return /opt/pdk
 }
 
-# only the [[corner]] entries of the limits file are read
+# the [[corner]] entries of the limits file, with the checks the TOML reader cannot make
 proc maktee::char::limits_corners {path} {
-    if {![file readable $path]} {
-        error "limits file $path is missing"
-    }
-    set channel [open $path]
-    set lines [split [::read $channel] \n]
-    close $channel
-
-    set corners {}
-    set current {}
-    set inside 0
-    set number 0
-    foreach line $lines {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string match #* $line]} {
-            continue
-        }
-        if {[string match {\[*} $line]} {
-            if {$inside} {
-                lappend corners $current
-            }
-            set inside [expr {$line eq {[[corner]]}}]
-            set current {}
-            continue
-        }
-        if {!$inside} {
-            continue
-        }
-        if {![regexp {^(\w+)\s*=\s*(.*?)\s*(#.*)?$} $line -> key value]} {
-            error "limits file $path, line $number: cannot read '$line'"
-        }
-        if {[regexp {^"(.*)"$} $value -> text]} {
-            set value $text
-        } elseif {![string is double -strict $value]} {
-            error "limits file $path, line $number: $key = $value is neither a string nor a number"
-        }
-        dict set current $key $value
-    }
-    if {$inside} {
-        lappend corners $current
+    lassign [maktee::config::parse $path] config arrays
+    if {"corner" ni $arrays} {
+        error "limits file $path has no \[\[corner\]\] entries"
     }
 
-    set result {}
-    foreach corner $corners {
+    set result [dict create]
+    set index 0
+    foreach corner [dict get $config corner] {
+        incr index
+        set where "limits file $path, corner $index"
         foreach key {name process vdd temp} {
             if {![dict exists $corner $key]} {
-                error "limits file $path has a corner without $key"
+                error "$where has no $key"
             }
         }
-        dict set result [dict get $corner name] [dict filter $corner key process vdd temp]
+        set name [dict get $corner name]
+        if {![regexp {^[A-Za-z0-9_.+-]+$} $name]} {
+            error "$where: name '$name' is not a single word of letters, digits and _ . + -"
+        }
+        set where "limits file $path, corner $name"
+        if {[dict exists $result $name]} {
+            error "$where is given twice"
+        }
+        # tt_27 is added by corners, so a limits entry of that name would be replaced
+        if {$name eq "tt_27"} {
+            error "$where: the name tt_27 is kept for tt at 27 C"
+        }
+        set process [dict get $corner process]
+        if {![regexp {^[A-Za-z0-9_.+-]+$} $process]} {
+            error "$where: process '$process' is not a single word of letters, digits and _ . + -"
+        }
+        set vdd [dict get $corner vdd]
+        if {![decimal $vdd] || $vdd <= 0} {
+            error "$where: vdd '$vdd' is not a number above zero"
+        }
+        set temp [dict get $corner temp]
+        if {![decimal $temp] || $temp <= -273.15} {
+            error "$where: temp '$temp' is not a number above -273.15"
+        }
+        dict set result $name [dict create process $process vdd $vdd temp $temp]
     }
-    if {[dict size $result] == 0} {
-        error "limits file $path has no \[\[corner\]\] entries"
+    if {![dict exists $result tt]} {
+        error "limits file $path has no tt corner"
     }
     return $result
 }
@@ -159,9 +162,6 @@ proc maktee::char::corners {name} {
     variable ::maktee::root
     set limits [file join $root [dict get [kit $name] limits]]
     set corners [limits_corners $limits]
-    if {![dict exists $corners tt]} {
-        error "limits file $limits has no tt corner"
-    }
     dict set corners tt_27 [dict create process tt vdd [dict get $corners tt vdd] temp 27]
     return $corners
 }
@@ -296,10 +296,11 @@ proc maktee::char::column {data name} {
 proc maktee::char::load {name {path {}}} {
     variable loaded
     variable ::maktee::root
+    kit $name
     if {$path eq ""} {
         set path [file join $root char $name.tcl]
     }
-    if {![file readable $path]} {
+    if {![file readable $path] || [file isdirectory $path]} {
         error "no characterisation table for kit $name ($path is missing)"
     }
     set channel [open $path]
@@ -317,48 +318,88 @@ proc maktee::char::load {name {path {}}} {
     } finally {
         interp delete $interpreter
     }
-    check $char $path
+    check $char $name $path
     dict set loaded $name $char
     return $char
 }
 
-proc maktee::char::check {char path} {
+proc maktee::char::check {char name path} {
     variable tables
-    if {[catch {dict size $char}]} {
-        error "characterisation table $path: char is not a dictionary"
-    }
+    set where "characterisation table $path"
+    members $char char $where
     foreach key {kit corners devices data} {
         if {![dict exists $char $key]} {
-            error "characterisation table $path has no $key"
+            error "$where has no $key"
         }
     }
-    dict for {device properties} [dict get $char devices] {
-        if {[catch {dict get $properties widths} widths] || [llength $widths] == 0} {
-            error "characterisation table $path: device $device has no widths"
+    if {[dict get $char kit] ne $name} {
+        error "$where is made for kit '[dict get $char kit]', not for $name"
+    }
+
+    dict for {corner properties} [members [dict get $char corners] corners $where] {
+        members $properties "corner $corner" $where
+        foreach key {process vdd temp} {
+            if {![dict exists $properties $key]} {
+                error "$where: corner $corner has no $key"
+            }
         }
-        foreach width $widths {
-            if {![positive $width]} {
-                error "characterisation table $path: width '$width' of $device is not a positive number"
+        set vdd [dict get $properties vdd]
+        if {![decimal $vdd] || $vdd <= 0} {
+            error "$where: corner $corner has vdd '$vdd', not a number above zero"
+        }
+        set temp [dict get $properties temp]
+        if {![decimal $temp] || $temp <= -273.15} {
+            error "$where: corner $corner has temp '$temp', not a number above -273.15"
+        }
+    }
+
+    set known [dict get [kit $name] devices]
+    dict for {device properties} [members [dict get $char devices] devices $where] {
+        if {![dict exists $known $device]} {
+            error "$where: device $device is not a device of kit $name, whose devices are [join [dict keys $known] {, }]"
+        }
+        members $properties "device $device" $where
+        foreach key {model polarity} {
+            if {![dict exists $properties $key] || [dict get $properties $key] ne [dict get $known $device $key]} {
+                error "$where: device $device has no $key [dict get $known $device $key] as kit $name has"
+            }
+        }
+        foreach key {widths lengths} {
+            if {![dict exists $properties $key] || [llength [dict get $properties $key]] == 0} {
+                error "$where: device $device has no $key"
+            }
+            foreach size [dict get $properties $key] {
+                if {![decimal $size] || $size <= 0} {
+                    error "$where: $key of $device hold '$size', not a positive number"
+                }
             }
         }
     }
-    dict for {table devices} [dict get $char data] {
+
+    dict for {table devices} [members [dict get $char data] data $where] {
         if {![dict exists $tables $table]} {
-            error "characterisation table $path: unknown table $table"
+            error "$where: unknown table $table"
         }
         set count [llength [dict get $tables $table axes]]
-        dict for {device corners} $devices {
-            dict for {corner widths} $corners {
-                dict for {width lengths} $widths {
-                    if {![positive $width]} {
-                        error "characterisation table $path: $table $device $corner has width '$width', not a positive number"
+        dict for {device corners} [members $devices "data of $table" $where] {
+            if {![dict exists $char devices $device]} {
+                error "$where: $table holds device $device, which is not among its devices"
+            }
+            set sizes [dict get $char devices $device]
+            dict for {corner widths} [members $corners "data of $table $device" $where] {
+                if {![dict exists $char corners $corner]} {
+                    error "$where: $table $device holds corner $corner, which is not among its corners"
+                }
+                dict for {width lengths} [members $widths "data of $table $device $corner" $where] {
+                    set label "$table $device $corner"
+                    if {![listed $width [dict get $sizes widths]]} {
+                        error "$where: $label has width '$width', which is not among the widths of $device"
                     }
-                    dict for {length entry} $lengths {
-                        set where "$table $device $corner $width $length"
-                        if {![string is double -strict $length]} {
-                            error "characterisation table $path: $where is garbled"
+                    dict for {length entry} [members $lengths "data of $label $width" $where] {
+                        if {![listed $length [dict get $sizes lengths]]} {
+                            error "$where: $label $width has length '$length', which is not among the lengths of $device"
                         }
-                        check_entry $entry $count $where $path
+                        check_entry $entry $table $count "$label $width $length" $path
                     }
                 }
             }
@@ -366,11 +407,37 @@ proc maktee::char::check {char path} {
     }
 }
 
-proc maktee::char::positive {text} {
-    return [expr {[string is double -strict $text] && ![string match -nocase *n* $text] && $text > 0}]
+# a non-empty dictionary
+proc maktee::char::members {value what where} {
+    if {[catch {dict size $value} size]} {
+        error "$where: $what is not a dictionary"
+    }
+    if {$size == 0} {
+        error "$where: $what is empty"
+    }
+    return $value
 }
 
-proc maktee::char::check_entry {entry count where path} {
+# a finite decimal number, so that hex, octal, Inf and NaN are refused
+proc maktee::char::decimal {text} {
+    return [expr {[regexp {^[-+]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+        && abs($text) < Inf}]
+}
+
+proc maktee::char::listed {size sizes} {
+    if {![decimal $size]} {
+        return 0
+    }
+    foreach other $sizes {
+        if {abs($size - $other) < 1e-9} {
+            return 1
+        }
+    }
+    return 0
+}
+
+proc maktee::char::check_entry {entry table count where path} {
+    variable bounds
     if {[catch {dict get $entry axes} axes] || [catch {dict get $entry values} values]} {
         error "characterisation table $path: $where is garbled"
     }
@@ -381,7 +448,7 @@ proc maktee::char::check_entry {entry count where path} {
     foreach axis $axes {
         set previous -Inf
         foreach point $axis {
-            if {![string is double -strict $point] || $point <= $previous} {
+            if {![decimal $point] || $point <= $previous} {
                 error "characterisation table $path: $where has an axis that is not rising numbers"
             }
             set previous $point
@@ -394,9 +461,16 @@ proc maktee::char::check_entry {entry count where path} {
     if {[llength $values] != $size} {
         error "characterisation table $path: $where has [llength $values] values where $size are expected"
     }
+    set rule [dict get $bounds $table]
     foreach value $values {
-        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+        if {![decimal $value]} {
             error "characterisation table $path: $where holds '$value', not a number"
+        }
+        if {[dict exists $rule above] && $value <= [dict get $rule above]} {
+            error "characterisation table $path: $where holds $value, which is not above [dict get $rule above]"
+        }
+        if {[dict exists $rule within] && abs($value) > [dict get $rule within]} {
+            error "characterisation table $path: $where holds $value, larger than [dict get $rule within] in magnitude"
         }
     }
 }
@@ -468,8 +542,8 @@ proc maktee::char::grid {entry point names} {
 
 # table keys around a width or a length, with their weights
 proc maktee::char::neighbours {entries point label} {
-    if {![string is double -strict $point]} {
-        error "$label '$point' is not a number"
+    if {![decimal $point]} {
+        error "$label '$point' is not a decimal number"
     }
     set keys [dict create]
     foreach key [dict keys $entries] {
@@ -518,9 +592,9 @@ proc maktee::char::value {name table device corner width length args} {
     if {[llength $args] != [llength $names]} {
         error "$table takes [llength $names] coordinates ([join $names {, }]), not [llength $args]"
     }
-    foreach argument $args {
-        if {![string is double -strict $argument]} {
-            error "$table coordinate '$argument' is not a number"
+    foreach argument $args axis $names {
+        if {![decimal $argument]} {
+            error "$table coordinate $axis '$argument' is not a decimal number"
         }
     }
 
@@ -540,6 +614,11 @@ proc maktee::char::value {name table device corner width length args} {
 
 proc maktee::char::axes {name table device corner width length} {
     set entries [entries $name $table $device $corner]
+    foreach label {width length} point [list $width $length] {
+        if {![decimal $point]} {
+            error "$label of $device '$point' is not a decimal number"
+        }
+    }
     dict for {width_key lengths} $entries {
         if {abs($width_key - $width) < 1e-9} {
             dict for {length_key entry} $lengths {

@@ -1,13 +1,57 @@
-# reader on the hand table
+# reader on the hand tables
+
+# the hand tables are made for a kit of their own, which has one device
+dict set maktee::char::kits small {devices {nfet {model nfet polarity n}}}
 
 proc char_small {} {
     maktee::char::load small [file join $::root tests cases char_small.tcl]
 }
 
+proc char_small_text {} {
+    return [read_text [file join $::root tests cases char_small.tcl]]
+}
+
+# the hand table with one more entry of a table, the first value given and the rest ordinary
+proc char_small_with {table first} {
+    set ordinary [dict create on_resistance 100 channel_charge 1e-15 overlap 1e-16 released_charge 1e-15]
+    set rest [expr {[dict exists $ordinary $table] ? [dict get $ordinary $table] : 1e-9}]
+    set count [llength [dict get $maktee::char::tables $table axes]]
+    set axes [lrepeat $count {0 1.0}]
+    set values [concat [list $first] [lrepeat [expr {(1 << $count) - 1}] $rest]]
+    return "[char_small_text]\ndict set char data $table nfet tt 1.0 0.1 [list [dict create axes $axes values $values]]\n"
+}
+
+proc char_load_text {name text {kit small}} {
+    set path [file join [test_folder_path] $name.tcl]
+    write_text $path $text
+    return [list maktee::char::load $kit $path]
+}
+
 case char.reader_nokit {
     check_error {maktee::char::load nokit} "*kit nokit*"
+    check_error [list maktee::char::load nokit [file join $::root tests cases char_small.tcl]] "*kit nokit*"
     check_error {maktee::char::value nokit on_resistance nfet tt 1.0 0.1 0.5} "*kit nokit*"
     check_error {maktee::char::kit nokit} "*nokit*"
+}
+
+case char.reader_wrong_kit {
+    set folder [test_folder]
+    check_error {maktee::char::load sky130 char/sg13g2.tcl} "*char/sg13g2.tcl*made for kit 'sg13g2', not for sky130*"
+    check_error {maktee::char::value sky130 on_resistance sg13_lv_nmos tt 0.3 0.13 0.6} "*no device sg13_lv_nmos*"
+
+    # a table of another kit under this name, and the devices against the kit
+    set text [char_small_text]
+    set path [file join $folder sky130.tcl]
+    check_error [char_load_text sky130 $text sky130] "*$path*made for kit 'small', not for sky130*"
+    set path [file join $folder device.tcl]
+    check_error [char_load_text device [string map {{kit small} {kit sky130}} $text] sky130] \
+        "*$path*device nfet is not a device of kit sky130*"
+    set path [file join $folder model.tcl]
+    check_error [char_load_text model [string map {{model nfet} {model pfet}} $text]] "*$path*device nfet has no model nfet*"
+    set path [file join $folder polarity.tcl]
+    check_error [char_load_text polarity [string map {{polarity n} {polarity p}} $text]] "*$path*device nfet has no polarity n*"
+    set path [file join $folder kitless.tcl]
+    check_error [char_load_text kitless [string map {{dict set char kit small} {}} $text]] "*$path has no kit*"
 }
 
 case char.reader_missing_names {
@@ -41,6 +85,22 @@ case char.reader_point_just_outside {
     check_near "on the edge" [maktee::char::value small on_resistance nfet tt 1.0 0.1 1.0] 200 1e-12
 }
 
+case char.reader_argument_not_number {
+    char_small
+    foreach text {NaN Inf -Inf 0x1 1e400 010} {
+        check_error [list maktee::char::value small on_resistance nfet tt $text 0.1 0.5] "*width of nfet '$text' is not a decimal number*"
+        check_error [list maktee::char::value small on_resistance nfet tt 1.0 $text 0.5] "*length of nfet '$text' is not a decimal number*"
+        check_error [list maktee::char::value small on_resistance nfet tt 1.0 0.1 $text] "*on_resistance coordinate vin '$text' is not a decimal number*"
+        check_error [list maktee::char::value small off_current nfet tt 1.0 0.1 -0.25 $text] "*off_current coordinate vds '$text' is not a decimal number*"
+        check_error [list maktee::char::axes small on_resistance nfet tt $text 0.1] "*width of nfet '$text' is not a decimal number*"
+        check_error [list maktee::char::axes small on_resistance nfet tt 1.0 $text] "*length of nfet '$text' is not a decimal number*"
+    }
+
+    # other decimal spellings are read
+    check_near "leading point" [maktee::char::value small on_resistance nfet tt 1 .1 .75] 250 1e-12
+    check_near "exponent" [maktee::char::value small on_resistance nfet tt 1e0 1.e-1 +7.5e-1] 250 1e-12
+}
+
 case char.interpolation_unequal_neighbours {
     char_small
     # rising then falling neighbours along the input
@@ -54,8 +114,8 @@ case char.interpolation_unequal_neighbours {
     check_near "length, falling" [maktee::char::value small on_resistance nfet tt 1.0 0.15 0.5] 250 1e-12
 
     # both axes of a grid
-    check_near "grid" [maktee::char::value small off_current nfet tt 1.0 0.1 -0.25 0.25] 10.75 1e-12
-    check_near "grid, falling" [maktee::char::value small off_current nfet tt 1.0 0.1 -0.25 0.75] 14 1e-12
+    check_near "grid" [maktee::char::value small off_current nfet tt 1.0 0.1 -0.25 0.25] 10.75e-9 1e-12
+    check_near "grid, falling" [maktee::char::value small off_current nfet tt 1.0 0.1 -0.25 0.75] 14e-9 1e-12
 }
 
 case char.interpolation_width {
@@ -68,30 +128,200 @@ case char.interpolation_width {
     # width, length and input together
     check_near "width and length" [maktee::char::value small on_resistance nfet tt 1.5 0.2 0] 400 1e-12
     check_near "width, length and input" [maktee::char::value small on_resistance nfet tt 1.5 0.2 0.25] 300 1e-12
-    check_near "width and grid" [maktee::char::value small off_current nfet tt 1.5 0.2 -0.25 0.25] 10.75 1e-12
+    check_near "width and grid" [maktee::char::value small off_current nfet tt 1.5 0.2 -0.25 0.25] 10.75e-9 1e-12
 }
 
 case char.reader_missing_file {
     set folder [test_folder]
-    check_error [list maktee::char::load absent [file join $folder absent.tcl]] "*kit absent*missing*"
+    set path [file join $folder absent.tcl]
+    check_error [list maktee::char::load small $path] "*kit small*$path is missing*"
+    check_error [list maktee::char::load small $folder] "*kit small*$folder is missing*"
 }
 
 case char.reader_garbled_file {
     set folder [test_folder]
-    set text [read_text [file join $::root tests cases char_small.tcl]]
+    set text [char_small_text]
     set cases [dict create \
         syntax "$text\ndict set char data \{" \
         values [string map {{values {100 300 200}} {values {100 300}}} $text] \
         number [string map {{values {100 300 200}} {values {100 x 200}}} $text] \
+        hex [string map {{values {100 300 200}} {values {100 0x12C 200}}} $text] \
         order [string map {{axes {{0 0.5 1.0}}} {axes {{0 1.0 0.5}}}} $text] \
+        point [string map {{axes {{0 0.5 1.0}}} {axes {{0 0x1 Inf}}}} $text] \
         width [string map {{nfet tt 2.0 0.1} {nfet tt wide 0.1}} $text] \
+        unlisted_width [string map {{nfet tt 2.0 0.1} {nfet tt 3.0 0.1}} $text] \
+        unlisted_length [string map {{nfet tt 2.0 0.1} {nfet tt 2.0 0.2}} $text] \
         widths [string map {{widths {1.0 2.0}} {widths {1.0 -2.0}}} $text] \
+        nan_widths [string map {{widths {1.0 2.0}} {widths {1.0 NaN}}} $text] \
+        no_lengths [string map {{lengths {0.1 0.3}} {lengths {}}} $text] \
+        unknown_table [string map {{data off_current nfet tt 2.0 0.3} {data off_leakage nfet tt 2.0 0.3}} $text] \
+        unknown_corner [string map {{data off_current nfet tt 2.0 0.3} {data off_current nfet ss 2.0 0.3}} $text] \
+        vdd [string map {{vdd 1.0} {vdd 0}} $text] \
+        temp [string map {{temp 85} {temp hot}} $text] \
+        cold [string map {{temp 85} {temp -273.15}} $text] \
         empty "" \
+    ]
+    set fields [dict create \
+        values "*has 2 values where 3 are expected*" \
+        number "*holds 'x', not a number*" \
+        hex "*holds '0x12C', not a number*" \
+        order "*axis that is not rising*" \
+        point "*axis that is not rising*" \
+        width "*width 'wide'*" \
+        unlisted_width "*width '3.0', which is not among the widths of nfet*" \
+        unlisted_length "*length '0.2', which is not among the lengths of nfet*" \
+        widths "*widths of nfet hold '-2.0'*" \
+        nan_widths "*widths of nfet hold 'NaN'*" \
+        no_lengths "*device nfet has no lengths*" \
+        unknown_table "*unknown table off_leakage*" \
+        unknown_corner "*corner ss, which is not among its corners*" \
+        vdd "*corner tt has vdd '0'*" \
+        temp "*corner tt has temp 'hot'*" \
+        cold "*corner tt has temp '-273.15'*" \
     ]
     dict for {name body} $cases {
         set path [file join $folder $name.tcl]
         write_text $path $body
-        check_error [list maktee::char::load garbled $path] "*$path*"
+        set pattern [expr {[dict exists $fields $name] ? [dict get $fields $name] : "*"}]
+        check_error [list maktee::char::load small $path] "*$path$pattern"
+    }
+
+    # just inside the corner limits
+    write_text [file join $folder warm.tcl] [string map {{temp 85} {temp -273.14} {vdd 1.0} {vdd 1e-3}} $text]
+    maktee::char::load small [file join $folder warm.tcl]
+}
+
+case char.reader_empty_sections {
+    set folder [test_folder]
+    set text [char_small_text]
+    set header "set char \[dict create\]\ndict set char kit small\n"
+    set cases [dict create \
+        all "${header}dict set char corners {}\ndict set char devices {}\ndict set char data {}\n" \
+        corners "[string map {{dict set char corners tt {process tt vdd 1.0 temp 85}} {dict set char corners {}}} $text]" \
+        devices "$text\ndict set char devices {}\n" \
+        data "$text\ndict set char data {}\n" \
+        table "$text\ndict set char data large_signal {}\n" \
+        device "$text\ndict set char data on_resistance nfet {}\n" \
+        corner "$text\ndict set char data on_resistance nfet tt {}\n" \
+        width "$text\ndict set char data on_resistance nfet tt 1.0 {}\n" \
+        corner_fields "$text\ndict set char corners ss {process ss}\n" \
+        device_fields "$text\ndict set char devices nfet {model nfet polarity n}\n" \
+        corners_garbled "$text\ndict set char corners {tt}\n" \
+    ]
+    set fields [dict create \
+        all "*corners is empty*" \
+        corners "*corners is empty*" \
+        devices "*devices is empty*" \
+        data "*data is empty*" \
+        table "*data of large_signal is empty*" \
+        device "*data of on_resistance nfet is empty*" \
+        corner "*data of on_resistance nfet tt is empty*" \
+        width "*data of on_resistance nfet tt 1.0 is empty*" \
+        corner_fields "*corner ss has no vdd*" \
+        device_fields "*device nfet has no widths*" \
+        corners_garbled "*corners is not a dictionary*" \
+    ]
+    dict for {name body} $cases {
+        set path [file join $folder $name.tcl]
+        write_text $path $body
+        check_error [list maktee::char::load small $path] "*$path: [dict get $fields $name]"
+    }
+}
+
+# values of each table at and just past what a device can give
+case char.reader_unphysical_values {
+    set folder [test_folder]
+    set positive {on_resistance channel_charge overlap}
+    set currents {off_current junction large_signal gate_current}
+    set refused {}
+    set accepted {}
+    foreach table $positive {
+        lappend refused $table 0 $table -0 $table -4751 $table -1e-30
+        lappend accepted $table 1e-30
+    }
+    foreach table $currents {
+        lappend refused $table 0.0100001 $table -0.0100001
+        lappend accepted $table 0.01 $table -0.01 $table 0 $table -2.5e-12
+    }
+    lappend accepted released_charge -1e-15 released_charge 0 released_charge 1e-15
+    foreach table [dict keys $maktee::char::tables] {
+        lappend refused $table NaN $table Inf $table -Inf $table 1e400 $table 0x10
+    }
+
+    set index 0
+    foreach {table value} $refused {
+        set path [file join $folder refused_[incr index].tcl]
+        write_text $path [char_small_with $table $value]
+        check_error [list maktee::char::load small $path] "*$path: $table nfet tt 1.0 0.1 holds*$value*"
+    }
+    foreach {table value} $accepted {
+        set path [file join $folder accepted_[incr index].tcl]
+        write_text $path [char_small_with $table $value]
+        if {[catch {maktee::char::load small $path} message]} {
+            error "$table value $value is refused: $message"
+        }
+    }
+
+    # a refused table leaves the one loaded before in place
+    char_small
+    catch {maktee::char::load small [file join $folder refused_1.tcl]}
+    check_near "after a refused table" [maktee::char::value small on_resistance nfet tt 1.0 0.1 0.5] 300 1e-12
+}
+
+# corners of the limits file
+
+proc char_limits_text {} {
+    return [read_text [file join $::root signoff th_sky130.limits.toml]]
+}
+
+proc char_limits_copy {folder name text} {
+    set path [file join $folder $name.toml]
+    write_text $path $text
+    return $path
+}
+
+case char.limits_corners_checked {
+    set folder [test_folder]
+    set text [char_limits_text]
+    set tt "name = \"tt\"\nprocess = \"tt\"\nvdd = 1.8\ntemp = 85\n"
+    set refused [dict create \
+        hot [list [string map {"vdd = 1.8\ntemp = 85" "vdd = 1.8\ntemp = \"hot\""} $text] "corner tt: temp 'hot'"] \
+        twice [list [string map {{name = "ss"} {name = "tt"}} $text] "corner tt is given twice"] \
+        vdd_zero [list [string map {"vdd = 1.8\n" "vdd = 0\n"} $text] "corner tt: vdd '0' is not a number above zero"] \
+        vdd_negative [list [string map {"vdd = 1.8\n" "vdd = -1.8\n"} $text] "corner tt: vdd '-1.8'"] \
+        vdd_text [list [string map {"vdd = 1.8\n" "vdd = \"1.8 V\"\n"} $text] "corner tt: vdd '1.8 V'"] \
+        vdd_hex [list [string map {"vdd = 1.8\n" "vdd = 0x1\n"} $text] "line 9: '0x1'"] \
+        vdd_quoted_hex [list [string map {"vdd = 1.8\n" "vdd = \"0x1\"\n"} $text] "corner tt: vdd '0x1'"] \
+        vdd_octal [list [string map {"vdd = 1.8\n" "vdd = 010\n"} $text] "corner tt: vdd '010'"] \
+        vdd_huge [list [string map {"vdd = 1.8\n" "vdd = 1e400\n"} $text] "corner tt: vdd '1e400'"] \
+        vdd_array [list [string map {"vdd = 1.8\n" "vdd = \[1.8, 1.62\]\n"} $text] "corner tt: vdd '1.8 1.62'"] \
+        cold [list [string map {"vdd = 1.8\ntemp = 85" "vdd = 1.8\ntemp = -273.15"} $text] "corner tt: temp '-273.15'"] \
+        no_name [list [string map [list $tt "process = \"tt\"\nvdd = 1.8\ntemp = 85\n"] $text] "corner 1 has no name"] \
+        no_process [list [string map [list $tt "name = \"tt\"\nvdd = 1.8\ntemp = 85\n"] $text] "corner 1 has no process"] \
+        no_vdd [list [string map [list $tt "name = \"tt\"\nprocess = \"tt\"\ntemp = 85\n"] $text] "corner 1 has no vdd"] \
+        no_temp [list [string map [list $tt "name = \"tt\"\nprocess = \"tt\"\nvdd = 1.8\n"] $text] "corner 1 has no temp"] \
+        name_spaced [list [string map {{name = "ss"} {name = "s s"}} $text] "corner 2: name 's s'"] \
+        name_kept [list [string map {{name = "ss"} {name = "tt_27"}} $text] "corner tt_27: the name tt_27 is kept"] \
+        process_spaced [list [string map {{process = "ss"} {process = "s s"}} $text] "corner ss: process 's s'"] \
+        no_tt [list [string map {{name = "tt"} {name = "typical"}} $text] " has no tt corner"] \
+        no_corners [list [regsub -all {\[\[corner\]\]} $text {[[corners]]}] " has no *corner* entries"] \
+        corner_table [list "\[corner\]\n$tt" " has no *corner* entries"] \
+        garbled [list [string map {"vdd = 1.8\n" "vdd 1.8\n"} $text] "line 9: cannot read"] \
+    ]
+    dict for {name entry} $refused {
+        lassign $entry body pattern
+        set path [char_limits_copy $folder $name $body]
+        check_error [list maktee::char::limits_corners $path] "*$path*$pattern*"
+    }
+    check_error [list maktee::char::limits_corners [file join $folder absent.toml]] "*absent.toml is missing*"
+
+    # just inside the limits
+    set path [char_limits_copy $folder inside [string map {"vdd = 1.8\ntemp = 85" "vdd = 1e-3\ntemp = -273.14"} $text]]
+    set corners [maktee::char::limits_corners $path]
+    check_equal "tt" [dict get $corners tt] {process tt vdd 1e-3 temp -273.14}
+    check_equal "corners" [dict keys $corners] {tt ss ff sf fs}
+    foreach kit {sky130 sg13g2} {
+        check_equal "$kit corners" [dict keys [maktee::char::corners $kit]] {tt ss ff sf fs tt_27}
     }
 }
 
@@ -434,7 +664,8 @@ proc char_drift {kit corner table} {
     if {[dict get $run status] != 0} {
         error "characterise failed: [string trim [dict get $run stderr]]"
     }
-    set fresh [maktee::char::load fresh_$kit $output]
+    # the committed table is loaded last, so it is the one the later cases read
+    set fresh [maktee::char::load $kit $output]
     set committed [maktee::char::load $kit]
     set compared 0
     dict for {device corners} [dict get $fresh data $table] {
@@ -466,4 +697,153 @@ case char.drift_sky130 {
 
 case char.drift_sg13g2 {
     char_drift sg13g2 tt gate_current
+}
+
+# driver on a copy of the project, with a stand-in for ngspice
+
+# the driver, the package, the decks and the sky130 limits file, which the cases change
+proc char_tree {folder} {
+    set tree [file join $folder tree]
+    foreach {part pattern} {bin characterise maktee *.tcl char *.sp signoff th_sky130.limits.toml} {
+        file mkdir [file join $tree $part]
+        foreach path [glob -directory [file join $::root $part] $pattern] {
+            file copy $path [file join $tree $part]
+        }
+    }
+    return $tree
+}
+
+proc char_stand_in {folder} {
+    set fake [file join $folder fake]
+    file mkdir $fake
+    file copy -force [file join $::root tests cases char_fake_ngspice.tcl] [file join $fake ngspice]
+    file attributes [file join $fake ngspice] -permissions 0755
+    return $fake
+}
+
+# the driver's run with the stand-in first on PATH, and the folders the stand-in ran in
+proc char_characterise {folder current arguments} {
+    set fake [char_stand_in $folder]
+    set calls [file join $fake calls]
+    file delete $calls
+    set path $::env(PATH)
+    set ::env(PATH) $fake:$path
+    set ::env(MAKTEE_FAKE_CURRENT) $current
+    set ::env(MAKTEE_FAKE_CALLS) $calls
+    try {
+        set run [run_command $folder [file join $folder characterise] \
+            [list tclsh [file join $folder tree bin characterise] sky130 -jobs 1 {*}$arguments]]
+    } finally {
+        set ::env(PATH) $path
+        unset ::env(MAKTEE_FAKE_CURRENT) ::env(MAKTEE_FAKE_CALLS)
+    }
+    dict set run calls [expr {[file exists $calls] ? [split [string trim [read_text $calls]] \n] : {}}]
+    return $run
+}
+
+proc char_check_refused {run pattern} {
+    if {[dict get $run status] == 0} {
+        error "characterise exited with status 0: [string trim [dict get $run stdout]]"
+    }
+    set message [string trim [dict get $run stderr]]
+    if {![string match "characterise: $pattern" $message]} {
+        error "characterise stopped with '$message', which does not match '$pattern'"
+    }
+    if {[string match "*while executing*" $message]} {
+        error "characterise stopped with a stack trace: $message"
+    }
+}
+
+proc char_check_no_runs {run} {
+    if {[llength [dict get $run calls]]} {
+        error "ngspice ran [llength [dict get $run calls]] times before the driver stopped"
+    }
+}
+
+# what is left beside the output
+proc char_check_beside {output expected} {
+    set left [lsort [glob -nocomplain -tails -directory [file dirname $output] *]]
+    check_equal "files beside [file tail $output]" $left [lsort $expected]
+}
+
+case char.driver_writes_table {
+    set folder [test_folder]
+    set tree [char_tree $folder]
+    set output [file join $folder table sky130.tcl]
+    set run [char_characterise $folder 1e-4 [list -corner tt -table large_signal -output $output -work [file join $folder runs]]]
+    if {[dict get $run status] != 0} {
+        error "characterise failed: [string trim [dict get $run stderr]]"
+    }
+    check_equal "runs" [llength [dict get $run calls]] 1
+    char_check_beside $output sky130.tcl
+    set table [maktee::char::load sky130 $output]
+    maktee::char::load sky130
+    set values [dict get $table data large_signal nfet_01v8_lvt tt 0.42 0.15 values]
+    check_near "large_signal" [lindex $values end] [expr {1e-4 / 0.42}] 1e-3
+}
+
+case char.driver_reload_fails {
+    set folder [test_folder]
+    set tree [char_tree $folder]
+    set output [file join $folder table sky130.tcl]
+    set arguments [list -corner tt -table large_signal -output $output -work [file join $folder runs]]
+
+    # 1 A through every device, over 2 A per um
+    set run [char_characterise $folder 1 $arguments]
+    char_check_beside $output {}
+    char_check_refused $run "the table made does not load, so $output is left as it was: *large_signal * holds *larger than 0.01*"
+
+    write_text $output "earlier table\n"
+    set run [char_characterise $folder 1 $arguments]
+    char_check_beside $output sky130.tcl
+    check_equal "earlier table" [read_text $output] "earlier table\n"
+    char_check_refused $run "the table made does not load*"
+}
+
+case char.driver_vdd_zero {
+    set folder [test_folder]
+    set tree [char_tree $folder]
+    set limits [file join $tree signoff th_sky130.limits.toml]
+    write_text $limits [string map {"vdd = 1.8\n" "vdd = 0\n"} [read_text $limits]]
+    set output [file join $folder table sky130.tcl]
+    set run [char_characterise $folder 1e-4 [list -corner tt -table on_resistance -output $output -work [file join $folder runs]]]
+    if {[file exists [file dirname $output]]} {
+        char_check_beside $output {}
+    }
+    char_check_refused $run "limits file $limits, corner tt: vdd '0' is not a number above zero"
+    char_check_no_runs $run
+}
+
+case char.driver_limits_refused {
+    set folder [test_folder]
+    set tree [char_tree $folder]
+    set limits [file join $tree signoff th_sky130.limits.toml]
+    set text [read_text $limits]
+    set output [file join $folder table sky130.tcl]
+    foreach {change pattern} [list \
+            {"vdd = 1.8\ntemp = 85" "vdd = 1.8\ntemp = \"hot\""} "limits file $limits, corner tt: temp 'hot' is not a number*" \
+            {{name = "ss"} {name = "tt"}} "limits file $limits, corner tt is given twice" \
+            {"vdd = 1.8\n" "vdd = 1.8V\n"} "configuration $limits, line 9: '1.8V' is neither*"] {
+        write_text $limits [string map $change $text]
+        set run [char_characterise $folder 1e-4 [list -corner tt -table on_resistance -output $output -work [file join $folder runs]]]
+        if {[file exists [file dirname $output]]} {
+            char_check_beside $output {}
+        }
+        char_check_refused $run $pattern
+        char_check_no_runs $run
+    }
+}
+
+case char.driver_output_unusable {
+    set folder [test_folder]
+    set tree [char_tree $folder]
+    write_text [file join $folder plain] "a file, not a folder\n"
+    foreach {output pattern} [list \
+            [file join $folder plain sky130.tcl] "cannot write the table to -output [file join $folder plain sky130.tcl]: *" \
+            $folder "-output $folder is a folder"] {
+        set run [char_characterise $folder 1e-4 [list -corner tt -table large_signal -output $output -work [file join $folder runs]]]
+        char_check_refused $run $pattern
+        char_check_no_runs $run
+    }
+    check_equal "plain file" [read_text [file join $folder plain]] "a file, not a folder\n"
 }

@@ -26,28 +26,28 @@ dict set char data on_resistance nfet tt 2.0 0.3 {
 dict set char data off_current nfet tt 1.0 0.1 {
     axes {{-0.5 0} {0 0.5 1.0}}
     values {
-        1 2 4
-        10 30 20
+        1e-9 2e-9 4e-9
+        10e-9 30e-9 20e-9
     }
 }
 dict set char data off_current nfet tt 1.0 0.3 {
     axes {{-0.5 0} {0 0.5 1.0}}
     values {
-        1 2 4
-        10 30 20
+        1e-9 2e-9 4e-9
+        10e-9 30e-9 20e-9
     }
 }
 dict set char data off_current nfet tt 2.0 0.1 {
     axes {{-0.5 0} {0 0.5 1.0}}
     values {
-        1 2 4
-        10 30 20
+        1e-9 2e-9 4e-9
+        10e-9 30e-9 20e-9
     }
 }
 dict set char data off_current nfet tt 2.0 0.3 {
     axes {{-0.5 0} {0 0.5 1.0}}
     values {
-        1 2 4
-        10 30 20
+        1e-9 2e-9 4e-9
+        10e-9 30e-9 20e-9
     }
 }

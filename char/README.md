@@ -12,20 +12,22 @@ Every device of a kit is simulated at three widths and three lengths, and every 
 
 The smallest SG13G2 width is the minimum the kit allows.
 
-The corners are every `[[corner]]` of signoff/th_KIT.limits.toml at its own supply and 85 °C, and tt_27, which is the tt corner at 27 °C. Every run uses gmin = 1e-15 S. SKY130 instances are given drain and source areas for a 0.29 µm diffusion (ad = as = 0.29 W at each width), because the model has no junction otherwise. SG13G2 instances take the areas the kit's subcircuit computes.
+The corners are every `[[corner]]` of signoff/th_KIT.limits.toml at its own supply and 85 °C, and tt_27, which is the tt corner at 27 °C. The limits file is read with the package's TOML reader, and every corner must give a name, a process, vdd and temp. A name or process is one word of letters, digits and `_ . + -`, vdd is a decimal number above zero and temp a decimal number above −273.15 °C. A name given twice, the name tt_27 and a file without a tt corner are refused. Every run uses gmin = 1e-15 S. SKY130 instances are given drain and source areas for a 0.29 µm diffusion (ad = as = 0.29 W at each width), because the model has no junction otherwise. SG13G2 instances take the areas the kit's subcircuit computes.
 
 ## Tables
 
-| table | axes | unit | bias |
-|---|---|---|---|
-| off_current | vgs (−VDD/2 to 0), vds (0 to VDD) | A/µm | source and body at the off rail |
-| junction | v (0 to VDD) | A/µm | one junction, drain and source together at v from the body, gate at the source |
-| on_resistance | vin (0 to VDD in 50 mV steps) | Ω·µm | source at vin, drain 1 mV above, gate and body at the rails |
-| large_signal | vs (0 to VDD in VDD/20 steps), vds (0 to VDD/2 in VDD/20 steps) | A/µm | gate and body at the rails |
-| channel_charge | vin (0 to VDD) | C/µm² | gate charge between the off and on rails, source and drain at vin, less the overlap charge |
-| overlap | vin | F/µm | gate to source and drain, channel deep off |
-| released_charge | vin | C/µm² | charge leaving source and drain together as the gate turns off, less the overlap charge |
-| gate_current | vg (0, VDD/2, VDD), vs and vd (0 to VDD in VDD/4 steps) | A/µm | SG13G2 only, absolute voltages, body at its rail |
+| table | axes | unit | bias | values accepted |
+|---|---|---|---|---|
+| off_current | vgs (−VDD/2 to 0), vds (0 to VDD) | A/µm | source and body at the off rail | magnitude up to 0.01 |
+| junction | v (0 to VDD) | A/µm | one junction, drain and source together at v from the body, gate at the source | magnitude up to 0.01 |
+| on_resistance | vin (0 to VDD in 50 mV steps) | Ω·µm | source at vin, drain 1 mV above, gate and body at the rails | above 0 |
+| large_signal | vs (0 to VDD in VDD/20 steps), vds (0 to VDD/2 in VDD/20 steps) | A/µm | gate and body at the rails | magnitude up to 0.01 |
+| channel_charge | vin (0 to VDD) | C/µm² | gate charge between the off and on rails, source and drain at vin, less the overlap charge | above 0 |
+| overlap | vin | F/µm | gate to source and drain, channel deep off | above 0 |
+| released_charge | vin | C/µm² | charge leaving source and drain together as the gate turns off, less the overlap charge | any |
+| gate_current | vg (0, VDD/2, VDD), vs and vd (0 to VDD in VDD/4 steps) | A/µm | SG13G2 only, absolute voltages, body at its rail | magnitude up to 0.01 |
+
+The last column is what the reader accepts. No device of either kit carries 10 mA per µm of width, and a resistance, channel charge or overlap capacitance of zero or below cannot be physical. Currents near zero carry either sign, because gmin and the junctions of an off device set them.
 
 For the pmos, off_current is mirrored (vgs is the source-gate voltage, vds the source-drain voltage, and the current flows from source to drain), and in large_signal the source is the upper terminal. Currents are positive in the conducting direction. The gate current is the current into the gate, signed. The on-resistance is taken from half the difference of drain and source current, which removes the junction current of an off device.
 
@@ -39,7 +41,9 @@ The channel charge follows its definition and so contains the gate-to-body part,
 | `bin/characterise KIT -jobs N` | one kit into char/KIT.tcl |
 | `bin/characterise KIT -corner NAME -table NAME` | one corner and one table into build/char/KIT.tcl |
 
-`-output PATH` and `-work FOLDER` move the table and the run folders. A run that is restricted to a corner or a table never writes char/. The driver fails, and writes nothing, when ngspice cannot start, exits with an error, or leaves a data file that does not fill the expected grid.
+`-output PATH` and `-work FOLDER` move the table and the run folders. A run that is restricted to a corner or a table never writes char/. The table is written to PATH.new beside the output and renamed to PATH only after it loads through the reader, so a table that fails its own checks never takes the place of the one before. An output that is a folder or cannot be written is refused before the first ngspice run.
+
+The driver fails, and leaves the output as it was, when the limits file is refused, when ngspice cannot start, exits with an error or leaves a data file that does not fill the expected grid, and when the table made does not load. An error about the limits file, the output or the table names the file and the field at fault.
 
 ## Reading
 
@@ -52,11 +56,17 @@ The channel charge follows its definition and so contains the gate-to-body part,
 | `maktee::char::axes KIT TABLE DEVICE CORNER WIDTH LENGTH` | the axes of one entry |
 | `maktee::char::corners KIT` | the corners the tables are made at |
 
-Widths and lengths are in µm. A missing kit, table, device or corner, a width, length or coordinate outside the table, and a file that is garbled or incomplete all stop with an error that names what is missing, or the value and the range it falls outside. Nothing is extrapolated.
+Widths and lengths are in µm. KIT must be one of the kits of maktee/char.tcl, and a table is loaded only under the kit named in its own kit field. Its devices must be devices of that kit, with the kit's model and polarity.
+
+A table is checked in full when it is loaded, and a table that fails is not kept. Its corners, devices and data must not be empty at any level. Every corner needs a process, vdd above zero and temp above −273.15 °C, and every device needs widths and lengths above zero. Every entry of data must name a table of the list above, a device and a corner of the file, and a width and a length of its device. Its axes must rise and have two points or more, and its values must fill the grid and lie within the bounds of the table.
+
+Every number, in the file and in the arguments of `value` and `axes`, must be a finite decimal number. Hexadecimal, Inf, NaN and integers with a leading zero (which Tcl reads as octal) are refused. A missing kit, table, device or corner, a width, length or coordinate outside the table, and a file that is garbled or incomplete all stop with an error that names the file and what is missing, or the value and the range it falls outside. Nothing is extrapolated.
 
 ## Verification
 
 tests/char.test compares one point of each table with a second ngspice run at tt, within 5 %. These checks use the middle width of the device (0.84 µm on SKY130, 0.3 µm on SG13G2) and its shortest length, except the gate current, which is checked at a length of 0.5 µm. The on-resistance is checked against the time constant of 1 pF, the off-current and the junction current against the droop of 1 pF, the channel charge and the released charge against the step the gate leaves on 1 pF, the large-signal current against the slope of a 1 pF discharge, and the SG13G2 gate current against the droop of 1 pF with the gate high and low. The width checks read on_resistance at mid-rail and tt between two table widths (nfet_01v8_lvt at 1.26 µm, sg13_lv_nmos at 0.6 µm, both at the shortest length) and compare it with a direct ngspice run at that width, within 10 %. The drift tests regenerate on_resistance (SKY130) and gate_current (SG13G2) at tt into build/tests/ and compare every value at every width with the committed file within 1 %.
+
+The reader is tested on hand tables in tests/cases/, loaded under a kit named small that the tests add to the kits. The driver is tested on a copy of the project with a stand-in for ngspice first on PATH, which writes the data of the on_resistance and large_signal decks at a current the test chooses. These tests run in seconds and cover the limits file, the output checks and the rename of the table.
 
 ## Limitations
 
