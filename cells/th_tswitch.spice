@@ -4,24 +4,24 @@
 xphases clk hold_side_n hold_side_p input_side_n input_side_p shunt_n shunt_p vdd vss th_phases
 
 * input-side gate
-xin_n1 in input_side_n mid vss ${switch_nmos} w=${switch_n_width} l=${switch_n_length}
-xin_n2 in input_side_n mid vss ${switch_nmos} w=${switch_n_width} l=${switch_n_length}
-xin_n3 in input_side_n mid vss ${switch_nmos} w=${switch_n_width} l=${switch_n_length}
-xin_n4 in input_side_n mid vss ${switch_nmos} w=${switch_n_width} l=${switch_n_length}
-xin_p1 in input_side_p mid vdd ${switch_pmos} w=${switch_p_width} l=${switch_p_length}
-xin_p2 in input_side_p mid vdd ${switch_pmos} w=${switch_p_width} l=${switch_p_length}
-xin_p3 in input_side_p mid vdd ${switch_pmos} w=${switch_p_width} l=${switch_p_length}
-xin_p4 in input_side_p mid vdd ${switch_pmos} w=${switch_p_width} l=${switch_p_length}
+xinput_side_n1 in input_side_n mid vss ${switch_nmos} w=${switch_n_width} l=${switch_n_length}
+xinput_side_n2 in input_side_n mid vss ${switch_nmos} w=${switch_n_width} l=${switch_n_length}
+xinput_side_n3 in input_side_n mid vss ${switch_nmos} w=${switch_n_width} l=${switch_n_length}
+xinput_side_n4 in input_side_n mid vss ${switch_nmos} w=${switch_n_width} l=${switch_n_length}
+xinput_side_p1 in input_side_p mid vdd ${switch_pmos} w=${switch_p_width} l=${switch_p_length}
+xinput_side_p2 in input_side_p mid vdd ${switch_pmos} w=${switch_p_width} l=${switch_p_length}
+xinput_side_p3 in input_side_p mid vdd ${switch_pmos} w=${switch_p_width} l=${switch_p_length}
+xinput_side_p4 in input_side_p mid vdd ${switch_pmos} w=${switch_p_width} l=${switch_p_length}
 
 * hold-side gate
-xout_n1 mid hold_side_n out vss ${switch_nmos} w=${switch_n_width} l=${switch_n_length}
-xout_n2 mid hold_side_n out vss ${switch_nmos} w=${switch_n_width} l=${switch_n_length}
-xout_n3 mid hold_side_n out vss ${switch_nmos} w=${switch_n_width} l=${switch_n_length}
-xout_n4 mid hold_side_n out vss ${switch_nmos} w=${switch_n_width} l=${switch_n_length}
-xout_p1 mid hold_side_p out vdd ${switch_pmos} w=${switch_p_width} l=${switch_p_length}
-xout_p2 mid hold_side_p out vdd ${switch_pmos} w=${switch_p_width} l=${switch_p_length}
-xout_p3 mid hold_side_p out vdd ${switch_pmos} w=${switch_p_width} l=${switch_p_length}
-xout_p4 mid hold_side_p out vdd ${switch_pmos} w=${switch_p_width} l=${switch_p_length}
+xhold_side_n1 mid hold_side_n out vss ${switch_nmos} w=${switch_n_width} l=${switch_n_length}
+xhold_side_n2 mid hold_side_n out vss ${switch_nmos} w=${switch_n_width} l=${switch_n_length}
+xhold_side_n3 mid hold_side_n out vss ${switch_nmos} w=${switch_n_width} l=${switch_n_length}
+xhold_side_n4 mid hold_side_n out vss ${switch_nmos} w=${switch_n_width} l=${switch_n_length}
+xhold_side_p1 mid hold_side_p out vdd ${switch_pmos} w=${switch_p_width} l=${switch_p_length}
+xhold_side_p2 mid hold_side_p out vdd ${switch_pmos} w=${switch_p_width} l=${switch_p_length}
+xhold_side_p3 mid hold_side_p out vdd ${switch_pmos} w=${switch_p_width} l=${switch_p_length}
+xhold_side_p4 mid hold_side_p out vdd ${switch_pmos} w=${switch_p_width} l=${switch_p_length}
 
 * shunt, mid to analog ground in hold
 xshunt_n mid shunt_n agnd vss ${switch_nmos} w=${switch_n_width} l=${switch_n_length}

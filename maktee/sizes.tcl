@@ -1,24 +1,43 @@
 namespace eval maktee::sizes {
-    variable required {
-        kit switch_nmos switch_pmos logic_nmos logic_pmos capacitor minimum_width
-        switch_n_width switch_n_length switch_p_width switch_p_length
-        logic_n_width logic_p_width nor_p_width logic_length
-        delay_n_width delay_p_width delay_length
-        capacitor_width capacitor_length
+    # device keys and the kind of device each must name
+    variable models {
+        switch_nmos nmos switch_pmos pmos logic_nmos nmos logic_pmos pmos
+        capacitor capacitor
     }
-    variable widths {
-        switch_n_width switch_p_width logic_n_width logic_p_width
-        nor_p_width delay_n_width delay_p_width
+
+    # size keys, the dimension each gives and the device keys it sizes
+    variable dimensions {
+        switch_n_width {width switch_nmos}
+        switch_n_length {length switch_nmos}
+        switch_p_width {width switch_pmos}
+        switch_p_length {length switch_pmos}
+        logic_n_width {width logic_nmos}
+        logic_p_width {width logic_pmos}
+        nor_p_width {width logic_pmos}
+        logic_length {length {logic_nmos logic_pmos}}
+        delay_n_width {width logic_nmos}
+        delay_p_width {width logic_pmos}
+        delay_length {length {logic_nmos logic_pmos}}
+        capacitor_width {width capacitor}
+        capacitor_length {length capacitor}
     }
+
+    variable required [concat kit [dict keys $models] [dict keys $dimensions]]
 }
 
 proc maktee::sizes::read {path} {
-    if {![file readable $path]} {
+    if {![file isfile $path] || ![file readable $path]} {
         error "sizes file $path is missing"
     }
-    set sizes [dict create]
-    if {[catch {source $path} message]} {
-        error "sizes file $path does not load: $message"
+    if {[catch {apply {{path} {
+        set sizes [dict create]
+        source $path
+        return $sizes
+    }} $path} sizes]} {
+        error "sizes file $path does not load: $sizes"
+    }
+    if {[catch {dict size $sizes}]} {
+        error "sizes file $path leaves sizes as no dict"
     }
     check $sizes $path
     return $sizes
@@ -26,20 +45,66 @@ proc maktee::sizes::read {path} {
 
 proc maktee::sizes::check {sizes path} {
     variable required
-    variable widths
     foreach key $required {
         if {![dict exists $sizes $key]} {
             error "sizes file $path has no $key"
         }
     }
-    set minimum [dict get $sizes minimum_width]
-    foreach key $widths {
-        set value [dict get $sizes $key]
-        if {![string is double -strict $value]} {
-            error "sizes file $path gives $key as '$value', not a number"
+    set kit [dict get $sizes kit]
+    if {$kit ni [maktee::kits::names]} {
+        error "sizes file $path gives kit as '$kit', which maktee does not know\
+            (known: [join [maktee::kits::names] {, }])"
+    }
+    check_against $sizes $path [maktee::kits::devices $kit]
+}
+
+# devices is one kit's table from maktee::kits
+proc maktee::sizes::check_against {sizes path devices} {
+    variable models
+    variable dimensions
+    variable required
+    set kit [dict get $sizes kit]
+
+    dict for {key kind} $models {
+        set model [dict get $sizes $key]
+        if {![dict exists $devices $model]} {
+            error "sizes file $path gives $key as '$model', which is no device of kit $kit\
+                (allowed: [join [dict keys $devices] {, }])"
         }
-        if {$value < $minimum - 1e-9} {
-            error "sizes file $path gives $key = $value um, under the kit's minimum width of $minimum um"
+        set found [dict get $devices $model kind]
+        if {$found ne $kind} {
+            error "sizes file $path gives $key as '$model', of kind $found where $key needs $kind"
+        }
+    }
+
+    dict for {key use} $dimensions {
+        lassign $use dimension keys
+        set value [dict get $sizes $key]
+        if {![regexp {^(0|[1-9][0-9]*)(\.[0-9]+)?$} $value]} {
+            error "sizes file $path gives $key as '$value', which is no plain decimal number of um"
+        }
+        scan $value %f number
+
+        # a length shared by two devices must suit the longer minimum
+        set minimum -1.0
+        foreach model_key $keys {
+            set model [dict get $sizes $model_key]
+            set least [dict get $devices $model $dimension]
+            if {$least > $minimum} {
+                set minimum $least
+                set limiting $model
+            }
+        }
+        if {$number < $minimum - 1e-9} {
+            error "sizes file $path gives $key = $value um, under the minimum $dimension\
+                of $minimum um of $limiting in kit $kit"
+        }
+    }
+
+    foreach key [dict keys $sizes] {
+        if {$key ni $required} {
+            error "sizes file $path gives $key, which is no size key\
+                (minimum sizes come from the kit description in maktee)"
         }
     }
 }

@@ -5,7 +5,6 @@ dict set sizes switch_pmos sky130_fd_pr__pfet_01v8_lvt
 dict set sizes logic_nmos sky130_fd_pr__nfet_01v8
 dict set sizes logic_pmos sky130_fd_pr__pfet_01v8
 dict set sizes capacitor sky130_fd_pr__cap_mim_m3_1
-dict set sizes minimum_width 0.42
 
 dict set sizes switch_n_width 0.42
 dict set sizes switch_n_length 0.15

@@ -1,0 +1,35 @@
+namespace eval maktee::kits {
+    # Minimum width and length in um of each device that a netlist may use. The
+    # SKY130 transistor figures are the smallest bins of the PDK's ngspice models,
+    # and Magic's device generators give the same wmin and lmin. The SG13G2
+    # transistor figures are the generators' wmin and lmin, which match layout
+    # rules Act.a and Gat.a. Both MIM capacitors take the generators' 2 um, above
+    # layout rules capm.1 and Mim.a, because the generator widens a smaller plate.
+    variable kits {
+        sky130 {
+            sky130_fd_pr__nfet_01v8_lvt {kind nmos width 0.42 length 0.15}
+            sky130_fd_pr__pfet_01v8_lvt {kind pmos width 0.42 length 0.35}
+            sky130_fd_pr__nfet_01v8 {kind nmos width 0.42 length 0.15}
+            sky130_fd_pr__pfet_01v8 {kind pmos width 0.42 length 0.15}
+            sky130_fd_pr__cap_mim_m3_1 {kind capacitor width 2.0 length 2.0}
+        }
+        sg13g2 {
+            sg13_lv_nmos {kind nmos width 0.15 length 0.13}
+            sg13_lv_pmos {kind pmos width 0.15 length 0.13}
+            cap_cmim {kind capacitor width 2.0 length 2.0}
+        }
+    }
+}
+
+proc maktee::kits::names {} {
+    variable kits
+    return [dict keys $kits]
+}
+
+proc maktee::kits::devices {kit} {
+    variable kits
+    if {![dict exists $kits $kit]} {
+        error "maktee knows no kit $kit (known: [join [names] {, }])"
+    }
+    return [dict get $kits $kit]
+}
