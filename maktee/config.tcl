@@ -131,7 +131,7 @@ proc maktee::config::value {text where} {
 }
 
 proc maktee::config::decimal {text} {
-    return [regexp {^[-+]?([0-9]+(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+    return [regexp {^[-+]?(0|[1-9][0-9]*)(\.[0-9]+)?([eE][-+]?[0-9]+)?$} $text]
 }
 
 # the configuration with its include read first, a key given in both being an error

@@ -40,6 +40,8 @@ case config.refused {
         {vdd = 0x10} {*line 1*'0x10' is neither*}
         {vdd = inf} {*line 1*'inf' is neither*}
         {vdd = nan} {*line 1*'nan' is neither*}
+        {vdd = 010} {*line 1*'010' is neither*}
+        {vdd = 1.} {*line 1*'1.' is neither*}
         {vdd = 1.8 1.9} {*line 1*neither*}
         {name = "tt} {*line 1*not closed*}
         {vdd = 1.8
