@@ -17,7 +17,7 @@ xtswitch in tswitch_out clk agnd vdd vss th_tswitch
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-dc vdelta -1m 1m 1m
+dc vdelta -2m 2m 0.5m
 wrdata ron.data v(in) i(vplain) i(vstack) i(vtswitch)
 .endc
 .end

@@ -5,12 +5,19 @@ namespace import maktee::measure::*
 post {
     set cells {plain stack tswitch}
     set columns [concat v-sweep [lmap cell $cells {string cat "i(v$cell)"}]]
-    set table [read_table [file join [run_directory] ron.data] $columns]
+    set path [file join [run_directory] ron.data]
+    set table [read_table $path $columns]
     foreach cell $cells {
-        set resistance($cell) [on_resistance $table $cell]
+        try {
+            set resistance($cell) [on_resistance $table $cell]
+        } on error message {
+            error "waveform file $path: $message"
+        }
     }
+
     foreach cell $cells {
         print ${cell}_kohm [expr {$resistance($cell) / 1e3}]
     }
     print ratio [expr {$resistance(tswitch) / $resistance(plain)}]
+    print stack_ratio [expr {$resistance(stack) / $resistance(tswitch)}]
 }

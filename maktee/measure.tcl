@@ -1,8 +1,17 @@
 namespace eval maktee::measure {
-    namespace export read_table crossings value_at settling droop worst nonoverlap leakage gmin_floor on_resistance run_directory print post
+    namespace export read_table crossings value_at settling droop worst nonoverlap leakage gmin_floor \
+        line_fit on_resistance run_directory corner_vdd check_supply print post
 }
 
 # waveform files
+
+# Tcl reads 1e999 as Inf, 0x10 as hexadecimal and 010 as octal, so a field must be a plain finite decimal
+proc maktee::measure::decimal {text} {
+    if {![regexp {^[-+]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
+        return 0
+    }
+    return [expr {abs(double($text)) < Inf}]
+}
 
 proc maktee::measure::read_table {path columns} {
     if {![file readable $path]} {
@@ -33,9 +42,9 @@ proc maktee::measure::read_table {path columns} {
         if {[llength $line] != $width} {
             error "waveform file $path, line $number: [llength $line] fields where the header has $width"
         }
-        foreach field $line {
-            if {![string is double -strict $field] || [string match -nocase *n* $field]} {
-                error "waveform file $path, line $number: '$field' is not a number"
+        foreach field $line name $header {
+            if {![decimal $field]} {
+                error "waveform file $path, line $number, column $name: '$field' is not a finite decimal number"
             }
         }
         set scale [lindex $line [dict get $position [lindex $columns 0]]]
@@ -311,6 +320,27 @@ proc maktee::measure::run_directory {} {
     return $::env(SIGNOFF_DIR)
 }
 
+proc maktee::measure::corner_vdd {} {
+    if {![info exists ::env(SIGNOFF_VDD)] || $::env(SIGNOFF_VDD) eq ""} {
+        error "SIGNOFF_VDD is not set, so the corner's VDD is unknown"
+    }
+    set vdd $::env(SIGNOFF_VDD)
+    if {![decimal $vdd] || !($vdd > 0)} {
+        error "SIGNOFF_VDD is '$vdd', not a supply voltage"
+    }
+    return $vdd
+}
+
+# the deck's supply is an ideal source, so anything off by a millivolt ran at another VDD
+proc maktee::measure::check_supply {table column vdd path {tolerance 1e-3}} {
+    foreach time [dict get $table time] value [dict get $table $column] {
+        if {abs($value - $vdd) > $tolerance} {
+            error "waveform file $path, column $column: [format %.6g $value] V at [format %.6g $time] s\
+                where the corner's VDD (SIGNOFF_VDD) is $vdd V"
+        }
+    }
+}
+
 proc maktee::measure::print {name value} {
     puts [format "%s = %.9g" $name $value]
 }
@@ -347,17 +377,57 @@ proc maktee::measure::gmin_floor {table raised_table cell} {
     return [expr {[largest_magnitude $shifts] * 1e12}]
 }
 
-# on-resistance from a small sweep about one point
-proc maktee::measure::on_resistance {table cell} {
+# least-squares line through the points
+proc maktee::measure::line_fit {xs ys} {
+    set count [llength $xs]
+    set mean_x [expr {[tcl::mathop::+ 0.0 {*}$xs] / $count}]
+    set mean_y [expr {[tcl::mathop::+ 0.0 {*}$ys] / $count}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
+        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
+    }
+    if {!($sxx > 0)} {
+        error "the points share one abscissa, so no line can be fitted"
+    }
+    set slope [expr {$sxy / $sxx}]
+    set residuals [lmap x $xs y $ys {expr {$y - $mean_y - $slope * ($x - $mean_x)}}]
+    return [dict create slope $slope residuals $residuals]
+}
+
+# on-resistance from a line fitted to a small sweep about one point
+# Over +-2 mV the kit's switches leave residuals of up to 0.3 % of the current span (schematic netlists,
+# worst at ss and -40 C of the corners tried), so a point more than 1 % off the line is taken as a bad DC point.
+proc maktee::measure::on_resistance {table cell {limit 0.01}} {
     set sweep [dict get $table v-sweep]
     set current [dict get $table i(v$cell)]
+    set count [llength $sweep]
+    if {$count < 5} {
+        error "the sweep of $cell holds $count points, too few to judge a line fitted to them"
+    }
     set span [expr {[lindex $sweep end] - [lindex $sweep 0]}]
-    set change [expr {abs([lindex $current end] - [lindex $current 0])}]
     if {!($span > 0)} {
         error "the sweep does not rise"
     }
-    if {!($change > 0)} {
+
+    set fit [line_fit $sweep $current]
+    set slope [dict get $fit slope]
+    if {!(abs($slope) > 0)} {
         error "the current through $cell does not change with the input, so it is not conducting"
     }
-    return [expr {$span / $change}]
+
+    set residuals [dict get $fit residuals]
+    set worst 0
+    for {set i 1} {$i < $count} {incr i} {
+        if {abs([lindex $residuals $i]) > abs([lindex $residuals $worst])} {
+            set worst $i
+        }
+    }
+    set off [expr {abs([lindex $residuals $worst]) / (abs($slope) * $span)}]
+    if {$off > $limit} {
+        error [format "i(v%s) at v-sweep = %.6g lies %.3g %% of the current span off the line fitted to %s,\
+            more than the %.3g %% allowed" $cell [lindex $sweep $worst] [expr {$off * 100}] $cell [expr {$limit * 100}]]
+    }
+    return [expr {1.0 / abs($slope)}]
 }

@@ -99,17 +99,119 @@ case measure.gmin_floor.other_points {
     check_error [list maktee::measure::gmin_floor $table $raised tswitch] "*same points*"
 }
 
+case measure.read_table.refused_fields {
+    set folder [test_folder]
+    set path [file join $folder table.data]
+    foreach field {1e999 -1e999 1.8e308 0x10 010 -010 0b1 0o7 Inf -inf NaN abc 1_0 1e 1.2.3 .} {
+        write_text $path " time v(a) v(b)\n 0 1 2\n 1e-9 3 $field\n 2e-9 5 6\n"
+        check_error [list maktee::measure::read_table $path {time v(a)}] \
+            "waveform file $path, line 3, column v(b): '$field' is not a finite decimal number"
+    }
+}
+
+case measure.read_table.accepted_fields {
+    set folder [test_folder]
+    set path [file join $folder table.data]
+    set fields {0 -0 +3E+2 1.5 .5 5. -2.5e-07 12.00005e-6 1e-999 1.7e308 10}
+    set text " v-sweep v(a)\n"
+    foreach field $fields {
+        append text " 0 $field\n"
+    }
+    write_text $path $text
+    check_equal "v(a)" [dict get [maktee::measure::read_table $path {v-sweep v(a)}] v(a)] $fields
+}
+
+# residuals by hand: mean (1, 2), slope 5 / 2
+case measure.line_fit.by_hand {
+    set fit [maktee::measure::line_fit {0 1 2} {0 1 5}]
+    check_numbers "slope" [dict get $fit slope] 2.5
+    check_numbers "residuals" [dict get $fit residuals] {0.5 -1 0.5}
+}
+
+case measure.line_fit.one_abscissa {
+    check_error {maktee::measure::line_fit {1 1 1} {0 1 2}} "*one abscissa*"
+}
+
+set ron_sweep {-2e-3 -1.5e-3 -1e-3 -0.5e-3 0 0.5e-3 1e-3 1.5e-3 2e-3}
+
+# 4 kohm, so the current spans 1 uA over the sweep
+proc ron_currents {changes} {
+    set currents [lmap voltage $::ron_sweep {expr {-$voltage / 4000.0}}]
+    dict for {index change} $changes {
+        lset currents $index [expr {[lindex $currents $index] + $change}]
+    }
+    return [dict create v-sweep $::ron_sweep i(vplain) $currents]
+}
+
 case measure.on_resistance.either_sign {
-    set sweep {-1e-3 0 1e-3}
+    set falling [lmap voltage $::ron_sweep {expr {-$voltage / 5000.0}}]
+    set rising [lmap voltage $::ron_sweep {expr {$voltage / 5000.0}}]
     check_near "falling current" [maktee::measure::on_resistance \
-        [dict create v-sweep $sweep i(vplain) {2e-7 0 -2e-7}] plain] 5000 1e-9
+        [dict create v-sweep $::ron_sweep i(vplain) $falling] plain] 5000 1e-9
     check_near "rising current" [maktee::measure::on_resistance \
-        [dict create v-sweep $sweep i(vplain) {-2e-7 0 2e-7}] plain] 5000 1e-9
+        [dict create v-sweep $::ron_sweep i(vplain) $rising] plain] 5000 1e-9
+}
+
+# a point at 0 V moves no slope and leaves 8/9 of its error as residual
+case measure.on_resistance.bad_point_just_under_limit {
+    check_near "resistance" [maktee::measure::on_resistance [ron_currents {4 1.11375e-8}] plain] 4000 1e-9
+}
+
+case measure.on_resistance.bad_point_just_over_limit {
+    check_error {maktee::measure::on_resistance [ron_currents {4 1.13625e-8}] plain} \
+        "i(vplain) at v-sweep = 0 lies 1.01 % of the current span off the line fitted to plain, more than the 1 % allowed"
+}
+
+# two bad points, the larger first or last, and the larger named
+case measure.on_resistance.worst_point_either_order {
+    check_error {maktee::measure::on_resistance [ron_currents {0 3e-8 8 2e-8}] plain} "*at v-sweep = -0.002 lies*"
+    check_error {maktee::measure::on_resistance [ron_currents {0 2e-8 8 3e-8}] plain} "*at v-sweep = 0.002 lies*"
 }
 
 case measure.on_resistance.refusals {
-    check_error {maktee::measure::on_resistance {v-sweep {-1e-3 0 1e-3} i(vplain) {0 0 0}} plain} \
+    check_error {maktee::measure::on_resistance [dict create v-sweep $::ron_sweep i(vplain) {0 0 0 0 0 0 0 0 0}] plain} \
         "*plain*not conducting*"
-    check_error {maktee::measure::on_resistance {v-sweep {1e-3 0 1e-3} i(vplain) {1e-7 0 -1e-7}} plain} \
+    check_error {maktee::measure::on_resistance {v-sweep {1e-3 0 1e-3 0 1e-3} i(vplain) {1e-7 0 -1e-7 0 1e-7}} plain} \
         "*does not rise*"
+    check_error {maktee::measure::on_resistance {v-sweep {-1e-3 0 1e-3 2e-3} i(vplain) {2e-7 0 -2e-7 -4e-7}} plain} \
+        "*plain holds 4 points, too few*"
+}
+
+# SIGNOFF_VDD set to a value, or unset, around a script
+proc with_corner_vdd {value script} {
+    set saved [expr {[info exists ::env(SIGNOFF_VDD)] ? [list $::env(SIGNOFF_VDD)] : {}}]
+    if {$value eq "unset"} {
+        unset -nocomplain ::env(SIGNOFF_VDD)
+    } else {
+        set ::env(SIGNOFF_VDD) $value
+    }
+    try {
+        uplevel 1 $script
+    } finally {
+        if {[llength $saved]} {
+            set ::env(SIGNOFF_VDD) [lindex $saved 0]
+        } else {
+            unset -nocomplain ::env(SIGNOFF_VDD)
+        }
+    }
+}
+
+case measure.corner_vdd.read {
+    check_equal "SIGNOFF_VDD" [with_corner_vdd 1.62 {maktee::measure::corner_vdd}] 1.62
+}
+
+case measure.corner_vdd.refused {
+    check_error {with_corner_vdd unset {maktee::measure::corner_vdd}} "SIGNOFF_VDD is not set*"
+    foreach value {"" abc 1e999 0x1 01 0 -1.8} {
+        check_error [list with_corner_vdd $value {maktee::measure::corner_vdd}] "SIGNOFF_VDD*"
+    }
+}
+
+case measure.check_supply.limit {
+    set times {0 1e-9 2e-9}
+    maktee::measure::check_supply [dict create time $times v(vdd) {1.7991 1.8 1.8009}] v(vdd) 1.8 phases.data
+    check_error {maktee::measure::check_supply [dict create time $times v(vdd) {1.8 1.8 1.8011}] v(vdd) 1.8 phases.data} \
+        "waveform file phases.data, column v(vdd): 1.8011 V at 2e-09 s where the corner's VDD (SIGNOFF_VDD) is 1.8 V"
+    check_error {maktee::measure::check_supply [dict create time $times v(vdd) {1.7989 1.8 1.8}] v(vdd) 1.8 phases.data} \
+        "*1.7989 V at 0 s*"
 }

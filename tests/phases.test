@@ -17,7 +17,7 @@ set ramps_hold_gap_smaller {
 
 # series off at 51.18 ns, shunt on at 54.18 ns, shunt off at 150.48 ns, series on at 152.48 ns
 case phases.track_gap_smaller {
-    set figures [bench_figures phases phase_ramps $::ramps_track_gap_smaller]
+    set figures [at_corner_supply {bench_figures phases phase_ramps $::ramps_track_gap_smaller}]
     check_near hold_gap_ns [figure $figures hold_gap_ns] 3.0
     check_near track_gap_ns [figure $figures track_gap_ns] 2.0
     check_near nonoverlap_ns [figure $figures nonoverlap_ns] 2.0
@@ -26,7 +26,7 @@ case phases.track_gap_smaller {
 
 # series off at 51.78 ns, shunt on at 53.28 ns, shunt off at 150.88 ns, series on at 154.88 ns
 case phases.hold_gap_smaller {
-    set figures [bench_figures phases phase_ramps $::ramps_hold_gap_smaller]
+    set figures [at_corner_supply {bench_figures phases phase_ramps $::ramps_hold_gap_smaller}]
     check_near hold_gap_ns [figure $figures hold_gap_ns] 1.5
     check_near track_gap_ns [figure $figures track_gap_ns] 4.0
     check_near nonoverlap_ns [figure $figures nonoverlap_ns] 1.5
@@ -35,7 +35,7 @@ case phases.hold_gap_smaller {
 
 case phases.gap_just_under_limit {
     set ramps [dict merge $::ramps_track_gap_smaller {shunt_n_on 52.11n shunt_p_on 52.3n}]
-    set figures [bench_figures phases phase_ramps $ramps]
+    set figures [at_corner_supply {bench_figures phases phase_ramps $ramps}]
     check_near hold_gap_ns [figure $figures hold_gap_ns] 0.95
     check_near nonoverlap_ns [figure $figures nonoverlap_ns] 0.95
     check_below nonoverlap_ns [figure $figures nonoverlap_ns] 1
@@ -43,14 +43,14 @@ case phases.gap_just_under_limit {
 
 case phases.shunt_on_before_series_off {
     set ramps [dict merge $::ramps_track_gap_smaller {shunt_n_on 50.48n shunt_p_on 50.6n}]
-    set figures [bench_figures phases phase_ramps $ramps]
+    set figures [at_corner_supply {bench_figures phases phase_ramps $ramps}]
     check_near hold_gap_ns [figure $figures hold_gap_ns] -0.68
     check_below nonoverlap_ns [figure $figures nonoverlap_ns] 0
 }
 
 case phases.series_on_before_shunt_off {
     set ramps [dict merge $::ramps_track_gap_smaller {hold_n_on 150.3n}]
-    set figures [bench_figures phases phase_ramps $ramps]
+    set figures [at_corner_supply {bench_figures phases phase_ramps $ramps}]
     check_near track_gap_ns [figure $figures track_gap_ns] -0.16
     check_below nonoverlap_ns [figure $figures nonoverlap_ns] 0
 }
@@ -58,7 +58,7 @@ case phases.series_on_before_shunt_off {
 # a shunt already on at the hold edge can fail the post script or read low, but never pass
 case phases.shunt_on_before_clock_edge {
     set ramps [dict merge $::ramps_track_gap_smaller {shunt_n_on 49n}]
-    set result [simulate phases phase_ramps $ramps]
+    set result [at_corner_supply {simulate phases phase_ramps $ramps}]
     if {[dict get $result stage] eq "ngspice"} {
         error "run failed, [dict get $result message]"
     }
@@ -71,9 +71,12 @@ case phases.shunt_on_before_clock_edge {
 case phases.series_glitch_in_hold {
     set folder [test_folder]
     file copy -force [file join $::root tests/cases/phases_glitch.data] [file join $folder phases.data]
-    set result [run_post phases $folder]
+    set result [run_post_at_corner phases $folder]
     check_equal "post figures" [dict get $result figures] {}
     if {[dict get $result status] == 0} {
         error "post script passed a glitching gate"
+    }
+    if {![string match "*hold_side_n crosses its threshold*glitch*" [dict get $result stderr]]} {
+        error "post refused for another reason: [string trim [dict get $result stderr]]"
     }
 }

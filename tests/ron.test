@@ -6,6 +6,7 @@ case ron.hand_figures {
     check_near stack_kohm [figure $figures stack_kohm] 9
     check_near tswitch_kohm [figure $figures tswitch_kohm] 4.2
     check_near ratio [figure $figures ratio] 0.93333
+    check_near stack_ratio [figure $figures stack_ratio] 2.142857
 }
 
 case ron.ratio_just_under_range {
@@ -18,6 +19,64 @@ case ron.ratio_just_over_range {
     set figures [bench_figures ron switch_resistors {plain_resistance 4k tswitch_resistance 4.44k}]
     check_near ratio [figure $figures ratio] 1.11
     check_above ratio [figure $figures ratio] 1.1
+}
+
+case ron.stack_ratio_just_under_window {
+    set figures [bench_figures ron switch_resistors {stack_resistance 3.956k tswitch_resistance 4k}]
+    check_near stack_ratio [figure $figures stack_ratio] 0.989
+    check_below stack_ratio [figure $figures stack_ratio] 0.99
+}
+
+case ron.stack_ratio_just_over_window {
+    set figures [bench_figures ron switch_resistors {stack_resistance 4.044k tswitch_resistance 4k}]
+    check_near stack_ratio [figure $figures stack_ratio] 1.011
+    check_above stack_ratio [figure $figures stack_ratio] 1.01
+}
+
+# th_plain's first point reads about a quarter of its current, like the bad DC point seen at tt with delay_length 4
+case ron.one_bad_point {
+    set folder [test_folder]
+    file copy [file join $::root tests cases ron_bad_point.data] [file join $folder ron.data]
+    set post [run_post ron $folder]
+    check_equal "figures" [dict get $post figures] {}
+    if {[dict get $post status] == 0} {
+        error "post exited with status 0"
+    }
+    set pattern "*/ron.data: i(vplain) at v-sweep = -0.002 lies * % of the current span off the line fitted to plain*"
+    if {![string match $pattern [dict get $post stderr]]} {
+        error "post refused for another reason: [string trim [dict get $post stderr]]"
+    }
+}
+
+# the fit against the old reading, the current change between -1 mV and 1 mV
+proc two_point_kohm {path cell} {
+    set table [maktee::measure::read_table $path [list v-sweep i(v$cell)]]
+    set sweep [dict get $table v-sweep]
+    set low [lsearch -exact -real $sweep -1e-3]
+    set high [lsearch -exact -real $sweep 1e-3]
+    if {$low < 0 || $high < 0} {
+        error "$path has no points at -1 mV and 1 mV"
+    }
+    set currents [dict get $table i(v$cell)]
+    return [expr {2e-3 / abs([lindex $currents $high] - [lindex $currents $low]) / 1e3}]
+}
+
+proc check_fit_against_two_points {figures path tolerance} {
+    foreach cell {plain stack tswitch} {
+        set old [two_point_kohm $path $cell]
+        check_near "${cell}_kohm against the two-point [format %.6g $old]" [figure $figures ${cell}_kohm] $old $tolerance
+    }
+}
+
+# the hand table's fit sits 0.06 % below the two-point figure
+case ron.fit_against_two_points {
+    set folder [test_folder]
+    file copy [file join $::root tests cases ron.data] [file join $folder ron.data]
+    set post [run_post ron $folder]
+    check_equal "status" [dict get $post status] 0
+    check_fit_against_two_points [dict get $post figures] [file join $folder ron.data] 1e-3
+    check_error [list check_near plain_kohm [figure [dict get $post figures] plain_kohm] \
+        [two_point_kohm [file join $folder ron.data] plain] 1e-4]
 }
 
 case ron.open_tswitch {
@@ -71,6 +130,7 @@ case ron.kit_plain_by_hand {
         error "run failed, [dict get $result message]"
     }
     set bench [figure [dict get $result figures] plain_kohm]
+    check_fit_against_two_points [dict get $result figures] [file join $folder ron.data] 2e-3
 
     # th_plain's gate has two fingers of each device
     lassign [kit_fingers $folder [maktee::sizes::read [file join $::root sizing hand_sky130.tcl]]] nmos pmos
