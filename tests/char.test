@@ -292,7 +292,7 @@ case char.limits_corners_checked {
         vdd_text [list [string map {"vdd = 1.8\n" "vdd = \"1.8 V\"\n"} $text] "corner tt: vdd '1.8 V'"] \
         vdd_hex [list [string map {"vdd = 1.8\n" "vdd = 0x1\n"} $text] "line 9: '0x1'"] \
         vdd_quoted_hex [list [string map {"vdd = 1.8\n" "vdd = \"0x1\"\n"} $text] "corner tt: vdd '0x1'"] \
-        vdd_octal [list [string map {"vdd = 1.8\n" "vdd = 010\n"} $text] "corner tt: vdd '010'"] \
+        vdd_octal [list [string map {"vdd = 1.8\n" "vdd = 010\n"} $text] "line 9: '010'"] \
         vdd_huge [list [string map {"vdd = 1.8\n" "vdd = 1e400\n"} $text] "corner tt: vdd '1e400'"] \
         vdd_array [list [string map {"vdd = 1.8\n" "vdd = \[1.8, 1.62\]\n"} $text] "corner tt: vdd '1.8 1.62'"] \
         cold [list [string map {"vdd = 1.8\ntemp = 85" "vdd = 1.8\ntemp = -273.15"} $text] "corner tt: temp '-273.15'"] \

@@ -69,10 +69,12 @@ proc post_command {bench} {
 proc run_post {bench folder} {
     set folder [file normalize $folder]
     set ::env(SIGNOFF_DIR) $folder
+    set ::env(SIGNOFF_CORNER) tt
+    set ::env(SIGNOFF_VDD) [dict get [signoff_corner tt] vdd]
     try {
         set post [run_command $::root [file join $folder post] [post_command $bench]]
     } finally {
-        unset ::env(SIGNOFF_DIR)
+        unset ::env(SIGNOFF_DIR) ::env(SIGNOFF_CORNER) ::env(SIGNOFF_VDD)
     }
     dict set post figures [figure_lines [dict get $post stdout]]
     return $post

@@ -3,7 +3,7 @@ lappend auto_path $root
 package require maktee
 package require tcltest
 cd $root
-unset -nocomplain env(SIGNOFF_DIR)
+unset -nocomplain env(SIGNOFF_DIR) env(SIGNOFF_CORNER) env(SIGNOFF_VDD)
 
 # a case listed in tests/known_misses.txt carries the known_miss constraint, so it is
 # skipped in the counted run; -misses runs those cases alone to show whether they still fail
