@@ -200,21 +200,6 @@ set pair_reasons {
     other_points "*same points*"
 }
 
-proc check_refused {post {reason *}} {
-    if {[dict get $post status] == 0} {
-        error "post exited with status 0"
-    }
-    if {[regexp -line {^\s*\w+\s*=.*$} [dict get $post stdout] line]} {
-        error "post printed a figure line: $line"
-    }
-    set message [string trim [dict get $post stderr]]
-    if {$message eq ""} {
-        error "post gave no reason on stderr"
-    }
-    if {![string match $reason $message]} {
-        error "post refused for another reason: $message"
-    }
-}
 
 foreach bench [dict keys $bench_files] {
     case post.$bench.hand_table [list apply {{bench figures} {
@@ -231,7 +216,7 @@ foreach bench [dict keys $bench_files] {
         set folder [test_folder]
         copy_hand_tables $bench $folder
         set post [run_post_with $bench $folder [list SIGNOFF_VDD [dict get [signoff_corner tt] vdd]]]
-        check_refused $post "*SIGNOFF_DIR*"
+        check_post_refused $post "*SIGNOFF_DIR*"
     }} $bench]
 
     # a value that Tcl would read as infinite or as an integer in another base, in every column of every table
@@ -249,7 +234,7 @@ foreach bench [dict keys $bench_files] {
                     file delete -force {*}[glob -nocomplain -directory $folder *]
                     copy_hand_tables $bench $folder $name
                     write_text [file join $folder $name] [set_field $text 3 $column $value]
-                    check_refused [run_post_at_corner $bench $folder] \
+                    check_post_refused [run_post_at_corner $bench $folder] \
                         "*/$name, line 4, column [lindex $header $column]: '$value' is not a finite decimal number*"
                 }
             }} $bench $name $source $value]
@@ -259,7 +244,7 @@ foreach bench [dict keys $bench_files] {
 
 foreach bench {track droop phases} {
     case post.$bench.missing_file [list apply {{bench} {
-        check_refused [run_post_at_corner $bench [test_folder]] "*is missing*"
+        check_post_refused [run_post_at_corner $bench [test_folder]] "*is missing*"
     }} $bench]
 
     dict for {kind reason} $reasons {
@@ -267,7 +252,7 @@ foreach bench {track droop phases} {
             set folder [test_folder]
             set text [read_text [file join $::root tests cases $bench.data]]
             write_text [file join $folder $bench.data] [garble $text $kind $cut_time]
-            check_refused [run_post_at_corner $bench $folder] $reason
+            check_post_refused [run_post_at_corner $bench $folder] $reason
         }} $bench $kind [dict get $cut_times $bench] $reason]
     }
 }
@@ -287,7 +272,7 @@ foreach bench {leakage stack_leakage ron} {
         case $prefix.missing_file [list apply {{bench name} {
             set folder [test_folder]
             copy_hand_tables $bench $folder $name
-            check_refused [run_post_at_corner $bench $folder] "*/$name is missing*"
+            check_post_refused [run_post_at_corner $bench $folder] "*/$name is missing*"
         }} $bench $name]
 
         dict for {kind reason} $garblings {
@@ -296,7 +281,7 @@ foreach bench {leakage stack_leakage ron} {
                 copy_hand_tables $bench $folder $name
                 set text [read_text [file join $::root tests cases $source]]
                 write_text [file join $folder $name] [garble $text $kind {}]
-                check_refused [run_post_at_corner $bench $folder] $reason
+                check_post_refused [run_post_at_corner $bench $folder] $reason
             }} $bench $name $source $kind $reason]
         }
     }
@@ -316,7 +301,7 @@ proc phases_with_supply {folder changes} {
 case post.phases.no_corner_vdd {
     set folder [test_folder]
     copy_hand_tables phases $folder
-    check_refused [run_post_with phases $folder [list SIGNOFF_DIR [file normalize $folder]]] \
+    check_post_refused [run_post_with phases $folder [list SIGNOFF_DIR [file normalize $folder]]] \
         "*SIGNOFF_VDD is not set*"
 }
 
@@ -325,7 +310,7 @@ case post.phases.garbled_corner_vdd {
     copy_hand_tables phases $folder
     foreach value {"" abc 1e999 0x1 01 nan {1.8 V} 0 -1.8} {
         set post [run_post_with phases $folder [list SIGNOFF_DIR [file normalize $folder] SIGNOFF_VDD $value]]
-        check_refused $post "*SIGNOFF_VDD*"
+        check_post_refused $post "*SIGNOFF_VDD*"
     }
 }
 
@@ -337,7 +322,7 @@ case post.phases.supply_zero {
         dict set changes $row 0
     }
     phases_with_supply $folder $changes
-    check_refused [run_post_at_corner phases $folder] \
+    check_post_refused [run_post_at_corner phases $folder] \
         "*/phases.data, column v(vdd): 0 V at 0 s where the corner's VDD (SIGNOFF_VDD) is 1.8 V*"
 }
 
@@ -346,9 +331,9 @@ case post.phases.supply_just_off {
     set folder [test_folder]
     set rows [llength [table_rows [read_text [file join $::root tests cases phases.data]]]]
     phases_with_supply $folder [dict create [expr {$rows - 1}] 1.8011]
-    check_refused [run_post_at_corner phases $folder] "*column v(vdd): 1.8011 V at 2.5e-07 s*"
+    check_post_refused [run_post_at_corner phases $folder] "*column v(vdd): 1.8011 V at 2.5e-07 s*"
     phases_with_supply $folder {1 1.7989}
-    check_refused [run_post_at_corner phases $folder] "*column v(vdd): 1.7989 V at 0 s*"
+    check_post_refused [run_post_at_corner phases $folder] "*column v(vdd): 1.7989 V at 0 s*"
 }
 
 case post.phases.supply_just_within {
@@ -367,5 +352,5 @@ case post.phases.other_corner {
     set folder [test_folder]
     copy_hand_tables phases $folder
     set post [run_post_with phases $folder [list SIGNOFF_DIR [file normalize $folder] SIGNOFF_VDD 1.62]]
-    check_refused $post "*column v(vdd): 1.8 V at 0 s where the corner's VDD (SIGNOFF_VDD) is 1.62 V*"
+    check_post_refused $post "*column v(vdd): 1.8 V at 0 s where the corner's VDD (SIGNOFF_VDD) is 1.62 V*"
 }

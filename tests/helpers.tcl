@@ -223,3 +223,20 @@ proc check_error {script {pattern *}} {
         error "error '$message' does not match '$pattern'"
     }
 }
+
+# a post that refuses exits non-zero, prints no figure and says why
+proc check_post_refused {post {reason *}} {
+    if {[dict get $post status] == 0} {
+        error "post exited with status 0"
+    }
+    if {[regexp -line {^\s*\w+\s*=.*$} [dict get $post stdout] line]} {
+        error "post printed a figure line: $line"
+    }
+    set message [string trim [dict get $post stderr]]
+    if {$message eq ""} {
+        error "post gave no reason on stderr"
+    }
+    if {![string match $reason $message]} {
+        error "post refused for another reason: $message"
+    }
+}
