@@ -1,7 +1,7 @@
 * track-and-hold with the analog T-switch
 
 .subckt th_tswitch in out clk agnd vdd vss
-xphases clk hold_side_n hold_side_p input_side_n input_side_p shunt_n shunt_p vdd vss th_phases
+xphases clk hold_side_n hold_side_p input_side_n input_side_p shunt_n shunt_p dummy_n dummy_p vdd vss th_phases
 
 * input-side gate
 xinput_side_n1 in input_side_n mid vss ${switch_nmos} w=${switch_n_width} l=${switch_n_length}
@@ -28,10 +28,10 @@ xshunt_n mid shunt_n agnd vss ${switch_nmos} w=${switch_n_width} l=${switch_n_le
 xshunt_p mid shunt_p agnd vdd ${switch_pmos} w=${switch_p_width} l=${switch_p_length}
 
 * dummy, half the hold-side gate, on in hold
-xdummy_n1 out hold_side_p out vss ${switch_nmos} w=${switch_n_width} l=${switch_n_length}
-xdummy_n2 out hold_side_p out vss ${switch_nmos} w=${switch_n_width} l=${switch_n_length}
-xdummy_p1 out hold_side_n out vdd ${switch_pmos} w=${switch_p_width} l=${switch_p_length}
-xdummy_p2 out hold_side_n out vdd ${switch_pmos} w=${switch_p_width} l=${switch_p_length}
+xdummy_n1 out dummy_n out vss ${switch_nmos} w=${switch_n_width} l=${switch_n_length}
+xdummy_n2 out dummy_n out vss ${switch_nmos} w=${switch_n_width} l=${switch_n_length}
+xdummy_p1 out dummy_p out vdd ${switch_pmos} w=${switch_p_width} l=${switch_p_length}
+xdummy_p2 out dummy_p out vdd ${switch_pmos} w=${switch_p_width} l=${switch_p_length}
 
 xhold out vss ${capacitor} w=${capacitor_width} l=${capacitor_length}
 .ends th_tswitch

@@ -18,6 +18,7 @@ namespace eval maktee::sizes {
         delay_n_width {width logic_nmos}
         delay_p_width {width logic_pmos}
         delay_length {length {logic_nmos logic_pmos}}
+        driver_length {length {logic_nmos logic_pmos}}
         capacitor_width {width capacitor}
         capacitor_length {length capacitor}
     }

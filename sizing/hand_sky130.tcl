@@ -18,6 +18,7 @@ dict set sizes logic_length 0.15
 dict set sizes delay_n_width 0.42
 dict set sizes delay_p_width 0.42
 dict set sizes delay_length 2
+dict set sizes driver_length 0.5
 
 dict set sizes capacitor_width 22.2
 dict set sizes capacitor_length 22.2

@@ -1,8 +1,8 @@
 set layout_build build/tests/layout/sky130
 set layout_sizes {
-    th_tswitch {26.10 22.60}
+    th_tswitch {27.82 22.60}
     th_plain {27.45 22.60}
-    th_stack {27.45 22.60}
+    th_stack {29.22 22.60}
 }
 
 proc make_in_layout_build {folder target} {

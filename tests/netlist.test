@@ -159,16 +159,16 @@ set phase_groups {
         input_side_n input_side_n input_side_p input_side_p
         hold_side_n hold_side_n hold_side_p hold_side_p
         shunt_n shunt_n shunt_p shunt_p
-        dummy_n hold_side_p dummy_p hold_side_n
+        dummy_n dummy_n dummy_p dummy_p
     }
     th_stack {
         input_side_n input_side_n input_side_p input_side_p
         hold_side_n hold_side_n hold_side_p hold_side_p
-        dummy_n hold_side_p dummy_p hold_side_n
+        dummy_n dummy_n dummy_p dummy_p
     }
     th_plain {
         gate_n hold_side_n gate_p hold_side_p
-        dummy_n hold_side_p dummy_p hold_side_n
+        dummy_n dummy_n dummy_p dummy_p
     }
 }
 

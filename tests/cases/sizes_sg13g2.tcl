@@ -18,6 +18,7 @@ dict set sizes logic_length 0.13
 dict set sizes delay_n_width 0.15
 dict set sizes delay_p_width 0.15
 dict set sizes delay_length 0.13
+dict set sizes driver_length 0.5
 
 dict set sizes capacitor_width 2.0
 dict set sizes capacitor_length 2.0
