@@ -31,6 +31,9 @@ vin_high in_high 0 {3*vdd/4}
 xlow in_low low clk agnd vdd vss th_tswitch
 xhigh in_high high clk agnd vdd vss th_tswitch
 
+* sparse solver, about three times faster on the rc extraction
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -23,6 +23,9 @@ xlevel5 level5 held5 clk agnd vdd vss th_tswitch
 xlevel6 level6 held6 clk agnd vdd vss th_tswitch
 xlevel7 level7 held7 clk agnd vdd vss th_tswitch
 xlevel8 level8 held8 clk agnd vdd vss th_tswitch
+* sparse solver, about three times faster on the rc extraction
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -5,6 +5,9 @@ vagnd agnd 0 {vdd/2}
 vclk clk 0 pwl(0 {vdd} 50n {vdd} 50.1n 0 150n 0 150.1n {vdd})
 vin in 0 {vdd/4}
 xdut in out clk agnd vdd vss th_tswitch
+* sparse solver, about three times faster on the rc extraction
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames

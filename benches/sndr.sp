@@ -7,6 +7,9 @@ vagnd agnd 0 {vdd/2}
 vclk clk 0 pulse({vdd} 0 {track} 0.1n 0.1n {hold-0.1n} {period})
 vin in 0 sin({vdd/2} {vdd/4} {frequency})
 xdut in out clk agnd vdd vss th_tswitch
+* sparse solver, about three times faster on the rc extraction
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -7,13 +7,17 @@ maktee sizes leakage-suppressed analog switches and signs off the blocks built f
 | command | what it does |
 |---|---|
 | `make signoff` | sizes, writes the netlists, draws the layout with Magic and runs `signoff run signoff/th_sky130.toml` |
-| `make test` | runs the tests of the netlist writer, the sizes, the bench measurements and the device tables; the last line reads `N passed, N failed` |
+| `make test` | runs the tests under tcltest (tests/run.tcl): the configuration reader, sizes, netlist writer, layout, bench measurements, spectrum arithmetic and device tables; the last line reads `N passed, N failed` |
+
+A case listed in tests/known_misses.txt is skipped in that count and printed with its reason, and `tclsh tests/run.tcl -misses` runs those cases alone. `tclsh tests/run.tcl PATTERN` runs the cases whose names match a glob.
 
 `make size`, `make netlist` and `make layout` run the steps one at a time. `make char` regenerates the committed device tables of char/ for both kits (char/README.md). Everything they write goes under build/, which is never committed. `bash .ci/run` installs the distribution packages it needs, runs the tests, builds from source and signs off.
 
 ## Sign-off
 
 `signoff` is the project's sign-off tool. It checks DRC and LVS, extracts the layout and runs the benches of benches/ on the extracted netlist at every corner of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the project's one list of open items, which CI prints.
+
+`make signoff` ends in SIGNOFF OPEN today, because signoff/pending still holds rows: the SG13G2 block, the sizer, the crossing study, the datasheets, the next release's blocks, and the half_series_width_tracking fault, which the tracking row cannot catch. The per-corner figures of a run are in build/signoff/th_sky130/spec/table.md and spec/values.csv beside it, and every run's deck and log below build/signoff/th_sky130/.
 
 ## Tools
 
@@ -24,7 +28,8 @@ maktee sizes leakage-suppressed analog switches and signs off the blocks built f
 | Magic 8.3 | layout from Tcl scripts with the PDK's device generators, extraction |
 | Netgen | LVS, through signoff |
 | KLayout | DRC, through signoff |
-| Tcl 8.6 and tcllib | the maktee package, the netlist writer, the characterisation driver, the measurements and the tests |
+| Tcl 8.6 with tcltest | the maktee package, the netlist writer, the characterisation driver, the measurements and the tests |
+| tcllib | math::fourier, the spectrum of the sndr bench |
 | GNU Make | the steps |
 
 The SKY130 (sky130A) and IHP SG13G2 (ihp-sg13g2) PDKs are expected under $PDK_ROOT. SG13G2 is used so far only for device characterisation.
@@ -33,10 +38,11 @@ The SKY130 (sky130A) and IHP SG13G2 (ihp-sg13g2) PDKs are expected under $PDK_RO
 
 | folder | contents |
 |---|---|
+| bin/ | the commands netlist (sizes and templates to a netlist) and characterise (device tables) |
 | cells/ | schematic templates, one file per cell |
 | char/ | characterisation decks and the generated device tables |
 | sizing/ | hand sizes per kit, until the sizer replaces them |
-| maktee/ | the Tcl package: sizes reader, netlist writer, measurements, table reader |
+| maktee/ | the Tcl package: kit descriptions, configuration and sizes readers, netlist writer, measurements, spectrum arithmetic, table reader |
 | layout/ | Magic Tcl scripts |
 | benches/ | ngspice testbenches and their Tcl post-processing |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
