@@ -3,7 +3,7 @@ CELLS = th_tswitch th_plain th_stack
 BUILD = build/$(KIT)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all size netlist layout signoff test char clean
+.PHONY: all size netlist layout signoff junction-check test char clean
 .DELETE_ON_ERROR:
 
 all: netlist layout
@@ -28,6 +28,10 @@ $(BUILD)/gds/%.gds: layout/block.tcl layout/$(KIT).tcl layout/common.tcl $(BUILD
 
 signoff: netlist layout
 	signoff run signoff/th_$(KIT).toml
+
+# leakage and droop rows again on the capacitance-only extraction
+junction-check: netlist layout
+	tclsh bin/junction_check
 
 test:
 	tclsh tests/run.tcl

@@ -4,6 +4,6 @@ namespace eval maktee {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-foreach part {config kits sizes netlist measure char spectrum} {
+foreach part {config kits sizes netlist measure char spectrum rows} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }
