@@ -26,7 +26,7 @@ Each finding of the design review of the track-and-hold plan, and each case of t
      - A failed crossing would add a whole cold corner, whose leakage ratio can never close.
      - high
      - Only the failed figure is kept as a row with its own temperature and supply, or listed as pending.
-     - Partly. The track, droop and phases benches ran once at the crossings (doc/th_tswitch.md, Crossings), and every row held, so no row was added. The crossing study with the leakage and sndr benches is open (maktee:crossing_study in signoff/pending).
+     - Partly. The track, droop, phases, sndr and held_error benches ran once at the crossings (block description, section Crossings). The crossing study with the leakage benches and its write-up is open (maktee:crossing_study in signoff/pending).
    * - 4
      - Settling predicted from the small-signal resistance overstates the transient by about 1.5 times.
      - medium
@@ -47,3 +47,8 @@ Each finding of the design review of the track-and-hold plan, and each case of t
      - medium
      - The phases bench reads the gap on the extracted gate nodes at both clock edges.
      - Project row nonoverlap (phases.nonoverlap_ns at least 1 ns) at every corner.
+   * - 7
+     - The landed extracted block missed the sndr row at every corner: 57.8 dB at tt, 59.1 at ss, 56.8 at ff, 59.3 at sf and 56.9 at fs on the project's sndr bench (capacitance-only extraction). Its held error sat near +1.6 mV from VDD/4 to about VDD/2 and fell by about 2.3 mV above it, while the schematic's rose almost in a straight line. At ss and -40 C the external decks read about 54 dB.
+     - high
+     - Each dummy device is driven by an inverter of its own from the hold-side gate net of its type, so that it turns on after that device is off. The nmos dummy had been on hold_side_p, which moves before hold_side_n, so it drew its channel charge through a still conducting switch at the lower levels. The two hold-side drivers are 0.5 um long, which slows the hold-side edges that couple onto mid and out. The search, with the figure of every attempt, is in the block description, section SNDR.
+     - Binding rows sndr and sndr_mismatch in signoff run at every corner and eight seeds (62.64 dB worst, at ff, and 64.97 dB worst under mismatch), the printed held_error_bow and held_error_sndr rows, and tests/sndr.test for the arithmetic. The crossings at ss and -40 C and at ff with 1.62 V were run once outside CI (block description, section Crossings).

@@ -1,6 +1,6 @@
 # th_tswitch: track-and-hold with the analog T-switch
 
-The input reaches the hold node (out) through two complementary transmission gates in series. Their common node (mid) is tied to analog ground through a complementary shunt pair while the block holds. The hold-side gate therefore sees a reverse gate-source voltage of at least VDD/4 in hold, with at most VDD/4 across it, wherever the input lies between the rails. A complementary dummy of half the hold-side gate's width sits on out and is driven in antiphase, so that it absorbs part of the hold-side gate's channel charge. The hold capacitor is 1 pF of sky130_fd_pr__cap_mim_m3_1 with its top plate on out and its bottom plate on vss.
+The input reaches the hold node (out) through two complementary transmission gates in series. Their common node (mid) is tied to analog ground through a complementary shunt pair while the block holds. The hold-side gate therefore sees a reverse gate-source voltage of at least VDD/4 in hold, with at most VDD/4 across it, wherever the input lies between the rails. A complementary dummy of half the hold-side gate's width sits on out. Each of its devices turns on one inverter delay after the hold-side device of the same type turns off, so that it takes back from out the share of channel charge that device left there. The hold capacitor is 1 pF of sky130_fd_pr__cap_mim_m3_1 with its top plate on out and its bottom plate on vss.
 
 ## Ports
 
@@ -16,7 +16,7 @@ The input must stay at the value to be held for 3 ns after clk falls (t_valid). 
 
 ## Devices
 
-Every switch device is built from one unit finger per type. The hand sizes are kept in sizing/hand_sky130.tcl, which the netlist writer and the layout script both read.
+Every switch device is built from one unit finger per type. The hand sizes are kept in the kit's hand sizes file under sizing/, which the netlist writer and the layout script both read.
 
 | device | type | fingers per type | unit finger n / p (W/L, um) |
 |---|---|---|---|
@@ -32,13 +32,16 @@ The pmos unit finger is 0.5 um long, not the 0.35 um minimum. The off_current ta
 
 The generator contains an inverter on clk, two NOR2 gates with cross-coupled feedback and two delay stages of long-channel inverters (L = 2 um), all of regular-threshold nfet_01v8 and pfet_01v8. When clk falls the hold-side gate opens first, the input-side gate one inverter pair later, and the shunt closes only after the input-side gate is off and the delay stage has passed. When clk rises the shunt opens first and the series gates close after the second delay stage. The non-overlap is read on the gate nodes: a series or shunt nmos counts as conducting once its gate is above 10 % of VDD, a pmos once its gate is below 90 % of VDD.
 
+The two inverters that drive the hold-side gate (th_driver) are 0.5 um long (driver_length), so that the hold-side gate turns off on a slower edge than the rest of the logic. Each dummy device has an inverter of its own, fed from the hold-side gate net of its type, so that the dummy turns on only after that device is off. The SNDR section below gives the reasons.
+
 | net | drives |
 |---|---|
-| hold_side_n, hold_side_p | hold-side gate, and the dummy in antiphase |
+| hold_side_n, hold_side_p | hold-side gate |
+| dummy_n, dummy_p | dummy, the inverse of hold_side_n and hold_side_p |
 | input_side_n, input_side_p | input-side gate |
 | shunt_n, shunt_p | shunt |
 
-These nets and mid are labelled in the layout, so the benches can probe them after extraction.
+The hold-side, input-side and shunt nets and mid are labelled in the layout, so the benches can probe them after extraction.
 
 ## Comparison cells
 
@@ -57,67 +60,114 @@ th_plain has half the width of each T-switch series gate, so its on-resistance e
 |---|---|---|
 | track | settle_ns, settle_up_ns, settle_down_ns | input steps VDD/4 to 3VDD/4 and back in hold; time from the clk edge that opens tracking to the last exit from the band of 0.1 % of the step around the input |
 | droop | droop_mv, input_move_mv, pedestal_mv | six copies of the block: held at VDD/4 and 3VDD/4 with the input moved to either rail t_valid after clk falls, and two with the input kept still; droop from 0.1 us to 10 us of hold, the input move's effect against the still copy at 0.1 us, and the pedestal of the still copies |
-| phases | nonoverlap_ns, hold_gap_ns, track_gap_ns, hold_delay_ns | one hold and one track edge, thresholds as above |
+| phases | nonoverlap_ns, hold_gap_ns, track_gap_ns, hold_delay_ns | one hold and one track edge, thresholds as above from the corner's VDD, refused when the supply column is more than 1 mV away from it |
 | leakage | plain_pa, tswitch_pa, ratio, floor_pa, floor_margin | clk low, out of th_plain and th_tswitch held at agnd through an ammeter, input swept from VSS to VDD in steps of VDD/40; worst current magnitude over the sweep, and the sweep again at ten times gmin to read the floor |
 | stack_leakage | stack_pa | the same sweep on th_stack alone |
-| ron | plain_kohm, stack_kohm, tswitch_kohm, ratio | clk high, out held at agnd, input swept 1 mV either side of agnd; 2 mV over the change of current |
+| ron | plain_kohm, stack_kohm, tswitch_kohm, ratio, stack_ratio | clk high, out held at agnd, input swept from 2 mV below to 2 mV above agnd in steps of 0.5 mV; the inverse slope of a straight line fitted to the nine points, refused when a point lies more than 1 % of the current span off the line |
+| sndr | sndr_db | 64 periods of 1 us track and 10 us hold, a VDD/4-peak sine about agnd in bin 3 (about 4.26 kHz); out read as clk rises at the end of each hold; signal bin over every other bin but DC of a DFT with no window (tcllib math::fourier), refused when a least-squares sine fit at the same bin gives a ratio more than 0.1 dB away |
+| held_error | held_error_N_mv, held_error_bow_mv, held_error_slope, predicted_sndr_db | nine copies held at still levels from VDD/4 to 3VDD/4 in steps of VDD/16; held value less input 0.1 us after clk falls, its largest deviation from the best straight line, and the SNDR that this error alone allows for the sndr bench's sine, read between the levels linearly |
 | droop (comparison) | plain_droop_mv, stack_droop_mv | the droop bench's four rail cases on th_plain and th_stack |
 
 The stack has a bench of its own for leakage because its floating mid makes every DC point of the sweep fall back to ngspice's transient operating point, and with the stack in the same deck every point of the other two cells did so as well. The gmin floor is the largest change of the T-switch's current between gmin of 1e-15 S and 1e-14 S, divided by nine. Because it is millions of times below tswitch_pa, the leakage ratio is a reading and not a bound.
 
-Every simulation runs with gmin of 1e-15 S and reltol of 1e-5, set in signoff/th_sky130.toml. At the default reltol of 1e-3 the droop of the extracted block at tt read 0.002, 0.045 and 0.016 mV with the input moved at 2, 3 and 5 ns, which is simulator noise. With 1e-5 it read 0.013 mV with the input moved at 3 ns. The waveforms are written by ngspice and measured by the Tcl post scripts beside each deck (benches/*.tcl), which fail on a missing, short or garbled file.
+Every simulation runs with gmin of 1e-15 S and reltol of 1e-5, set in the sign-off configuration. The transient decks (track, droop, phases, sndr, held_error) also select ngspice's KLU solver, which ran the sndr bench on the rc extraction in 62 s against 195 s with the default solver, to the same SNDR within 0.0001 dB. The DC benches keep the default solver, because with KLU the stack's floating mid converged to another transient operating point at tt and stack_pa read 170936 pA against 4314 pA. At the default reltol of 1e-3 the droop of the extracted block at tt read 0.002, 0.045 and 0.016 mV with the input moved at 2, 3 and 5 ns, which is simulator noise. With 1e-5 it read 0.013 mV with the input moved at 3 ns. The waveforms are written by ngspice and measured by the Tcl post scripts beside each deck (benches/*.tcl), which fail on a missing, short or garbled file.
 
 ## Results
 
-The figures below come from `signoff run signoff/th_sky130.toml`, as run by `bash .ci/run` on a clean clone pinned to two cores, on the extracted layout (Magic extraction with wiring capacitance), at 85 C and the corners of the specification. Each is the worst of its bench at that corner.
+The figures below come from `signoff run signoff/th_sky130.toml` at commit b63ca21 on an eight-core machine, on the layout extracted by Magic with wiring resistance and capacitance (parasitics = "rc"), at 85 C and the corners of the specification. Each is the worst of its bench at that corner. The same command is run by `bash .ci/run`.
 
 | row | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| tracking and settling_target, settle_ns | at most 1000 ns (tracking) and 109 ns (settling_target) | 53.2 | 87.3 | 34.6 | 73.5 | 60.1 |
-| droop, droop_mv | at most 1 mV | 0.013 | 0.020 | 0.020 | 0.022 | 0.065 |
-| input_valid, input_move_mv | at most 0.25 mV | 0.039 | 0.031 | 0.050 | 0.034 | 0.061 |
-| nonoverlap, nonoverlap_ns | at least 1 ns | 5.64 | 8.82 | 3.99 | 8.02 | 6.77 |
-| leakage_ratio, ratio | at least 20 | 2610 | 222 | 21995 | 58.7 | 52221 |
-| leakage_floor, floor_margin | at least 10 | 5.7e6 | 5.7e6 | 5.7e6 | 5.7e6 | 5.7e6 |
-| equal_conductance, ratio | 0.9 to 1.1 | 1.0004 | 1.0008 | 1.0001 | 1.0004 | 1.0005 |
-| pedestal_mv (printed) | | 1.76 | 1.67 | 1.88 | 1.42 | 1.96 |
-| hold_delay_ns (printed) | | 1.04 | 1.55 | 0.78 | 1.16 | 1.32 |
+| tracking and settling_target, settle_ns | at most 1000 ns (tracking) and 115 ns (settling_target) | 57.1 | 92.0 | 37.8 | 77.7 | 64.3 |
+| droop, droop_mv | at most 1 mV | 0.0053 | 0.0040 | 0.0011 | 0.0045 | 0.044 |
+| input_valid, input_move_mv | at most 0.25 mV | 0.039 | 0.031 | 0.050 | 0.035 | 0.064 |
+| nonoverlap, nonoverlap_ns | at least 1 ns | 5.69 | 8.88 | 4.03 | 8.07 | 6.84 |
+| leakage_ratio, ratio | at least 20 | 6451 | 550 | 54300 | 146 | 128963 |
+| leakage_floor, floor_margin | at least 10 | 7764 | 27180 | 13599 | 18120 | 18120 |
+| equal_conductance, ratio | 0.9 to 1.1 | 1.0011 | 1.0015 | 1.0011 | 1.0011 | 1.0010 |
+| stack_conductance, stack_ratio | 0.99 to 1.01 | 1.0000 | 1.0000 | 0.9999 | 1.0000 | 1.0000 |
+| sndr, sndr_db | at least 60 dB | 67.10 | 70.04 | 62.64 | 68.66 | 64.43 |
+| held_error_bow_mv (printed) | | 0.308 | 0.186 | 0.460 | 0.175 | 0.343 |
+| predicted_sndr_db (printed) | | 68.16 | 72.24 | 63.18 | 69.60 | 65.45 |
+| pedestal_mv (printed) | | -3.10 | -2.68 | -3.67 | -3.09 | -2.63 |
+| hold_delay_ns (printed) | | 2.54 | 3.61 | 1.92 | 3.22 | 3.08 |
 
-The settling_target limit is 1.25 times the worst settling above (87.3 ns at ss). With the hold-side gate at half width (the half_series_width fault) the block settles in 122.5 ns at ss and fails it, while the tracking row's 1000 ns cannot catch that fault.
+Under mismatch at tt (sndr_mismatch, at least 60 dB) the eight seeds read 66.96, 64.97, 67.91, 66.02, 67.10, 68.92, 66.84 and 66.61 dB. The sndr runs take about 60 s each with the KLU solver on this machine, so the thirteen of them cost about 13 minutes of one core.
+
+The settling_target limit is 1.25 times the worst settling above (92.0 ns at ss). With the hold-side gate at half width (the half_series_width fault) the block settled in 128.7 ns at ss, 108.4 at sf, 89.1 at fs, 79.6 at tt and 52.3 at ff in the same run, so it fails settling_target at ss while the tracking row's 1000 ns cannot catch that fault. The shunt_on_sample_clock fault drooped 33.5 mV at tt, 1.63 at ss, 358 at ff, 0.63 at sf and 834 at fs.
+
+The hold delay is read at the 10 % and 90 % thresholds of the phases bench, so it counts the whole edge of the slower hold-side drivers and lies above the 3 ns valid time at ss and sf. The hold-side gate stops conducting earlier in the edge, where its gate passes the held level by a threshold, and the input_valid row, which moves the input to a rail exactly 3 ns after clk falls, holds at every corner with the figures above.
+
+Magic's resistance extraction gives the junction area that ext2spice merges onto one device of a net as zero, so the hold node's junction leakage reads 1.34 pA after "rc" where the capacitance-only extraction gives 3.31 pA at every corner. bin/junction_check (`make junction-check`, run by CI) therefore runs the droop and leakage benches again on the capacitance-only extraction. That run read droop_mv 0.062 at fs, input_move_mv 0.063 at fs and a leakage ratio of 58.7 at sf, and every row held. The item stays open in signoff/pending with this reason.
+
+The kT/C noise of the 1 pF hold capacitor is not in a transient run. At 85 C it is 70.3 uV rms, which alone allows 73.1 dB for the sndr row's sine at 1.8 V and 72.2 dB at 1.62 V. Added to the worst transient figure (62.64 dB at ff, where the low capacitor corner gives 0.88 pF and 75 uV rms against 73.4 dB) it gives about 62.3 dB.
 
 The comparison figures come from the same run.
 
 | figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| tswitch_pa | 3.31 | 3.31 | 3.31 | 3.31 | 3.31 |
-| plain_pa | 8650 | 736 | 72893 | 194 | 173064 |
-| stack_pa | 4312 | 368 | 38564 | 116 | 109651 |
-| droop_mv of th_tswitch | 0.013 | 0.020 | 0.020 | 0.022 | 0.065 |
-| plain_droop_mv | 104 | 8.07 | 791 | 2.39 | 1176 |
-| stack_droop_mv | 37.8 | 1.74 | 416 | 0.60 | 969 |
-| plain_kohm | 4.09 | 13.41 | 2.10 | 4.42 | 10.04 |
-| tswitch_kohm | 4.09 | 13.42 | 2.10 | 4.42 | 10.04 |
+| tswitch_pa | 1.34 | 1.34 | 1.34 | 1.34 | 1.34 |
+| plain_pa | 8650 | 737 | 72873 | 195 | 172959 |
+| stack_pa | 4314 | 370 | 38561 | 114 | 109614 |
+| droop_mv of th_tswitch | 0.0053 | 0.0040 | 0.0011 | 0.0045 | 0.044 |
+| plain_droop_mv | 104 | 8.09 | 792 | 2.41 | 1177 |
+| stack_droop_mv | 38.3 | 2.02 | 418 | 0.58 | 973 |
+| plain_kohm | 4.25 | 13.55 | 2.27 | 4.61 | 10.24 |
+| tswitch_kohm | 4.25 | 13.57 | 2.27 | 4.61 | 10.25 |
 
-The T-switch's 3.31 pA is the reverse current of the drain junctions on out, which the models set by process-independent parameters, so it is the same at every corner at 85 C. The plain gate leaks most with the input at a rail, where its low-threshold pmos sees no gate-source voltage. The droop of th_plain and th_stack is far past the linear range at ff and fs, where the held value runs towards the rail within the hold time.
+The T-switch's current is the reverse current of the drain junctions on out, which the models set by process-independent parameters, so it is the same at every corner at 85 C. The plain gate leaks most with the input at a rail, where its low-threshold pmos sees no gate-source voltage. The droop of th_plain and th_stack is far past the linear range at ff and fs, where the held value runs towards the rail within the hold time.
 
 The widths and heights are those that `make layout` prints for the whole drawn cell, agnd pad included. The areas come from the sign-off run above.
 
 | block | width x height | area |
 |---|---|---|
-| th_tswitch | 26.10 x 22.60 um | 589.9 um2 |
+| th_tswitch | 27.82 x 22.60 um | 628.7 um2 |
 | th_plain | 27.45 x 22.60 um | 620.4 um2 |
-| th_stack | 27.45 x 22.60 um | 620.4 um2 |
+| th_stack | 29.22 x 22.60 um | 660.4 um2 |
 
-th_tswitch meets the specification's stretch goal of 800 um2. The pad for the unused agnd port makes th_plain and th_stack larger than th_tswitch.
+th_tswitch meets the specification's stretch goal of 800 um2. The two dummy inverters widened it by 1.72 um. The pad for the unused agnd port makes th_plain and th_stack larger than they would be.
+
+## SNDR
+
+The landed block (with the nmos dummy on hold_side_p and the pmos dummy on hold_side_n, and the hold-side gate driven by minimum-length inverters) missed the sndr row at every corner. Its held error at tt was +1.76, +1.62, +1.54, +1.55, +1.59, +1.38, +0.27, -0.45 and -0.62 mV at the nine levels from VDD/4 to 3VDD/4, so it stepped down by about 2 mV between 0.55 VDD and 0.65 VDD. The schematic's rose by about 1.5 mV in a nearly straight line.
+
+Every attempt below was run with `signoff sim` on a copy of the sign-off configuration that pointed at a variant of the cells and sizes under build/, with capacitance-only extraction (as the landed configuration had), so only the attempt differs between rows. predicted is the held_error bench's predicted_sndr_db, and sndr is the sndr bench, both in dB at tt, ss, ff, sf and fs. A dash is a bench that was not run for that attempt.
+
+| attempt | change | predicted | sndr |
+|---|---|---|---|
+| 0 | landed block | 58.5, 59.8, 57.4, 60.0, 57.5 | 57.8, 59.1, 56.8, 59.3, 56.9 |
+| 1 | each dummy device on its own inverter, fed from the hold-side net of its type | 63.5, 67.1, 60.3, 66.8, 63.1 | - |
+| 2 | 1, and pmos fingers 0.42 um wide | 63.3, 66.1, 61.5, 65.1, 63.3 | - |
+| 3 | 2, and each hold-side driver two inverters in parallel | 61.4, 63.4, 59.6, 62.2, 61.4 | - |
+| 4 | 2, and each hold-side driver three inverters in parallel | 61.6, 64.7, 59.7, 63.1, 62.1 | - |
+| 5 | 2, and hold-side drivers 0.5 um long | 67.1, 67.0, 65.3, 70.2, 64.1 | 65.8, 64.7, 64.5, 68.1, 63.3 |
+| 6 | 2, and hold-side drivers 0.7 um long | 68.0, 68.0, 63.0, 68.7, 64.5 | - |
+| 7 | 2, and hold-side drivers 1.0 um long | 66.1, 69.0, 59.4, 64.6, 64.5 | - |
+| 8 | 5, and the dummy inverters 0.5 um long as well | 66.0, 66.4, 65.3, 68.3, 63.7 | - |
+| 9 | 5 with pmos fingers 0.63 um wide | 68.2, 69.9, 64.0, 70.7, 65.2 | 67.0, 67.8, 63.4, 69.2, 64.3 |
+| 10 | 5 with pmos fingers 0.84 um wide, the landed width (chosen) | 67.8, 71.9, 62.7, 69.3, 65.1 | 66.8, 69.8, 62.1, 68.4, 64.2 |
+
+On the schematic netlist, without wiring, the held error allowed 67.7, 73.3, 62.7, 73.6 and 66.3 dB for the landed block, 68.0, 73.3, 63.3, 73.7 and 66.5 dB for attempt 1 and 69.5, 77.7, 65.1, 74.9 and 69.0 dB for attempt 2. Making the nmos fingers 1.4 um wide, so that the nmos and pmos gate areas of attempt 2 are about equal, lowered it to 62.4, 69.2, 59.6, 67.2 and 61.1 dB.
+
+The cause was found by simulation before the circuit was changed, in two steps.
+
+- The nmos dummy was driven by hold_side_p, which rises before hold_side_n falls. At the lower levels the switch nmos still conducted when the dummy turned on, so the dummy drew its channel charge from the input through the switch and not from out. At the upper levels the switch nmos turns off early in the fall of hold_side_n, and the dummy compensated again. This is the step of the landed curve, and attempt 1 removed it.
+- The rest follows the hold-side nets' coupling onto mid and out. On the extraction of attempt 2 at ff, deleting the eight wiring capacitors from hold_side_n, hold_side_p, dummy_n and dummy_p to out and mid raised the predicted SNDR from 61.5 to 65.1 dB, which is the schematic's figure. Deleting hold_side_n to mid (2.06 fF) alone or hold_side_p to mid (1.15 fF) alone raised it to 63.0 dB. Each of the four capacitors onto out alone moved it by less than 0.3 dB, and mid to out (4.2 fF) alone by 0.3 dB. Mid is kicked by these edges while the hold-side gate turns off, and how much of the kick reaches out depends on the level through the on-resistance of both gates. Stronger hold-side drivers made it worse (attempts 3 and 4), and drivers 0.5 um long made it better at every corner (attempt 5). Longer drivers helped at tt and ss but not at ff (attempts 6 and 7).
+
+Attempt 5 missed 60 dB at ss and -40 C (59.2 dB), where the narrow pmos leaves a large on-resistance near VDD/4 and the tracking lag bends the held value. Attempt 9 read 60.9 dB there and attempt 10 62.5 dB, so attempt 10 was chosen. It keeps every size of the landed block and changes only the phase generator. Its figures with resistance extraction are in Results. The design target of 66 dB is not met at ff (62.64 dB) or fs (64.43 dB), nor for one seed under mismatch (64.97 dB).
+
+The predicted SNDR is the held error at the nine still levels, read between them linearly and applied to the 64 samples of the sndr bench's sine. At tt it gives 68.16 dB against 67.10 dB from the sndr bench, 1.06 dB apart. It leaves out the tracking lag and the timing of the sampling instant, which the sndr bench includes.
 
 ## Crossings
 
-The track, droop and phases benches were run once on the extracted block at the crossings that the operating range allows, with `signoff sim signoff/th_sky130.toml BENCH --corner C --at temp=-40` (or `--at vdd=1.62`), and with a copy of the configuration whose corners set the capacitor corner against the transistor corner. Every row held.
+The track, droop, phases, sndr and held_error benches were run once on the rc extraction of commit b63ca21 at the crossings that the operating range allows, with `signoff sim signoff/th_sky130.toml BENCH --corner C --at temp=-40` (or `--at vdd=1.62`), and with a copy of the configuration whose corners set the capacitor and resistor corner against the transistor corner. Every row held, so no row was added.
 
-| crossing | settle_ns | droop_mv | input_move_mv | nonoverlap_ns | hold_delay_ns |
-|---|---|---|---|---|---|
-| ss, 1.62 V, -40 C | 84.8 | 0.0002 | 0.031 | 8.33 | 1.58 |
-| ff, 1.62 V, 85 C | 50.1 | 0.032 | 0.043 | 6.25 | 0.99 |
-| ff, 1.98 V, -40 C | 28.2 | 0.0003 | 0.047 | 3.32 | 0.74 |
-| ss with low capacitor and resistor corner | 72.3 | 0.025 | 0.039 | 8.82 | 1.55 |
-| ff with high capacitor and resistor corner | 41.8 | 0.016 | 0.040 | 3.99 | 0.78 |
+| crossing | settle_ns | droop_mv | input_move_mv | nonoverlap_ns | hold_delay_ns | sndr_db |
+|---|---|---|---|---|---|---|
+| ss, 1.62 V, -40 C | 89.7 | 0.0005 | 0.031 | 8.42 | 3.57 | 62.72 |
+| ff, 1.62 V, 85 C | 53.8 | 0.010 | 0.043 | 6.31 | 2.70 | 63.90 |
+| ff, 1.98 V, -40 C | 31.4 | 0.0004 | 0.047 | 3.37 | 1.66 | 64.16 |
+| ss with low capacitor and resistor corner | 76.4 | 0.0051 | 0.039 | 8.88 | 3.61 | 69.04 |
+| ff with high capacitor and resistor corner | 45.5 | 0.0010 | 0.040 | 4.03 | 1.92 | 65.34 |
+
+The held_error bench reads nine levels. Its deck was also run once with 33 levels from VDD/4 to 3VDD/4 (steps of VDD/64) on the same extraction at the five corners. The curve was smooth between the nine levels, and its bow read 0.297, 0.187, 0.488, 0.214 and 0.366 mV at tt, ss, ff, sf and fs against 0.308, 0.186, 0.460, 0.175 and 0.343 mV from nine levels. The SNDR predicted from 33 levels was 67.4, 71.4, 62.6, 69.2 and 65.0 dB, so the nine-level figure reads 0.4 to 0.8 dB high.
