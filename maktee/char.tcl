@@ -142,11 +142,11 @@ proc maktee::char::limits_corners {path} {
             error "$where: process '$process' is not a single word of letters, digits and _ . + -"
         }
         set vdd [dict get $corner vdd]
-        if {![decimal $vdd] || $vdd <= 0} {
+        if {![maktee::decimal $vdd] || $vdd <= 0} {
             error "$where: vdd '$vdd' is not a number above zero"
         }
         set temp [dict get $corner temp]
-        if {![decimal $temp] || $temp <= -273.15} {
+        if {![maktee::decimal $temp] || $temp <= -273.15} {
             error "$where: temp '$temp' is not a number above -273.15"
         }
         dict set result $name [dict create process $process vdd $vdd temp $temp]
@@ -344,11 +344,11 @@ proc maktee::char::check {char name path} {
             }
         }
         set vdd [dict get $properties vdd]
-        if {![decimal $vdd] || $vdd <= 0} {
+        if {![maktee::decimal $vdd] || $vdd <= 0} {
             error "$where: corner $corner has vdd '$vdd', not a number above zero"
         }
         set temp [dict get $properties temp]
-        if {![decimal $temp] || $temp <= -273.15} {
+        if {![maktee::decimal $temp] || $temp <= -273.15} {
             error "$where: corner $corner has temp '$temp', not a number above -273.15"
         }
     }
@@ -369,7 +369,7 @@ proc maktee::char::check {char name path} {
                 error "$where: device $device has no $key"
             }
             foreach size [dict get $properties $key] {
-                if {![decimal $size] || $size <= 0} {
+                if {![maktee::decimal $size] || $size <= 0} {
                     error "$where: $key of $device hold '$size', not a positive number"
                 }
             }
@@ -418,14 +418,8 @@ proc maktee::char::members {value what where} {
     return $value
 }
 
-# a finite decimal number, so that hex, octal, Inf and NaN are refused
-proc maktee::char::decimal {text} {
-    return [expr {[regexp {^[-+]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
-        && abs($text) < Inf}]
-}
-
 proc maktee::char::listed {size sizes} {
-    if {![decimal $size]} {
+    if {![maktee::decimal $size]} {
         return 0
     }
     foreach other $sizes {
@@ -448,7 +442,7 @@ proc maktee::char::check_entry {entry table count where path} {
     foreach axis $axes {
         set previous -Inf
         foreach point $axis {
-            if {![decimal $point] || $point <= $previous} {
+            if {![maktee::decimal $point] || $point <= $previous} {
                 error "characterisation table $path: $where has an axis that is not rising numbers"
             }
             set previous $point
@@ -463,7 +457,7 @@ proc maktee::char::check_entry {entry table count where path} {
     }
     set rule [dict get $bounds $table]
     foreach value $values {
-        if {![decimal $value]} {
+        if {![maktee::decimal $value]} {
             error "characterisation table $path: $where holds '$value', not a number"
         }
         if {[dict exists $rule above] && $value <= [dict get $rule above]} {
@@ -542,7 +536,7 @@ proc maktee::char::grid {entry point names} {
 
 # table keys around a width or a length, with their weights
 proc maktee::char::neighbours {entries point label} {
-    if {![decimal $point]} {
+    if {![maktee::decimal $point]} {
         error "$label '$point' is not a decimal number"
     }
     set keys [dict create]
@@ -593,7 +587,7 @@ proc maktee::char::value {name table device corner width length args} {
         error "$table takes [llength $names] coordinates ([join $names {, }]), not [llength $args]"
     }
     foreach argument $args axis $names {
-        if {![decimal $argument]} {
+        if {![maktee::decimal $argument]} {
             error "$table coordinate $axis '$argument' is not a decimal number"
         }
     }
@@ -615,7 +609,7 @@ proc maktee::char::value {name table device corner width length args} {
 proc maktee::char::axes {name table device corner width length} {
     set entries [entries $name $table $device $corner]
     foreach label {width length} point [list $width $length] {
-        if {![decimal $point]} {
+        if {![maktee::decimal $point]} {
             error "$label of $device '$point' is not a decimal number"
         }
     }

@@ -4,6 +4,14 @@ namespace eval maktee {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
+# Tcl reads 1e999 as Inf, 0x10 as hexadecimal and 010 as octal, so a number must be a plain finite decimal
+proc maktee::decimal {text} {
+    if {![regexp {^[-+]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
+        return 0
+    }
+    return [expr {abs(double($text)) < Inf}]
+}
+
 foreach part {config kits sizes netlist measure char spectrum rows} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }

@@ -5,14 +5,6 @@ namespace eval maktee::measure {
 
 # waveform files
 
-# Tcl reads 1e999 as Inf, 0x10 as hexadecimal and 010 as octal, so a field must be a plain finite decimal
-proc maktee::measure::decimal {text} {
-    if {![regexp {^[-+]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
-        return 0
-    }
-    return [expr {abs(double($text)) < Inf}]
-}
-
 proc maktee::measure::read_table {path columns} {
     if {![file readable $path]} {
         error "waveform file $path is missing"
@@ -43,7 +35,7 @@ proc maktee::measure::read_table {path columns} {
             error "waveform file $path, line $number: [llength $line] fields where the header has $width"
         }
         foreach field $line name $header {
-            if {![decimal $field]} {
+            if {![maktee::decimal $field]} {
                 error "waveform file $path, line $number, column $name: '$field' is not a finite decimal number"
             }
         }
@@ -325,7 +317,7 @@ proc maktee::measure::corner_vdd {} {
         error "SIGNOFF_VDD is not set, so the corner's VDD is unknown"
     }
     set vdd $::env(SIGNOFF_VDD)
-    if {![decimal $vdd] || !($vdd > 0)} {
+    if {![maktee::decimal $vdd] || !($vdd > 0)} {
         error "SIGNOFF_VDD is '$vdd', not a supply voltage"
     }
     return $vdd

@@ -9,8 +9,7 @@ proc maktee::spectrum::check_samples {samples bin} {
         error "signal bin '$bin' does not lie between 1 and [expr {$count / 2 - 1}]"
     }
     foreach sample $samples {
-        if {![string is double -strict $sample] || ![regexp {^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$} $sample]
-                || abs($sample) > 1e300} {
+        if {![maktee::decimal $sample]} {
             error "sample '$sample' is not a finite decimal number"
         }
     }
@@ -135,27 +134,15 @@ proc maktee::spectrum::line_fit {xs ys} {
     if {$count < 3 || [llength $ys] != $count} {
         error "a line fit needs three or more points, with as many values as levels"
     }
-    set mean_x [expr {[tcl::mathop::+ {*}$xs] / double($count)}]
-    set mean_y [expr {[tcl::mathop::+ {*}$ys] / double($count)}]
-    set sxx 0.0
-    set sxy 0.0
-    foreach x $xs y $ys {
-        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
-        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
-    }
-    if {!($sxx > 0)} {
-        error "the levels do not spread"
-    }
-    set slope [expr {$sxy / $sxx}]
-    set offset [expr {$mean_y - $slope * $mean_x}]
-    set deviations [lmap x $xs y $ys {expr {$y - $offset - $slope * $x}}]
+    set fit [maktee::measure::line_fit $xs $ys]
+    set deviations [dict get $fit residuals]
     set bow [lindex $deviations 0]
     foreach deviation $deviations {
         if {abs($deviation) > abs($bow)} {
             set bow $deviation
         }
     }
-    return [dict create slope $slope offset $offset deviations $deviations bow $bow]
+    return [dict create slope [dict get $fit slope] deviations $deviations bow $bow]
 }
 
 # sndr that a held error e(v) alone allows, for a sine sampled coherently at the bin,

@@ -59,7 +59,7 @@ case spectrum.refused_samples {
         check_error [list maktee::spectrum::sndr $samples 3] "*samples, where*"
         check_error [list maktee::spectrum::sndr_fit $samples 3] "*samples, where*"
     }
-    foreach bad {abc Inf NaN 0x10 1e999 {}} {
+    foreach bad {abc Inf NaN 0x10 010 1e999 {}} {
         check_error [list maktee::spectrum::sndr [lreplace $good 7 7 $bad] 3] "*sample '$bad' is not*"
     }
     foreach bin {0 32 -1 3.5 x} {
@@ -79,7 +79,7 @@ case spectrum.line_fit_picks_largest_either_sign {
     check_within "mirrored" [dict get $other bow] [expr {-[dict get $fit bow]}] 1e-12
     check_above "largest magnitude" [expr {abs([dict get $fit bow])}] 1.5
     check_error {maktee::spectrum::line_fit {0 1} {0 1}} "*three or more*"
-    check_error {maktee::spectrum::line_fit {1 1 1} {0 1 2}} "*do not spread*"
+    check_error {maktee::spectrum::line_fit {1 1 1} {0 1 2}} "*share one abscissa*"
 }
 
 # k x^2 about the centre gives a second harmonic of k A^2 / 2, so 20 log10(2 / (k A))
