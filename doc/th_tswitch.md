@@ -74,7 +74,7 @@ Every simulation runs with gmin of 1e-15 S and reltol of 1e-5, set in the sign-o
 
 ## Results
 
-The figures below come from `signoff run signoff/th_sky130.toml` at commit b63ca21 on an eight-core machine, on the layout extracted by Magic with wiring resistance and capacitance (parasitics = "rc"), at 85 C and the corners of the specification. Each is the worst of its bench at that corner. The same command is run by `bash .ci/run`.
+The figures below come from `signoff run signoff/th_sky130.toml` at commit b63ca21 on an eight-core machine, on the layout extracted by Magic with wiring resistance and capacitance (parasitics = "rc"), at 85 C and the corners of the specification. Each is the worst of its bench at that corner. `bash .ci/run` on a clean clone of commit 8954840, pinned to two cores with an empty HOME, gave the same row figures to the printed digits and took 20 minutes in all, of which the spec check took 815 s and the faults 258 s.
 
 | row | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
@@ -92,7 +92,7 @@ The figures below come from `signoff run signoff/th_sky130.toml` at commit b63ca
 | pedestal_mv (printed) | | -3.10 | -2.68 | -3.67 | -3.09 | -2.63 |
 | hold_delay_ns (printed) | | 2.54 | 3.61 | 1.92 | 3.22 | 3.08 |
 
-Under mismatch at tt (sndr_mismatch, at least 60 dB) the eight seeds read 66.96, 64.97, 67.91, 66.02, 67.10, 68.92, 66.84 and 66.61 dB. The sndr runs take about 60 s each with the KLU solver on this machine, so the thirteen of them cost about 13 minutes of one core.
+Under mismatch at tt (sndr_mismatch, at least 60 dB) the eight seeds read 66.96, 64.97, 67.91, 66.02, 67.10, 68.92, 66.84 and 66.61 dB. The sndr runs take about 60 s each with the KLU solver, so the thirteen of them cost about 13 minutes of one core.
 
 The settling_target limit is 1.25 times the worst settling above (92.0 ns at ss). With the hold-side gate at half width (the half_series_width fault) the block settled in 128.7 ns at ss, 108.4 at sf, 89.1 at fs, 79.6 at tt and 52.3 at ff in the same run, so it fails settling_target at ss while the tracking row's 1000 ns cannot catch that fault. The shunt_on_sample_clock fault drooped 33.5 mV at tt, 1.63 at ss, 358 at ff, 0.63 at sf and 834 at fs.
 
