@@ -83,6 +83,6 @@ case config.signoff_files {
     foreach path [glob [file join $::root signoff *.toml]] {
         maktee::config::read $path
     }
-    check_equal "tt supply" [dict get [signoff_corner tt] vdd] 1.8
+    check_equal "tt supply" [dict get [signoff_entry corner tt] vdd] 1.8
     check_equal "track post" [post_command track] "tclsh benches/track.tcl"
 }

@@ -1,6 +1,6 @@
 # the phases post reads the corner's VDD from the environment, as signoff starts it
 proc at_corner_supply {script} {
-    return [uplevel 1 [list with_corner_vdd [dict get [signoff_corner tt] vdd] $script]]
+    return [uplevel 1 [list with_corner_vdd [dict get [signoff_entry corner tt] vdd] $script]]
 }
 
 proc run_post_at_corner {bench folder} {
@@ -215,7 +215,7 @@ foreach bench [dict keys $bench_files] {
     case post.$bench.no_signoff_dir [list apply {{bench} {
         set folder [test_folder]
         copy_hand_tables $bench $folder
-        set post [run_post_with $bench $folder [list SIGNOFF_VDD [dict get [signoff_corner tt] vdd]]]
+        set post [run_post_with $bench $folder [list SIGNOFF_VDD [dict get [signoff_entry corner tt] vdd]]]
         check_post_refused $post "*SIGNOFF_DIR*"
     }} $bench]
 

@@ -44,33 +44,24 @@ proc run_command {where log command} {
 # simulator settings, corner and post commands of the sign-off configuration
 set signoff_config [maktee::config::read_with_include [file join $root signoff th_sky130.toml] $root]
 
-proc signoff_bench {bench} {
-    foreach entry [dict get $::signoff_config bench] {
-        if {[dict get $entry name] eq $bench} {
+proc signoff_entry {section name} {
+    foreach entry [dict get $::signoff_config $section] {
+        if {[dict get $entry name] eq $name} {
             return $entry
         }
     }
-    error "signoff/th_sky130.toml has no bench $bench"
-}
-
-proc signoff_corner {name} {
-    foreach corner [dict get $::signoff_config corner] {
-        if {[dict get $corner name] eq $name} {
-            return $corner
-        }
-    }
-    error "the sign-off configuration has no corner $name"
+    error "the sign-off configuration has no $section $name"
 }
 
 proc post_command {bench} {
-    return [dict get [signoff_bench $bench] post]
+    return [dict get [signoff_entry bench $bench] post]
 }
 
 proc run_post {bench folder} {
     set folder [file normalize $folder]
     set ::env(SIGNOFF_DIR) $folder
     set ::env(SIGNOFF_CORNER) tt
-    set ::env(SIGNOFF_VDD) [dict get [signoff_corner tt] vdd]
+    set ::env(SIGNOFF_VDD) [dict get [signoff_entry corner tt] vdd]
     try {
         set post [run_command $::root [file join $folder post] [post_command $bench]]
     } finally {
@@ -97,9 +88,9 @@ proc run_deck {bench folder title cells {init {}}} {
     if {$init eq ""} {
         set init [dict get $::signoff_config spice init]
     }
-    set corner [signoff_corner tt]
+    set corner [signoff_entry corner tt]
     write_text [file join $folder cells.spice] $cells
-    set deck [split [read_text [file join $::root [dict get [signoff_bench $bench] deck]]] \n]
+    set deck [split [read_text [file join $::root [dict get [signoff_entry bench $bench] deck]]] \n]
     set header [list "* $bench bench on $title" \
         ".param vdd=[dict get $corner vdd]" ".temp [dict get $corner temp]" \
         ".option [dict get $::signoff_config spice options]" ".include cells.spice"]
