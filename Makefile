@@ -3,14 +3,20 @@ CELLS = th_tswitch th_plain th_stack
 BUILD = build/$(KIT)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all size netlist layout signoff junction-check test char clean
+.PHONY: all size netlist layout signoff junction-check test char bench-sizer clean
 .DELETE_ON_ERROR:
 
 all: netlist layout
 
-size: $(BUILD)/sizes.tcl
+# the block takes hand sizes where a kit has them, until the sizer's sizes meet every row
+HAND = $(wildcard sizing/hand_$(KIT).tcl)
 
-$(BUILD)/sizes.tcl: sizing/hand_$(KIT).tcl
+size: $(BUILD)/sizer/sizes.tcl $(BUILD)/sizes.tcl
+
+$(BUILD)/sizer/sizes.tcl: sizing/th_$(KIT).tcl char/$(KIT).tcl bin/size maktee/*.tcl
+	tclsh bin/size $< $@
+
+$(BUILD)/sizes.tcl: $(if $(HAND),$(HAND),$(BUILD)/sizer/sizes.tcl)
 	mkdir -p $(BUILD)
 	cp $< $@
 
@@ -42,6 +48,10 @@ JOBS ?= 2
 char:
 	tclsh bin/characterise sky130 -jobs $(JOBS)
 	tclsh bin/characterise sg13g2 -jobs $(JOBS)
+
+# the sizer's time against an ngspice search for the same unit finger, one run
+bench-sizer:
+	tclsh bin/bench_sizer $(KIT)
 
 clean:
 	rm -rf build

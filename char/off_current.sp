@@ -35,5 +35,20 @@ wrdata off_current.data all
 setplot const
 dc vshift 0 $&vdd $&step
 wrdata junction.data all
+
+* hold bias: gate and body at the off rail, drain at vdd/2, source (the hold node) at shift
+set appendwrite
+setplot const
+let level = 0
+while level < vdd + step/2
+    let gate = -level
+    let drain = vdd/2 - level
+    alter vgs dc = $&gate
+    alter vds dc = $&drain
+    dc vshift $&level $&level $&step
+    wrdata hold_current.data all
+    setplot const
+    let level = level + step
+end
 .endc
 .end

@@ -36,7 +36,7 @@ namespace eval maktee::char {
 
     # tables each deck writes, with their axes and units
     variable decks {
-        off_current {off_current junction}
+        off_current {off_current junction hold_current}
         on_resistance {on_resistance}
         large_signal {large_signal}
         channel_charge {channel_charge overlap released_charge}
@@ -50,6 +50,10 @@ namespace eval maktee::char {
         junction {
             axes {v} unit A/um
             about {current of one junction, source and drain together v from the body and the gate at the source}
+        }
+        hold_current {
+            axes {v} unit A/um
+            about {current into the source (the hold node) at v from the off rail, gate and body at the off rail and drain at vdd/2, pmos mirrored}
         }
         on_resistance {
             axes {vin} unit ohm*um
@@ -82,6 +86,7 @@ namespace eval maktee::char {
     variable bounds {
         off_current {within 0.01}
         junction {within 0.01}
+        hold_current {within 0.01}
         on_resistance {above 0}
         large_signal {within 0.01}
         channel_charge {above 0}
@@ -133,9 +138,9 @@ proc maktee::char::limits_corners {path} {
         if {[dict exists $result $name]} {
             error "$where is given twice"
         }
-        # tt_27 is added by corners, so a limits entry of that name would be replaced
-        if {$name eq "tt_27"} {
-            error "$where: the name tt_27 is kept for tt at 27 C"
+        # tt_27 and ss_cold are added by corners, so a limits entry of either name would be replaced
+        if {$name in {tt_27 ss_cold}} {
+            error "$where: the name $name is kept for [expr {$name eq "tt_27" ? "tt at 27 C" : "ss at -40 C"}]"
         }
         set process [dict get $corner process]
         if {![regexp {^[A-Za-z0-9_.+-]+$} $process]} {
@@ -163,6 +168,11 @@ proc maktee::char::corners {name} {
     set limits [file join $root [dict get [kit $name] limits]]
     set corners [limits_corners $limits]
     dict set corners tt_27 [dict create process tt vdd [dict get $corners tt vdd] temp 27]
+
+    # the slow and cold crossing of the operating range, at the ss supply
+    if {[dict exists $corners ss]} {
+        dict set corners ss_cold [dict create process ss vdd [dict get $corners ss vdd] temp -40]
+    }
     return $corners
 }
 

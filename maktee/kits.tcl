@@ -19,6 +19,22 @@ namespace eval maktee::kits {
             cap_cmim {kind capacitor width 2.0 length 2.0}
         }
     }
+
+    # MIM capacitance per um2 and per um of edge at each capacitor corner, in F, from
+    # the kits' model files (sky130 r+c corner files, sg13g2 cornerCAP.lib and the
+    # cmim_core model)
+    variable capacitors {
+        sky130 {
+            typical {2.000e-15 0.19e-15}
+            high {2.231e-15 0.35e-15}
+            low {1.778e-15 0.03e-15}
+        }
+        sg13g2 {
+            typical {1.50e-15 0.04e-15}
+            wcs {1.65e-15 0.04e-15}
+            bcs {1.35e-15 0.04e-15}
+        }
+    }
 }
 
 proc maktee::kits::names {} {
@@ -32,4 +48,14 @@ proc maktee::kits::devices {kit} {
         error "maktee knows no kit $kit (known: [join [names] {, }])"
     }
     return [dict get $kits $kit]
+}
+
+proc maktee::kits::capacitor {kit corner} {
+    variable capacitors
+    devices $kit
+    if {![dict exists $capacitors $kit $corner]} {
+        error "maktee knows no capacitor corner $corner of kit $kit\
+            (known: [join [dict keys [dict get $capacitors $kit]] {, }])"
+    }
+    return [dict get $capacitors $kit $corner]
 }

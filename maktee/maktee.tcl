@@ -12,6 +12,6 @@ proc maktee::decimal {text} {
     return [expr {abs(double($text)) < Inf}]
 }
 
-foreach part {config kits sizes netlist measure char spectrum rows} {
+foreach part {config kits sizes netlist measure char spectrum rows sizer} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }

@@ -1,4 +1,4 @@
-# hand sizes from short ngspice runs; the sizer will write build/sky130/sizes.tcl in their place
+# hand sizes from short ngspice runs, which the block keeps until the sizer's designs meet every row (doc/sizer.md)
 dict set sizes kit sky130
 dict set sizes switch_nmos sky130_fd_pr__nfet_01v8_lvt
 dict set sizes switch_pmos sky130_fd_pr__pfet_01v8_lvt

@@ -302,6 +302,7 @@ case char.limits_corners_checked {
         no_temp [list [string map [list $tt "name = \"tt\"\nprocess = \"tt\"\nvdd = 1.8\n"] $text] "corner 1 has no temp"] \
         name_spaced [list [string map {{name = "ss"} {name = "s s"}} $text] "corner 2: name 's s'"] \
         name_kept [list [string map {{name = "ss"} {name = "tt_27"}} $text] "corner tt_27: the name tt_27 is kept"] \
+        name_kept_cold [list [string map {{name = "sf"} {name = "ss_cold"}} $text] "corner ss_cold: the name ss_cold is kept"] \
         process_spaced [list [string map {{process = "ss"} {process = "s s"}} $text] "corner ss: process 's s'"] \
         no_tt [list [string map {{name = "tt"} {name = "typical"}} $text] " has no tt corner"] \
         no_corners [list [regsub -all {\[\[corner\]\]} $text {[[corners]]}] " has no *corner* entries"] \
@@ -321,7 +322,7 @@ case char.limits_corners_checked {
     check_equal "tt" [dict get $corners tt] {process tt vdd 1e-3 temp -273.14}
     check_equal "corners" [dict keys $corners] {tt ss ff sf fs}
     foreach kit {sky130 sg13g2} {
-        check_equal "$kit corners" [dict keys [maktee::char::corners $kit]] {tt ss ff sf fs tt_27}
+        check_equal "$kit corners" [dict keys [maktee::char::corners $kit]] {tt ss ff sf fs tt_27 ss_cold}
     }
 }
 
@@ -345,7 +346,7 @@ case char.committed_tables_complete {
         }
         foreach table $tables {
             dict for {device settings} [dict get $properties devices] {
-                foreach corner [concat [char_limits_corners $kit] tt_27] {
+                foreach corner [concat [char_limits_corners $kit] tt_27 ss_cold] {
                     foreach width [dict get $settings widths] {
                         foreach length [dict get $settings lengths] {
                             if {![dict exists $char data $table $device $corner $width $length]} {
@@ -468,6 +469,44 @@ proc char_check_off_current {kit polarity} {
     set expected [expr {[maktee::char::value $kit off_current $device tt $width $length 0 $middle] * $width}]
     puts "  $kit $device w=$width l=$length tt, vgs 0: table [format %.4g $expected] A, droop [format %.4g $measured] A"
     check_near "$kit $device off-current from droop" $measured $expected 0.05
+}
+
+# hold current against the droop of 1 pF on the source, held VDD/10 from the off rail
+# at a fast corner, because at tt and VDD/4 the current is near the gmin floor
+proc char_check_hold_current {kit polarity corner} {
+    lassign [char_device $kit $polarity] device width length
+    set vdd [char_vdd $kit $corner]
+    set level [expr {0.1 * $vdd}]
+    set current [expr {[maktee::char::value $kit hold_current $device $corner $width $length $level] * $width}]
+    set window [expr {1e-12 * 0.002 * $vdd / abs($current)}]
+    if {$polarity eq "n"} {
+        set bias [list "vdrain d 0 [expr {$vdd / 2}]" "vgate g 0 0" "vbody b 0 0" ".ic v(out)=$level"]
+        set start $level
+    } else {
+        set bias [list "vdrain d 0 [expr {$vdd / 2}]" "vgate g 0 $vdd" "vbody b 0 $vdd" ".ic v(out)=[expr {$vdd - $level}]"]
+    }
+    set data [char_simulate $kit $corner "hold-current check" [join [concat $bias [list \
+        [maktee::char::instance $kit $device $width $length {x1 d g out b}] \
+        "cload out 0 1p" \
+        ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=9" \
+        "tran [expr {$window / 100}] $window" "wrdata check.data v(out)" ".endc"]] \n]]
+    set values [maktee::char::column $data v(out)]
+    set step [expr {[lindex $values end] - [lindex $values 0]}]
+    # into the hold node for the nmos; out of it for the mirrored pmos
+    set sign [expr {$polarity eq "n" ? 1 : -1}]
+    set measured [expr {$sign * 1e-12 * $step / [lindex [maktee::char::column $data time] end]}]
+    set middle [expr {$level + $sign * $step / 2}]
+    set expected [expr {[maktee::char::value $kit hold_current $device $corner $width $length $middle] * $width}]
+    puts "  $kit $device w=$width l=$length $corner, held $level V from the off rail: table [format %.4g $expected] A, droop [format %.4g $measured] A"
+    check_near "$kit $device hold current from droop" $measured $expected 0.05
+}
+
+case char.check_hold_current_sky130 {
+    char_check_hold_current sky130 p fs
+}
+
+case char.check_hold_current_sg13g2 {
+    char_check_hold_current sg13g2 n ff
 }
 
 case char.check_off_current_sky130 {

@@ -133,7 +133,7 @@ case ron.kit_plain_by_hand {
     check_fit_against_two_points [dict get $result figures] [file join $folder ron.data] 2e-3
 
     # th_plain's gate has two fingers of each device
-    lassign [kit_fingers $folder [maktee::sizes::read [file join $::root sizing hand_sky130.tcl]]] nmos pmos
+    lassign [kit_fingers $folder [maktee::sizes::read [file join $::root build sky130 sizes.tcl]]] nmos pmos
     set hand [expr {1e-3 / (2 * $nmos + 2 * $pmos) / 1e3}]
     check_near "plain_kohm against [format %.4g $hand] kohm by hand" $bench $hand 0.02
 

@@ -1,0 +1,1040 @@
+namespace eval maktee::sizer {
+    # specification fields, their unit and their kind of value
+    variable fields {
+        kit {unit {} kind word}
+        supply {unit V kind positive}
+        capacitor {unit pF kind positive}
+        tracking_time {unit ns kind positive}
+        tracking_accuracy {unit {} kind fraction}
+        signal_low {unit VDD kind fraction}
+        signal_high {unit VDD kind fraction}
+        sndr {unit dB kind positive}
+        sndr_margin {unit dB kind positive}
+        sine_samples {unit {} kind count}
+        sine_bin {unit {} kind count}
+        track_time {unit us kind positive}
+        hold_time {unit us kind positive}
+        droop {unit mV kind positive}
+        leakage_ratio {unit {} kind positive}
+        margin {unit {} kind fraction}
+        corners {unit {} kind corners}
+    }
+
+    # Fingers of the unit device in each part of th_tswitch. The dummy is half the
+    # hold-side gate, and the plain gate of th_plain is half a series gate.
+    variable fingers {series 4 plain 2 dummy 2 shunt 1}
+
+    # Diffusion strips of one finger's width on out per type, from the SKY130 extraction
+    # of th_tswitch (merged area 0.9744 um2 on out for 0.42 um nmos fingers at 0.29 um
+    # per strip). The hold_current table carries the series fingers' own strips; the
+    # same floorplan is assumed on SG13G2.
+    variable out_strips 8
+
+    # Per-kit rules that are not equations. The phase generator is sized by these
+    # values. dummy_residual is, per process corner, the held_error bench's bow over
+    # the bow of half the hold-side gate's released-charge difference, measured on the
+    # schematic of the hand-sized SKY130 block; SG13G2 has no block yet and takes 1,
+    # the largest SKY130 share. driver_length is the channel of the two inverters that
+    # drive the hold-side gate, 0.5 um on SKY130 after the SNDR attempts; SG13G2 takes
+    # the same ratio to its logic length.
+    variable rules {
+        sky130 {
+            switch_nmos sky130_fd_pr__nfet_01v8_lvt switch_pmos sky130_fd_pr__pfet_01v8_lvt
+            logic_nmos sky130_fd_pr__nfet_01v8 logic_pmos sky130_fd_pr__pfet_01v8
+            capacitor sky130_fd_pr__cap_mim_m3_1
+            logic_n_width 0.42 logic_p_width 0.84 nor_p_width 1.68 logic_length 0.15
+            delay_n_width 0.42 delay_p_width 0.42 delay_length 2 driver_length 0.5
+            width_step 0.01 capacitor_step 0.1
+            dummy_residual {tt 0.556 ss 0.147 ff 0.995 sf 0.238 fs 0.988}
+        }
+        sg13g2 {
+            switch_nmos sg13_lv_nmos switch_pmos sg13_lv_pmos
+            logic_nmos sg13_lv_nmos logic_pmos sg13_lv_pmos
+            capacitor cap_cmim
+            logic_n_width 0.3 logic_p_width 0.6 nor_p_width 1.2 logic_length 0.13
+            delay_n_width 0.15 delay_p_width 0.15 delay_length 2 driver_length 0.43
+            width_step 0.01 capacitor_step 0.1
+            dummy_residual {tt 1 ss 1 ff 1 sf 1 fs 1}
+        }
+    }
+
+    variable cache [dict create]
+}
+
+# specification
+
+proc maktee::sizer::read_specification {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "specification $path is missing"
+    }
+    if {[catch {apply {{path} {
+        set specification [dict create]
+        source $path
+        return $specification
+    }} $path} specification]} {
+        error "specification $path does not load: $specification"
+    }
+    if {[catch {dict size $specification}]} {
+        error "specification $path leaves specification as no dict"
+    }
+    check_specification $specification $path
+    return $specification
+}
+
+proc maktee::sizer::check_specification {specification path} {
+    variable fields
+    variable rules
+    dict for {field about} $fields {
+        if {![dict exists $specification $field]} {
+            error "specification $path has no $field"
+        }
+        set value [dict get $specification $field]
+        switch -- [dict get $about kind] {
+            word {
+                if {![regexp {^[A-Za-z0-9_]+$} $value]} {
+                    error "specification $path gives $field as '$value', which is no name"
+                }
+            }
+            positive - fraction {
+                if {![maktee::decimal $value] || $value <= 0} {
+                    error "specification $path gives $field as '$value', which is no number above zero"
+                }
+                if {[dict get $about kind] eq "fraction" && $value >= 1} {
+                    error "specification $path gives $field as $value, which is no fraction below 1"
+                }
+            }
+            count {
+                if {![regexp {^[1-9][0-9]*$} $value]} {
+                    error "specification $path gives $field as '$value', which is no whole number above zero"
+                }
+            }
+            corners {
+                if {[llength $value] == 0} {
+                    error "specification $path gives no corners"
+                }
+            }
+        }
+    }
+    foreach field [dict keys $specification] {
+        if {![dict exists $fields $field]} {
+            error "specification $path gives $field, which is no specification field\
+                (fields: [join [dict keys $fields] {, }])"
+        }
+    }
+
+    set kit [dict get $specification kit]
+    if {$kit ni [maktee::kits::names] || ![dict exists $rules $kit]} {
+        error "specification $path gives kit as '$kit', which maktee does not know\
+            (known: [join [maktee::kits::names] {, }])"
+    }
+    if {[dict get $specification signal_low] >= [dict get $specification signal_high]} {
+        error "specification $path gives signal_low [dict get $specification signal_low]\
+            at or above signal_high [dict get $specification signal_high]"
+    }
+    if {[dict get $specification sine_bin] * 2 >= [dict get $specification sine_samples]} {
+        error "specification $path gives sine_bin [dict get $specification sine_bin],\
+            which is not below half of sine_samples"
+    }
+    set known [maktee::char::corners $kit]
+    foreach corner [dict get $specification corners] {
+        if {![dict exists $known $corner]} {
+            error "specification $path lists corner '$corner', which the device tables of $kit\
+                do not hold (held: [join [dict keys $known] {, }])"
+        }
+        set vdd [dict get $known $corner vdd]
+        set supply [dict get $specification supply]
+        if {abs($vdd - $supply) > 0.11 * $supply} {
+            error "specification $path gives supply $supply V, but corner $corner runs at $vdd V"
+        }
+    }
+}
+
+# corners with their supply and hold capacitance
+
+proc maktee::sizer::passive_corners {kit} {
+    set limits [file join $::maktee::root [dict get [maktee::char::kit $kit] limits]]
+    set result [dict create]
+    foreach corner [dict get [maktee::config::read $limits] corner] {
+        set passive typical
+        if {[dict exists $corner cap]} {
+            set passive [dict get $corner cap]
+        }
+        dict set result [dict get $corner name] $passive
+    }
+    return $result
+}
+
+proc maktee::sizer::capacitance {kit passive side} {
+    set density [maktee::kits::capacitor $kit $passive]
+    lassign $density area perimeter
+    return [expr {$area * $side * $side + 4 * $perimeter * $side}]
+}
+
+# square plate side for the specification's capacitance at the typical corner
+proc maktee::sizer::capacitor_side {kit farads step} {
+    lassign [maktee::kits::capacitor $kit typical] area perimeter
+    set side [expr {(-4 * $perimeter + sqrt(16 * $perimeter * $perimeter + 4 * $area * $farads)) / (2 * $area)}]
+    return [format %.2f [expr {ceil($side / $step - 1e-9) * $step}]]
+}
+
+proc maktee::sizer::context {specification} {
+    variable rules
+    set kit [dict get $specification kit]
+    set rule [dict get $rules $kit]
+    set devices [dict get [maktee::kits::devices $kit] ]
+    set known [maktee::char::corners $kit]
+    set passives [passive_corners $kit]
+    set side [capacitor_side $kit [expr {[dict get $specification capacitor] * 1e-12}] \
+        [dict get $rule capacitor_step]]
+
+    set corners [dict create]
+    foreach corner [dict get $specification corners] {
+        # A corner made for the tables only (ss_cold) is a crossing of the operating
+        # range. It takes the passives of its process corner, and only the sndr and
+        # timing limits apply there, because its leakage lies below the gmin floor.
+        set passive typical
+        set process [dict get $known $corner process]
+        if {[dict exists $passives $corner]} {
+            set passive [dict get $passives $corner]
+        } elseif {[dict exists $passives $process]} {
+            set passive [dict get $passives $process]
+        }
+        dict set corners $corner [dict create vdd [dict get $known $corner vdd] passive $passive \
+            crossing [expr {![dict exists $passives $corner]}] \
+            process [dict get $known $corner process] \
+            capacitance [capacitance $kit $passive $side]]
+    }
+
+    # device names in the tables, and the widths and lengths they hold
+    set table_devices [dict get [maktee::char::table $kit] devices]
+    foreach type {n p} key {switch_nmos switch_pmos} {
+        set model [dict get $rule $key]
+        set found ""
+        dict for {name device} $table_devices {
+            if {[dict get $device model] eq $model} {
+                set found $name
+            }
+        }
+        if {$found eq ""} {
+            error "the device tables of $kit hold no $model"
+        }
+        dict set names $type $found
+        dict set widths $type [lsort -real [dict get $table_devices $found widths]]
+        dict set lengths $type [lsort -real [dict get $table_devices $found lengths]]
+        dict set minimum $type [dict get $devices $model width]
+        dict set shortest $type [dict get $devices $model length]
+    }
+
+    return [dict create kit $kit specification $specification rule $rule corners $corners \
+        side $side devices $names widths $widths lengths $lengths minimum $minimum shortest $shortest]
+}
+
+# per-um values at the table widths, cached, and read at any width between them
+
+proc maktee::sizer::widthwise {context table type corner length args} {
+    variable cache
+    set kit [dict get $context kit]
+    set key [list $kit $table $type $corner $length {*}$args]
+    if {![dict exists $cache $key]} {
+        set device [dict get $context devices $type]
+        set pairs {}
+        foreach width [dict get $context widths $type] {
+            lappend pairs $width [maktee::char::value $kit $table $device $corner $width $length {*}$args]
+        }
+        dict set cache $key $pairs
+    }
+    return [dict get $cache $key]
+}
+
+proc maktee::sizer::at_width {pairs width} {
+    set previous_width ""
+    foreach {table_width value} $pairs {
+        if {$previous_width ne "" && $width <= $table_width + 1e-9} {
+            set fraction [expr {($width - $previous_width) / ($table_width - $previous_width)}]
+            return [expr {$previous_value + max(0.0, $fraction) * ($value - $previous_value)}]
+        }
+        set previous_width $table_width
+        set previous_value $value
+    }
+    if {abs($width - $previous_width) < 1e-9} {
+        return $previous_value
+    }
+    error "width $width um lies outside the device tables, [lindex $pairs 0] to $previous_width um"
+}
+
+proc maktee::sizer::value {context table type corner width length args} {
+    return [at_width [widthwise $context $table $type $corner $length {*}$args] $width]
+}
+
+# figures of one design at one corner, settling aside
+
+proc maktee::sizer::levels {context corner count} {
+    set specification [dict get $context specification]
+    set vdd [dict get $context corners $corner vdd]
+    set low [expr {[dict get $specification signal_low] * $vdd}]
+    set high [expr {[dict get $specification signal_high] * $vdd}]
+    set result {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend result [expr {$low + ($high - $low) * $i / ($count - 1)}]
+    }
+    return $result
+}
+
+# resistance of the plain gate, two fingers per type, which equals the two series gates
+proc maktee::sizer::plain_resistance {context design corner v} {
+    variable fingers
+    set conductance 0.0
+    foreach type {n p} {
+        set width [dict get $design ${type}_width]
+        set length [dict get $design ${type}_length]
+        set per_um [value $context on_resistance $type $corner $width $length [format %.6f $v]]
+        set conductance [expr {$conductance + [dict get $fingers plain] * $width / $per_um}]
+    }
+    return [expr {1.0 / $conductance}]
+}
+
+# released charge of the hold-side gate, p less n, in coulombs
+proc maktee::sizer::charge_difference {context design corner v} {
+    variable fingers
+    set charge 0.0
+    foreach type {n p} sign {-1 1} {
+        set width [dict get $design ${type}_width]
+        set length [dict get $design ${type}_length]
+        set per_um2 [value $context released_charge $type $corner $width $length [format %.6f $v]]
+        set charge [expr {$charge + $sign * [dict get $fingers series] * $width * $length * $per_um2}]
+    }
+    return $charge
+}
+
+proc maktee::sizer::held_error {context design corner v} {
+    set capacitance [dict get $context corners $corner capacitance]
+    set residual [dict get $context rule dummy_residual [dict get $context corners $corner process]]
+    return [expr {$residual * [charge_difference $context $design $corner $v] / (2 * $capacitance)}]
+}
+
+# current into out in hold, held at v with mid at agnd; positive charges out
+proc maktee::sizer::hold_current {context design corner v} {
+    variable fingers
+    variable out_strips
+    set vdd [dict get $context corners $corner vdd]
+    set current 0.0
+
+    # hold-side gate, its out-side junction included
+    foreach type {n p} sense {1 -1} {
+        set width [dict get $design ${type}_width]
+        set length [dict get $design ${type}_length]
+        set bias [expr {$type eq "n" ? $v : $vdd - $v}]
+        set per_um [value $context hold_current $type $corner $width $length [format %.6f $bias]]
+        set current [expr {$current + $sense * [dict get $fingers series] * $width * $per_um}]
+    }
+
+    # the other junctions on out, the dummy's
+    set strips [expr {$out_strips - [dict get $fingers series]}]
+    return [expr {$current + [junction_current $context $design $corner $v $strips]}]
+}
+
+# junctions of so many strips per type on out: nmos drains discharge it, pmos drains charge it
+proc maktee::sizer::junction_current {context design corner v strips} {
+    set vdd [dict get $context corners $corner vdd]
+    set current 0.0
+    foreach type {n p} sense {-1 1} {
+        set width [dict get $design ${type}_width]
+        set length [dict get $design ${type}_length]
+        set bias [expr {$type eq "n" ? $v : $vdd - $v}]
+        set per_um [value $context junction $type $corner $width $length [format %.6f $bias]]
+        set current [expr {$current + $sense * $strips * $width * abs($per_um)}]
+    }
+    return $current
+}
+
+# The leakage row's ratio: th_plain's hold-node current at agnd, worst over the
+# input from VSS to VDD, over th_tswitch's, whose hold-side gate then has no
+# drain-source voltage and leaves only junctions. Plain's out strips are taken as
+# half of th_tswitch's.
+proc maktee::sizer::leakage_ratio {context design corner} {
+    variable fingers
+    variable out_strips
+    set vdd [dict get $context corners $corner vdd]
+    set agnd [expr {$vdd / 2}]
+    # The nmos and pmos junctions on out oppose each other, but the sum of their
+    # magnitudes is taken, because the layout's junctions came out larger than the
+    # tables' (3.31 pA extracted against 1.79 pA signed and 2.93 pA summed).
+    set tswitch 0.0
+    foreach type {n p} {
+        set width [dict get $design ${type}_width]
+        set length [dict get $design ${type}_length]
+        set hold [value $context hold_current $type $corner $width $length [format %.6f $agnd]]
+        set junction [value $context junction $type $corner $width $length [format %.6f $agnd]]
+        set tswitch [expr {$tswitch + [dict get $fingers series] * $width * abs($hold) \
+            + ($out_strips - [dict get $fingers series]) * $width * abs($junction)}]
+    }
+    set fixed [junction_current $context $design $corner $agnd [expr {$out_strips / 2}]]
+    set worst 0.0
+    for {set i 0} {$i <= 20} {incr i} {
+        set v [expr {$vdd * $i / 20.0}]
+        set current $fixed
+        foreach type {n p} sense {-1 1} {
+            set width [dict get $design ${type}_width]
+            set length [dict get $design ${type}_length]
+            set bias [format %.6f [expr {$type eq "n" ? $v : $vdd - $v}]]
+            # the table's current less its own junction on the input side is the channel's
+            set hold [value $context hold_current $type $corner $width $length $bias]
+            set junction [value $context junction $type $corner $width $length $bias]
+            set current [expr {$current + $sense * [dict get $fingers plain] * $width * ($hold + abs($junction))}]
+        }
+        set worst [expr {max($worst, abs($current))}]
+    }
+    return [list [expr {$worst / abs($tswitch)}] $worst $tswitch]
+}
+
+# gate current that the gates on out draw from it in hold (SG13G2 tables only)
+proc maktee::sizer::gate_current {context design corner v} {
+    variable fingers
+    set kit [dict get $context kit]
+    set vdd [dict get $context corners $corner vdd]
+    if {"gate_current" ni [dict keys [dict get [maktee::char::table $kit] data]]} {
+        return 0.0
+    }
+    set agnd [expr {$vdd / 2}]
+    set total 0.0
+    foreach type {n p} off_gate [list 0 $vdd] on_gate [list $vdd 0] {
+        set width [dict get $design ${type}_width]
+        set length [dict get $design ${type}_length]
+        # the hold-side device's whole gate current is counted against out
+        set hold [value $context gate_current $type $corner $width $length \
+            [format %.6f $off_gate] [format %.6f $v] [format %.6f $agnd]]
+        set dummy [value $context gate_current $type $corner $width $length \
+            [format %.6f $on_gate] [format %.6f $v] [format %.6f $v]]
+        set total [expr {$total + [dict get $fingers series] * $width * abs($hold) \
+            + [dict get $fingers dummy] * $width * abs($dummy)}]
+    }
+    return $total
+}
+
+# the sndr row's 64 held samples with the held error and the tracking lag C R(v) dv/dt
+proc maktee::sizer::predicted_sndr {context design corner} {
+    set specification [dict get $context specification]
+    set vdd [dict get $context corners $corner vdd]
+    set capacitance [dict get $context corners $corner capacitance]
+    set count [dict get $specification sine_samples]
+    set bin [dict get $specification sine_bin]
+    set low [expr {[dict get $specification signal_low] * $vdd}]
+    set high [expr {[dict get $specification signal_high] * $vdd}]
+    set centre [expr {($low + $high) / 2}]
+    set amplitude [expr {($high - $low) / 2}]
+    set period [expr {([dict get $specification track_time] + [dict get $specification hold_time]) * 1e-6}]
+    set pi [expr {acos(-1)}]
+    set omega [expr {2 * $pi * $bin / ($count * $period)}]
+
+    set samples {}
+    for {set k 0} {$k < $count} {incr k} {
+        set phase [expr {2 * $pi * $bin * $k / $count}]
+        set v [format %.5f [expr {$centre + $amplitude * sin($phase)}]]
+        set slope [expr {$amplitude * $omega * cos($phase)}]
+        set error [held_error $context $design $corner $v]
+        set resistance [plain_resistance $context $design $corner $v]
+        lappend samples [expr {$v + $error - $capacitance * $resistance * $slope}]
+    }
+    return [sndr $samples $bin]
+}
+
+# signal bin against every other bin but DC, from sums over the samples (Parseval)
+proc maktee::sizer::sndr {samples bin} {
+    set count [llength $samples]
+    set pi [expr {acos(-1)}]
+    set mean 0.0
+    foreach sample $samples {
+        set mean [expr {$mean + $sample}]
+    }
+    set mean [expr {$mean / $count}]
+    set in_phase 0.0
+    set quadrature 0.0
+    set total 0.0
+    set k 0
+    foreach sample $samples {
+        set x [expr {$sample - $mean}]
+        set phase [expr {2 * $pi * $bin * $k / $count}]
+        set in_phase [expr {$in_phase + $x * cos($phase)}]
+        set quadrature [expr {$quadrature + $x * sin($phase)}]
+        set total [expr {$total + $x * $x}]
+        incr k
+    }
+    set signal [expr {2.0 * ($in_phase * $in_phase + $quadrature * $quadrature) / $count}]
+    set rest [expr {$total - $signal}]
+    if {$rest <= $signal * 1e-15} {
+        return 150.0
+    }
+    return [expr {10 * log10($signal / $rest)}]
+}
+
+proc maktee::sizer::droop {context design corner} {
+    set specification [dict get $context specification]
+    set capacitance [dict get $context corners $corner capacitance]
+    set window [expr {([dict get $specification hold_time] - 0.1) * 1e-6}]
+    set nine [levels $context $corner 9]
+    set leakage 0.0
+    set gate 0.0
+    foreach v [list [lindex $nine 0] [lindex $nine end]] {
+        set current [hold_current $context $design $corner $v]
+        if {abs($current) > abs($leakage)} {
+            set leakage $current
+        }
+        set gate [expr {max($gate, [gate_current $context $design $corner $v])}]
+    }
+    return [list [expr {(abs($leakage) + $gate) * $window / $capacitance * 1e3}] $leakage $gate]
+}
+
+# the search's check of one corner, cheapest figure first
+proc maktee::sizer::corner_passes {context design corner} {
+    set limits [limits $context]
+    foreach {name script} {
+        droop_mv {lindex [droop $context $design $corner] 0}
+        leakage_ratio {lindex [leakage_ratio $context $design $corner] 0}
+        shunt_ns {shunt_time $context $design $corner}
+        sndr_db {predicted_sndr $context $design $corner}
+    } {
+        if {![applies $context $corner $name]} {
+            continue
+        }
+        lassign [dict get $limits $name] sense bound
+        set value [eval $script]
+        if {$sense eq "max" ? $value > $bound : $value < $bound} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc maktee::sizer::corner_figures {context design corner} {
+    set specification [dict get $context specification]
+    set vdd [dict get $context corners $corner vdd]
+    set capacitance [dict get $context corners $corner capacitance]
+    set agnd [expr {$vdd / 2}]
+
+    set resistances {}
+    foreach v [levels $context $corner 21] {
+        lappend resistances [plain_resistance $context $design $corner $v]
+    }
+    set ron [plain_resistance $context $design $corner $agnd]
+
+    set nine [levels $context $corner 9]
+    set errors [lmap v $nine {expr {[held_error $context $design $corner $v] * 1e3}}]
+    set fit [maktee::spectrum::line_fit $nine $errors]
+
+    lassign [droop $context $design $corner] droop leakage gate
+
+    return [dict create \
+        ron_kohm [expr {$ron / 1e3}] \
+        flatness [expr {[tcl::mathfunc::max {*}$resistances] / [tcl::mathfunc::min {*}$resistances]}] \
+        held_error_bow_mv [dict get $fit bow] \
+        sndr_db [predicted_sndr $context $design $corner] \
+        leakage_pa [expr {$leakage * 1e12}] \
+        gate_pa [expr {$gate * 1e12}] \
+        droop_mv $droop \
+        leakage_ratio [lindex [leakage_ratio $context $design $corner] 0] \
+        shunt_ns [shunt_time $context $design $corner] \
+        shunt_drop_mv [shunt_drop $context $design $corner] \
+        capacitance_pf [expr {$capacitance * 1e12}]]
+}
+
+# mid to agnd through the shunt after the input-side gate opens
+proc maktee::sizer::shunt_resistance {context design corner} {
+    variable fingers
+    set agnd [expr {[dict get $context corners $corner vdd] / 2}]
+    set conductance 0.0
+    foreach type {n p} {
+        set width [dict get $design ${type}_width]
+        set length [dict get $design ${type}_length]
+        set per_um [value $context on_resistance $type $corner $width $length [format %.6f $agnd]]
+        set conductance [expr {$conductance + [dict get $fingers shunt] * $width / $per_um}]
+    }
+    return [expr {1.0 / $conductance}]
+}
+
+# Mid carries one overlap side of both series gates and the shunt. No junction
+# capacitance is in the tables, so the overlap is doubled to stand for it.
+proc maktee::sizer::shunt_time {context design corner} {
+    variable fingers
+    set specification [dict get $context specification]
+    set vdd [dict get $context corners $corner vdd]
+    set capacitance 0.0
+    foreach type {n p} {
+        set width [dict get $design ${type}_width]
+        set length [dict get $design ${type}_length]
+        set overlap [value $context overlap $type $corner $width $length [format %.6f [expr {$vdd / 2}]]]
+        set count [expr {2 * [dict get $fingers series] + [dict get $fingers shunt]}]
+        set capacitance [expr {$capacitance + 2 * $count * $width * $overlap / 2}]
+    }
+    set step [expr {([dict get $specification signal_high] - 0.5) * $vdd}]
+    set band [expr {[dict get $specification tracking_accuracy] * $step}]
+    return [expr {[shunt_resistance $context $design $corner] * $capacitance * log($step / $band) * 1e9}]
+}
+
+# input at a rail, so the input-side device of that rail has no gate-source voltage
+proc maktee::sizer::shunt_drop {context design corner} {
+    variable fingers
+    set vdd [dict get $context corners $corner vdd]
+    set worst 0.0
+    foreach type {n p} {
+        set width [dict get $design ${type}_width]
+        set length [dict get $design ${type}_length]
+        set per_um [value $context off_current $type $corner $width $length 0 [format %.6f [expr {$vdd / 2}]]]
+        set worst [expr {max($worst, [dict get $fingers series] * $width * abs($per_um))}]
+    }
+    return [expr {$worst * [shunt_resistance $context $design $corner] * 1e3}]
+}
+
+# settling of the T-switch, t = C * integral of dv / I over the step
+
+proc maktee::sizer::entry {context table type corner width length} {
+    set kit [dict get $context kit]
+    set data [dict get [maktee::char::table $kit] data $table [dict get $context devices $type] $corner]
+    dict for {width_key lengths} $data {
+        if {abs($width_key - $width) < 1e-9} {
+            dict for {length_key entry} $lengths {
+                if {abs($length_key - $length) < 1e-9} {
+                    return $entry
+                }
+            }
+        }
+    }
+    error "the device tables of $kit hold no $table entry for $type at $corner, w = $width, l = $length"
+}
+
+# the large-signal grid of one finger width, per um, on the table's own axes
+proc maktee::sizer::current_grid {context type corner width length} {
+    variable cache
+    set key [list grid [dict get $context kit] $type $corner $width $length]
+    if {[dict exists $cache $key]} {
+        return [dict get $cache $key]
+    }
+    set grids {}
+    foreach table_width [dict get $context widths $type] {
+        set entry [entry $context large_signal $type $corner $table_width $length]
+        lappend grids $table_width [dict get $entry values]
+        set axes [dict get $entry axes]
+    }
+    set values {}
+    set count [llength [lindex $grids 1]]
+    for {set i 0} {$i < $count} {incr i} {
+        lappend values [at_width [concat {*}[lmap {table_width grid} $grids {list $table_width [lindex $grid $i]}]] $width]
+    }
+    lassign $axes sources drains
+    set result [dict create sources $sources drains $drains values $values]
+    dict set cache $key $result
+    return $result
+}
+
+proc maktee::sizer::grid_current {grid source drain} {
+    set sources [dict get $grid sources]
+    set drains [dict get $grid drains]
+    set columns [llength $drains]
+    set source_step [expr {([lindex $sources end] - [lindex $sources 0]) / ([llength $sources] - 1)}]
+    set drain_step [expr {([lindex $drains end] - [lindex $drains 0]) / ($columns - 1)}]
+    set x [expr {($source - [lindex $sources 0]) / $source_step}]
+    set y [expr {($drain - [lindex $drains 0]) / $drain_step}]
+    if {$x < -1e-6 || $x > [llength $sources] - 1 + 1e-6 || $y < -1e-6 || $y > $columns - 1 + 1e-6} {
+        error "large-signal point vs = $source, vds = $drain lies outside the device table"
+    }
+    set i [expr {min(int($x), [llength $sources] - 2)}]
+    set j [expr {min(int($y), $columns - 2)}]
+    set fx [expr {$x - $i}]
+    set fy [expr {$y - $j}]
+    set values [dict get $grid values]
+    set a [lindex $values [expr {$i * $columns + $j}]]
+    set b [lindex $values [expr {$i * $columns + $j + 1}]]
+    set c [lindex $values [expr {($i + 1) * $columns + $j}]]
+    set d [lindex $values [expr {($i + 1) * $columns + $j + 1}]]
+    return [expr {(1 - $fx) * ((1 - $fy) * $a + $fy * $b) + $fx * ((1 - $fy) * $c + $fy * $d)}]
+}
+
+# current of one series gate from the upper node a to the lower node b. Below the
+# first drain step the small-signal conductance of the on_resistance table sets the slope.
+proc maktee::sizer::gate_current_between {context design corner upper lower} {
+    variable fingers
+    set drain [expr {$upper - $lower}]
+    set current 0.0
+    foreach type {n p} {
+        set width [dict get $design ${type}_width]
+        set length [dict get $design ${type}_length]
+        set grid [current_grid $context $type $corner $width $length]
+        set source [expr {$type eq "n" ? $lower : $upper}]
+        set first [lindex [dict get $grid drains] 1]
+        if {$drain >= $first} {
+            set per_um [grid_current $grid $source $drain]
+        } else {
+            set at_first [grid_current $grid $source $first]
+            set resistance [value $context on_resistance $type $corner $width $length \
+                [format %.4f $source]]
+            set slope [expr {1.0 / $resistance}]
+            set ratio [expr {$drain / $first}]
+            set per_um [expr {$slope * $drain + ($at_first - $slope * $first) * $ratio * $ratio}]
+        }
+        set current [expr {$current + [dict get $fingers series] * $width * $per_um}]
+    }
+    return $current
+}
+
+proc maktee::sizer::series_current {context design corner upper lower} {
+    set low $lower
+    set high $upper
+    for {set i 0} {$i < 24} {incr i} {
+        set middle [expr {($low + $high) / 2}]
+        set first [gate_current_between $context $design $corner $upper $middle]
+        set second [gate_current_between $context $design $corner $middle $lower]
+        if {$first > $second} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [gate_current_between $context $design $corner $upper [expr {($low + $high) / 2}]]
+}
+
+proc maktee::sizer::settling {context design corner} {
+    set specification [dict get $context specification]
+    set vdd [dict get $context corners $corner vdd]
+    set capacitance [dict get $context corners $corner capacitance]
+    set low [expr {[dict get $specification signal_low] * $vdd}]
+    set high [expr {[dict get $specification signal_high] * $vdd}]
+    set step [expr {$high - $low}]
+    set band [expr {[dict get $specification tracking_accuracy] * $step}]
+    set points 60
+    set worst 0.0
+    foreach direction {up down} {
+        set time 0.0
+        set previous ""
+        for {set k 0} {$k <= $points} {incr k} {
+            # u is the distance from the final value, on a logarithmic scale
+            set u [expr {$step * pow($band / $step, double($k) / $points)}]
+            if {$direction eq "up"} {
+                set current [series_current $context $design $corner $high [expr {$high - $u}]]
+            } else {
+                set current [series_current $context $design $corner [expr {$low + $u}] $low]
+            }
+            set integrand [expr {$u / $current}]
+            if {$previous ne ""} {
+                set time [expr {$time + 0.5 * ($integrand + $previous) * log($step / $band) / $points}]
+            }
+            set previous $integrand
+        }
+        set time [expr {$time * $capacitance * 1e9}]
+        dict set result ${direction}_ns $time
+        set worst [expr {max($worst, $time)}]
+    }
+    dict set result settle_ns $worst
+    return $result
+}
+
+# limits that a design must meet at every corner, each with the field it comes from
+proc maktee::sizer::limits {context} {
+    set specification [dict get $context specification]
+    set margin [dict get $specification margin]
+    set hold [expr {[dict get $specification hold_time] * 1e3}]
+    return [dict create \
+        settle_ns [list max [expr {[dict get $specification tracking_time] / (1 + $margin)}] tracking_time] \
+        sndr_db [list min [expr {[dict get $specification sndr] + [dict get $specification sndr_margin]}] sndr] \
+        droop_mv [list max [expr {[dict get $specification droop] / (1 + $margin)}] droop] \
+        shunt_ns [list max [expr {0.01 * $hold}] hold_time] \
+        leakage_ratio [list min [expr {[dict get $specification leakage_ratio] * (1 + $margin)}] leakage_ratio]]
+}
+
+variable maktee::sizer::crossing_figures {sndr_db settle_ns shunt_ns}
+
+proc maktee::sizer::applies {context corner name} {
+    variable crossing_figures
+    return [expr {![dict get $context corners $corner crossing] || $name in $crossing_figures}]
+}
+
+proc maktee::sizer::worst {context figures name} {
+    set sense [lindex [dict get [limits $context] $name] 0]
+    set worst ""
+    dict for {corner values} $figures {
+        if {![applies $context $corner $name]} {
+            continue
+        }
+        set value [dict get $values $name]
+        if {$worst eq "" || ($sense eq "max" ? $value > $worst : $value < $worst)} {
+            set worst $value
+            set at $corner
+        }
+    }
+    return [list $worst $at]
+}
+
+proc maktee::sizer::meets {context figures names} {
+    dict for {name limit} [limits $context] {
+        if {$name ni $names} {
+            continue
+        }
+        lassign $limit sense bound
+        lassign [worst $context $figures $name] value
+        if {$sense eq "max" ? $value > $bound : $value < $bound} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc maktee::sizer::evaluate {context design {with_settling 0}} {
+    set figures [dict create]
+    dict for {corner about} [dict get $context corners] {
+        set values [corner_figures $context $design $corner]
+        if {$with_settling} {
+            set values [dict merge $values [settling $context $design $corner]]
+        }
+        dict set figures $corner $values
+    }
+    return $figures
+}
+
+# The checks stop at the first corner that fails, and the corner that failed last
+# is tried first, because neighbouring designs mostly fail at the same corner.
+proc maktee::sizer::passes {context design} {
+    variable failing
+    set corners [dict keys [dict get $context corners]]
+    if {[info exists failing] && $failing in $corners} {
+        set corners [linsert [lsearch -all -inline -not -exact $corners $failing] 0 $failing]
+    }
+    foreach corner $corners {
+        if {![corner_passes $context $design $corner]} {
+            set failing $corner
+            return 0
+        }
+    }
+    return 1
+}
+
+proc maktee::sizer::widths {context type} {
+    set step [dict get $context rule width_step]
+    set least [expr {max([dict get $context minimum $type], [lindex [dict get $context widths $type] 0])}]
+    set most [lindex [dict get $context widths $type] end]
+    set result {}
+    for {set k [expr {int(ceil($least / $step - 1e-9))}]} {$k * $step <= $most + 1e-9} {incr k} {
+        lappend result [format %.2f [expr {$k * $step}]]
+    }
+    return $result
+}
+
+proc maktee::sizer::lengths {context type} {
+    set shortest [dict get $context shortest $type]
+    return [lmap length [dict get $context lengths $type] {
+        expr {$length >= $shortest - 1e-9 ? $length : [continue]}
+    }]
+}
+
+# Designs in order of hold-side gate area, because channel charge and leakage grow
+# with it; the first that meets every limit is taken.
+proc maktee::sizer::candidates {context n_widths p_widths {below Inf}} {
+    set designs {}
+    foreach n_length [lengths $context n] {
+        foreach p_length [lengths $context p] {
+            foreach n_width $n_widths {
+                foreach p_width $p_widths {
+                    set area [expr {$n_width * $n_length + $p_width * $p_length}]
+                    if {$area < $below - 1e-12} {
+                        lappend designs [list $area $n_width $n_length $p_width $p_length]
+                    }
+                }
+            }
+        }
+    }
+    return [lsort -real -index 0 $designs]
+}
+
+# every sixth width of the grid and the widest
+proc maktee::sizer::coarse {widths} {
+    set result {}
+    for {set i 0} {$i < [llength $widths]} {incr i 6} {
+        lappend result [lindex $widths $i]
+    }
+    if {[lindex $result end] ne [lindex $widths end]} {
+        lappend result [lindex $widths end]
+    }
+    return $result
+}
+
+proc maktee::sizer::design {n_width n_length p_width p_length} {
+    return [dict create n_width $n_width n_length $n_length p_width $p_width p_length $p_length]
+}
+
+# Settling falls with width and rises with length, so a design no wider and no
+# shorter than one that settled too slowly is passed over without a run.
+proc maktee::sizer::first {context designs tried_name} {
+    upvar 1 $tried_name tried
+    set slow {}
+    foreach candidate $designs {
+        lassign $candidate area n_width n_length p_width p_length
+        set design [design $n_width $n_length $p_width $p_length]
+        incr tried
+        set dominated 0
+        foreach other $slow {
+            lassign $other other_n_width other_n_length other_p_width other_p_length
+            if {$n_length >= $other_n_length && $p_length >= $other_p_length
+                    && $n_width <= $other_n_width && $p_width <= $other_p_width} {
+                set dominated 1
+                break
+            }
+        }
+        if {$dominated || ![passes $context $design]} {
+            continue
+        }
+        set figures [evaluate $context $design 1]
+        if {[meets $context $figures settle_ns]} {
+            return [dict create design $design figures $figures area $area]
+        }
+        lappend slow [list $n_width $n_length $p_width $p_length]
+    }
+    return {}
+}
+
+# a coarse grid first, then every design of the fine grid with less area
+proc maktee::sizer::size {specification {path specification}} {
+    set context [context $specification]
+    set tried 0
+    set found [first $context [candidates $context [coarse [widths $context n]] [coarse [widths $context p]]] tried]
+    if {$found eq ""} {
+        error [unreachable $context $path]
+    }
+    set finer [first $context [candidates $context [widths $context n] [widths $context p] \
+        [dict get $found area]] tried]
+    if {$finer ne ""} {
+        set found $finer
+    }
+    return [dict create context $context design [dict get $found design] \
+        figures [dict get $found figures] tried $tried]
+}
+
+# the first limit that no design meets, with the best figure of the search grid
+proc maktee::sizer::unreachable {context path} {
+    set specification [dict get $context specification]
+    set best [dict create]
+    set coarse [dict create]
+    foreach type {n p} {
+        set all [widths $context $type]
+        set step [expr {max(1, [llength $all] / 12)}]
+        set picked {}
+        for {set i 0} {$i < [llength $all]} {incr i $step} {
+            lappend picked [lindex $all $i]
+        }
+        if {[lindex $picked end] ne [lindex $all end]} {
+            lappend picked [lindex $all end]
+        }
+        dict set coarse $type $picked
+    }
+    foreach n_length [lengths $context n] {
+        foreach p_length [lengths $context p] {
+            foreach n_width [dict get $coarse n] {
+                foreach p_width [dict get $coarse p] {
+                    set design [design $n_width $n_length $p_width $p_length]
+                    set figures [evaluate $context $design]
+                    dict for {name limit} [limits $context] {
+                        if {$name eq "settle_ns"} {
+                            continue
+                        }
+                        lassign [worst $context $figures $name] value at
+                        set sense [lindex $limit 0]
+                        if {![dict exists $best $name] || \
+                            ($sense eq "max" ? $value < [lindex [dict get $best $name] 0] \
+                                : $value > [lindex [dict get $best $name] 0])} {
+                            dict set best $name [list $value $at $design]
+                        }
+                    }
+                }
+            }
+        }
+    }
+
+    # settling is least with the widest and shortest fingers
+    set n_width [lindex [widths $context n] end]
+    set p_width [lindex [widths $context p] end]
+    set design [design $n_width [lindex [lengths $context n] 0] $p_width [lindex [lengths $context p] 0]]
+    set figures [dict create]
+    dict for {corner about} [dict get $context corners] {
+        dict set figures $corner [settling $context $design $corner]
+    }
+    lassign [worst $context $figures settle_ns] value at
+    dict set best settle_ns [list $value $at $design]
+
+    dict for {name limit} [limits $context] {
+        lassign $limit sense bound field
+        lassign [dict get $best $name] value at design
+        if {$sense eq "max" ? $value > $bound : $value < $bound} {
+            return "specification $path: no size reaches $field; $name must be\
+                [expr {$sense eq "max" ? "at most" : "at least"}] [format %.4g $bound] with the margin,\
+                and the best reachable is [format %.4g $value] at $at\
+                (n [dict get $design n_width]/[dict get $design n_length],\
+                p [dict get $design p_width]/[dict get $design p_length] um)"
+        }
+    }
+    return "specification $path: no single size meets every limit together, although each is\
+        reached alone; best figures: [join [lmap {name entry} $best {
+            format "%s %.4g at %s" $name [lindex $entry 0] [lindex $entry 1]
+        }] {, }]"
+}
+
+# sizes file and report
+
+proc maktee::sizer::sizes {result} {
+    set context [dict get $result context]
+    set rule [dict get $context rule]
+    set design [dict get $result design]
+    set sizes [dict create kit [dict get $context kit]]
+    foreach key {switch_nmos switch_pmos logic_nmos logic_pmos capacitor} {
+        dict set sizes $key [dict get $rule $key]
+    }
+    dict set sizes switch_n_width [dict get $design n_width]
+    dict set sizes switch_n_length [dict get $design n_length]
+    dict set sizes switch_p_width [dict get $design p_width]
+    dict set sizes switch_p_length [dict get $design p_length]
+    foreach key {logic_n_width logic_p_width nor_p_width logic_length delay_n_width delay_p_width
+        delay_length driver_length} {
+        dict set sizes $key [dict get $rule $key]
+    }
+    dict set sizes capacitor_width [dict get $context side]
+    dict set sizes capacitor_length [dict get $context side]
+    return $sizes
+}
+
+proc maktee::sizer::sizes_text {result generator} {
+    set lines [list "# generated by $generator from the specification and char/, rebuilt by make size; do not edit"]
+    dict for {key value} [sizes $result] {
+        lappend lines "dict set sizes $key $value"
+    }
+    return [join $lines \n]\n
+}
+
+proc maktee::sizer::report {result} {
+    set context [dict get $result context]
+    set design [dict get $result design]
+    set figures [dict get $result figures]
+    variable fingers
+    set lines {}
+    lappend lines "kit [dict get $context kit], [dict get $result tried] designs tried"
+    lappend lines [format "unit finger n %s/%s um, p %s/%s um; %d per series gate, %d in the plain gate, %d per dummy, %d per shunt" \
+        [dict get $design n_width] [dict get $design n_length] [dict get $design p_width] \
+        [dict get $design p_length] [dict get $fingers series] [dict get $fingers plain] \
+        [dict get $fingers dummy] [dict get $fingers shunt]]
+    lappend lines [format "series gate width n %.2f um, p %.2f um; plain gate n %.2f um, p %.2f um" \
+        [expr {[dict get $fingers series] * [dict get $design n_width]}] \
+        [expr {[dict get $fingers series] * [dict get $design p_width]}] \
+        [expr {[dict get $fingers plain] * [dict get $design n_width]}] \
+        [expr {[dict get $fingers plain] * [dict get $design p_width]}]]
+    lappend lines "capacitor [dict get $context side] x [dict get $context side] um"
+    lappend lines ""
+    set names {settle_ns sndr_db held_error_bow_mv ron_kohm flatness leakage_pa gate_pa droop_mv leakage_ratio shunt_ns shunt_drop_mv capacitance_pf}
+    lappend lines [format "%-8s %s" corner [join [lmap name $names {format %-18s $name}] ""]]
+    dict for {corner values} $figures {
+        lappend lines [format "%-8s %s" $corner [join [lmap name $names {
+            format %-18s [format %.4g [dict get $values $name]]
+        }] ""]]
+    }
+    lappend lines ""
+    dict for {name limit} [limits $context] {
+        lassign $limit sense bound field
+        lassign [worst $context $figures $name] value at
+        lappend lines [format "%-14s worst %-10s at %-4s %s %-10s (from %s)" $name [format %.4g $value] $at \
+            [expr {$sense eq "max" ? "at most" : "at least"}] [format %.4g $bound] $field]
+    }
+    return [join $lines \n]\n
+}

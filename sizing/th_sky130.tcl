@@ -1,0 +1,25 @@
+# track-and-hold specification on SKY130, from the specification's rows and corners
+dict set specification kit sky130
+dict set specification supply 1.8
+dict set specification capacitor 1.0
+dict set specification corners {tt ss ff sf fs ss_cold}
+
+dict set specification tracking_time 1000
+dict set specification tracking_accuracy 0.001
+dict set specification signal_low 0.25
+dict set specification signal_high 0.75
+
+# sndr row: 64 held samples of a sine in bin 3, 1 us track and 10 us hold
+dict set specification sndr 60
+dict set specification sndr_margin 6
+dict set specification sine_samples 64
+dict set specification sine_bin 3
+dict set specification track_time 1
+dict set specification hold_time 10
+
+dict set specification droop 1
+dict set specification leakage_ratio 20
+# With 0.25 the sizer chose 0.35 um pmos fingers that met the droop row at fs but
+# moved the held value by 0.31 mV when the input moved 3 ns after clk fell, over the
+# input_valid row, for which the sizer has no relation.
+dict set specification margin 0.5

@@ -6,12 +6,12 @@ maktee sizes leakage-suppressed analog switches and signs off the blocks built f
 
 | command | what it does |
 |---|---|
-| `make signoff` | sizes, writes the netlists, draws the layout with Magic and runs `signoff run signoff/th_sky130.toml` |
+| `make signoff` | sizes the switch from sizing/th_sky130.tcl, writes the netlists, draws the layout with Magic and runs `signoff run signoff/th_sky130.toml` |
 | `make test` | runs the tests under tcltest (tests/run.tcl): the configuration reader, sizes, netlist writer, layout, bench measurements, spectrum arithmetic and device tables; the last line reads `N passed, N failed` |
 
 A case listed in tests/known_misses.txt is skipped in that count and printed with its reason, and `tclsh tests/run.tcl -misses` runs those cases alone. `tclsh tests/run.tcl PATTERN` runs the cases whose names match a glob.
 
-`make size`, `make netlist` and `make layout` run the steps one at a time. `make char` regenerates the committed device tables of char/ for both kits (char/README.md). Everything they write goes under build/, which is never committed. `bash .ci/run` installs the distribution packages it needs, runs the tests, builds from source and signs off.
+`make size`, `make netlist` and `make layout` run the steps one at a time. `make size` runs the sizer (doc/sizer.md) on the kit's specification and writes build/KIT/sizer/sizes.tcl with a report beside it. The block is built from build/KIT/sizes.tcl, which is a copy of sizing/hand_KIT.tcl while a kit has hand sizes (SKY130 today) and the sizer's file otherwise. `make bench-sizer` times the sizer against an ngspice search on the track bench. `make char` regenerates the committed device tables of char/ for both kits (char/README.md). Everything they write goes under build/, which is never committed. `bash .ci/run` installs the distribution packages it needs, runs the tests, builds from source and signs off.
 
 ## Sign-off
 
@@ -32,17 +32,17 @@ A case listed in tests/known_misses.txt is skipped in that count and printed wit
 | tcllib | math::fourier, the spectrum of the sndr bench |
 | GNU Make | the steps |
 
-The SKY130 (sky130A) and IHP SG13G2 (ihp-sg13g2) PDKs are expected under $PDK_ROOT. SG13G2 is used so far only for device characterisation.
+The SKY130 (sky130A) and IHP SG13G2 (ihp-sg13g2) PDKs are expected under $PDK_ROOT. SG13G2 is used so far for device characterisation and sizing.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| bin/ | the commands netlist (sizes and templates to a netlist) and characterise (device tables) |
+| bin/ | the commands size (specification to sizes), netlist (sizes and templates to a netlist), characterise (device tables), junction_check and bench_sizer |
 | cells/ | schematic templates, one file per cell |
 | char/ | characterisation decks and the generated device tables |
-| sizing/ | hand sizes per kit, until the sizer replaces them |
-| maktee/ | the Tcl package: kit descriptions, configuration and sizes readers, netlist writer, measurements, spectrum arithmetic, table reader |
+| sizing/ | the sizer's specification per kit, and the SKY130 hand sizes that the block keeps for now |
+| maktee/ | the Tcl package: kit descriptions, configuration and sizes readers, sizer, netlist writer, measurements, spectrum arithmetic, table reader |
 | layout/ | Magic Tcl scripts |
 | benches/ | ngspice testbenches and their Tcl post-processing |
 | signoff/ | sign-off configuration, the locked limits and the pending list |

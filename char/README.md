@@ -12,7 +12,7 @@ Every device of a kit is simulated at three widths and three lengths, and every 
 
 The smallest SG13G2 width is the minimum the kit allows.
 
-The corners are every `[[corner]]` of signoff/th_KIT.limits.toml at its own supply and 85 °C, and tt_27, which is the tt corner at 27 °C. The limits file is read with the package's TOML reader, and every corner must give a name, a process, vdd and temp. A name or process is one word of letters, digits and `_ . + -`, vdd is a decimal number above zero and temp a decimal number above −273.15 °C. A name given twice, the name tt_27 and a file without a tt corner are refused. Every run uses gmin = 1e-15 S. SKY130 instances are given drain and source areas for a 0.29 µm diffusion (ad = as = 0.29 W at each width), because the model has no junction otherwise. SG13G2 instances take the areas the kit's subcircuit computes.
+The corners are every `[[corner]]` of signoff/th_KIT.limits.toml at its own supply and 85 °C, tt_27, which is the tt corner at 27 °C, and ss_cold, which is the ss corner at its supply and −40 °C, the cold end of the operating range. The limits file is read with the package's TOML reader, and every corner must give a name, a process, vdd and temp. A name or process is one word of letters, digits and `_ . + -`, vdd is a decimal number above zero and temp a decimal number above −273.15 °C. A name given twice, the names tt_27 and ss_cold and a file without a tt corner are refused. Every run uses gmin = 1e-15 S. SKY130 instances are given drain and source areas for a 0.29 µm diffusion (ad = as = 0.29 W at each width), because the model has no junction otherwise. SG13G2 instances take the areas the kit's subcircuit computes.
 
 ## Tables
 
@@ -20,6 +20,7 @@ The corners are every `[[corner]]` of signoff/th_KIT.limits.toml at its own supp
 |---|---|---|---|---|
 | off_current | vgs (−VDD/2 to 0), vds (0 to VDD) | A/µm | source and body at the off rail | magnitude up to 0.01 |
 | junction | v (0 to VDD) | A/µm | one junction, drain and source together at v from the body, gate at the source | magnitude up to 0.01 |
+| hold_current | v (0 to VDD) | A/µm | gate and body at the off rail, drain at VDD/2, current into the source (the hold node) at v, its junction included | magnitude up to 0.01 |
 | on_resistance | vin (0 to VDD in 50 mV steps) | Ω·µm | source at vin, drain 1 mV above, gate and body at the rails | above 0 |
 | large_signal | vs (0 to VDD in VDD/20 steps), vds (0 to VDD/2 in VDD/20 steps) | A/µm | gate and body at the rails | magnitude up to 0.01 |
 | channel_charge | vin (0 to VDD) | C/µm² | gate charge between the off and on rails, source and drain at vin, less the overlap charge | above 0 |
@@ -29,7 +30,9 @@ The corners are every `[[corner]]` of signoff/th_KIT.limits.toml at its own supp
 
 The last column is what the reader accepts. No device of either kit carries 10 mA per µm of width, and a resistance, channel charge or overlap capacitance of zero or below cannot be physical. Currents near zero carry either sign, because gmin and the junctions of an off device set them.
 
-For the pmos, off_current is mirrored (vgs is the source-gate voltage, vds the source-drain voltage, and the current flows from source to drain), and in large_signal the source is the upper terminal. Currents are positive in the conducting direction. The gate current is the current into the gate, signed. The on-resistance is taken from half the difference of drain and source current, which removes the junction current of an off device.
+For the pmos, off_current and hold_current are mirrored (vgs is the source-gate voltage, vds the source-drain voltage, and the current flows from source to drain), and in large_signal the source is the upper terminal. Currents are positive in the conducting direction. The gate current is the current into the gate, signed. The on-resistance is taken from half the difference of drain and source current, which removes the junction current of an off device. A channel current below 1 fA, which gmin sets (nfet_01v8_lvt near the supply at ss_cold), is read as 1 fA, and a channel current below −1 fA stops the driver.
+
+The hold_current table is the hold-side device of the T-switch in hold. Its source is the hold node and its drain the shunted common node at VDD/2, and its body sits at the rail, so the source-body voltage raises the threshold. The off_current table keeps the source on the body and gave 14 times the hold-node current of the schematic's droop bench at fs.
 
 The channel charge follows its definition and so contains the gate-to-body part, which ends in the body rather than on the hold node. The released charge is the part that reaches source and drain, which is the one that sets the pedestal.
 

@@ -16,7 +16,7 @@ The input must stay at the value to be held for 3 ns after clk falls (t_valid). 
 
 ## Devices
 
-Every switch device is built from one unit finger per type. The hand sizes are kept in the kit's hand sizes file under sizing/, which the netlist writer and the layout script both read.
+Every switch device is built from one unit finger per type. The block keeps the hand sizes of sizing/hand_sky130.tcl, which the netlist writer and the layout script both read, because none of the sizer's three designs met every row yet (doc/sizer.md).
 
 | device | type | fingers per type | unit finger n / p (W/L, um) |
 |---|---|---|---|
@@ -26,7 +26,7 @@ Every switch device is built from one unit finger per type. The hand sizes are k
 | dummy, source and drain on out | same | 2 | same |
 | hold capacitor | cap_mim_m3_1 | 22.2 x 22.2 um | |
 
-The pmos unit finger is 0.5 um long, not the 0.35 um minimum. The off_current table of the device tables (char/sky130.tcl) gives the following for one 0.84 um finger of pfet_01v8_lvt at the fs corner (1.62 V, 85 C), where this device leaks most. With no gate-source voltage and the full supply from source to drain, a finger of minimum length leaks 0.69 uA. With the bias of the hold-side gate in hold, the gate VDD/4 above the source and VDD/4 from source to drain, it leaks 193 pA at 0.35 um and 20 pA at 0.5 um.
+The pmos unit finger is 0.5 um long, not the 0.35 um minimum. A sizer design with 0.83/0.35 um pmos fingers met the droop row at fs but moved the held value by 0.311 mV when the input moved to a rail 3 ns after clk fell, over the input_valid row.
 
 ## Phase generator
 
