@@ -616,7 +616,8 @@ proc maktee::char::value {name table device corner width length args} {
     return $total
 }
 
-proc maktee::char::axes {name table device corner width length} {
+# the entry of one table width and length, with its axes and values
+proc maktee::char::entry {name table device corner width length} {
     set entries [entries $name $table $device $corner]
     foreach label {width length} point [list $width $length] {
         if {![maktee::decimal $point]} {
@@ -627,11 +628,15 @@ proc maktee::char::axes {name table device corner width length} {
         if {abs($width_key - $width) < 1e-9} {
             dict for {length_key entry} $lengths {
                 if {abs($length_key - $length) < 1e-9} {
-                    return [dict get $entry axes]
+                    return $entry
                 }
             }
             error "characterisation table for $name has no length $length for $device at $corner, w = $width_key in $table"
         }
     }
     error "characterisation table for $name has no width $width for $device at $corner in $table"
+}
+
+proc maktee::char::axes {name table device corner width length} {
+    return [dict get [entry $name $table $device $corner $width $length] axes]
 }

@@ -181,7 +181,7 @@ proc maktee::sizer::context {specification} {
     variable rules
     set kit [dict get $specification kit]
     set rule [dict get $rules $kit]
-    set devices [dict get [maktee::kits::devices $kit] ]
+    set devices [maktee::kits::devices $kit]
     set known [maktee::char::corners $kit]
     set passives [passive_corners $kit]
     set side [capacitor_side $kit [expr {[dict get $specification capacitor] * 1e-12}] \
@@ -201,7 +201,7 @@ proc maktee::sizer::context {specification} {
         }
         dict set corners $corner [dict create vdd [dict get $known $corner vdd] passive $passive \
             crossing [expr {![dict exists $passives $corner]}] \
-            process [dict get $known $corner process] \
+            process $process \
             capacitance [capacitance $kit $passive $side]]
     }
 
@@ -506,7 +506,6 @@ proc maktee::sizer::corner_passes {context design corner} {
 }
 
 proc maktee::sizer::corner_figures {context design corner} {
-    set specification [dict get $context specification]
     set vdd [dict get $context corners $corner vdd]
     set capacitance [dict get $context corners $corner capacitance]
     set agnd [expr {$vdd / 2}]
@@ -586,21 +585,6 @@ proc maktee::sizer::shunt_drop {context design corner} {
 
 # settling of the T-switch, t = C * integral of dv / I over the step
 
-proc maktee::sizer::entry {context table type corner width length} {
-    set kit [dict get $context kit]
-    set data [dict get [maktee::char::table $kit] data $table [dict get $context devices $type] $corner]
-    dict for {width_key lengths} $data {
-        if {abs($width_key - $width) < 1e-9} {
-            dict for {length_key entry} $lengths {
-                if {abs($length_key - $length) < 1e-9} {
-                    return $entry
-                }
-            }
-        }
-    }
-    error "the device tables of $kit hold no $table entry for $type at $corner, w = $width, l = $length"
-}
-
 # the large-signal grid of one finger width, per um, on the table's own axes
 proc maktee::sizer::current_grid {context type corner width length} {
     variable cache
@@ -610,7 +594,8 @@ proc maktee::sizer::current_grid {context type corner width length} {
     }
     set grids {}
     foreach table_width [dict get $context widths $type] {
-        set entry [entry $context large_signal $type $corner $table_width $length]
+        set entry [maktee::char::entry [dict get $context kit] large_signal \
+            [dict get $context devices $type] $corner $table_width $length]
         lappend grids $table_width [dict get $entry values]
         set axes [dict get $entry axes]
     }
@@ -842,10 +827,10 @@ proc maktee::sizer::candidates {context n_widths p_widths {below Inf}} {
     return [lsort -real -index 0 $designs]
 }
 
-# every sixth width of the grid and the widest
-proc maktee::sizer::coarse {widths} {
+# every step-th width of the grid and the widest
+proc maktee::sizer::coarse {widths {step 6}} {
     set result {}
-    for {set i 0} {$i < [llength $widths]} {incr i 6} {
+    for {set i 0} {$i < [llength $widths]} {incr i $step} {
         lappend result [lindex $widths $i]
     }
     if {[lindex $result end] ne [lindex $widths end]} {
@@ -907,20 +892,11 @@ proc maktee::sizer::size {specification {path specification}} {
 
 # the first limit that no design meets, with the best figure of the search grid
 proc maktee::sizer::unreachable {context path} {
-    set specification [dict get $context specification]
     set best [dict create]
     set coarse [dict create]
     foreach type {n p} {
         set all [widths $context $type]
-        set step [expr {max(1, [llength $all] / 12)}]
-        set picked {}
-        for {set i 0} {$i < [llength $all]} {incr i $step} {
-            lappend picked [lindex $all $i]
-        }
-        if {[lindex $picked end] ne [lindex $all end]} {
-            lappend picked [lindex $all end]
-        }
-        dict set coarse $type $picked
+        dict set coarse $type [coarse $all [expr {max(1, [llength $all] / 12)}]]
     }
     foreach n_length [lengths $context n] {
         foreach p_length [lengths $context p] {
