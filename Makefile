@@ -8,7 +8,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 all: netlist layout
 
-# the block takes hand sizes where a kit has them, until the sizer's sizes meet every row
+# a kit whose sizer designs do not yet meet every row is built from hand sizes
 HAND = $(wildcard sizing/hand_$(KIT).tcl)
 
 size: $(BUILD)/sizer/sizes.tcl $(BUILD)/sizes.tcl

@@ -15,6 +15,7 @@ namespace eval maktee::sizer {
         track_time {unit us kind positive}
         hold_time {unit us kind positive}
         droop {unit mV kind positive}
+        input_move {unit mV kind positive}
         leakage_ratio {unit {} kind positive}
         margin {unit {} kind fraction}
         corners {unit {} kind corners}
@@ -36,7 +37,11 @@ namespace eval maktee::sizer {
     # schematic of the hand-sized SKY130 block; SG13G2 has no block yet and takes 1,
     # the largest SKY130 share. driver_length is the channel of the two inverters that
     # drive the hold-side gate, 0.5 um on SKY130 after the SNDR attempts; SG13G2 takes
-    # the same ratio to its logic length.
+    # the same ratio to its logic length. move_floor_mv and move_exposure_ns give the
+    # input move, fitted on the SKY130 extractions (see input_move); SG13G2 takes them
+    # unmeasured. least_nmos_width keeps the nmos finger at the kit's minimum width:
+    # the held-error relation does not follow the nmos width, and the wider nmos
+    # fingers lowered the SNDR at ff on the schematic and more on the extraction.
     variable rules {
         sky130 {
             switch_nmos sky130_fd_pr__nfet_01v8_lvt switch_pmos sky130_fd_pr__pfet_01v8_lvt
@@ -46,6 +51,7 @@ namespace eval maktee::sizer {
             delay_n_width 0.42 delay_p_width 0.42 delay_length 2 driver_length 0.5
             width_step 0.01 capacitor_step 0.1
             dummy_residual {tt 0.556 ss 0.147 ff 0.995 sf 0.238 fs 0.988}
+            move_floor_mv 0.035 move_exposure_ns 0.125 least_nmos_width 1
         }
         sg13g2 {
             switch_nmos sg13_lv_nmos switch_pmos sg13_lv_pmos
@@ -55,6 +61,7 @@ namespace eval maktee::sizer {
             delay_n_width 0.15 delay_p_width 0.15 delay_length 2 driver_length 0.43
             width_step 0.01 capacitor_step 0.1
             dummy_residual {tt 1 ss 1 ff 1 sf 1 fs 1}
+            move_floor_mv 0.035 move_exposure_ns 0.125 least_nmos_width 1
         }
     }
 
@@ -489,6 +496,7 @@ proc maktee::sizer::corner_passes {context design corner} {
     set limits [limits $context]
     foreach {name script} {
         droop_mv {lindex [droop $context $design $corner] 0}
+        input_move_mv {input_move $context $design $corner}
         leakage_ratio {lindex [leakage_ratio $context $design $corner] 0}
         shunt_ns {shunt_time $context $design $corner}
         sndr_db {predicted_sndr $context $design $corner}
@@ -530,6 +538,7 @@ proc maktee::sizer::corner_figures {context design corner} {
         leakage_pa [expr {$leakage * 1e12}] \
         gate_pa [expr {$gate * 1e12}] \
         droop_mv $droop \
+        input_move_mv [input_move $context $design $corner] \
         leakage_ratio [lindex [leakage_ratio $context $design $corner] 0] \
         shunt_ns [shunt_time $context $design $corner] \
         shunt_drop_mv [shunt_drop $context $design $corner] \
@@ -581,6 +590,30 @@ proc maktee::sizer::shunt_drop {context design corner} {
         set worst [expr {max($worst, [dict get $fingers series] * $width * abs($per_um))}]
     }
     return [expr {$worst * [shunt_resistance $context $design $corner] * 1e3}]
+}
+
+# Held value's move when the input goes to a rail in hold. Mid follows the input
+# until the shunt takes it back, and meanwhile the hold-side device whose source
+# is at that rail conducts with no gate-source voltage. The charge is its off
+# current over an exposure time, on top of a floor of edge coupling. Both were
+# fitted on the extracted blocks: the floor on the slow corners, where the
+# channel carries nothing, and the exposure on the 0.35 um pmos fingers at fs.
+proc maktee::sizer::input_move {context design corner} {
+    variable fingers
+    set specification [dict get $context specification]
+    set rule [dict get $context rule]
+    set vdd [dict get $context corners $corner vdd]
+    set capacitance [dict get $context corners $corner capacitance]
+    set worst 0.0
+    foreach type {n p} drain [list [dict get $specification signal_high] \
+            [expr {1 - [dict get $specification signal_low]}]] {
+        set width [dict get $design ${type}_width]
+        set length [dict get $design ${type}_length]
+        set per_um [value $context off_current $type $corner $width $length 0 [format %.6f [expr {$drain * $vdd}]]]
+        set worst [expr {max($worst, [dict get $fingers series] * $width * abs($per_um))}]
+    }
+    return [expr {[dict get $rule move_floor_mv] \
+        + $worst * [dict get $rule move_exposure_ns] * 1e-9 / $capacitance * 1e3}]
 }
 
 # settling of the T-switch, t = C * integral of dv / I over the step
@@ -720,6 +753,7 @@ proc maktee::sizer::limits {context} {
         settle_ns [list max [expr {[dict get $specification tracking_time] / (1 + $margin)}] tracking_time] \
         sndr_db [list min [expr {[dict get $specification sndr] + [dict get $specification sndr_margin]}] sndr] \
         droop_mv [list max [expr {[dict get $specification droop] / (1 + $margin)}] droop] \
+        input_move_mv [list max [expr {[dict get $specification input_move] / (1 + $margin)}] input_move] \
         shunt_ns [list max [expr {0.01 * $hold}] hold_time] \
         leakage_ratio [list min [expr {[dict get $specification leakage_ratio] * (1 + $margin)}] leakage_ratio]]
 }
@@ -794,6 +828,9 @@ proc maktee::sizer::widths {context type} {
     set step [dict get $context rule width_step]
     set least [expr {max([dict get $context minimum $type], [lindex [dict get $context widths $type] 0])}]
     set most [lindex [dict get $context widths $type] end]
+    if {$type eq "n" && [dict get $context rule least_nmos_width]} {
+        set most $least
+    }
     set result {}
     for {set k [expr {int(ceil($least / $step - 1e-9))}]} {$k * $step <= $most + 1e-9} {incr k} {
         lappend result [format %.2f [expr {$k * $step}]]
@@ -998,7 +1035,7 @@ proc maktee::sizer::report {result} {
         [expr {[dict get $fingers plain] * [dict get $design p_width]}]]
     lappend lines "capacitor [dict get $context side] x [dict get $context side] um"
     lappend lines ""
-    set names {settle_ns sndr_db held_error_bow_mv ron_kohm flatness leakage_pa gate_pa droop_mv leakage_ratio shunt_ns shunt_drop_mv capacitance_pf}
+    set names {settle_ns sndr_db held_error_bow_mv ron_kohm flatness leakage_pa gate_pa droop_mv input_move_mv leakage_ratio shunt_ns shunt_drop_mv capacitance_pf}
     lappend lines [format "%-8s %s" corner [join [lmap name $names {format %-18s $name}] ""]]
     dict for {corner values} $figures {
         lappend lines [format "%-8s %s" $corner [join [lmap name $names {

@@ -21,5 +21,6 @@ dict set specification track_time 1
 dict set specification hold_time 10
 
 dict set specification droop 1
+dict set specification input_move 0.25
 dict set specification leakage_ratio 20
 dict set specification margin 0.25

@@ -18,8 +18,8 @@ dict set specification track_time 1
 dict set specification hold_time 10
 
 dict set specification droop 1
+dict set specification input_move 0.25
 dict set specification leakage_ratio 20
-# With 0.25 the sizer chose 0.35 um pmos fingers that met the droop row at fs but
-# moved the held value by 0.31 mV when the input moved 3 ns after clk fell, over the
-# input_valid row, for which the sizer has no relation.
+# 0.5 covers the leakage ratio, which the sizer read 1.1 to 1.6 times above the
+# capacitance-only extraction on its designs.
 dict set specification margin 0.5

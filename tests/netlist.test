@@ -1,4 +1,4 @@
-set hand_path [file join $root sizing hand_sky130.tcl]
+set hand_path [file join $root tests cases hand_sky130.tcl]
 
 proc case_template {name} {
     return [file join $::root tests cases $name.spice]

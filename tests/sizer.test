@@ -46,6 +46,7 @@ case sizer.refused_values {
         capacitor -1 "*capacitor as '-1'*above zero*"
         sndr abc "*sndr as 'abc'*above zero*"
         droop 1e999 "*droop as '1e999'*"
+        input_move -0.25 "*input_move as '-0.25'*above zero*"
         margin 0x10 "*margin as '0x10'*"
         margin 1 "*margin as 1, which is no fraction below 1*"
         tracking_accuracy 0 "*tracking_accuracy as '0'*"
@@ -127,6 +128,12 @@ case sizer.limit_checks_just_past {
         [dict create tt [dict create droop_mv [expr {$bound * 0.999}]]] droop_mv] 1
     check_equal "droop just past" [maktee::sizer::meets $context \
         [dict create tt [dict create droop_mv [expr {$bound * 1.001}]]] droop_mv] 0
+    set bound [lindex [dict get [maktee::sizer::limits $context] input_move_mv] 1]
+    check_near "input move limit with the margin" $bound [expr {0.25 / 1.5}] 1e-9
+    check_equal "input move just inside" [maktee::sizer::meets $context \
+        [dict create fs [dict create input_move_mv [expr {$bound * 0.999}]]] input_move_mv] 1
+    check_equal "input move just past" [maktee::sizer::meets $context \
+        [dict create fs [dict create input_move_mv [expr {$bound * 1.001}]]] input_move_mv] 0
 }
 
 # targets at the edge of reach
@@ -215,6 +222,12 @@ case sizer.minimum_widths_every_sizing {
     check_minima "sg13g2 at the lowest targets" $sizes
 }
 
+case sizer.least_nmos_width {
+    lassign [emitted_sizes [sizer_fields]] result sizes
+    check_equal "nmos finger width" [dict get $sizes switch_n_width] 0.42
+    check_equal "nmos widths searched" [maktee::sizer::widths [dict get $result context] n] 0.42
+}
+
 case sizer.paper_rule {
     lassign [emitted_sizes [sizer_fields]] result sizes
     set fingers $maktee::sizer::fingers
@@ -261,6 +274,17 @@ case sizer.shunt_time_by_hand {
     set rn [maktee::char::value sky130 on_resistance nfet_01v8_lvt tt 0.42 0.15 0.9]
     set rp [maktee::char::value sky130 on_resistance pfet_01v8_lvt tt 0.84 0.5 0.9]
     check_near "shunt resistance" $resistance [expr {1 / (0.42 / $rn + 0.84 / $rp)}] 1e-6
+}
+
+# hold-side pmos of the hand sizes at fs with no gate-source voltage, 3VDD/4 across
+case sizer.input_move_by_hand {
+    set context [maktee::sizer::context [sizer_fields]]
+    set design [maktee::sizer::design 0.42 0.15 0.84 0.5]
+    set current [expr {4 * 0.84 * [maktee::char::value sky130 off_current pfet_01v8_lvt fs 0.84 0.5 0 1.215]}]
+    set capacitance [dict get $context corners fs capacitance]
+    check_near "input_move_mv at fs" [maktee::sizer::input_move $context $design fs] \
+        [expr {0.035 + $current * 0.125e-9 / $capacitance * 1e3}] 1e-6
+    check_within "pmos off current at fs, nA" [expr {$current * 1e9}] 436 5
 }
 
 case sizer.settling_of_a_linear_switch {
@@ -378,5 +402,22 @@ case sizer.bow_recorded_designs {
     } {
         set predicted [dict get [maktee::sizer::corner_figures $context [maktee::sizer::design {*}$finger] ff] held_error_bow_mv]
         check_factor "held_error_bow_mv at ff, fingers $finger" $bench $predicted 1.5
+    }
+}
+
+# input_move_mv of the extracted blocks from their rc sign-off runs: the hand sizes at
+# every corner and the 0.35 um pmos fingers of the second sizer design at fs
+case sizer.input_move_recorded_designs {
+    set context [maktee::sizer::context [sizer_fields]]
+    foreach {finger corner bench} {
+        {0.42 0.15 0.84 0.5} tt 0.039
+        {0.42 0.15 0.84 0.5} ss 0.031
+        {0.42 0.15 0.84 0.5} ff 0.050
+        {0.42 0.15 0.84 0.5} sf 0.035
+        {0.42 0.15 0.84 0.5} fs 0.064
+        {0.42 0.15 0.83 0.35} fs 0.311
+    } {
+        set predicted [maktee::sizer::input_move $context [maktee::sizer::design {*}$finger] $corner]
+        check_factor "input_move_mv at $corner, fingers $finger" $bench $predicted 1.5
     }
 }

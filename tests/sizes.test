@@ -27,7 +27,7 @@ proc build_netlist {} {
 # the hand file with lines appended, which override its entries
 proc hand_sizes {folder name args} {
     set path [file join $folder $name.tcl]
-    set text [read_text [file join $::root sizing hand_sky130.tcl]]
+    set text [read_text [file join $::root tests cases hand_sky130.tcl]]
     write_text $path "$text\n[join $args \n]\n"
     return $path
 }
@@ -68,7 +68,7 @@ case sizes.built_file_passes {
 }
 
 case sizes.hand_file_passes {
-    maktee::sizes::read [file join $::root sizing hand_sky130.tcl]
+    maktee::sizes::read [file join $::root tests cases hand_sky130.tcl]
 }
 
 case sizes.sg13g2_file_passes {
@@ -180,7 +180,7 @@ case sizes.model_of_wrong_kind_fails {
 # logic_length and delay_length size both logic devices, so the greater minimum applies
 case sizes.shared_length_takes_greater_minimum {
     set folder [test_folder]
-    set sizes [maktee::sizes::read [file join $::root sizing hand_sky130.tcl]]
+    set sizes [maktee::sizes::read [file join $::root tests cases hand_sky130.tcl]]
     set devices [maktee::kits::devices sky130]
     foreach {nmos pmos longer} {0.5 0.15 sky130_fd_pr__nfet_01v8 0.15 0.5 sky130_fd_pr__pfet_01v8} {
         set table $devices

@@ -1,4 +1,4 @@
-# hand sizes from short ngspice runs, which the block keeps until the sizer's designs meet every row (doc/sizer.md)
+# the hand sizes of th_tswitch before the sizer's, kept as a sizes file for the tests
 dict set sizes kit sky130
 dict set sizes switch_nmos sky130_fd_pr__nfet_01v8_lvt
 dict set sizes switch_pmos sky130_fd_pr__pfet_01v8_lvt
