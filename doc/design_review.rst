@@ -16,7 +16,7 @@ Each finding of the design review of the track-and-hold plan, and each case of t
      - A plain gate at the kit's minimum width needs a dummy of half that width, which has no model and no legal layout.
      - high
      - Every switch device is drawn from unit fingers of at least 0.42 um. Series gates are four fingers per type, the dummy two.
-     - tests/run.tcl, sizes tests: the hand sizes and a copy with a width under 0.42 um, and every kit transistor of the built netlist at 0.42 um or wider. Sizer tests: every size the sizer writes for the SKY130 specification and for both kits at the lowest targets is at or above the kit's minimum (sizer.minimum_widths_every_sizing), and the series gate is exactly twice the plain gate by the finger counts (sizer.paper_rule). Signoff's lvs compares the drawn widths of all three cells, th_plain's one-finger dummy among them, and the droop and leakage benches run th_plain at every corner.
+     - tests/run.tcl, sizes tests: the former hand sizes (tests/cases) and a copy with a width under 0.42 um, and every kit transistor of the built netlist at 0.42 um or wider. Sizer tests: every size the sizer writes for the SKY130 specification and for both kits at the lowest targets is at or above the kit's minimum (sizer.minimum_widths_every_sizing), and the series gate is exactly twice the plain gate by the finger counts (sizer.paper_rule). Signoff's lvs compares the drawn widths of all three cells, th_plain's one-finger dummy among them, and the droop and leakage benches run th_plain at every corner.
    * - 2
      - The switch that meets the sndr row settles far inside 1000 ns, so halving a series gate does not fail the tracking row.
      - high
@@ -31,7 +31,7 @@ Each finding of the design review of the track-and-hold plan, and each case of t
      - Settling predicted from the small-signal resistance overstates the transient by about 1.5 times.
      - medium
      - Characterisation sweeps the large-signal current and the sizer integrates it.
-     - The large_signal table (char/, made by ``make char``) and its check in tests/char.test against the slope of a 1 pF discharge (4.214e-5 A from the table, 4.21e-5 A from the transient, SKY130 pfet at tt). For the SKY130 unit switch at ss, C R ln 1000 with R at the step's final value over the large-signal integral was 0.96 for the rising step and 0.84 for the falling one, and 1.27 and 4.1 with R at mid-rail. These ratios were computed once outside the tests, from the first tables, which had a single reference width. The sizer integrates t = C ∫ dv / I over the step from the large_signal table (doc/sizer.md), and tests/sizer.test compares its worst settling with the track bench on the schematic of the sized block within 20 % (70.1 ns predicted against 76.9 ns on the hand-sized block).
+     - The large_signal table (char/, made by ``make char``) and its check in tests/char.test against the slope of a 1 pF discharge (4.214e-5 A from the table, 4.21e-5 A from the transient, SKY130 pfet at tt). For the SKY130 unit switch at ss, C R ln 1000 with R at the step's final value over the large-signal integral was 0.96 for the rising step and 0.84 for the falling one, and 1.27 and 4.1 with R at mid-rail. These ratios were computed once outside the tests, from the first tables, which had a single reference width. The sizer integrates t = C ∫ dv / I over the step from the large_signal table (doc/sizer.md), and tests/sizer.test compares its worst settling with the track bench on the schematic of the sized block within 20 % (96.0 ns predicted against 100.1 ns on the sizer's sizes, and 70.1 against 76.9 ns on the former hand sizes). On the extraction the sizer's sizes settled in 118.6 ns at ss.
    * - 5
      - The droop budget is 89 pA at the ff corner with the low capacitor corner, not 100 pA, and SG13G2 gate current is not counted.
      - medium
@@ -51,4 +51,4 @@ Each finding of the design review of the track-and-hold plan, and each case of t
      - The landed extracted block missed the sndr row at every corner: 57.8 dB at tt, 59.1 at ss, 56.8 at ff, 59.3 at sf and 56.9 at fs on the project's sndr bench (capacitance-only extraction). Its held error sat near +1.6 mV from VDD/4 to about VDD/2 and fell by about 2.3 mV above it, while the schematic's rose almost in a straight line. At ss and -40 C the external decks read about 54 dB.
      - high
      - Each dummy device is driven by an inverter of its own from the hold-side gate net of its type, so that it turns on after that device is off. The nmos dummy had been on hold_side_p, which moves before hold_side_n, so it drew its channel charge through a still conducting switch at the lower levels. The two hold-side drivers are 0.5 um long, which slows the hold-side edges that couple onto mid and out. The search, with the figure of every attempt, is in the block description, section SNDR.
-     - Binding rows sndr and sndr_mismatch in signoff run at every corner and eight seeds (62.64 dB worst, at ff, and 64.97 dB worst under mismatch), the printed held_error_bow and held_error_sndr rows, and tests/sndr.test for the arithmetic. The crossings at ss and -40 C and at ff with 1.62 V were run once outside CI (block description, section Crossings).
+     - Binding rows sndr and sndr_mismatch in signoff run at every corner and eight seeds (64.77 dB worst, at fs, and 67.36 dB worst under mismatch, on the sizer's sizes), the printed held_error_bow and held_error_sndr rows, and tests/sndr.test for the arithmetic. The crossings at ss and -40 C, at ff with 1.62 V and at ff and -40 C were run once outside CI (block description, section Crossings), where the sizer's sizes read 64.06 dB at worst.

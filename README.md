@@ -11,13 +11,13 @@ maktee sizes leakage-suppressed analog switches and signs off the blocks built f
 
 A case listed in tests/known_misses.txt is skipped in that count and printed with its reason, and `tclsh tests/run.tcl -misses` runs those cases alone. `tclsh tests/run.tcl PATTERN` runs the cases whose names match a glob.
 
-`make size`, `make netlist` and `make layout` run the steps one at a time. `make size` runs the sizer (doc/sizer.md) on the kit's specification and writes build/KIT/sizer/sizes.tcl with a report beside it. The block is built from build/KIT/sizes.tcl, which is a copy of sizing/hand_KIT.tcl while a kit has hand sizes (SKY130 today) and the sizer's file otherwise. `make bench-sizer` times the sizer against an ngspice search on the track bench. `make char` regenerates the committed device tables of char/ for both kits (char/README.md). Everything they write goes under build/, which is never committed. `bash .ci/run` installs the distribution packages it needs, runs the tests, builds from source and signs off.
+`make size`, `make netlist` and `make layout` run the steps one at a time. `make size` runs the sizer (doc/sizer.md) on the kit's specification and writes build/KIT/sizer/sizes.tcl with a report beside it. The block is built from build/KIT/sizes.tcl, which is the sizer's file, or a copy of sizing/hand_KIT.tcl for a kit that has hand sizes (none today). `make bench-sizer` times the sizer against an ngspice search on the track bench. `make char` regenerates the committed device tables of char/ for both kits (char/README.md). Everything they write goes under build/, which is never committed. `bash .ci/run` installs the distribution packages it needs, runs the tests, builds from source and signs off.
 
 ## Sign-off
 
 `signoff` is the project's sign-off tool. It checks DRC and LVS, extracts the layout and runs the benches of benches/ on the extracted netlist at every corner of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the project's one list of open items, which CI prints.
 
-`make signoff` ends in SIGNOFF OPEN today, because signoff/pending still holds rows: the SG13G2 block, the sizer, the crossing study, the datasheets, the next release's blocks, and the half_series_width_tracking fault, which the tracking row cannot catch. The per-corner figures of a run are in build/signoff/th_sky130/spec/table.md and spec/values.csv beside it, and every run's deck and log below build/signoff/th_sky130/.
+`make signoff` ends in SIGNOFF OPEN today, because signoff/pending still holds rows: the SG13G2 block, the sizer on SG13G2, the crossing study, the datasheets, the next release's blocks, and the half_series_width_tracking fault, which the tracking row cannot catch. The per-corner figures of a run are in build/signoff/th_sky130/spec/table.md and spec/values.csv beside it, and every run's deck and log below build/signoff/th_sky130/.
 
 ## Tools
 
@@ -41,7 +41,7 @@ The SKY130 (sky130A) and IHP SG13G2 (ihp-sg13g2) PDKs are expected under $PDK_RO
 | bin/ | the commands size (specification to sizes), netlist (sizes and templates to a netlist), characterise (device tables), junction_check and bench_sizer |
 | cells/ | schematic templates, one file per cell |
 | char/ | characterisation decks and the generated device tables |
-| sizing/ | the sizer's specification per kit, and the SKY130 hand sizes that the block keeps for now |
+| sizing/ | the sizer's specification per kit |
 | maktee/ | the Tcl package: kit descriptions, configuration and sizes readers, sizer, netlist writer, measurements, spectrum arithmetic, table reader |
 | layout/ | Magic Tcl scripts |
 | benches/ | ngspice testbenches and their Tcl post-processing |

@@ -1,6 +1,6 @@
 # Sizer
 
-The sizer chooses the unit finger of the T-switch from a written specification and the device tables of char/. It is Tcl in the maktee package (maktee/sizer.tcl) and runs no simulator. `make size` runs bin/size on sizing/th_KIT.tcl and writes build/KIT/sizer/sizes.tcl with a report beside it (build/KIT/sizer/sizes.txt) that gives every figure at every corner. The netlist writer and the layout script read build/KIT/sizes.tcl, which is the sizer's file unless the kit has hand sizes in sizing/hand_KIT.tcl, as SKY130 has until the sizer's designs meet every row. The sizes file names its generator in its first line.
+The sizer chooses the unit finger of the T-switch from a written specification and the device tables of char/. It is Tcl in the maktee package (maktee/sizer.tcl) and runs no simulator. `make size` runs bin/size on sizing/th_KIT.tcl and writes build/KIT/sizer/sizes.tcl with a report beside it (build/KIT/sizer/sizes.txt) that gives every figure at every corner. The netlist writer and the layout script read build/KIT/sizes.tcl, which is the sizer's file unless the kit has hand sizes in sizing/hand_KIT.tcl. SKY130 is built from the sizer's sizes. The sizes file names its generator in its first line.
 
 Every switch device of th_tswitch, th_plain and th_stack is built from one nmos and one pmos unit finger. The sizer picks the finger's width and length per type. The finger counts are fixed by the cells.
 
@@ -28,12 +28,13 @@ Every switch device of th_tswitch, th_plain and th_stack is built from one nmos 
 | sine_samples, sine_bin | | the sndr row's sine, coherently sampled |
 | track_time, hold_time | µs | the sndr row's clock |
 | droop | mV | droop row, over the hold time less 0.1 µs |
+| input_move | mV | input_valid row, the held value's change when the input moves to a rail in hold |
 | leakage_ratio | | the leakage row's ratio, multiplied by 1 + margin |
-| margin | | the tracking time and the droop are divided by 1 + margin |
+| margin | | the tracking time, the droop and the input move are divided by 1 + margin |
 
 A missing or unknown field, a kit that maktee does not know, a corner that the tables do not hold, and a value that is zero, negative, not a finite decimal number, or not a whole number where one is needed, stop the sizer with a message that names the file and the field. A specification that no size can meet stops it with the field that cannot be reached and the best figure found, or, when each limit is reached alone but not together, with the best figure of each.
 
-Both specifications list the five corners of the limits file. The SKY130 file adds ss_cold, the ss corner at −40 °C, which the tables hold for this purpose, so that the sizer covers the slow and cold crossing of the operating range. Only the sndr, settling and shunt limits apply there, because the leakage at −40 °C lies below the gmin floor. The SG13G2 file leaves it out, because with it no size met the droop and sndr limits together (best 59.2 dB at ss_cold with 0.78 mV of predicted droop).
+Both specifications list the five corners of the limits file. The SKY130 file adds ss_cold, the ss corner at −40 °C, which the tables hold for this purpose, so that the sizer covers the slow and cold crossing of the operating range. Only the sndr, settling and shunt limits apply there, because the leakage at −40 °C lies below the gmin floor. The SG13G2 file leaves it out, because with it no size met the droop and sndr limits together (best 59.2 dB at ss_cold with 0.78 mV of predicted droop, found before the nmos width was fixed).
 
 ## Relations
 
@@ -49,10 +50,11 @@ Both specifications list the five corners of the limits file. The SKY130 file ad
 | leakage_ratio | the leakage bench's ratio: th_plain's current into out at VDD/2, worst over the input from 0 to VDD in steps of VDD/20, over th_tswitch's. Plain's current is the channel of its two fingers per type (hold_current less the input-side junction) and half of th_tswitch's junction strips. th_tswitch's is the sum of the magnitudes of its nmos and pmos junctions on out, because the extracted junctions came out larger than the tables' signed sum (3.31 pA against 1.79 pA on the hand-sized block) |
 | gate_pa | SG13G2 only, gate_current of the hold-side gate (gate at its off rail, source at the held level, drain at VDD/2) and of the dummy (gate at its on rail, source and drain at the held level), all counted against out |
 | droop_mv | (abs(leakage) + gate current) over the hold time less 0.1 µs, on the corner's capacitance |
+| input_move_mv | 0.035 mV plus the off_current of the hold-side gate's four fingers at no gate-source voltage, over 0.125 ns, on the corner's capacitance. The drain-source voltage is that of mid at the rail and out at the far end of the signal range (3VDD/4), the larger of the nmos and the pmos current is taken |
 | shunt_ns | time for mid to come from VDD/4 off analog ground to the tracking band through the shunt, with mid's capacitance taken as twice the overlap capacitance of the nine fingers per type on it |
 | shunt_drop_mv | the input-side gate's leakage with the input at a rail, through the shunt, printed only |
 
-The search walks designs in order of the hold-side gate area (W_n L_n + W_p L_p), first on a coarse grid of every sixth width and then on every 0.01 µm width with less area than the coarse choice, and takes the first that meets every limit at every corner, because channel charge and leakage grow with the area. Lengths are those of the tables, widths run between the kit's minimum and the widest table width. Settling is computed only for designs that meet the other limits, and a design no wider and no shorter than one that settled too slowly is passed over.
+The search walks designs in order of the hold-side gate area (W_n L_n + W_p L_p), first on a coarse grid of every sixth width and then on every 0.01 µm width with less area than the coarse choice, and takes the first that meets every limit at every corner, because channel charge and leakage grow with the area. Lengths are those of the tables. The pmos width runs between the kit's minimum and the widest table width, and the nmos width stays at the minimum. Settling is computed only for designs that meet the other limits, and a design no wider and no shorter than one that settled too slowly is passed over.
 
 The n/p ratio is not fixed by a rule of its own. Flattening R(v) alone always asked for the widest pmos of the tables (the flatness at ss with 0.5 µm pmos fingers was 11.0 at 0.42 µm and 3.25 at 1.68 µm), which multiplies the pmos channel charge. The sndr relation weighs the two, because the tracking lag grows with R(v) and the held error with the charge.
 
@@ -62,6 +64,26 @@ The dummy residual ρ was fitted on the schematic held_error bench of the hand-s
 |---|---|---|---|---|---|
 | ρ, SKY130 | 0.556 | 0.147 | 0.995 | 0.238 | 0.988 |
 
+The nmos finger is kept at the kit's minimum width (least_nmos_width), and only its length is searched. The held-error relation follows the released charge, but on the schematic held_error bench the held error did not. Ten fingers were run there at the five corners and the three crossings of the operating range. The four with the nmos at 0.42/0.15 µm spread from 63.3 to 67.0 dB at ff and its crossings while their pmos charge changed fourfold, and the widest nmos fingers gave the lowest figures. The nmos dummy turns on only after the switch nmos is off, so that device's charge and its gate net's kick onto mid are not taken back. Fitted with a residual of its own for each type over all ten fingers, the relation still missed the bench bow by up to 8.5 times (0.02 against 0.17 mV at ss), so the width that it cannot rank is not searched.
+
+| unit finger n, p (µm) | tt | ss | ff | sf | fs | ff, 1.62 V | ff, −40 °C | ss, −40 °C |
+|---|---|---|---|---|---|---|---|---|
+| 0.42/0.15, 0.84/0.5 | 68.1 | 77.1 | 65.5 | 71.2 | 68.2 | 66.5 | 66.5 | 70.7 |
+| 0.42/0.15, 0.83/0.35 | 70.1 | 81.0 | 67.0 | 74.7 | 68.9 | 67.3 | 69.2 | 74.9 |
+| 0.42/0.15, 1.68/0.5 | 68.1 | 72.4 | 65.5 | 67.8 | 69.2 | 66.1 | 65.0 | 65.4 |
+| 0.42/0.15, 0.42/1.0 | 66.7 | 72.8 | 64.1 | 68.9 | 66.2 | 65.9 | 63.3 | 73.9 |
+| 0.42/0.3, 0.42/0.5 | 69.3 | 75.5 | 66.6 | 75.3 | 67.3 | 67.0 | 68.4 | 81.4 |
+| 0.42/0.3, 0.61/0.5 | 69.3 | 77.9 | 65.9 | 74.9 | 67.9 | 66.8 | 68.3 | 78.2 |
+| 0.42/0.5, 0.84/1.0 | 69.0 | 67.5 | 69.2 | 67.6 | 70.7 | 69.2 | 64.7 | 68.4 |
+| 0.63/0.3, 1.26/0.35 | 67.8 | 75.0 | 65.0 | 73.6 | 65.2 | 64.9 | 68.2 | 77.9 |
+| 0.83/0.15, 0.54/0.5 | 66.8 | 73.9 | 64.1 | 71.6 | 64.7 | 64.7 | 65.5 | 78.1 |
+| 0.84/0.15, 0.84/0.5 | 65.0 | 73.1 | 61.8 | 68.7 | 63.2 | 62.4 | 63.4 | 74.1 |
+| 1.26/0.15, 1.26/0.5 | 61.6 | 69.3 | 56.2 | 64.1 | 60.8 | 58.4 | 57.9 | 71.3 |
+
+The table gives predicted_sndr_db of `signoff sim signoff/th_sky130.toml held_error --schematic --corner C`, with `--at vdd=1.62` or `--at temp=-40` for the crossings, each finger in a copy of the project whose sizes differed only in the unit finger. On the extraction the 0.83 µm nmos finger lost more (59.4 dB on the sndr bench at ff and −40 °C, attempt 3 below).
+
+The input move is the hold-side gate's off current with mid at the rail the input went to, which lasts until the input-side gate is off and the shunt has taken mid back, on top of a floor of edge coupling. The floor (0.035 mV) is the figure of the hand-sized block's extraction at ss and sf, where the channel carries almost nothing, and the exposure (0.125 ns) makes attempt 2's 0.311 mV at fs. With these the relation gave 0.72 to 1.03 times the extracted figure of the hand-sized block at the five corners (tests/sizer.test, sizer.input_move_recorded_designs).
+
 What made the held error flat on SKY130 is kept as rules that the sizer writes into every sizes file. Each dummy device has its own inverter, fed from the hold-side gate net of its type, which is a property of the cells, and the two inverters that drive the hold-side gate are 0.5 µm long (driver_length). SG13G2 takes the same ratio of driver length to logic length (0.43 µm). The phase generator's other sizes are fixed per kit in the sizer's rules. The SG13G2 values are not yet simulated.
 
 The capacitor is a square plate whose side gives the specified capacitance at the typical corner from the kit's area and edge capacitance, rounded up to 0.1 µm. The capacitance at each corner follows from the capacitor corner of the limits file.
@@ -70,40 +92,53 @@ The capacitor is a square plate whose side gives the specified capacitance at th
 
 ### SKY130
 
-The sizer made three designs from sizing/th_sky130.tcl, each signed off on its layout with `signoff run`, `bin/junction_check` and the crossings of the block description. None met every row that the hand-sized block meets, so th_tswitch keeps its hand sizes (nmos 0.42/0.15 µm, pmos 0.84/0.5 µm) and the item is open in signoff/pending (maktee:sizer).
+`make size` writes nmos fingers of 0.42/0.3 µm and pmos fingers of 0.61/0.5 µm, and the block is built from them. The leakage ratio at sf binds (30.7 against 30 with the margin). The sizer tried 227 designs in 5.5 s. Its fourth design met every row of the sign-off, the junction check and the crossings, and the first three did not.
 
-| attempt | change | unit finger n, p (µm) | failed |
+| attempt | change | unit finger n, p (µm) | result |
 |---|---|---|---|
 | 1 | margin 0.25, no leakage_ratio relation | 0.42/0.3, 0.42/0.5 | leakage_ratio 15.7 at sf on the capacitance-only extraction (rc run: every row met, sndr 63.69 dB worst, 62.24 dB at ss and −40 °C) |
 | 2 | leakage_ratio relation added | 0.42/0.15, 0.83/0.35 | input_valid 0.311 mV at fs |
 | 3 | margin 0.5 | 0.83/0.15, 0.54/0.5 | sndr 59.96 dB at ff and 1.62 V, 59.37 dB at ff and −40 °C |
+| 4 | input_move relation, nmos at the minimum width | 0.42/0.3, 0.61/0.5 | every row met; sndr 64.77 dB worst at the corners, 64.06 dB at ss and −40 °C |
 
-Attempt 3 met every row of the junction check (leakage ratio 30.4 at sf). Its rc sign-off run is in build/sizer, not kept.
+The figures of attempt 4 are in the block description, from `signoff run` on the tree of commit 26d5ccd. The table below sets the sizer's worst predicted figure beside the extraction's worst at the same corner. The capacitance-only figures are from `bin/junction_check` on the same tree.
 
-The predicted figures are compared with the benches on the schematic netlist (`signoff sim signoff/th_sky130.toml track ron droop held_error leakage --schematic`) at one point each. tests/sizer.test repeats the first three rows on the block's own sizes.
+| figure | corner | predicted | rc extraction | capacitance-only |
+|---|---|---|---|---|
+| settle_ns | ss | 96.0 | 118.6 | |
+| sndr_db | ff | 69.17 | 65.90 | |
+| droop_mv | fs | 0.056 | 0.027 | 0.046 |
+| input_move_mv | fs | 0.073 | 0.053 | 0.053 |
+| leakage_ratio | sf | 30.7 | 60.9 | 23.9 |
 
-| figure | point | design | predicted | schematic | ratio |
+The sizer rated the leakage ratio 1.1 to 1.6 times above the capacitance-only extraction on the four designs (66.6 against 58.7 on the hand sizes, 21.0 against 15.7, 47.5 against 30.4 and 30.7 against 23.9), so the margin of 0.5 is what keeps the row met. The settling leaves out the phase delay and the wiring, and read 19 % below the extraction.
+
+The predicted figures are compared with the benches on the schematic netlist (`signoff sim signoff/th_sky130.toml track ron droop held_error leakage --schematic`) at one point each. tests/sizer.test repeats the settling, on-resistance, hold-node current and plain leakage on the block's own sizes, and the input move against the recorded extractions.
+
+| figure | point | design | predicted | bench | ratio |
 |---|---|---|---|---|---|
+| settle_ns | ss | attempt 4 | 96.0 | 100.1 | 1.04 |
 | settle_ns | ss | hand | 70.1 | 76.9 | 1.10 |
-| settle_ns | ss | attempt 3 | 103.8 | 108.2 | 1.04 |
-| ron_kohm | tt | hand | 4.10 | 4.09 | 1.00 |
-| hold-node current without junctions, pA | fs, 3VDD/4 | attempt 1 | −2.61 | −2.68 | 1.03 |
+| ron_kohm | tt | attempt 4 | 5.78 | 5.75 | 0.99 |
+| hold-node current without junctions, pA | fs, 3VDD/4 | attempt 4 | −3.86 | −3.46 | 0.90 |
 | held_error_bow_mv | ff | attempts 1, 2, 3 | 0.190, 0.171, 0.251 | 0.365, 0.321, 0.415 | 1.9, 1.9, 1.7 |
-| plain leakage, pA | tt | hand | 8650 | 8652 | 1.00 |
+| plain leakage, pA | tt | attempt 4 | 4811 | 4982 | 1.04 |
+| input_move_mv, extracted | fs | hand, attempt 2 | 0.089, 0.313 | 0.064, 0.311 | 0.72, 0.99 |
 
-The held-error relation is the weak part of the sizer. Its dummy residual was fitted on the hand-sized block and did not carry over to the other fingers, and on every attempt the relation over-rated the SNDR at ff, where the block's own SNDR is lowest. The bow comparison is kept in the tests as a listed miss. The schematic netlist carries no diffusion areas, so the hold-node current is compared without the junctions, which the sizer takes from its tables.
+The held-error relation is the weak part of the sizer. Its dummy residual was fitted on the hand-sized block and did not carry over to the other fingers, and on every design the relation over-rated the SNDR at ff, where the block's own SNDR is lowest (69.17 dB predicted against 65.90 dB on attempt 4). The bow comparison is kept in the tests as a listed miss. The schematic netlist carries no diffusion areas, so the hold-node current is compared without the junctions, which the sizer takes from its tables.
 
 ### SG13G2
 
-`make size KIT=sg13g2` stops without writing sizes. No size meets the droop, sndr and leakage_ratio limits together, although each is met alone. With the predicted droop within 0.8 mV, a scan of the table widths (0.15, 0.3, 0.5 and 1.0 µm) and lengths gave a leakage ratio of 5.2 at most against 25. Before the leakage_ratio relation was added, the sizer chose nmos fingers of 0.15/0.2 µm and pmos fingers of 0.15/0.13 µm, with a predicted worst sndr of 67.3 dB at ss and droop of 0.43 mV at ff.
+`make size KIT=sg13g2` stops without writing sizes, and the item is open in signoff/pending (maktee:sizer_sg13g2). No size meets the droop, sndr and leakage_ratio limits together, although each is met alone. With the nmos at its minimum width of 0.15 µm and the droop, input move and sndr limits met, a scan of every fifth width and every table length gave a leakage ratio of 5.2 at most (nmos 0.15/0.2 µm, pmos 0.15/0.13 µm, at ss) against 25. Before the leakage_ratio relation was added, the sizer chose nmos fingers of 0.15/0.2 µm and pmos fingers of 0.15/0.13 µm, with a predicted worst sndr of 67.3 dB at ss and droop of 0.43 mV at ff.
 
 ## Benchmark
 
-`make bench-sizer` times the sizer and then an ngspice search on the track bench of the schematic at the sizer's worst settling corner. With the sizer's lengths and n/p ratio held, the search bisects the nmos finger width for the narrowest one that settles within 1.2 times the sizer's prediction. One run on attempt 1's sizer gave 4.6 s for the sizer and 6.1 s for the search, a ratio of 1.34. The search needed one ngspice run, because the sizer's finger was the narrowest of the grid and settled in 144.2 ns against the target of 165.3 ns, so this ratio says little. With a fixed finger of nmos 0.84/0.15 µm and pmos 1.26/0.5 µm in place of the sizer's, the same search made 9 runs in 51 s and stopped at 0.82 µm.
+`make bench-sizer` times the sizer and then an ngspice search on the track bench of the schematic at the sizer's worst settling corner. With the sizer's lengths and n/p ratio held, the search bisects the nmos finger width for the narrowest one that settles within 1.2 times the sizer's prediction. One run on commit 26d5ccd gave 3.9 s for the sizer and 5.9 s for the search, a ratio of 1.51. The search needed one ngspice run, because the sizer's nmos finger is the narrowest of the grid and settled in 100.1 ns against the target of 115.2 ns, so this ratio says little. With a fixed finger of nmos 0.84/0.15 µm and pmos 1.26/0.5 µm in place of the sizer's, the same search made 9 runs in 51 s and stopped at 0.82 µm.
 
 ## Limitations
 
-- The held error's bow was 1.7 to 1.9 times the prediction on every sizer design (table above).
+- The held error's bow was 1.7 to 1.9 times the prediction on the first three sizer designs (table above), and the relation cannot rank the nmos width, which is therefore fixed.
+- The input move rests on two constants fitted to the SKY130 extractions, which SG13G2 takes unmeasured. The leakage ratio read 1.1 to 1.6 times above the capacitance-only extraction, and the margin covers it.
 - The tables hold lengths at three values per device, and the sizer does not interpolate between them.
 - The settling figure leaves out the phase generator's delay from the clock edge, which the track bench includes.
 - The gate current of the hold-side device is counted whole against out, although part of it flows to mid.

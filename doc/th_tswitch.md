@@ -16,17 +16,17 @@ The input must stay at the value to be held for 3 ns after clk falls (t_valid). 
 
 ## Devices
 
-Every switch device is built from one unit finger per type. The block keeps the hand sizes of sizing/hand_sky130.tcl, which the netlist writer and the layout script both read, because none of the sizer's three designs met every row yet (doc/sizer.md).
+Every switch device is built from one unit finger per type. The sizer chooses it from the SKY130 specification (sizing/th_sky130.tcl, `make size`), and the netlist writer and the layout script both read its sizes file (doc/sizer.md).
 
 | device | type | fingers per type | unit finger n / p (W/L, um) |
 |---|---|---|---|
-| input-side gate, in to mid | nfet_01v8_lvt, pfet_01v8_lvt | 4 | 0.42/0.15, 0.84/0.5 |
+| input-side gate, in to mid | nfet_01v8_lvt, pfet_01v8_lvt | 4 | 0.42/0.3, 0.61/0.5 |
 | hold-side gate, mid to out | same | 4 | same |
 | shunt, mid to agnd | same | 1 | same |
 | dummy, source and drain on out | same | 2 | same |
 | hold capacitor | cap_mim_m3_1 | 22.2 x 22.2 um | |
 
-The pmos unit finger is 0.5 um long, not the 0.35 um minimum. A sizer design with 0.83/0.35 um pmos fingers met the droop row at fs but moved the held value by 0.311 mV when the input moved to a rail 3 ns after clk fell, over the input_valid row.
+Until the sizer's fourth design, the block was built from hand sizes (nmos 0.42/0.15 um, pmos 0.84/0.5 um). The SNDR section and the figures of the port description above refer to that block. The pmos unit finger is 0.5 um long, not the 0.35 um minimum. A sizer design with 0.83/0.35 um pmos fingers met the droop row at fs but moved the held value by 0.311 mV when the input moved to a rail 3 ns after clk fell, over the input_valid row.
 
 ## Phase generator
 
@@ -74,46 +74,46 @@ Every simulation runs with gmin of 1e-15 S and reltol of 1e-5, set in the sign-o
 
 ## Results
 
-The figures below come from `signoff run signoff/th_sky130.toml` at commit b63ca21 on an eight-core machine, on the layout extracted by Magic with wiring resistance and capacitance (parasitics = "rc"), at 85 C and the corners of the specification. Each is the worst of its bench at that corner. `bash .ci/run` on a clean clone of commit 8954840, pinned to two cores with an empty HOME, gave the same row figures to the printed digits and took 20 minutes in all, of which the spec check took 815 s and the faults 258 s.
+The figures below come from `signoff run signoff/th_sky130.toml` on an eight-core machine, on the tree of commit 26d5ccd, which builds the block from the sizer's sizes. They are read on the layout extracted by Magic with wiring resistance and capacitance (parasitics = "rc"), at 85 C and the corners of the specification. Each is the worst of its bench at that corner.
 
 | row | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| tracking and settling_target, settle_ns | at most 1000 ns (tracking) and 115 ns (settling_target) | 57.1 | 92.0 | 37.8 | 77.7 | 64.3 |
-| droop, droop_mv | at most 1 mV | 0.0053 | 0.0040 | 0.0011 | 0.0045 | 0.044 |
-| input_valid, input_move_mv | at most 0.25 mV | 0.039 | 0.031 | 0.050 | 0.035 | 0.064 |
-| nonoverlap, nonoverlap_ns | at least 1 ns | 5.69 | 8.88 | 4.03 | 8.07 | 6.84 |
-| leakage_ratio, ratio | at least 20 | 6451 | 550 | 54300 | 146 | 128963 |
-| leakage_floor, floor_margin | at least 10 | 7764 | 27180 | 13599 | 18120 | 18120 |
-| equal_conductance, ratio | 0.9 to 1.1 | 1.0011 | 1.0015 | 1.0011 | 1.0011 | 1.0010 |
-| stack_conductance, stack_ratio | 0.99 to 1.01 | 1.0000 | 1.0000 | 0.9999 | 1.0000 | 1.0000 |
-| sndr, sndr_db | at least 60 dB | 67.10 | 70.04 | 62.64 | 68.66 | 64.43 |
-| held_error_bow_mv (printed) | | 0.308 | 0.186 | 0.460 | 0.175 | 0.343 |
-| predicted_sndr_db (printed) | | 68.16 | 72.24 | 63.18 | 69.60 | 65.45 |
-| pedestal_mv (printed) | | -3.10 | -2.68 | -3.67 | -3.09 | -2.63 |
-| hold_delay_ns (printed) | | 2.54 | 3.61 | 1.92 | 3.22 | 3.08 |
+| tracking and settling_target, settle_ns | at most 1000 ns (tracking) and 148 ns (settling_target) | 73.2 | 118.6 | 48.8 | 102.2 | 80.1 |
+| droop, droop_mv | at most 1 mV | 0.0048 | 0.0046 | 0.0015 | 0.0050 | 0.027 |
+| input_valid, input_move_mv | at most 0.25 mV | 0.038 | 0.031 | 0.050 | 0.034 | 0.053 |
+| nonoverlap, nonoverlap_ns | at least 1 ns | 5.69 | 8.88 | 4.03 | 8.07 | 6.83 |
+| leakage_ratio, ratio | at least 20 | 3529 | 239 | 36706 | 60.9 | 90054 |
+| leakage_floor, floor_margin | at least 10 | 19068 | 19063 | 11444 | 19065 | 28600 |
+| equal_conductance, ratio | 0.9 to 1.1 | 1.0006 | 1.0009 | 1.0006 | 1.0006 | 1.0009 |
+| stack_conductance, stack_ratio | 0.99 to 1.01 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 |
+| sndr, sndr_db | at least 60 dB | 67.72 | 68.98 | 65.90 | 70.94 | 64.77 |
+| held_error_bow_mv (printed) | | 0.248 | 0.169 | 0.322 | 0.121 | 0.311 |
+| predicted_sndr_db (printed) | | 68.81 | 70.75 | 66.73 | 73.04 | 65.63 |
+| pedestal_mv (printed) | | -3.35 | -2.88 | -3.97 | -3.29 | -2.86 |
+| hold_delay_ns (printed) | | 2.55 | 3.62 | 1.93 | 3.22 | 3.08 |
 
-Under mismatch at tt (sndr_mismatch, at least 60 dB) the eight seeds read 66.96, 64.97, 67.91, 66.02, 67.10, 68.92, 66.84 and 66.61 dB. The sndr runs take about 60 s each with the KLU solver, so the thirteen of them cost about 13 minutes of one core.
+Under mismatch at tt (sndr_mismatch, at least 60 dB) the eight seeds read 67.77, 67.59, 68.49, 67.36, 69.66, 68.11, 67.74 and 67.49 dB. The sndr runs take about 60 s each with the KLU solver, so the thirteen of them cost about 13 minutes of one core.
 
-The settling_target limit is 1.25 times the worst settling above (92.0 ns at ss). With the hold-side gate at half width (the half_series_width fault) the block settled in 128.7 ns at ss, 108.4 at sf, 89.1 at fs, 79.6 at tt and 52.3 at ff in the same run, so it fails settling_target at ss while the tracking row's 1000 ns cannot catch that fault. The shunt_on_sample_clock fault drooped 33.5 mV at tt, 1.63 at ss, 358 at ff, 0.63 at sf and 834 at fs.
+The settling_target limit is 1.25 times the worst settling above (118.6 ns at ss). With the hold-side gate at half width (the half_series_width fault) the block settled in 168.7 ns at ss, 145.1 at sf, 112.8 at fs, 103.7 at tt and 68.7 at ff in the same run, so it fails settling_target at ss while the tracking row's 1000 ns cannot catch that fault. The shunt_on_sample_clock fault drooped 16.9 mV at tt, 0.83 at ss, 243 at ff, 0.29 at sf and 617 at fs.
 
 The hold delay is read at the 10 % and 90 % thresholds of the phases bench, so it counts the whole edge of the slower hold-side drivers and lies above the 3 ns valid time at ss and sf. The hold-side gate stops conducting earlier in the edge, where its gate passes the held level by a threshold, and the input_valid row, which moves the input to a rail exactly 3 ns after clk falls, holds at every corner with the figures above.
 
-Magic's resistance extraction gives the junction area that ext2spice merges onto one device of a net as zero, so the hold node's junction leakage reads 1.34 pA after "rc" where the capacitance-only extraction gives 3.31 pA at every corner. bin/junction_check (`make junction-check`, run by CI) therefore runs the droop and leakage benches again on the capacitance-only extraction. That run read droop_mv 0.062 at fs, input_move_mv 0.063 at fs and a leakage ratio of 58.7 at sf, and every row held. The item stays open in signoff/pending with this reason.
+Magic's resistance extraction gives the junction area that ext2spice merges onto one device of a net as zero, so the hold node's junction leakage reads 1.41 pA after "rc" where the capacitance-only extraction gives 3.56 pA at every corner. bin/junction_check (`make junction-check`, run by CI) therefore runs the droop and leakage benches again on the capacitance-only extraction. Its run on the same tree read droop_mv 0.046 at fs, input_move_mv 0.053 at fs and a leakage ratio of 23.9 at sf, and every row held. The leakage ratio at sf is the row with the least margin (19 %). The item stays open in signoff/pending with this reason.
 
-The kT/C noise of the 1 pF hold capacitor is not in a transient run. At 85 C it is 70.3 uV rms, which alone allows 73.1 dB for the sndr row's sine at 1.8 V and 72.2 dB at 1.62 V. Added to the worst transient figure (62.64 dB at ff, where the low capacitor corner gives 0.88 pF and 75 uV rms against 73.4 dB) it gives about 62.3 dB.
+The kT/C noise of the 1 pF hold capacitor is not in a transient run. At 85 C it is 70.3 uV rms, which alone allows 73.1 dB for the sndr row's sine at 1.8 V and 72.2 dB at 1.62 V. Added to the worst transient figure (64.77 dB at fs, 1.62 V and the typical capacitor) it gives about 64.1 dB.
 
 The comparison figures come from the same run.
 
 | figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| tswitch_pa | 1.34 | 1.34 | 1.34 | 1.34 | 1.34 |
-| plain_pa | 8650 | 737 | 72873 | 195 | 172959 |
-| stack_pa | 4314 | 370 | 38561 | 114 | 109614 |
-| droop_mv of th_tswitch | 0.0053 | 0.0040 | 0.0011 | 0.0045 | 0.044 |
-| plain_droop_mv | 104 | 8.09 | 792 | 2.41 | 1177 |
-| stack_droop_mv | 38.3 | 2.02 | 418 | 0.58 | 973 |
-| plain_kohm | 4.25 | 13.55 | 2.27 | 4.61 | 10.24 |
-| tswitch_kohm | 4.25 | 13.57 | 2.27 | 4.61 | 10.25 |
+| tswitch_pa | 1.41 | 1.41 | 1.41 | 1.41 | 1.41 |
+| plain_pa | 4981 | 337 | 51820 | 85.9 | 127084 |
+| stack_pa | 2377 | 163 | 25938 | 49.1 | 77806 |
+| droop_mv of th_tswitch | 0.0048 | 0.0046 | 0.0015 | 0.0050 | 0.027 |
+| plain_droop_mv | 61.8 | 3.79 | 607 | 1.09 | 1016 |
+| stack_droop_mv | 19.0 | 0.73 | 283 | 0.27 | 723 |
+| plain_kohm | 5.93 | 12.46 | 3.65 | 7.36 | 9.41 |
+| tswitch_kohm | 5.93 | 12.47 | 3.65 | 7.37 | 9.41 |
 
 The T-switch's current is the reverse current of the drain junctions on out, which the models set by process-independent parameters, so it is the same at every corner at 85 C. The plain gate leaks most with the input at a rail, where its low-threshold pmos sees no gate-source voltage. The droop of th_plain and th_stack is far past the linear range at ff and fs, where the held value runs towards the rail within the hold time.
 
@@ -160,14 +160,16 @@ The predicted SNDR is the held error at the nine still levels, read between them
 
 ## Crossings
 
-The track, droop, phases, sndr and held_error benches were run once on the rc extraction of commit b63ca21 at the crossings that the operating range allows, with `signoff sim signoff/th_sky130.toml BENCH --corner C --at temp=-40` (or `--at vdd=1.62`), and with a copy of the configuration whose corners set the capacitor and resistor corner against the transistor corner. Every row held, so no row was added.
+The track, droop, phases, sndr and held_error benches were run once on the rc extraction of the sizer's sizes at the crossings that the operating range allows, with `signoff sim signoff/th_sky130.toml BENCH --corner C --at temp=-40` (or `--at vdd=1.62`), and with a copy of the configuration whose corners set the capacitor and resistor corner against the transistor corner. They ran in a copy of the project at commit 71d7068 with the same unit finger as commit 26d5ccd, whose cells, benches and sizes are the same. Every row held, so no row was added. The ss crossing at -40 C settled in 120.3 ns, above the 118.6 ns of the ss corner, but settling_target is judged at the corners only and would hold there too.
 
 | crossing | settle_ns | droop_mv | input_move_mv | nonoverlap_ns | hold_delay_ns | sndr_db |
 |---|---|---|---|---|---|---|
-| ss, 1.62 V, -40 C | 89.7 | 0.0005 | 0.031 | 8.42 | 3.57 | 62.72 |
-| ff, 1.62 V, 85 C | 53.8 | 0.010 | 0.043 | 6.31 | 2.70 | 63.90 |
-| ff, 1.98 V, -40 C | 31.4 | 0.0004 | 0.047 | 3.37 | 1.66 | 64.16 |
-| ss with low capacitor and resistor corner | 76.4 | 0.0051 | 0.039 | 8.88 | 3.61 | 69.04 |
-| ff with high capacitor and resistor corner | 45.5 | 0.0010 | 0.040 | 4.03 | 1.92 | 65.34 |
+| ss, 1.62 V, -40 C | 120.3 | 0.0006 | 0.031 | 8.41 | 3.56 | 64.06 |
+| ff, 1.62 V, 85 C | 67.7 | 0.0068 | 0.043 | 6.30 | 2.71 | 66.00 |
+| ff, 1.98 V, -40 C | 41.5 | 0.0006 | 0.047 | 3.37 | 1.66 | 67.48 |
+| ss with low capacitor and resistor corner | 97.6 | 0.0060 | 0.038 | 8.88 | 3.62 | 67.83 |
+| ff with high capacitor and resistor corner | 59.4 | 0.0008 | 0.040 | 4.03 | 1.93 | 67.26 |
 
-The held_error bench reads nine levels. Its deck was also run once with 33 levels from VDD/4 to 3VDD/4 (steps of VDD/64) on the same extraction at the five corners. The curve was smooth between the nine levels, and its bow read 0.297, 0.187, 0.488, 0.214 and 0.366 mV at tt, ss, ff, sf and fs against 0.308, 0.186, 0.460, 0.175 and 0.343 mV from nine levels. The SNDR predicted from 33 levels was 67.4, 71.4, 62.6, 69.2 and 65.0 dB, so the nine-level figure reads 0.4 to 0.8 dB high.
+The hand-sized block read 62.72, 63.90 and 64.16 dB at the first three crossings on the same benches (commit b63ca21).
+
+The held_error bench reads nine levels. Its deck was also run once with 33 levels from VDD/4 to 3VDD/4 (steps of VDD/64) on the rc extraction of the sizer's sizes at the five corners, in a copy of the project at commit 26d5ccd whose deck and post script differed only in the level count. The curve was smooth between the nine levels, and its bow read 0.240, 0.185, 0.357, 0.144 and 0.305 mV at tt, ss, ff, sf and fs against 0.248, 0.169, 0.322, 0.121 and 0.311 mV from nine levels. The SNDR predicted from 33 levels was 68.2, 70.2, 66.1, 72.2 and 65.3 dB, so the nine-level figure reads 0.4 to 0.8 dB high. The same sweep on the hand-sized block (commit b63ca21) gave the same spread.
