@@ -1,7 +1,9 @@
 KIT ?= sky130
 CELLS = th_tswitch th_plain th_stack
 BUILD = build/$(KIT)
-MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGICRC_sky130 = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGICRC_sg13g2 = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGICRC = $(MAGICRC_$(KIT))
 
 .PHONY: all size netlist layout signoff junction-check test char bench-sizer clean
 .DELETE_ON_ERROR:

@@ -1,5 +1,4 @@
 track-and-hold droop with the input moved to a rail in hold
-.param valid=3n
 vdd vdd 0 {vdd}
 vss vss 0 0
 vagnd agnd 0 {vdd/2}

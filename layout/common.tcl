@@ -693,7 +693,8 @@ proc layout::plan_capacitor {} {
         lassign [list [expr {-$px2}] [expr {-$px1}] [expr {-$dx2}] [expr {-$dx1}] \
             [expr {-$cx2}] [expr {-$cx1}]] px1 px2 dx1 dx2 cx1 cx2
     }
-    set via_offset [expr {($dx1 - $px1) - [kit::rule plate_via_space] - [kit::rule plate_via_pad] / 2 - 300}]
+    set via_offset [expr {($dx1 - $px1) - [kit::rule plate_via_space] - [kit::rule plate_via_pad] / 2 \
+        - [kit::rule plate_via_margin]}]
     if {$via_offset < [kit::rule plate_via_pad] / 2} {
         error "the capacitor's bottom plate leaves no room for a via beside the dielectric"
     }
@@ -703,7 +704,8 @@ proc layout::plan_capacitor {} {
         set rows_right [expr {max($rows_right, [dict get $slice width])}]
     }
     set out_x [grid [expr {max($rows_right + [kit::rule track_pitch], \
-        $x + $dx2 + [kit::rule plate_space] + [kit::rule stack_side] / 2 + 50)}]]
+        $x + $dx2 + [kit::rule plate_space] + [kit::rule stack_side] / 2 \
+        + [kit::rule stack_margin])}]]
     dict set floor rows_right $rows_right
     dict set floor out_x $out_x
     dict set floor cap_x $x
@@ -906,7 +908,7 @@ proc layout::draw_rails {ys} {
             remember spine_points $net $y
         }
         if {![dict exists $floor spots $net]} {
-            dict set floor spots $net [list m1 [expr {[dict get $floor left] + 400}] $y]
+            dict set floor spots $net [list m1 [expr {[dict get $floor left] + [kit::rule rail_label_inset]}] $y]
         }
     }
 }
@@ -934,12 +936,12 @@ proc layout::draw_capacitor {bottom_edge top_edge} {
     # bottom plate down its spine column, clear of the dielectric
     set x [dict get $floor spine_x [dict get $floor cap_bottom]]
     set ys [lsort -integer [dict get $floor spine_points [dict get $floor cap_bottom]]]
-    set low [expr {max([lindex $ys 0], $cap_y + $py1 + 600)}]
-    set high [expr {min([lindex $ys end], $cap_y + $py2 - 600)}]
+    set low [expr {max([lindex $ys 0], $cap_y + $py1 + [kit::rule plate_via_inset])}]
+    set high [expr {min([lindex $ys end], $cap_y + $py2 - [kit::rule plate_via_inset])}]
     if {$low > $high} {
         error "the bottom plate's spine column lies outside the plate"
     }
-    for {set y $low} {$y <= $high} {incr y 2000} {
+    for {set y $low} {$y <= $high} {incr y [kit::rule plate_via_pitch]} {
         kit::plate_via $x $y
     }
 
@@ -951,12 +953,12 @@ proc layout::draw_capacitor {bottom_edge top_edge} {
     set out_y [dict get $floor out_y]
     kit::plate_stack $out_x $out_y
     set strap [expr {[kit::rule strap_width] / 2}]
-    set low [expr {$cap_y + $cy1 + $strap + 500}]
-    set high [expr {$cap_y + $cy2 - $strap - 500}]
+    set low [expr {$cap_y + $cy1 + $strap + [kit::rule strap_inset]}]
+    set high [expr {$cap_y + $cy2 - $strap - [kit::rule strap_inset]}]
     set strap_y [expr {min(max($out_y, $low), $high)}]
     draw_global plate_top [expr {$out_x - $strap}] [expr {min($out_y, $strap_y) - $strap}] \
         [expr {$out_x + $strap}] [expr {max($out_y, $strap_y) + $strap}]
-    draw_global plate_top [expr {$cap_x + $cx2 - 1000}] [expr {$strap_y - $strap}] \
+    draw_global plate_top [expr {$cap_x + $cx2 - [kit::rule strap_overlap]}] [expr {$strap_y - $strap}] \
         [expr {$out_x + $strap}] [expr {$strap_y + $strap}]
 }
 

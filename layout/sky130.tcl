@@ -17,11 +17,12 @@ namespace eval kit {
         via1 260 via1_extra 30
         via2 280 via2_extra 45 via2_m3 25 via3 320
         plate_via_pad 370 plate_via_space 100 plate_space 1340
-        stack_side 600 strap_width 800
+        plate_via_margin 300 plate_via_inset 600 plate_via_pitch 2000
+        stack_side 600 stack_margin 50 strap_width 800 strap_inset 500 strap_overlap 1000
         tap_height 410 tap_contact 170 tap_contact_end 120 li_end 80 rail_height 480
         tap_to_diff 300 tap_reach 200 well_enclosure 180
         column_space 400 track_pitch 460 pad_space 140 diff_space 280
-        pad 500 pad_clearance 1000
+        pad 500 pad_clearance 1000 rail_label_inset 400
     }
 
     variable enclosure {diff 60 strip_x 30 strip_y 60}

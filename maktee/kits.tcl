@@ -20,6 +20,10 @@ namespace eval maktee::kits {
         }
     }
 
+    # suffix of a width or length in a netlist: the SKY130 models are scaled to um,
+    # the SG13G2 models take metres
+    variable units {sky130 {} sg13g2 u}
+
     # MIM capacitance per um2 and per um of edge at each capacitor corner, in F, from
     # the kits' model files (sky130 r+c corner files, sg13g2 cornerCAP.lib and the
     # cmim_core model)
@@ -58,4 +62,10 @@ proc maktee::kits::capacitor {kit corner} {
             (known: [join [dict keys [dict get $capacitors $kit]] {, }])"
     }
     return [dict get $capacitors $kit $corner]
+}
+
+proc maktee::kits::unit {kit} {
+    variable units
+    devices $kit
+    return [dict get $units $kit]
 }

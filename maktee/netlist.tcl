@@ -64,6 +64,12 @@ proc maktee::netlist::write {template_paths sizes output_path} {
     if {[file isdirectory $output_path]} {
         error "output $output_path is a folder"
     }
+    set unit [maktee::kits::unit [dict get $sizes kit]]
+    foreach key [dict keys $maktee::sizes::dimensions] {
+        if {[dict exists $sizes $key]} {
+            dict append sizes $key $unit
+        }
+    }
     set parts {}
     foreach path $template_paths {
         if {![file exists $path]} {

@@ -51,3 +51,43 @@ case layout.garbled_sizes_path_fails {
         error "$gds was written"
     }
 }
+
+# netlist reader and flattening, which are plain Tcl and load without Magic
+set layout_procs [interp create]
+foreach part {common sky130} {
+    $layout_procs eval [list source [file join $root layout $part.tcl]]
+}
+
+proc layout_call {args} {
+    return [$::layout_procs eval $args]
+}
+
+proc layout_case {name} {
+    return [file join $::root tests cases $name.spice]
+}
+
+case layout.flatten_nested {
+    set circuits [layout_call layout::read_netlist [layout_case layout_nested]]
+    check_equal "pair ports" [dict get $circuits layout_pair ports] {in out clk clk_bar vdd vss}
+    set devices [layout_call layout::flatten $circuits layout_nested]
+    check_equal "device count" [llength $devices] 7
+    check_equal "names" [lmap device $devices {dict get $device name}] [list \
+        xpair/xfirst/xn xpair/xfirst/xp xpair/xfirst/xp \
+        xpair/xsecond/xn xpair/xsecond/xp xpair/xsecond/xp xhold]
+    set nets [lmap device [lrange $devices 0 end-1] {
+        lmap terminal {drain gate source body} {dict get $device $terminal}
+    }]
+    check_equal "transistor nets" $nets [list \
+        {in clk xpair/mid vss} {in clk_bar xpair/mid vdd} {in clk_bar xpair/mid vdd} \
+        {xpair/mid clk out vss} {xpair/mid clk_bar out vdd} {xpair/mid clk_bar out vdd}]
+    set pmos [lindex $devices 1]
+    check_equal "pmos" [lmap key {kind group w l} {dict get $pmos $key}] {pmos xpair/xfirst 1.000 0.150}
+    set hold [lindex $devices end]
+    check_equal "capacitor" [lmap key {kind top bottom w} {dict get $hold $key}] {capacitor out vss 10.000}
+}
+
+case layout.flatten_refuses_bad_lines {
+    set circuits [layout_call layout::read_netlist [layout_case layout_garbled]]
+    check_error {layout_call layout::flatten $circuits layout_missing} "*no layout for model layout_gone"
+    check_error {layout_call layout::flatten $circuits layout_garbled} {*"0,42"*}
+}

@@ -352,3 +352,25 @@ case netlist.gate_check_refuses_garbled {
     check_error [list gate_problems $output th_plain $sizes] "*has no subcircuit th_phases"
     check_error [list gate_problems $output th_tswitch $sizes] "*has no subcircuit th_tswitch"
 }
+
+# the SG13G2 models take metres, so every width and length carries its suffix there
+case netlist.kit_units {
+    set folder [test_folder]
+    foreach {kit sizes_path suffix} [list \
+        sky130 $::hand_path "" \
+        sg13g2 [file join $::root sizing hand_sg13g2.tcl] u] {
+        set sizes [maktee::sizes::read $sizes_path]
+        set output [file join $folder $kit th_tswitch.spice]
+        maktee::netlist::write [list [file join $::root cells th_tswitch.spice] [phases_template]] $sizes $output
+        set text [read_text $output]
+        set found [regexp -all -inline {\m[wl]=\S+} $text]
+        check_above "$kit dimensions" [llength $found] 40
+        foreach pair $found {
+            if {![regexp "^\[wl\]=\[0-9.\]+$suffix\$" $pair]} {
+                error "$kit: '$pair' does not end in '$suffix'"
+            }
+        }
+        check_equal "$kit first switch width" [lindex [regexp -inline {xinput_side_n1 \S+ \S+ \S+ \S+ \S+ (w=\S+)} $text] 1] \
+            "w=[dict get $sizes switch_n_width]$suffix"
+    }
+}

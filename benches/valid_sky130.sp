@@ -1,0 +1,3 @@
+* time after clk falls from which the input may move (t_valid), about twice the
+* hold-side gate's turn-off after extraction at ss
+.param valid=3n

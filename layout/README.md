@@ -9,6 +9,8 @@ Every block (th_tswitch, th_plain, th_stack) is drawn by Magic from its built ne
 | NETLIST | build/KIT/spice/CELL.spice |
 | GDS | build/KIT/gds/CELL.gds, the only file written |
 
+Magic reads the rc file of the PDK that KIT names, set in the Makefile as MAGICRC_sky130 (sky130A.magicrc) or MAGICRC_sg13g2 (ihp-sg13g2.magicrc).
+
 `make layout BUILD=FOLDER` puts the sizes, netlists and GDS under FOLDER in place of build/KIT. Each block prints a line with its width and height, the number of slices and the number of spine nets. The size is Magic's bounding box of the finished cell, so the device cells and the pad of an unused port are included.
 
 ## Floorplan
