@@ -39,7 +39,7 @@ signoff: netlist layout
 
 # leakage and droop rows again on the capacitance-only extraction
 junction-check: netlist layout
-	tclsh bin/junction_check
+	tclsh bin/junction_check th_$(KIT)
 
 test:
 	tclsh tests/run.tcl

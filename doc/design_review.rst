@@ -21,12 +21,12 @@ Each finding of the design review of the track-and-hold plan, and each case of t
      - The switch that meets the sndr row settles far inside 1000 ns, so halving a series gate does not fail the tracking row.
      - high
      - A project row, settling_target, on track.settle_ns at 1.25 times the worst extracted settling. The half_series_width fault must fail it. The second entry, half_series_width_tracking, names the tracking row and is listed in signoff/pending because tracking cannot catch it.
-     - signoff faults check in CI, entries half_series_width and half_series_width_tracking.
+     - signoff faults check in CI on both kits, entries half_series_width and half_series_width_tracking (settling_target 148 ns on SKY130 and 170 ns on SG13G2).
    * - 3
      - A failed crossing would add a whole cold corner, whose leakage ratio can never close.
      - high
      - Only the failed figure is kept as a row with its own temperature and supply, or listed as pending.
-     - Partly. The track, droop, phases, sndr and held_error benches ran once at the crossings (block description, section Crossings). The crossing study with the leakage benches and its write-up is open (maktee:crossing_study in signoff/pending).
+     - Partly. The track, droop, phases, sndr and held_error benches ran once at the crossings on both kits (the block descriptions, sections Crossings). On SG13G2 the slow and cold crossing missed the sndr row (42.63 dB), so that figure alone is the project row sndr_cold of signoff/th_sg13g2.toml at ss and -40 C, run by CI and open in signoff/pending with its reason. The crossing study with the leakage benches and its write-up is open (maktee:crossing_study in signoff/pending).
    * - 4
      - Settling predicted from the small-signal resistance overstates the transient by about 1.5 times.
      - medium
@@ -36,7 +36,7 @@ Each finding of the design review of the track-and-hold plan, and each case of t
      - The droop budget is 89 pA at the ff corner with the low capacitor corner, not 100 pA, and SG13G2 gate current is not counted.
      - medium
      - The droop row is read at every corner of the limits file, among them ff with the low capacitor corner (0.88 pF). The SG13G2 part waits for that block.
-     - signoff spec check, droop row at ff. The gate_current table of SG13G2 (tests/char.test checks it against the droop of 1 pF with the gate high and low) gives 0.24 pA at tt and 1.6 pA at ff into the gate of one 0.15/0.13 um sg13_lv_nmos at VDD with source and drain at VDD/4 (85 C), the dummy's bias in hold, and 0.52 pA and 2.4 pA out of one sg13_lv_pmos gate at 0 with source and drain at 3VDD/4. The SG13G2 block is open (th_sg13g2 in signoff/pending).
+     - signoff spec check, droop row at ff on both kits. On SG13G2 the extracted block drooped 0.372 mV at ff with the bcs capacitor (about 34 pA out of the hold node, against a budget of about 91 pA), 0.428 mV predicted by the sizer from the gate_current and hold_current tables (th_tswitch on SG13G2, section Droop and gate current). The gate_current table of SG13G2 (tests/char.test checks it against the droop of 1 pF with the gate high and low) gives 0.24 pA at tt and 1.6 pA at ff into the gate of one 0.15/0.13 um sg13_lv_nmos at VDD with source and drain at VDD/4 (85 C), the dummy's bias in hold, and 0.52 pA and 2.4 pA out of one sg13_lv_pmos gate at 0 with source and drain at 3VDD/4.
    * - 6.1
      - The input may move at the clk edge, before the hold-side gate is off, and the droop row reads only from 0.1 us on.
      - medium

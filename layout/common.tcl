@@ -1,6 +1,26 @@
 namespace eval layout {
     variable transform {0 0 0}
     variable floor {}
+    variable capacitors {}
+}
+
+# the kit file sets the layers and rules of namespace kit
+namespace eval kit {}
+
+proc kit::layer {role} {
+    variable layers
+    return [dict get $layers $role]
+}
+
+proc kit::rule {name} {
+    variable rules
+    return [dict get $rules $name]
+}
+
+proc kit::start {} {
+    drc off
+    snap internal
+    units microns
 }
 
 # netlist
@@ -201,6 +221,50 @@ proc layout::place {cell x y} {
     set orientation [expr {$flipped ? "v" : "0"}]
     set global_y [expr {$flipped ? $base + $height - $y : $base + $y}]
     getcell $cell $orientation child 0 0 parent [um $x] [um $global_y]
+}
+
+# generated cells
+
+# the generators assume internal units, and the rest of the build works in microns.
+proc layout::generate {library device args} {
+    units internal
+    set name [magic::gencell_makecell ${library}::$device {*}$args]
+    units microns
+    return $name
+}
+
+# a generated MIM capacitor with its bottom plate, dielectric and top contact boxes
+proc layout::capacitor {library model w l plate args} {
+    variable capacitors
+    set key [list $library $model $w $l $plate {*}$args]
+    if {[dict exists $capacitors $key]} {
+        return [dict get $capacitors $key]
+    }
+    set name [generate $library $model w $w l $l {*}$args]
+    set geometry [dict create cell $name \
+        plate [selected_box $name $plate -100 -100 100 100] \
+        dielectric [selected_box $name mimcap -100 -100 100 100] \
+        contact [selected_box $name mimcapcontact -100 -100 100 100]]
+    dict set capacitors $key $geometry
+    return $geometry
+}
+
+proc layout::selected_box {cell layers x1 y1 x2 y2} {
+    load $cell
+    select clear
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    select area $layers
+    set found [select bbox]
+    select clear
+    set result {}
+    foreach value $found {
+        lappend result [expr {round($value * 1000.0)}]
+    }
+    lassign $result a b c d
+    if {$c - $a <= 5 && $d - $b <= 5} {
+        return {}
+    }
+    return $result
 }
 
 # placement

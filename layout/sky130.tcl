@@ -29,16 +29,6 @@ namespace eval kit {
     variable cells {}
 }
 
-proc kit::layer {role} {
-    variable layers
-    return [dict get $layers $role]
-}
-
-proc kit::rule {name} {
-    variable rules
-    return [dict get $rules $name]
-}
-
 proc kit::classify {model} {
     switch -glob -- [string tolower $model] {
         sky130_fd_pr__nfet_* { return nmos }
@@ -46,32 +36,6 @@ proc kit::classify {model} {
         sky130_fd_pr__cap_mim_m3_* { return capacitor }
     }
     return ""
-}
-
-# the generators assume internal units, and the rest of the build works in microns.
-proc kit::generate {device args} {
-    units internal
-    set name [magic::gencell_makecell sky130::$device {*}$args]
-    units microns
-    return $name
-}
-
-proc kit::selected_box {cell layers x1 y1 x2 y2} {
-    load $cell
-    select clear
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    select area $layers
-    set found [select bbox]
-    select clear
-    set result {}
-    foreach value $found {
-        lappend result [expr {round($value * 1000.0)}]
-    }
-    lassign $result a b c d
-    if {$c - $a <= 5 && $d - $b <= 5} {
-        return {}
-    }
-    return $result
 }
 
 # a transistor with its gate contact on one side only ("top" or "bottom"),
@@ -84,18 +48,18 @@ proc kit::transistor {model w l side} {
         return [dict get $cells $key]
     }
     set top [expr {$side eq "top"}]
-    set name [generate $model w $w l $l nf 1 m 1 guard 0 topc $top botc [expr {!$top}]]
+    set name [layout::generate sky130 $model w $w l $l nf 1 m 1 guard 0 topc $top botc [expr {!$top}]]
 
-    set all [selected_box $name * -100 -100 100 100]
-    set gate [selected_box $name polycont -100 -100 100 100]
+    set all [layout::selected_box $name * -100 -100 100 100]
+    set gate [layout::selected_box $name polycont -100 -100 100 100]
     if {$gate eq ""} {
         error "the generator drew no gate contact for $model w=$w l=$l"
     }
     set gate_x [expr {([lindex $gate 0] + [lindex $gate 2]) / 2}]
     set contact [expr {[classify $model] eq "nmos" ? "ndiffc" : "pdiffc"}]
     set split [expr {$gate_x / 1000.0}]
-    set left [selected_box $name $contact -100 -100 $split 100]
-    set right [selected_box $name $contact $split -100 100 100]
+    set left [layout::selected_box $name $contact -100 -100 $split 100]
+    set right [layout::selected_box $name $contact $split -100 100 100]
     if {$left eq "" || $right eq ""} {
         error "the generator drew no diffusion contacts for $model w=$w l=$l"
     }
@@ -120,18 +84,7 @@ proc kit::transistor {model w l side} {
 }
 
 proc kit::capacitor {model w l} {
-    variable cells
-    set key [list $model $w $l]
-    if {[dict exists $cells $key]} {
-        return [dict get $cells $key]
-    }
-    set name [generate $model w $w l $l nx 1 ny 1]
-    set geometry [dict create cell $name \
-        plate [selected_box $name metal3 -100 -100 100 100] \
-        dielectric [selected_box $name mimcap -100 -100 100 100] \
-        contact [selected_box $name mimcapcontact -100 -100 100 100]]
-    dict set cells $key $geometry
-    return $geometry
+    return [layout::capacitor sky130 $model $w $l metal3 nx 1 ny 1]
 }
 
 # bottom plate from metal2
@@ -147,10 +100,4 @@ proc kit::plate_stack {x y} {
     plate_via $x $y
     layout::centred m3 $x $y [rule stack_side] [rule stack_side]
     layout::centred via3 $x $y [rule via3] [rule via3]
-}
-
-proc kit::start {} {
-    drc off
-    snap internal
-    units microns
 }

@@ -1,7 +1,8 @@
 namespace eval maktee::config {}
 
 # the part of TOML that the sign-off and limits files use: one-line keys with a
-# string, decimal number, boolean or one-line array, [tables] and [[arrays of tables]]
+# string, decimal number, boolean, one-line array or one-line inline table of those,
+# [tables] and [[arrays of tables]]
 proc maktee::config::read {path} {
     return [lindex [parse $path] 0]
 }
@@ -127,7 +128,26 @@ proc maktee::config::value {text where} {
         }
         return $items
     }
-    error "$where: '$text' is neither a string, a decimal number, a boolean nor an array"
+    if {[regexp {^\{(.*)\}$} $text -> inner]} {
+        set table [dict create]
+        set inner [string trim $inner]
+        while {$inner ne ""} {
+            if {![regexp {^([A-Za-z0-9_]+)\s*=\s*("(?:[^"\\]|\\.)*"|\[[^\]]*\]|[^,"\[\]\{\}]+)\s*(,\s*|$)(.*)$} \
+                    $inner -> key item separator rest]} {
+                error "$where: cannot read the inline table $text"
+            }
+            if {[dict exists $table $key]} {
+                error "$where: $key is given twice in $text"
+            }
+            dict set table $key [value $item $where]
+            set inner [string trim $rest]
+            if {$separator eq "" && $inner ne ""} {
+                error "$where: cannot read the inline table $text"
+            }
+        }
+        return $table
+    }
+    error "$where: '$text' is neither a string, a decimal number, a boolean, an array nor an inline table"
 }
 
 proc maktee::config::decimal {text} {

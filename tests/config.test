@@ -13,6 +13,8 @@ case config.values {
         {flag = true}
         {words = ["a # b", "c \"d\""]}
         {numbers = [1, 2.5]}
+        {at = {temp = -40, vdd = [1.08, 1.32], name = "a, b"}}
+        {empty = {}}
         {}
         {[spice]}
         {options = "gmin=1e-15"}
@@ -30,6 +32,8 @@ case config.values {
     check_equal "flag" [dict get $config flag] true
     check_equal "words" [dict get $config words] [list "a # b" {c "d"}]
     check_equal "numbers" [dict get $config numbers] {1 2.5}
+    check_equal "inline table" [dict get $config at] {temp -40 vdd {1.08 1.32} name {a, b}}
+    check_equal "empty inline table" [dict get $config empty] {}
     check_equal "table" [dict get $config spice] {options gmin=1e-15}
     check_equal "array" [dict get $config corner] {{name tt vdd 1.8} {name ss vdd 1.62}}
 }
@@ -54,10 +58,15 @@ vdd = 1.9} {*line 2*vdd is given twice*}
         {options = [1, 2} {*line 1*neither*}
         {options = [1 2]} {*line 1*neither*}
         {options = [1,, 2]} {*line 1*cannot read the array*}
+        {at = {temp = -40 vdd = 1}} {*line 1*-40 vdd = 1*neither*}
+        {at = {temp = -40,, vdd = 1}} {*line 1*cannot read the inline table*}
+        {at = {temp = -40, temp = 85}} {*line 1*temp is given twice*}
+        {at = {temp = hot}} {*line 1*'hot' is neither*}
         {[[corner]}  {*line 1*cannot read*}
     } {
         check_error [list maktee::config::read [write_config $text]] $reason
     }
+    check_error [list maktee::config::read [write_config "at = [string index "\{" 0]temp = -40"]] {*line 1*neither*}
 }
 
 case config.missing {

@@ -93,7 +93,13 @@ proc run_deck {bench folder title cells {init {}}} {
     set deck [split [read_text [file join $::root [dict get [signoff_entry bench $bench] deck]]] \n]
     set header [list "* $bench bench on $title" \
         ".param vdd=[dict get $corner vdd]" ".temp [dict get $corner temp]" \
-        ".option [dict get $::signoff_config spice options]" ".include cells.spice"]
+        ".option [dict get $::signoff_config spice options]"]
+    if {[dict exists $::signoff_config spice include]} {
+        foreach path [dict get $::signoff_config spice include] {
+            lappend header ".include [file join $::root $path]"
+        }
+    }
+    lappend header ".include cells.spice"
     write_text [file join $folder run.sp] [join [concat $header [lrange $deck 1 end]] \n]
     write_text [file join $folder .spiceinit] [join $init \n]\n
 

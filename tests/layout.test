@@ -1,12 +1,20 @@
 set layout_build build/tests/layout/sky130
 set layout_sizes {
-    th_tswitch {27.82 22.60}
-    th_plain {27.45 22.60}
-    th_stack {29.22 22.60}
+    sky130 {
+        th_tswitch {27.82 22.60}
+        th_plain {27.45 22.60}
+        th_stack {29.22 22.60}
+    }
+    sg13g2 {
+        th_tswitch {29.90 27.00}
+        th_plain {30.47 27.00}
+        th_stack {31.40 27.00}
+    }
 }
 
-proc make_in_layout_build {folder target} {
-    set make [run_command $::root [file join $folder make] [list make $target BUILD=$::layout_build]]
+proc make_in_layout_build {folder target {kit sky130}} {
+    set make [run_command $::root [file join $folder make] \
+        [list make $target KIT=$kit BUILD=[file join [file dirname $::layout_build] $kit]]]
     if {[dict get $make status] != 0} {
         error "make $target failed: [string trim [dict get $make stderr]]"
     }
@@ -15,20 +23,23 @@ proc make_in_layout_build {folder target} {
 
 # the build folder is removed first, because make prints no size for a block that is up to date
 case layout.printed_sizes {
-    set folder [test_folder]
-    file delete -force [file join $::root $::layout_build]
-    set printed [dict create]
-    foreach {whole cell width height} [regexp -all -inline -line \
-            {^layout: (\S+) is (\S+) um x (\S+) um} [make_in_layout_build $folder layout]] {
-        dict set printed $cell [list $width $height]
-    }
-    dict for {cell size} $::layout_sizes {
-        if {![dict exists $printed $cell]} {
-            error "no size printed for $cell"
+    dict for {kit sizes} $::layout_sizes {
+        set folder [file join [test_folder] $kit]
+        file mkdir $folder
+        file delete -force [file join $::root [file dirname $::layout_build] $kit]
+        set printed [dict create]
+        foreach {whole cell width height} [regexp -all -inline -line \
+                {^layout: (\S+) is (\S+) um x (\S+) um} [make_in_layout_build $folder layout $kit]] {
+            dict set printed $cell [list $width $height]
         }
-        lassign [dict get $printed $cell] width height
-        check_within "$cell width" $width [lindex $size 0] 0.01
-        check_within "$cell height" $height [lindex $size 1] 0.01
+        dict for {cell size} $sizes {
+            if {![dict exists $printed $cell]} {
+                error "no size printed for $kit $cell"
+            }
+            lassign [dict get $printed $cell] width height
+            check_within "$kit $cell width" $width [lindex $size 0] 0.01
+            check_within "$kit $cell height" $height [lindex $size 1] 0.01
+        }
     }
 }
 

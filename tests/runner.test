@@ -19,9 +19,10 @@ case runner.post_error_is_a_failed_run {
 case runner.deck_header {
     simulate track switch_rc {resistance 10k}
     set lines [split [read_text [file join [test_folder_path] run.sp]] \n]
-    check_equal "header" [lrange $lines 1 4] [list {.param vdd=1.8} {.temp 85} \
-        ".option [dict get $::signoff_config spice options]" {.include cells.spice}]
+    check_equal "header" [lrange $lines 1 5] [list {.param vdd=1.8} {.temp 85} \
+        ".option [dict get $::signoff_config spice options]" \
+        ".include [file join $::root benches valid_sky130.sp]" {.include cells.spice}]
     check_equal "tolerances" [regexp -all {gmin=1e-15|reltol=1e-5} [lindex $lines 3]] 2
-    check_equal "deck" [lindex $lines 5] [lindex [split [read_text [file join $::root benches track.sp]] \n] 1]
+    check_equal "deck" [lindex $lines 6] [lindex [split [read_text [file join $::root benches track.sp]] \n] 1]
     check_equal "spiceinit" [read_text [file join [test_folder_path] .spiceinit]] "set num_threads=1\n"
 }

@@ -1,23 +1,24 @@
 # maktee
 
-maktee sizes leakage-suppressed analog switches and signs off the blocks built from them on the SKY130 and SG13G2 open PDKs. The first block, th_tswitch, is a track-and-hold whose sampling switch is a complementary analog T-switch after Ishida et al., "Managing Subthreshold Leakage in Charge-Based Analog Circuits With Low-VTH Transistors by Analog T-Switch (AT-Switch) and Super Cut-off CMOS (SCCMOS)", Section III. Two transmission gates in series carry the input to a 1 pF MIM hold capacitor. In hold their common node is tied to analog ground by a shunt pair, so the hold-side gate sees a reverse gate-source voltage whatever the input does. A phase generator of static CMOS gates inside the block derives the gate phases from clk with break-before-make timing. Two cells of the same frame, th_plain (a plain transmission gate of equal conductance) and th_stack (the two series gates without the shunt), are signed off beside it for comparison. The blocks are described in doc/th_tswitch.md.
+maktee sizes leakage-suppressed analog switches and signs off the blocks built from them on the SKY130 and SG13G2 open PDKs. The first block, th_tswitch, is a track-and-hold whose sampling switch is a complementary analog T-switch after Ishida et al., "Managing Subthreshold Leakage in Charge-Based Analog Circuits With Low-VTH Transistors by Analog T-Switch (AT-Switch) and Super Cut-off CMOS (SCCMOS)", Section III. Two transmission gates in series carry the input to a 1 pF MIM hold capacitor. In hold their common node is tied to analog ground by a shunt pair, so the hold-side gate sees a reverse gate-source voltage whatever the input does. A phase generator of static CMOS gates inside the block derives the gate phases from clk with break-before-make timing. Two cells of the same frame, th_plain (a plain transmission gate of equal conductance) and th_stack (the two series gates without the shunt), are signed off beside it for comparison. The blocks are built on both kits from the same templates and benches, and are described in doc/th_tswitch.md (SKY130) and doc/th_sg13g2.md (SG13G2).
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make signoff` | sizes the switch from sizing/th_sky130.tcl, writes the netlists, draws the layout with Magic and runs `signoff run signoff/th_sky130.toml` |
+| `make signoff KIT=sg13g2` | the same on SG13G2 from the hand sizes in sizing/hand_sg13g2.tcl, with signoff/th_sg13g2.toml |
 | `make test` | runs the tests under tcltest (tests/run.tcl): the configuration reader, sizes, netlist writer, layout, bench measurements, spectrum arithmetic and device tables; the last line reads `N passed, N failed` |
 
 A case listed in tests/known_misses.txt is skipped in that count and printed with its reason, and `tclsh tests/run.tcl -misses` runs those cases alone. `tclsh tests/run.tcl PATTERN` runs the cases whose names match a glob.
 
-`make size`, `make netlist` and `make layout` run the steps one at a time. `make size` runs the sizer (doc/sizer.md) on the kit's specification and writes build/KIT/sizer/sizes.tcl with a report beside it. The block is built from build/KIT/sizes.tcl, which is the sizer's file, or a copy of sizing/hand_KIT.tcl for a kit that has hand sizes (none today). `make bench-sizer` times the sizer against an ngspice search on the track bench. `make char` regenerates the committed device tables of char/ for both kits (char/README.md). Everything they write goes under build/, which is never committed. `bash .ci/run` installs the distribution packages it needs, runs the tests, builds from source and signs off.
+`make size`, `make netlist` and `make layout` run the steps one at a time. `make size` runs the sizer (doc/sizer.md) on the kit's specification and writes build/KIT/sizer/sizes.tcl with a report beside it. The block is built from build/KIT/sizes.tcl, which is the sizer's file, or a copy of sizing/hand_KIT.tcl for a kit that has hand sizes (SG13G2, where the sizer reaches no size that meets every limit). `make bench-sizer` times the sizer against an ngspice search on the track bench. `make char` regenerates the committed device tables of char/ for both kits (char/README.md). Everything they write goes under build/, which is never committed. `bash .ci/run` installs the distribution packages it needs, runs the tests, builds both kits from source and signs both off.
 
 ## Sign-off
 
 `signoff` is the project's sign-off tool. It checks DRC and LVS, extracts the layout and runs the benches of benches/ on the extracted netlist at every corner of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the project's one list of open items, which CI prints.
 
-`make signoff` ends in SIGNOFF OPEN today, because signoff/pending still holds rows: the SG13G2 block, the sizer on SG13G2, the crossing study, the datasheets, the next release's blocks, and the half_series_width_tracking fault, which the tracking row cannot catch. The per-corner figures of a run are in build/signoff/th_sky130/spec/table.md and spec/values.csv beside it, and every run's deck and log below build/signoff/th_sky130/.
+`make signoff` ends in SIGNOFF OPEN today on both kits, because signoff/pending still holds rows: on SG13G2 the leakage ratio at ss, the gmin floor, the SNDR at ss and -40 C, and the sizer, then the crossing study, the datasheets, the next release's blocks, and on both kits the half_series_width_tracking fault, which the tracking row cannot catch. The per-corner figures of a run are in build/signoff/NAME/spec/table.md and spec/values.csv beside it, and every run's deck and log below build/signoff/NAME/.
 
 ## Tools
 
@@ -32,7 +33,7 @@ A case listed in tests/known_misses.txt is skipped in that count and printed wit
 | tcllib | math::fourier, the spectrum of the sndr bench |
 | GNU Make | the steps |
 
-The SKY130 (sky130A) and IHP SG13G2 (ihp-sg13g2) PDKs are expected under $PDK_ROOT. SG13G2 is used so far for device characterisation and sizing.
+The SKY130 (sky130A) and IHP SG13G2 (ihp-sg13g2) PDKs are expected under $PDK_ROOT.
 
 ## Layout of the repository
 
@@ -41,10 +42,10 @@ The SKY130 (sky130A) and IHP SG13G2 (ihp-sg13g2) PDKs are expected under $PDK_RO
 | bin/ | the commands size (specification to sizes), netlist (sizes and templates to a netlist), characterise (device tables), junction_check and bench_sizer |
 | cells/ | schematic templates, one file per cell |
 | char/ | characterisation decks and the generated device tables |
-| sizing/ | the sizer's specification per kit |
+| sizing/ | the sizer's specification per kit, and the SG13G2 hand sizes |
 | maktee/ | the Tcl package: kit descriptions, configuration and sizes readers, sizer, netlist writer, measurements, spectrum arithmetic, table reader |
-| layout/ | Magic Tcl scripts |
-| benches/ | ngspice testbenches and their Tcl post-processing |
+| layout/ | Magic Tcl scripts, one kit file per PDK |
+| benches/ | ngspice testbenches, their Tcl post-processing and the t_valid of each kit |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | tests, stand-in cells (tests/cases/) and planted faults (tests/faults/) |
 | doc/ | block description and the design review table |

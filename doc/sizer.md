@@ -131,6 +131,18 @@ The held-error relation is the weak part of the sizer. Its dummy residual was fi
 
 `make size KIT=sg13g2` stops without writing sizes, and the item is open in signoff/pending (maktee:sizer_sg13g2). No size meets the droop, sndr and leakage_ratio limits together, although each is met alone. With the nmos at its minimum width of 0.15 µm and the droop, input move and sndr limits met, a scan of every fifth width and every table length gave a leakage ratio of 5.2 at most (nmos 0.15/0.2 µm, pmos 0.15/0.13 µm, at ss) against 25. Before the leakage_ratio relation was added, the sizer chose nmos fingers of 0.15/0.2 µm and pmos fingers of 0.15/0.13 µm, with a predicted worst sndr of 67.3 dB at ss and droop of 0.43 mV at ff.
 
+The block on SG13G2 is built from hand sizes in sizing/hand_sg13g2.tcl, which are the sizer's unit finger with the leakage_ratio limit set aside (nmos 0.15/0.2 µm, pmos 0.15/0.13 µm). Their predicted figures were compared once with the benches on the schematic netlist (`signoff sim signoff/th_sg13g2.toml BENCH --schematic` at commit 60e499a), at the corner where each is worst.
+
+| figure | corner | predicted | schematic | ratio |
+|---|---|---|---|---|
+| settle_ns | ss | 119.1 | 124.3 | 1.04 |
+| ron_kohm | tt | 9.648 | 9.641 | 1.00 |
+| droop_mv | ff | 0.428 | 0.385 | 0.90 |
+| sndr_db | ss | 67.25 | 67.76 | |
+| leakage_ratio | ss | 5.20 | 5.54 | 1.07 |
+
+The leakage ratio at ss is the row that no size reaches. There the plain gate leaks 14.5 pA on the schematic and the T-switch 2.6 pA, most of it the junctions on out and the gate current of the dummy. Both grow with the finger width as fast as the plain gate's channel current, so a wider finger does not raise the ratio.
+
 ## Benchmark
 
 `make bench-sizer` times the sizer and then an ngspice search on the track bench of the schematic at the sizer's worst settling corner. With the sizer's lengths and n/p ratio held, the search bisects the nmos finger width for the narrowest one that settles within 1.2 times the sizer's prediction. One run on commit 26d5ccd gave 3.9 s for the sizer and 5.9 s for the search, a ratio of 1.51. The search needed one ngspice run, because the sizer's nmos finger is the narrowest of the grid and settled in 100.1 ns against the target of 115.2 ns, so this ratio says little. With a fixed finger of nmos 0.84/0.15 µm and pmos 1.26/0.5 µm in place of the sizer's, the same search made 9 runs in 51 s and stopped at 0.82 µm.

@@ -29,13 +29,36 @@ layout/KIT.tcl defines the namespace `kit` that layout/common.tcl calls. All len
 
 | procedure | returns or does |
 | --- | --- |
-| `kit::start` | sets Magic's units and turns interactive DRC off |
 | `kit::classify MODEL` | `nmos`, `pmos`, `capacitor` or an empty string |
-| `kit::layer ROLE` | the Magic type for a role (li, m1, m2, m3, via1, ptap, ntap, nwell, plate_top and others) |
-| `kit::rule NAME` | a spacing or size used by the floorplan |
 | `kit::transistor MODEL W L SIDE` | a generated unit device with its gate contact on SIDE (top or bottom), and its cell, bbox, diffusion box, gate contact and source/drain metal1 strips |
 | `kit::capacitor MODEL W L` | a generated MIM capacitor, and its cell with the bottom plate, dielectric and top contact boxes |
 | `kit::plate_via X Y` | a via from a metal2 line to the bottom plate |
 | `kit::plate_stack X Y` | the vias from a metal2 pad to the top plate's metal |
 
+The kit file also sets the variables `layers` (the Magic type for each role: li, m1, m2, m3, via1, ptap, ntap, nwell, plate_top and others) and `rules` (the spacings and sizes of the floorplan), which layout/common.tcl reads through `kit::layer` and `kit::rule`. Kit files call `layout::generate` for Magic's device generators, `layout::selected_box` to measure what a generator drew, and `layout::capacitor` for the MIM with its plate layer.
+
 The routing assumes two metals under the capacitor, metal1 for tracks and metal2 for columns, with via1 drawn as a square cut whose metals stretch along their wires.
+
+## SG13G2
+
+SG13G2 has no local interconnect and its device contacts land on Metal1, so layout/sg13g2.tcl puts every role one metal higher than on SKY130.
+
+| role | SKY130 | SG13G2 |
+| --- | --- | --- |
+| li (tap strips) | locali | Metal1 |
+| mcon | mcon | Via1 |
+| m1 (tracks, rails) | metal1 | Metal2 |
+| via1 | via1 | Via2 |
+| m2 (columns, spine, pads) | metal2 | Metal3 |
+| m3 | metal3 (bottom plate) | Metal4 (plate via pads) |
+| m4 | metal4 | Metal5 (bottom plate) |
+| plate_top | metal4 | TopMetal1 |
+| ptap, ntap | psubdiff, nsubdiff | psubdiff, nsubdiff |
+
+The transistors are generated as sg13_lv_nmos and sg13_lv_pmos without their own vias, because the generator's Via1 stacks break the Metal1 and Metal2 spacing on 0.15 um fingers. `kit::transistor` places each device in a cell of its own (the device's name with `_vias`) and draws the Via1 stacks there. Every Metal2 piece that leaves on Metal3 must hold the 0.144 um2 minimum area by itself. The source and drain vias therefore sit at least 0.42 um from the gate's via, with Metal2 strips that run 0.51 um across the device and past it towards the rail. The gate's Metal2 runs 0.39 um towards the channel, and the column's via lands at its far end.
+
+The taps are drawn as psubdiff and nsubdiff with the contact and Via1 in one 0.24 um strip. Magic's ptap and ntap types are not used, because they are written with SubCut and nBuLay and extracted as ptap1 and ntap1 devices.
+
+The capacitor is a cap_cmim whose Metal5 bottom plate is 0.6 um larger than the MIM on every side. The strip on the spine side lies over the bottom plate's Metal3 line and is reached through Via3, a Metal4 pad and Via4 every 2 um. The top plate leaves on a TopMetal1 strap 1.64 um wide, kept 0.74 um from the MIM (MIM.e), and drops through TopVia1, Via4, Via3 and Via2 to its Metal2 track.
+
+The Metal3 column ends of the two bands meet at one x, so the track pitch is 0.5 um (one via pad and one space). The plate is taller than the two slices, so every SG13G2 block is 27.00 um high.
