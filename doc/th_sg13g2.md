@@ -42,7 +42,7 @@ th_tswitch meets the specification's stretch goal of 1000 um2.
 
 ## Results
 
-The figures below come from `signoff run signoff/th_sg13g2.toml` on an eight-core machine, on the tree of the commit that adds this description, at 85 C and the corners of the specification, on the layout extracted with wiring resistance and capacitance. DRC, LVS and extraction pass for the three cells. Each figure is the worst of its bench at that corner.
+The figures below come from `signoff run signoff/th_sg13g2.toml` on an eight-core machine, on the tree of commit ef6edc0 before two changes of the layout script's structure that leave the GDS identical (KLayout XOR empty on every layer). `bash .ci/run` on a clean clone of commit ef6edc0, pinned to two cores with an empty HOME, gave the same row figures to the printed digits and took 40 minutes for both kits, of which the SG13G2 spec check took 794 s and its faults 180 s. The runs are at 85 C and the corners of the specification, on the layout extracted with wiring resistance and capacitance. DRC, LVS and extraction pass for the three cells. Each figure is the worst of its bench at that corner.
 
 | row | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
