@@ -580,16 +580,21 @@ proc maktee::sizer::shunt_time {context design corner} {
 
 # input at a rail, so the input-side device of that rail has no gate-source voltage
 proc maktee::sizer::shunt_drop {context design corner} {
-    variable fingers
-    set vdd [dict get $context corners $corner vdd]
+    set vds [expr {[dict get $context corners $corner vdd] / 2}]
     set worst 0.0
     foreach type {n p} {
-        set width [dict get $design ${type}_width]
-        set length [dict get $design ${type}_length]
-        set per_um [value $context off_current $type $corner $width $length 0 [format %.6f [expr {$vdd / 2}]]]
-        set worst [expr {max($worst, [dict get $fingers series] * $width * abs($per_um))}]
+        set worst [expr {max($worst, [series_off_current $context $design $corner $type $vds])}]
     }
     return [expr {$worst * [shunt_resistance $context $design $corner] * 1e3}]
+}
+
+# off current of one series gate's fingers of a type, with no gate-source voltage
+proc maktee::sizer::series_off_current {context design corner type vds} {
+    variable fingers
+    set width [dict get $design ${type}_width]
+    set length [dict get $design ${type}_length]
+    set per_um [value $context off_current $type $corner $width $length 0 [format %.6f $vds]]
+    return [expr {[dict get $fingers series] * $width * abs($per_um)}]
 }
 
 # Held value's move when the input goes to a rail in hold. Mid follows the input
@@ -599,7 +604,6 @@ proc maktee::sizer::shunt_drop {context design corner} {
 # fitted on the extracted blocks: the floor on the slow corners, where the
 # channel carries nothing, and the exposure on the 0.35 um pmos fingers at fs.
 proc maktee::sizer::input_move {context design corner} {
-    variable fingers
     set specification [dict get $context specification]
     set rule [dict get $context rule]
     set vdd [dict get $context corners $corner vdd]
@@ -607,10 +611,7 @@ proc maktee::sizer::input_move {context design corner} {
     set worst 0.0
     foreach type {n p} drain [list [dict get $specification signal_high] \
             [expr {1 - [dict get $specification signal_low]}]] {
-        set width [dict get $design ${type}_width]
-        set length [dict get $design ${type}_length]
-        set per_um [value $context off_current $type $corner $width $length 0 [format %.6f [expr {$drain * $vdd}]]]
-        set worst [expr {max($worst, [dict get $fingers series] * $width * abs($per_um))}]
+        set worst [expr {max($worst, [series_off_current $context $design $corner $type [expr {$drain * $vdd}]])}]
     }
     return [expr {[dict get $rule move_floor_mv] \
         + $worst * [dict get $rule move_exposure_ns] * 1e-9 / $capacitance * 1e3}]
