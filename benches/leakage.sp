@@ -14,6 +14,9 @@ vtswitch agnd tswitch_out 0
 xplain in plain_out clk agnd vdd vss th_plain
 xtswitch in tswitch_out clk agnd vdd vss th_tswitch
 
+* known 1e-14 S from the T-switch's out to vss, held at zero conductance by m=0 until the second sweep
+rknown tswitch_out vss 1e14 m=0
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -21,9 +24,9 @@ option numdgt=9
 dc vsweep 0 1 0.025
 wrdata leakage.data v(in) i(vplain) i(vtswitch)
 
-* the same at ten times gmin, to read the floor that gmin leaves
-option gmin=1e-14
+* the same with the known conductance in, whose G times V the ammeter must show
+alter rknown m=1
 dc vsweep 0 1 0.025
-wrdata leakage_gmin.data v(in) i(vplain) i(vtswitch)
+wrdata leakage_known.data v(in) i(vplain) i(vtswitch)
 .endc
 .end

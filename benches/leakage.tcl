@@ -10,14 +10,14 @@ post {
 
     # both sweeps are read and judged before the first figure, so a refused run prints none
     if {"tswitch" in $cells} {
-        set raised [read_table [file join [run_directory] leakage_gmin.data] $columns]
-        set floor [gmin_floor $table $raised tswitch]
+        set known [read_table [file join [run_directory] leakage_known.data] $columns]
+
+        # rknown of leakage.sp, from out at analog ground to vss
+        set floor [leakage_floor $table $known tswitch 1e-14 [expr {[corner_vdd] / 2.0}]]
+
         set tswitch [dict get $worst tswitch]
         if {!($tswitch > 0)} {
             error "the T-switch's leakage reads $tswitch pA, so no ratio can be formed"
-        }
-        if {!($floor > 0)} {
-            error "the gmin floor under the T-switch reads $floor pA and cannot be judged"
         }
     }
 

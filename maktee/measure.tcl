@@ -1,5 +1,5 @@
 namespace eval maktee::measure {
-    namespace export read_table crossings value_at settling droop worst nonoverlap leakage gmin_floor \
+    namespace export read_table crossings value_at settling droop worst nonoverlap leakage leakage_floor \
         line_fit on_resistance run_directory corner_vdd check_supply print post
 }
 
@@ -358,14 +358,28 @@ proc maktee::measure::leakage {table cells} {
     return $results
 }
 
-# the current that gmin itself carries, from a second sweep at ten times gmin
-proc maktee::measure::gmin_floor {table raised_table cell} {
-    if {[dict get $table v-sweep] ne [dict get $raised_table v-sweep]} {
+# shift of the ammeter when the second sweep adds a known conductance across the forced node
+# sg13g2 schematics read these currents in steps of 2^-49 A (1.78 fA), a third of G times V at 1.08 V, and 40 % still refuses half or double
+proc maktee::measure::leakage_floor {table known_table cell conductance voltage {tolerance 0.4}} {
+    if {[dict get $table v-sweep] ne [dict get $known_table v-sweep]} {
         error "the two sweeps do not run over the same points"
     }
-    set shifts [lmap low [dict get $table i(v$cell)] high [dict get $raised_table i(v$cell)] {
-        expr {($high - $low) / 9.0}
-    }]
+    set expected [expr {double($conductance) * $voltage}]
+    if {!($expected > 0)} {
+        error "a conductance of $conductance S at $voltage V carries no current to read a floor from"
+    }
+
+    set shifts {}
+    foreach point [dict get $table v-sweep] low [dict get $table i(v$cell)] high [dict get $known_table i(v$cell)] {
+        set shift [expr {$high - $low}]
+        set off [expr {($shift - $expected) / $expected}]
+        if {abs($off) > $tolerance} {
+            error [format "the known %.3g S moved i(v%s) by %.4g fA at v-sweep = %.6g, where G times V is %.4g fA,\
+                %+.3g %% off against the %.3g %% allowed" $conductance $cell [expr {$shift * 1e15}] $point \
+                [expr {$expected * 1e15}] [expr {$off * 100}] [expr {$tolerance * 100}]]
+        }
+        lappend shifts $shift
+    }
     return [expr {[largest_magnitude $shifts] * 1e12}]
 }
 

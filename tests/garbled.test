@@ -61,8 +61,8 @@ set hand_figures {
         plain_pa 240
         tswitch_pa 4
         ratio 60
-        floor_pa 0.05
-        floor_margin 80
+        floor_pa 0.0092
+        floor_margin 434.78261
     }
     stack_leakage {
         stack_pa 0.6
@@ -81,7 +81,7 @@ set bench_files {
     track {track.data track.data}
     droop {droop.data droop.data}
     phases {phases.data phases.data}
-    leakage {leakage.data leakage.data leakage_gmin.data leakage_gmin.data}
+    leakage {leakage.data leakage.data leakage_known.data leakage_known.data}
     stack_leakage {leakage.data stack_leakage.data}
     ron {ron.data ron.data}
 }
@@ -222,8 +222,8 @@ foreach bench [dict keys $bench_files] {
     # a value that Tcl would read as infinite or as an integer in another base, in every column of every table
     foreach {name source} [dict get $bench_files $bench] {
         set prefix post.$bench
-        if {$name eq "leakage_gmin.data"} {
-            append prefix .gmin
+        if {$name eq "leakage_known.data"} {
+            append prefix .known
         }
         foreach {kind value} {huge_field 1e999 negative_huge_field -1e999 hex_field 0x10 octal_field 010} {
             case $prefix.$kind [list apply {{bench name source value} {
@@ -261,8 +261,8 @@ foreach bench {track droop phases} {
 foreach bench {leakage stack_leakage ron} {
     foreach {name source} [dict get $bench_files $bench] {
         set prefix post.$bench
-        if {$name eq "leakage_gmin.data"} {
-            append prefix .gmin
+        if {$name eq "leakage_known.data"} {
+            append prefix .known
         }
         set garblings $sweep_reasons
         if {$bench eq "leakage"} {

@@ -87,18 +87,6 @@ case measure.largest_magnitude.signs {
     check_equal "largest in the middle" [maktee::measure::largest_magnitude {0.1 -0.2 0.05}] 0.2
 }
 
-case measure.gmin_floor.largest_shift {
-    set table {v-sweep {0 0.5 1} i(vtswitch) {1e-12 2e-12 -3e-12}}
-    set raised {v-sweep {0 0.5 1} i(vtswitch) {1.09e-12 1.1e-12 -3.18e-12}}
-    check_near "floor" [maktee::measure::gmin_floor $table $raised tswitch] 0.1 1e-9
-}
-
-case measure.gmin_floor.other_points {
-    set table {v-sweep {0 0.5 1} i(vtswitch) {1e-12 2e-12 3e-12}}
-    set raised {v-sweep {0 0.6 1} i(vtswitch) {1e-12 2e-12 3e-12}}
-    check_error [list maktee::measure::gmin_floor $table $raised tswitch] "*same points*"
-}
-
 case measure.read_table.refused_fields {
     set folder [test_folder]
     set path [file join $folder table.data]
