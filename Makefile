@@ -37,7 +37,7 @@ $(BUILD)/gds/%.gds: layout/block.tcl layout/$(KIT).tcl layout/common.tcl $(BUILD
 signoff: netlist layout
 	signoff run signoff/th_$(KIT).toml
 
-# leakage and droop rows again on the capacitance-only extraction
+# droop and leakage rows again on the rc extraction with the dummies' zeroed junctions filled in
 junction-check: netlist layout
 	tclsh bin/junction_check th_$(KIT)
 

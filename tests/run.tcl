@@ -43,7 +43,7 @@ proc case {name body} {
 
 set started [clock milliseconds]
 source [file join $root tests helpers.tcl]
-foreach part {config rows measure garbled sizes netlist sizer runner track droop phases leakage ron sndr char layout} {
+foreach part {config rows measure garbled sizes netlist sizer runner track droop phases leakage ron sndr char layout junction} {
     source [file join $root tests $part.test]
 }
 

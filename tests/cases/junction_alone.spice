@@ -1,0 +1,10 @@
+* th_tswitch, extracted by Magic
+.subckt th_tswitch in out clk agnd vdd vss
+Rw0 out out__label8xt2 12.5
+Rw1 out out__label8xt9 10.1
+Rw2 out__label8xt9 out__label8xt8 3.2
+Rw3 mid mid__label0xt4 8.0
+X9 out__label8xt2 hold_side_n__label1xt8 mid__label0xt4 vss__label11xt32 sky130_fd_pr__nfet_01v8_lvt ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.5
+X17 mid__label0xt4 input_side_n__label3xt5 in__label7xt3 vss__label11xt18 sky130_fd_pr__nfet_01v8_lvt ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.3
+X39 out__label8xt9 dummy_n out__label8xt8 vss__label11xt13 sky130_fd_pr__nfet_01v8_lvt ad=0 pd=0 as=0 ps=0 w=0.42 l=0.3
+.ends th_tswitch
