@@ -50,5 +50,37 @@ while level < vdd + step/2
     setplot const
     let level = level + step
 end
+
+* The sweeps below run at abstol 1e-15. At 1e-16 no operating point of the 1 um pmos
+* in forward bias was found at fs, and ngspice's transient fallback did not finish.
+
+* junction in forward bias down to -0.3 vdd, in vdd/80 steps because the current is exponential
+option abstol=1e-15
+alter vgs dc = 0
+alter vds dc = 0
+let fine = vdd/80
+let first = -fine
+let last = -24 * fine
+dc vshift $&first $&last $&first
+wrdata junction.data all
+setplot const
+
+* hold bias with the body at the drain's vdd/2, source from vdd/5 to 4vdd/5 off the rail
+let half = vdd/2
+let low_half = -vdd/2
+alter vbn dc = $&half
+alter vbp dc = $&low_half
+let k = 16
+while k < 64.5
+    let level = k * fine
+    let gate = -level
+    let drain = vdd/2 - level
+    alter vgs dc = $&gate
+    alter vds dc = $&drain
+    dc vshift $&level $&level $&fine
+    wrdata hold_current_tied.data all
+    setplot const
+    let k = k + 1
+end
 .endc
 .end

@@ -36,7 +36,7 @@ namespace eval maktee::char {
 
     # tables each deck writes, with their axes and units
     variable decks {
-        off_current {off_current junction hold_current}
+        off_current {off_current junction hold_current hold_current_tied}
         on_resistance {on_resistance}
         large_signal {large_signal}
         channel_charge {channel_charge overlap released_charge}
@@ -79,6 +79,10 @@ namespace eval maktee::char {
             axes {vg vs vd} unit A/um
             about {current into the gate at absolute gate, source and drain voltages, body at its rail}
         }
+        hold_current_tied {
+            axes {v} unit A/um
+            about {current into the source (the hold node) at v from the off rail, gate at the off rail, drain and body at vdd/2, pmos mirrored}
+        }
     }
 
     # values that no device can give: a current above 10 mA per um, or a resistance,
@@ -93,6 +97,7 @@ namespace eval maktee::char {
         overlap {above 0}
         released_charge {}
         gate_current {within 0.01}
+        hold_current_tied {within 0.01}
     }
 }
 

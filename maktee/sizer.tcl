@@ -233,7 +233,8 @@ proc maktee::sizer::context {specification} {
     }
 
     return [dict create kit $kit specification $specification rule $rule corners $corners \
-        side $side devices $names widths $widths lengths $lengths minimum $minimum shortest $shortest]
+        side $side devices $names widths $widths lengths $lengths minimum $minimum shortest $shortest \
+        bodies [maktee::kits::bodies $kit]]
 }
 
 # per-um values at the table widths, cached, and read at any width between them
@@ -288,10 +289,10 @@ proc maktee::sizer::levels {context corner count} {
 }
 
 # resistance of the plain gate, two fingers per type, which equals the two series gates
-proc maktee::sizer::plain_resistance {context design corner v} {
+proc maktee::sizer::plain_resistance {context design corner v {types {n p}}} {
     variable fingers
     set conductance 0.0
-    foreach type {n p} {
+    foreach type $types {
         set width [dict get $design ${type}_width]
         set length [dict get $design ${type}_length]
         set per_um [value $context on_resistance $type $corner $width $length [format %.6f $v]]
@@ -319,37 +320,88 @@ proc maktee::sizer::held_error {context design corner v} {
     return [expr {$residual * [charge_difference $context $design $corner $v] / (2 * $capacitance)}]
 }
 
+# a body net's voltage in hold, with out held at v and mid shunted to agnd
+proc maktee::sizer::body_voltage {context corner net v} {
+    set vdd [dict get $context corners $corner vdd]
+    switch -- $net {
+        vdd {return $vdd}
+        vss {return 0.0}
+        mid - agnd {return [expr {$vdd / 2.0}]}
+        out {return $v}
+    }
+    error "the sizer has no relation for a body on $net"
+}
+
+# Per-um current of one hold-side finger with out at v, its out-side junction
+# included, into out for the nmos and out of it for the pmos. A pmos body on mid
+# is read from hold_current_tied, whose body sits at the drain.
+proc maktee::sizer::hold_side_current {context design corner type v} {
+    set vdd [dict get $context corners $corner vdd]
+    set width [dict get $design ${type}_width]
+    set length [dict get $design ${type}_length]
+    set table hold_current
+    set bias [expr {$type eq "n" ? $v : $vdd - $v}]
+    if {$type eq "p"} {
+        set body [dict get $context bodies hold_side_p_body]
+        switch -- $body {
+            vdd {}
+            mid {set table hold_current_tied}
+            default {error "the sizer has no hold-side pmos relation for a body on $body"}
+        }
+    }
+    return [value $context $table $type $corner $width $length [format %.6f $bias]]
+}
+
 # current into out in hold, held at v with mid at agnd; positive charges out
 proc maktee::sizer::hold_current {context design corner v} {
     variable fingers
     variable out_strips
-    set vdd [dict get $context corners $corner vdd]
     set current 0.0
 
     # hold-side gate, its out-side junction included
     foreach type {n p} sense {1 -1} {
         set width [dict get $design ${type}_width]
-        set length [dict get $design ${type}_length]
-        set bias [expr {$type eq "n" ? $v : $vdd - $v}]
-        set per_um [value $context hold_current $type $corner $width $length [format %.6f $bias]]
+        set per_um [hold_side_current $context $design $corner $type $v]
         set current [expr {$current + $sense * [dict get $fingers series] * $width * $per_um}]
     }
 
     # the other junctions on out, the dummy's
     set strips [expr {$out_strips - [dict get $fingers series]}]
-    return [expr {$current + [junction_current $context $design $corner $v $strips]}]
+    return [expr {$current + [junction_current $context $design $corner $v $strips \
+        [dict get $context bodies dummy_p_body]]}]
 }
 
-# junctions of so many strips per type on out: nmos drains discharge it, pmos drains charge it
-proc maktee::sizer::junction_current {context design corner v strips} {
-    set vdd [dict get $context corners $corner vdd]
+# Junctions of so many strips per type on out, nmos body on vss and pmos body on
+# p_body. The table is positive in reverse bias, where nmos drains discharge out
+# and pmos drains charge it, and changes sign in forward bias.
+proc maktee::sizer::junction_current {context design corner v strips {p_body vdd}} {
     set current 0.0
     foreach type {n p} sense {-1 1} {
         set width [dict get $design ${type}_width]
         set length [dict get $design ${type}_length]
-        set bias [expr {$type eq "n" ? $v : $vdd - $v}]
+        set bias [expr {$type eq "n" ? $v : [body_voltage $context $corner $p_body $v] - $v}]
         set per_um [value $context junction $type $corner $width $length [format %.6f $bias]]
-        set current [expr {$current + $sense * $strips * $width * abs($per_um)}]
+        set current [expr {$current + $sense * $strips * $width * $per_um}]
+    }
+    return $current
+}
+
+# Forward current into out of the pmos junctions on out whose body lies below out:
+# the hold-side pmos on mid with out above agnd. Every nmos body is on vss.
+proc maktee::sizer::forward_current {context design corner v} {
+    variable fingers
+    variable out_strips
+    set width [dict get $design p_width]
+    set length [dict get $design p_length]
+    set series [dict get $fingers series]
+    set current 0.0
+    foreach {body strips} [list [dict get $context bodies hold_side_p_body] $series \
+            [dict get $context bodies dummy_p_body] [expr {$out_strips - $series}]] {
+        set bias [expr {[body_voltage $context $corner $body $v] - $v}]
+        if {$bias < 0} {
+            set per_um [value $context junction p $corner $width $length [format %.6f $bias]]
+            set current [expr {$current + $strips * $width * $per_um}]
+        }
     }
     return $current
 }
@@ -366,12 +418,18 @@ proc maktee::sizer::leakage_ratio {context design corner} {
     # The nmos and pmos junctions on out oppose each other, but the sum of their
     # magnitudes is taken, because the layout's junctions came out larger than the
     # tables' (3.31 pA extracted against 1.79 pA signed and 2.93 pA summed).
+    # With the bodies of maktee::kits::bodies, out and mid both at agnd leave a
+    # hold-side pmos on mid and a dummy pmos on out without junction bias.
     set tswitch 0.0
     foreach type {n p} {
         set width [dict get $design ${type}_width]
         set length [dict get $design ${type}_length]
-        set hold [value $context hold_current $type $corner $width $length [format %.6f $agnd]]
-        set junction [value $context junction $type $corner $width $length [format %.6f $agnd]]
+        set hold [hold_side_current $context $design $corner $type $agnd]
+        set bias $agnd
+        if {$type eq "p"} {
+            set bias [expr {[body_voltage $context $corner [dict get $context bodies dummy_p_body] $agnd] - $agnd}]
+        }
+        set junction [value $context junction $type $corner $width $length [format %.6f $bias]]
         set tswitch [expr {$tswitch + [dict get $fingers series] * $width * abs($hold) \
             + ($out_strips - [dict get $fingers series]) * $width * abs($junction)}]
     }
@@ -394,7 +452,8 @@ proc maktee::sizer::leakage_ratio {context design corner} {
     return [list [expr {$worst / abs($tswitch)}] $worst $tswitch]
 }
 
-# gate current that the gates on out draw from it in hold (SG13G2 tables only)
+# Current that the gates on out put into it in hold, signed (SG13G2 tables only).
+# What flows into a gate leaves through the channel and the overlaps.
 proc maktee::sizer::gate_current {context design corner v} {
     variable fingers
     set kit [dict get $context kit]
@@ -412,13 +471,16 @@ proc maktee::sizer::gate_current {context design corner v} {
             [format %.6f $off_gate] [format %.6f $v] [format %.6f $agnd]]
         set dummy [value $context gate_current $type $corner $width $length \
             [format %.6f $on_gate] [format %.6f $v] [format %.6f $v]]
-        set total [expr {$total + [dict get $fingers series] * $width * abs($hold) \
-            + [dict get $fingers dummy] * $width * abs($dummy)}]
+        set total [expr {$total + [dict get $fingers series] * $width * $hold \
+            + [dict get $fingers dummy] * $width * $dummy}]
     }
     return $total
 }
 
-# the sndr row's 64 held samples with the held error and the tracking lag C R(v) dv/dt
+# The sndr row's 64 held samples with the held error, the tracking lag C R(v) dv/dt
+# and the change over the hold from the forward junction and gate currents on out.
+# The forward current flows only above agnd and the gate currents change sign across
+# the range, so both bend the sine. The reverse currents stay out, as before the body tie.
 proc maktee::sizer::predicted_sndr {context design corner} {
     set specification [dict get $context specification]
     set vdd [dict get $context corners $corner vdd]
@@ -429,6 +491,7 @@ proc maktee::sizer::predicted_sndr {context design corner} {
     set high [expr {[dict get $specification signal_high] * $vdd}]
     set centre [expr {($low + $high) / 2}]
     set amplitude [expr {($high - $low) / 2}]
+    set hold [expr {[dict get $specification hold_time] * 1e-6}]
     set period [expr {([dict get $specification track_time] + [dict get $specification hold_time]) * 1e-6}]
     set pi [expr {acos(-1)}]
     set omega [expr {2 * $pi * $bin / ($count * $period)}]
@@ -440,7 +503,9 @@ proc maktee::sizer::predicted_sndr {context design corner} {
         set slope [expr {$amplitude * $omega * cos($phase)}]
         set error [held_error $context $design $corner $v]
         set resistance [plain_resistance $context $design $corner $v]
-        lappend samples [expr {$v + $error - $capacitance * $resistance * $slope}]
+        set current [expr {[forward_current $context $design $corner $v] + [gate_current $context $design $corner $v]}]
+        set droop [expr {$current * $hold / $capacitance}]
+        lappend samples [expr {$v + $error - $capacitance * $resistance * $slope + $droop}]
     }
     return [sndr $samples $bin]
 }
@@ -479,16 +544,19 @@ proc maktee::sizer::droop {context design corner} {
     set capacitance [dict get $context corners $corner capacitance]
     set window [expr {([dict get $specification hold_time] - 0.1) * 1e-6}]
     set nine [levels $context $corner 9]
+    set worst 0.0
     set leakage 0.0
     set gate 0.0
     foreach v [list [lindex $nine 0] [lindex $nine end]] {
         set current [hold_current $context $design $corner $v]
-        if {abs($current) > abs($leakage)} {
+        set into [gate_current $context $design $corner $v]
+        if {abs($current + $into) > abs($worst)} {
+            set worst [expr {$current + $into}]
             set leakage $current
+            set gate $into
         }
-        set gate [expr {max($gate, [gate_current $context $design $corner $v])}]
     }
-    return [list [expr {(abs($leakage) + $gate) * $window / $capacitance * 1e3}] $leakage $gate]
+    return [list [expr {abs($worst) * $window / $capacitance * 1e3}] $leakage $gate]
 }
 
 # the search's check of one corner, cheapest figure first
@@ -928,6 +996,27 @@ proc maktee::sizer::size {specification {path specification}} {
         figures [dict get $found figures] tried $tried]
 }
 
+# the figures of the unit finger of a sizes file, for a report
+proc maktee::sizer::check {specification sizes path} {
+    set context [context $specification]
+    if {[dict get $sizes kit] ne [dict get $context kit]} {
+        error "sizes file $path is for kit [dict get $sizes kit], the specification for [dict get $context kit]"
+    }
+    set design [design [dict get $sizes switch_n_width] [dict get $sizes switch_n_length] \
+        [dict get $sizes switch_p_width] [dict get $sizes switch_p_length]]
+
+    # the settling reads large_signal at a table length only
+    set result [dict create context $context design $design source $path]
+    foreach type {n p} {
+        set length [dict get $design ${type}_length]
+        if {![maktee::char::listed $length [dict get $context lengths $type]]} {
+            dict set result note "settling not computed, because the $type length $length um is no table length"
+        }
+    }
+    dict set result figures [evaluate $context $design [expr {![dict exists $result note]}]]
+    return $result
+}
+
 # the first limit that no design meets, with the best figure of the search grid
 proc maktee::sizer::unreachable {context path} {
     set best [dict create]
@@ -1024,7 +1113,11 @@ proc maktee::sizer::report {result} {
     set figures [dict get $result figures]
     variable fingers
     set lines {}
-    lappend lines "kit [dict get $context kit], [dict get $result tried] designs tried"
+    if {[dict exists $result source]} {
+        lappend lines "kit [dict get $context kit], unit finger of [dict get $result source]"
+    } else {
+        lappend lines "kit [dict get $context kit], [dict get $result tried] designs tried"
+    }
     lappend lines [format "unit finger n %s/%s um, p %s/%s um; %d per series gate, %d in the plain gate, %d per dummy, %d per shunt" \
         [dict get $design n_width] [dict get $design n_length] [dict get $design p_width] \
         [dict get $design p_length] [dict get $fingers series] [dict get $fingers plain] \
@@ -1035,8 +1128,12 @@ proc maktee::sizer::report {result} {
         [expr {[dict get $fingers plain] * [dict get $design n_width]}] \
         [expr {[dict get $fingers plain] * [dict get $design p_width]}]]
     lappend lines "capacitor [dict get $context side] x [dict get $context side] um"
+    if {[dict exists $result note]} {
+        lappend lines [dict get $result note]
+    }
     lappend lines ""
     set names {settle_ns sndr_db held_error_bow_mv ron_kohm flatness leakage_pa gate_pa droop_mv input_move_mv leakage_ratio shunt_ns shunt_drop_mv capacitance_pf}
+    set names [lmap name $names {expr {[dict exists [lindex [dict values $figures] 0] $name] ? $name : [continue]}}]
     lappend lines [format "%-8s %s" corner [join [lmap name $names {format %-18s $name}] ""]]
     dict for {corner values} $figures {
         lappend lines [format "%-8s %s" $corner [join [lmap name $names {
@@ -1045,6 +1142,9 @@ proc maktee::sizer::report {result} {
     }
     lappend lines ""
     dict for {name limit} [limits $context] {
+        if {$name ni $names} {
+            continue
+        }
         lassign $limit sense bound field
         lassign [worst $context $figures $name] value at
         lappend lines [format "%-14s worst %-10s at %-4s %s %-10s (from %s)" $name [format %.4g $value] $at \

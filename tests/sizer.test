@@ -306,10 +306,39 @@ case sizer.settling_of_a_linear_switch {
 
 # predicted figures against the benches on the schematic netlist
 
-proc schematic_figures {bench corner} {
+# The block of a kit, netlisted by make in a build folder of the tests' own from the
+# sizes that make gives it (the sizer's on SKY130, the hand sizes on SG13G2), and a copy
+# of the sign-off configuration that reads its schematics from there.
+set blocks [dict create]
+
+proc block {kit} {
+    if {![dict exists $::blocks $kit]} {
+        set build build/tests/block_$kit
+        set folder [file join $::root $build]
+        file delete -force $folder
+        file mkdir $folder
+        set make [run_command $::root [file join $folder make] [list make netlist KIT=$kit BUILD=$build]]
+        if {[dict get $make status] != 0} {
+            error "make netlist KIT=$kit failed: [string trim [dict get $make stderr]]"
+        }
+        set source [file join $::root signoff th_$kit.toml]
+        set text [read_text $source]
+        set line "schematic = \"build/$kit/spice/{cell}.spice\""
+        if {[string first $line $text] < 0} {
+            error "$source has no line '$line'"
+        }
+        set config [file join $folder th_$kit.toml]
+        write_text $config [string map [list $line "schematic = \"$build/spice/{cell}.spice\""] $text]
+        dict set ::blocks $kit [dict create config $config sizes [maktee::sizes::read [file join $folder sizes.tcl]]]
+    }
+    return [dict get $::blocks $kit]
+}
+
+proc schematic_figures {kit bench corner} {
     set folder [test_folder_path]
     file mkdir $folder
-    set run [run_command $::root [file join $folder $bench] [list signoff sim signoff/th_sky130.toml $bench \
+    set config [dict get [block $kit] config]
+    set run [run_command $::root [file join $folder $bench] [list signoff sim $config $bench \
         --schematic --corner $corner --samples 0 --out [file join $folder $bench]]]
     # signoff sim exits non-zero when a row is missed, so the run is judged on its lines
     if {![regexp -line {^Not a sign-off\.} [dict get $run stdout]]} {
@@ -328,11 +357,10 @@ proc schematic_figures {bench corner} {
     return $figures
 }
 
-# the relations at the sizes the block is built with (the hand sizes on SKY130)
+# the relations at the sizes the SKY130 block is built with
 proc sizer_result {} {
     if {![info exists ::sizer_result]} {
-        build_netlist
-        set sizes [maktee::sizes::read [file join $::root build sky130 sizes.tcl]]
+        set sizes [dict get [block sky130] sizes]
         set context [maktee::sizer::context [sizer_fields]]
         set design [maktee::sizer::design [dict get $sizes switch_n_width] [dict get $sizes switch_n_length] \
             [dict get $sizes switch_p_width] [dict get $sizes switch_p_length]]
@@ -353,13 +381,13 @@ proc check_factor {label value expected factor} {
 case sizer.settling_against_track {
     set result [sizer_result]
     lassign [maktee::sizer::worst [dict get $result context] [dict get $result figures] settle_ns] predicted corner
-    set bench [dict get [schematic_figures track $corner] settle_ns]
+    set bench [dict get [schematic_figures sky130 track $corner] settle_ns]
     check_factor "settle_ns at $corner" $bench $predicted 1.2
 }
 
 case sizer.resistance_against_ron {
     set result [sizer_result]
-    set figures [schematic_figures ron tt]
+    set figures [schematic_figures sky130 ron tt]
     check_factor "ron_kohm, plain" [dict get $figures plain_kohm] [dict get $result figures tt ron_kohm] 1.1
     check_factor "ron_kohm, T-switch" [dict get $figures tswitch_kohm] [dict get $result figures tt ron_kohm] 1.1
 }
@@ -375,7 +403,7 @@ case sizer.leakage_against_droop {
     set total [maktee::sizer::hold_current $context $design fs $level]
     set junctions [maktee::sizer::junction_current $context $design fs $level $maktee::sizer::out_strips]
     set predicted [expr {($total - $junctions) * 1e12}]
-    set figures [schematic_figures droop fs]
+    set figures [schematic_figures sky130 droop fs]
     set capacitance [dict get $context corners fs capacitance]
     set bench [expr {[dict get $figures droop_high_vss_mv] * 1e-3 * $capacitance / 9.9e-6 * 1e12}]
     puts "  with the junctions the sizer predicts [format %.4g [expr {$total * 1e12}]] pA"
@@ -386,7 +414,7 @@ case sizer.leakage_against_droop {
 case sizer.plain_leakage_against_bench {
     set result [sizer_result]
     lassign [maktee::sizer::leakage_ratio [dict get $result context] [dict get $result design] tt] ratio plain
-    set figures [schematic_figures leakage tt]
+    set figures [schematic_figures sky130 leakage tt]
     check_factor "plain_pa at tt" [dict get $figures plain_pa] [expr {$plain * 1e12}] 1.5
 }
 
@@ -420,4 +448,306 @@ case sizer.input_move_recorded_designs {
         set predicted [maktee::sizer::input_move $context [maktee::sizer::design {*}$finger] $corner]
         check_factor "input_move_mv at $corner, fingers $finger" $bench $predicted 1.5
     }
+}
+
+# bodies of maktee::kits::bodies
+
+proc design_of {sizes} {
+    return [maktee::sizer::design [dict get $sizes switch_n_width] [dict get $sizes switch_n_length] \
+        [dict get $sizes switch_p_width] [dict get $sizes switch_p_length]]
+}
+
+proc sg13g2_context {} {
+    return [maktee::sizer::context [maktee::sizer::read_specification [file join $::root sizing th_sg13g2.tcl]]]
+}
+
+proc sg13g2_hand_design {} {
+    return [design_of [maktee::sizes::read [file join $::root sizing hand_sg13g2.tcl]]]
+}
+
+# a procedure of the sizer replaced for the length of a script
+proc with_stub {name arguments body script} {
+    set saved [list [info args maktee::sizer::$name] [info body maktee::sizer::$name]]
+    proc maktee::sizer::$name $arguments $body
+    try {
+        uplevel 1 $script
+    } finally {
+        proc maktee::sizer::$name {*}$saved
+    }
+}
+
+# every body on a rail: the hold-side gate from hold_current, the dummy's strips reverse-biased
+case sizer.bodies_sky130_by_hand {
+    set context [maktee::sizer::context [sizer_fields]]
+    check_equal "bodies" [dict get $context bodies] {hold_side_p_body vdd dummy_p_body vdd}
+    set design [maktee::sizer::design 0.42 0.3 0.61 0.5]
+    set vdd [dict get $context corners fs vdd]
+    set v [expr {0.75 * $vdd}]
+    set hold_n [maktee::char::value sky130 hold_current nfet_01v8_lvt fs 0.42 0.3 $v]
+    set hold_p [maktee::char::value sky130 hold_current pfet_01v8_lvt fs 0.61 0.5 [expr {$vdd - $v}]]
+    set junction_n [maktee::char::value sky130 junction nfet_01v8_lvt fs 0.42 0.3 $v]
+    set junction_p [maktee::char::value sky130 junction pfet_01v8_lvt fs 0.61 0.5 [expr {$vdd - $v}]]
+    set expected [expr {4 * (0.42 * $hold_n - 0.61 * $hold_p - 0.42 * $junction_n + 0.61 * $junction_p)}]
+    check_near "hold-node current at fs and 3VDD/4" [maktee::sizer::hold_current $context $design fs $v] $expected 1e-9
+    foreach level [maktee::sizer::levels $context fs 9] {
+        check_equal "forward current at $level V" [maktee::sizer::forward_current $context $design fs $level] 0.0
+    }
+}
+
+# hold-side pmos on mid from hold_current_tied, dummy pmos on out without bias
+case sizer.bodies_sg13g2_by_hand {
+    set context [sg13g2_context]
+    check_equal "bodies" [dict get $context bodies] {hold_side_p_body mid dummy_p_body out}
+    set design [sg13g2_hand_design]
+    dict with design {}
+    set vdd [dict get $context corners ff vdd]
+    set v [expr {0.75 * $vdd}]
+    set hold_n [maktee::char::value sg13g2 hold_current sg13_lv_nmos ff $n_width $n_length $v]
+    set tied_p [maktee::char::value sg13g2 hold_current_tied sg13_lv_pmos ff $p_width $p_length [expr {$vdd - $v}]]
+    set junction_n [maktee::char::value sg13g2 junction sg13_lv_nmos ff $n_width $n_length $v]
+    set unbiased_p [maktee::char::value sg13g2 junction sg13_lv_pmos ff $p_width $p_length 0]
+    set expected [expr {4 * ($n_width * $hold_n - $p_width * $tied_p - $n_width * $junction_n + $p_width * $unbiased_p)}]
+    check_near "hold-node current at ff and 3VDD/4" [maktee::sizer::hold_current $context $design ff $v] $expected 1e-9
+
+    # VDD/4 forward on the hold-side pmos's four out-side strips, which discharge out
+    set forward [expr {4 * $p_width * [maktee::char::value sg13g2 junction sg13_lv_pmos ff $p_width $p_length [expr {-$vdd / 4}]]}]
+    check_near "forward current at 3VDD/4" [maktee::sizer::forward_current $context $design ff $v] $forward 1e-9
+    check_below "forward current at 3VDD/4" $forward 0
+    check_equal "forward current at agnd" [maktee::sizer::forward_current $context $design ff [expr {$vdd / 2}]] 0.0
+    check_equal "forward current at VDD/4" [maktee::sizer::forward_current $context $design ff [expr {$vdd / 4}]] 0.0
+
+    # at the leakage row's condition neither pmos on out carries junction bias
+    set agnd [expr {$vdd / 2}]
+    set tswitch [expr {4 * $n_width * (abs([maktee::char::value sg13g2 hold_current sg13_lv_nmos ff $n_width $n_length $agnd])
+        + abs([maktee::char::value sg13g2 junction sg13_lv_nmos ff $n_width $n_length $agnd]))
+        + 4 * $p_width * (abs([maktee::char::value sg13g2 hold_current_tied sg13_lv_pmos ff $p_width $p_length $agnd])
+        + abs($unbiased_p))}]
+    check_near "T-switch current of the leakage row" [lindex [maktee::sizer::leakage_ratio $context $design ff] 2] $tswitch 1e-9
+}
+
+# the tables end 0.3 VDD off the body, and nothing is extrapolated
+case sizer.forward_just_past_table {
+    set context [sg13g2_context]
+    set design [sg13g2_hand_design]
+    set vdd [dict get $context corners ff vdd]
+    maktee::sizer::forward_current $context $design ff [expr {0.8 * $vdd}]
+    check_error [list maktee::sizer::forward_current $context $design ff [expr {0.8 * $vdd + 1e-3}]] "*outside the table*"
+    maktee::sizer::hold_current $context $design ff [expr {0.8 * $vdd}]
+    check_error [list maktee::sizer::hold_current $context $design ff [expr {0.8 * $vdd + 1e-3}]] "*outside the table*"
+    check_error [list maktee::sizer::hold_current $context $design ff [expr {0.2 * $vdd - 1e-3}]] "*outside the table*"
+}
+
+case sizer.bodies_refused {
+    set design [sg13g2_hand_design]
+    set context [sg13g2_context]
+    set v [expr {0.75 * [dict get $context corners ff vdd]}]
+    dict set context bodies hold_side_p_body in
+    check_error [list maktee::sizer::hold_current $context $design ff $v] "*no hold-side pmos relation for a body on in"
+    set context [sg13g2_context]
+    dict set context bodies dummy_p_body nowhere
+    check_error [list maktee::sizer::hold_current $context $design ff $v] "*no relation for a body on nowhere"
+    check_error [list maktee::sizer::forward_current $context $design ff $v] "*no relation for a body on nowhere"
+    check_error {maktee::kits::bodies nokit} "*nokit*"
+
+    # the tables without the tied hold current
+    set context [sg13g2_context]
+    set saved [dict get $maktee::char::loaded sg13g2]
+    set maktee::sizer::cache [dict create]
+    dict unset maktee::char::loaded sg13g2 data hold_current_tied
+    try {
+        check_error [list maktee::sizer::hold_current $context $design ff $v] "*has no table hold_current_tied"
+    } finally {
+        dict set maktee::char::loaded sg13g2 $saved
+        set maktee::sizer::cache [dict create]
+    }
+}
+
+# droop at the two held levels, unequal currents of either sign in both orders
+case sizer.droop_level_both_orders {
+    set context [sg13g2_context]
+    set design [sg13g2_hand_design]
+    set vdd [dict get $context corners ff vdd]
+    set capacitance [dict get $context corners ff capacitance]
+    with_stub gate_current {context design corner v} {return 0.0} {
+        foreach {low high larger} {-2e-12 -5e-11 -5e-11 -5e-11 -2e-12 -5e-11 3e-11 -1e-11 3e-11 -1e-11 3e-11 3e-11} {
+            set ::stub_currents [list $low $high]
+            with_stub hold_current {context design corner v} {
+                return [lindex $::stub_currents [expr {$v > [dict get $context corners $corner vdd] / 2}]]
+            } {
+                lassign [maktee::sizer::droop $context $design ff] droop leakage
+            }
+            check_equal "current taken from $low and $high" $leakage $larger
+            check_near "droop_mv from $low and $high" $droop [expr {abs($larger) * 9.9e-6 / $capacitance * 1e3}] 1e-9
+        }
+    }
+}
+
+# A current of g C / hold per volt above agnd takes g of the sine's upper half-wave. The
+# half-wave leaves 1/8 - 1/pi^2 of the squared peak outside DC and the signal, and takes
+# g/2 off the amplitude. The 64 samples and their 10 uV rounding read 0.04 dB lower.
+# The current is put first on the forward junctions, then on the gates.
+case sizer.sndr_droop_half_wave {
+    set context [sg13g2_context]
+    set design [sg13g2_hand_design]
+    set capacitance [dict get $context corners ff capacitance]
+    set ::stub_conductance [expr {1e-3 * $capacitance / 10e-6}]
+    set pi [expr {acos(-1)}]
+    set expected [expr {20 * log10((1 - 0.5e-3) / (1e-3 * sqrt(2 * (1.0 / 8 - 1 / ($pi * $pi)))))}]
+    set half_wave {
+        set agnd [expr {[dict get $context corners $corner vdd] / 2}]
+        return [expr {-$::stub_conductance * max(0.0, $v - $agnd)}]
+    }
+    with_stub held_error {context design corner v} {return 0.0} {
+        with_stub plain_resistance {context design corner v {types {n p}}} {return 0.0} {
+            foreach {forward gate} [list $half_wave {return 0.0} {return 0.0} $half_wave] {
+                with_stub forward_current {context design corner v} $forward {
+                    with_stub gate_current {context design corner v} $gate {
+                        set sndr [maktee::sizer::predicted_sndr $context $design ff]
+                    }
+                }
+                set on [expr {$gate eq {return 0.0} ? "forward junctions" : "gates"}]
+                puts "  sndr_db of the half-wave droop on the $on: [format %.3f $sndr], by hand [format %.3f $expected]"
+                check_within "sndr_db of the half-wave droop on the $on" $sndr $expected 0.1
+            }
+        }
+    }
+}
+
+# Held at 3VDD/4 at ff the hold-side pmos's out-side junctions are forward-biased by
+# VDD/4. Each held level is compared with its sign, because the gate currents of the
+# dummy charge out at VDD/4 and discharge it at 3VDD/4.
+case sizer.droop_against_schematic_sg13g2 {
+    set context [sg13g2_context]
+    set design [design_of [dict get [block sg13g2] sizes]]
+    set vdd [dict get $context corners ff vdd]
+    set capacitance [dict get $context corners ff capacitance]
+    set figures [schematic_figures sg13g2 droop ff]
+    foreach name {droop_low_vss_mv droop_high_vss_mv} level [list [expr {$vdd / 4}] [expr {0.75 * $vdd}]] {
+        set hold [maktee::sizer::hold_current $context $design ff $level]
+        set gate [maktee::sizer::gate_current $context $design ff $level]
+        set forward [maktee::sizer::forward_current $context $design ff $level]
+        puts "  held at $level V: hold-node current [format %.4g [expr {$hold * 1e12}]] pA, of which forward\
+            [format %.4g [expr {$forward * 1e12}]] pA, gate current [format %.4g [expr {$gate * 1e12}]] pA"
+        set predicted [expr {($hold + $gate) * 9.9e-6 / $capacitance * 1e3}]
+        set bench [dict get $figures $name]
+        check_above "$name times its prediction" [expr {$bench * $predicted}] 0
+        check_factor "$name at ff" $bench $predicted 1.3
+    }
+    check_factor "droop_mv at ff" [dict get $figures droop_mv] [lindex [maktee::sizer::droop $context $design ff] 0] 1.3
+}
+
+# bin/size -check: the figures of a sizes file's unit finger, and its refusals
+case sizer.check_sizes_file {
+    set folder [test_folder]
+    set hand [file join $::root sizing hand_sg13g2.tcl]
+    set run [run_command $::root [file join $folder check] [list tclsh bin/size sizing/th_sg13g2.tcl -check $hand]]
+    check_equal "status" [dict get $run status] 0
+    set text [dict get $run stdout]
+    if {![regexp -line {^ff\s+(.*)$} $text -> line] || ![regexp -line {^corner\s+(.*)$} $text -> header]} {
+        error "no ff figures in: $text"
+    }
+    set figures [dict create {*}[concat {*}[lmap name $header value $line {list $name $value}]]]
+    set droop [lindex [maktee::sizer::droop [sg13g2_context] [sg13g2_hand_design] ff] 0]
+    check_near "droop_mv at ff" [dict get $figures droop_mv] $droop 1e-3
+
+    set garbled [file join $folder garbled.tcl]
+    write_text $garbled "dict set sizes kit sg13g2\ndict set sizes switch_n_width \{\n"
+    foreach {arguments pattern} [list \
+            [list sizing/th_sg13g2.tcl -check [file join $folder absent.tcl]] "size: sizes file * is missing" \
+            [list sizing/th_sky130.tcl -check $hand] "size: sizes file * is for kit sg13g2, the specification for sky130" \
+            [list sizing/th_sg13g2.tcl -check $garbled] "size: sizes file * does not load*" \
+            [list sizing/th_sg13g2.tcl -check] "usage: size*"] {
+        set run [run_command $::root [file join $folder refused] [concat tclsh bin/size $arguments]]
+        if {[dict get $run status] == 0} {
+            error "bin/size $arguments exited with status 0"
+        }
+        check_error [list error [string trim [dict get $run stderr]]] $pattern
+    }
+}
+
+# equal conductance on SG13G2 holds for the nmos, whose bodies stay on vss
+
+case sizer.paper_rule_sg13g2 {
+    set sizes [maktee::sizes::read [file join $::root sizing hand_sg13g2.tcl]]
+    set fingers $maktee::sizer::fingers
+    set series [expr {[dict get $fingers series] * [dict get $sizes switch_n_width]}]
+    set plain [expr {[dict get $fingers plain] * [dict get $sizes switch_n_width]}]
+    check_near "nmos series width over twice the plain width" $series [expr {2 * $plain}] 1e-12
+    set text [read_text [file join $::root cells th_tswitch.spice]]
+    check_equal "hold-side nmos instances" [regexp -all -line {^xhold_side_n\d } $text] [dict get $fingers series]
+    check_equal "input-side nmos instances" [regexp -all -line {^xinput_side_n\d } $text] [dict get $fingers series]
+    set text [read_text [file join $::root cells th_plain.spice]]
+    check_equal "plain nmos instances" [regexp -all -line {^xgate_n\d } $text] [dict get $fingers plain]
+    puts "  pmos: series [format %.2f [expr {[dict get $fingers series] * [dict get $sizes switch_p_width]}]] um\
+        against plain [format %.2f [expr {[dict get $fingers plain] * [dict get $sizes switch_p_width]}]] um,\
+        hold-side body on [dict get [maktee::kits::bodies sg13g2] hold_side_p_body], plain body on vdd"
+}
+
+proc sizer_ngspice {kit corner title lines} {
+    set folder [test_folder]
+    maktee::char::prepare $folder $kit $corner
+    maktee::char::environment $kit
+    write_text [file join $folder run.sp] "$title\n.include setup.spice\n[join $lines \n]\n.end\n"
+    set run [run_command $folder [file join $folder run] {ngspice -b run.sp}]
+    set log [dict get $run stdout]\n[dict get $run stderr]
+    if {[dict get $run status] != 0} {
+        error "ngspice exited with status [dict get $run status] in $folder"
+    }
+    if {[regexp -line -nocase {^\s*error\M.*$} $log line]} {
+        error "ngspice: [string trim $line]"
+    }
+    return [maktee::char::read_data [file join $folder check.data]]
+}
+
+# One ngspice run at agnd, 1 mV across: per type the T-switch's two series gates of four
+# fingers, the hold-side pmos on its body of maktee::kits::bodies, and the plain gate of two.
+proc sg13g2_halves {sizes corner} {
+    set kit sg13g2
+    set vdd [dict get [maktee::char::corners $kit] $corner vdd]
+    set agnd [expr {$vdd / 2}]
+    set bodies [maktee::kits::bodies $kit]
+    set lines [list "vin in 0 $agnd" "vtop top 0 [expr {$agnd + 1e-3}]" "vvdd vdd 0 $vdd" "vvss vss 0 0"]
+    set fingers $maktee::sizer::fingers
+    set vectors {}
+    foreach type {n p} device {sg13_lv_nmos sg13_lv_pmos} gate {vdd vss} rail {vss vdd} {
+        set width [dict get $sizes switch_${type}_width]
+        set length [dict get $sizes switch_${type}_length]
+        set hold_body [expr {$type eq "n" ? "vss" : [dict get $bodies hold_side_p_body]}]
+        set hold_body [string map [list mid mid_$type out out_$type] $hold_body]
+        lappend lines "vt_$type top out_$type 0" "vp_$type top plain_$type 0"
+        for {set i 1} {$i <= [dict get $fingers series]} {incr i} {
+            lappend lines [maktee::char::instance $kit $device $width $length [list xin_$type$i in $gate mid_$type $rail]]
+            lappend lines [maktee::char::instance $kit $device $width $length [list xhold_$type$i mid_$type $gate out_$type $hold_body]]
+        }
+        for {set i 1} {$i <= [dict get $fingers plain]} {incr i} {
+            lappend lines [maktee::char::instance $kit $device $width $length [list xplain_$type$i in $gate plain_$type $rail]]
+        }
+        lappend vectors vt_$type#branch vp_$type#branch
+    }
+    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=9" \
+        "op" "wrdata check.data $vectors" ".endc"
+    set data [sizer_ngspice $kit $corner "on-resistance of the switch halves" $lines]
+    set result [dict create]
+    foreach vector $vectors {
+        dict set result [lindex [split $vector #] 0] [expr {1e-3 / [lindex [maktee::char::column $data $vector] 0]}]
+    }
+    return $result
+}
+
+case sizer.resistance_halves_sg13g2 {
+    set sizes [maktee::sizes::read [file join $::root sizing hand_sg13g2.tcl]]
+    set context [sg13g2_context]
+    set design [design_of $sizes]
+    set agnd [expr {[dict get $context corners tt vdd] / 2}]
+    set halves [sg13g2_halves $sizes tt]
+    set predicted [expr {[maktee::sizer::plain_resistance $context $design tt $agnd n] / 1e3}]
+    check_factor "nmos half of the plain gate, kohm" [expr {[dict get $halves vp_n] / 1e3}] $predicted 1.1
+    check_factor "nmos half of the T-switch, kohm" [expr {[dict get $halves vt_n] / 1e3}] $predicted 1.1
+    set ratio [expr {[dict get $halves vt_n] / [dict get $halves vp_n]}]
+    puts "  nmos half at tt: T-switch over plain [format %.4f $ratio]"
+    check_within "nmos half, T-switch over plain" $ratio 1.0 0.1
+    set plain [maktee::sizer::plain_resistance $context $design tt $agnd p]
+    puts "  pmos half at tt: plain gate [format %.2f [expr {[dict get $halves vp_p] / 1e3}]] kohm\
+        (sizer [format %.2f [expr {$plain / 1e3}]]), T-switch [format %.2f [expr {[dict get $halves vt_p] / 1e3}]] kohm,\
+        T-switch over plain [format %.3f [expr {[dict get $halves vt_p] / [dict get $halves vp_p]}]]"
 }

@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # stand-in for ngspice in the driver tests, not a simulator: it writes the data files of the
-# on_resistance and large_signal decks with every device passing MAKTEE_FAKE_CURRENT amperes,
-# and notes each call in MAKTEE_FAKE_CALLS
+# on_resistance, large_signal and off_current decks with every device passing
+# MAKTEE_FAKE_CURRENT amperes, and notes each call in MAKTEE_FAKE_CALLS. MAKTEE_FAKE_DROP
+# set to forward leaves out the last forward junction point, set to tied the tied hold file.
 
 proc read_text {path} {
     set channel [open $path]
@@ -63,12 +64,68 @@ switch -glob -- $title {
         }
         set path large_signal.data
     }
+    off-current* {
+        set drop [expr {[info exists env(MAKTEE_FAKE_DROP)] ? $env(MAKTEE_FAKE_DROP) : ""}]
+        set files [dict create]
+        set header {gs ds}
+        foreach {- index polarity} $devices {
+            lappend header vd_$index#branch
+        }
+        set lines [list [join $header]]
+        for {set gs -10} {$gs <= 0} {incr gs} {
+            for {set ds 0} {$ds <= 20} {incr ds} {
+                set row [list [format %.9g [expr {$gs * $vdd / 20}]] [format %.9g [expr {$ds * $vdd / 20}]]]
+                foreach {- index polarity} $devices {
+                    lappend row $current
+                }
+                lappend lines [join $row]
+            }
+        }
+        dict set files off_current.data $lines
+
+        # junction from -0.3 vdd in vdd/80 steps and on in vdd/20 steps, hold levels in both
+        set levels {}
+        for {set k [expr {$drop eq "forward" ? -23 : -24}]} {$k < 0} {incr k} {
+            lappend levels [expr {$k * $vdd / 80}]
+        }
+        for {set k 0} {$k <= 20} {incr k} {
+            lappend levels [expr {$k * $vdd / 20}]
+        }
+        set tied {}
+        for {set k 16} {$k <= 64} {incr k} {
+            lappend tied [expr {$k * $vdd / 80}]
+        }
+        foreach {name terminal points} [list junction.data b $levels hold_current.data s [lrange $levels end-20 end] \
+                hold_current_tied.data s $tied] {
+            if {$drop eq "tied" && $name eq "hold_current_tied.data"} {
+                continue
+            }
+            set header shift
+            foreach {- index polarity} $devices {
+                lappend header v${terminal}_$index#branch
+            }
+            set lines [list [join $header]]
+            foreach level $points {
+                set row [list [format %.9g $level]]
+                foreach {- index polarity} $devices {
+                    lappend row $current
+                }
+                lappend lines [join $row]
+            }
+            dict set files $name $lines
+        }
+    }
     default {
         puts "error: the stand-in has no deck '$title'"
         exit 1
     }
 }
 
-set channel [open $path w]
-puts $channel [join $lines \n]
-close $channel
+if {![info exists files]} {
+    set files [dict create $path $lines]
+}
+dict for {path lines} $files {
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}

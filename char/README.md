@@ -1,8 +1,8 @@
 # Device characterisation
 
-The sizer works from device tables measured with ngspice. `make char` runs bin/characterise once per kit. The driver reads the corners from the kit's limits file, writes one run folder per corner and deck under build/char/KIT/, runs the decks of this folder in parallel with one ngspice thread each, and reduces the results to char/sky130.tcl and char/sg13g2.tcl. Both files are generated, committed and byte-stable, so a rerun on an unchanged PDK leaves git clean. Values are written to four significant digits, which keeps each file under 1 MB.
+The sizer works from device tables measured with ngspice. `make char` runs bin/characterise once per kit. The driver reads the corners from the kit's limits file, writes one run folder per corner and deck under build/char/KIT/, runs the decks of this folder in parallel with one ngspice thread each, and reduces the results to char/sky130.tcl and char/sg13g2.tcl. Both files are generated, committed and byte-stable, so a rerun on an unchanged PDK leaves git clean. Values are written to four significant digits, which keeps each file under 1.3 MB.
 
-Every device of a kit is simulated at three widths and three lengths, and every value is stored per µm of the width it was simulated at. All widths and lengths of a kit share one netlist and one sweep, so a deck runs once per corner. The widths and lengths are listed in the kit description in maktee/char.tcl and in the devices entries of each generated file. The full `make char` takes about 3 minutes on 2 cores.
+Every device of a kit is simulated at three widths and three lengths, and every value is stored per µm of the width it was simulated at. All widths and lengths of a kit share one netlist and one sweep, so a deck runs once per corner. The widths and lengths are listed in the kit description in maktee/char.tcl and in the devices entries of each generated file. `make char JOBS=3` took 95 s for SKY130 and 471 s for SG13G2 on a machine shared with other runs. Most of the SG13G2 time went into the hold_current sweep at ss, where one operating point took about 400 s in a rerun of that deck alone.
 
 | kit | devices | widths (µm) | lengths (µm) |
 |---|---|---|---|
@@ -19,8 +19,9 @@ The corners are every `[[corner]]` of signoff/th_KIT.limits.toml at its own supp
 | table | axes | unit | bias | values accepted |
 |---|---|---|---|---|
 | off_current | vgs (−VDD/2 to 0), vds (0 to VDD) | A/µm | source and body at the off rail | magnitude up to 0.01 |
-| junction | v (0 to VDD) | A/µm | one junction, drain and source together at v from the body, gate at the source | magnitude up to 0.01 |
+| junction | v (−0.3 VDD to VDD) | A/µm | one junction, drain and source together at v from the body, gate at the source, negative v forward | magnitude up to 0.01 |
 | hold_current | v (0 to VDD) | A/µm | gate and body at the off rail, drain at VDD/2, current into the source (the hold node) at v, its junction included | magnitude up to 0.01 |
+| hold_current_tied | v (VDD/5 to 4VDD/5 in VDD/80 steps) | A/µm | as hold_current, with the body at the drain's VDD/2 | magnitude up to 0.01 |
 | on_resistance | vin (0 to VDD in 50 mV steps) | Ω·µm | source at vin, drain 1 mV above, gate and body at the rails | above 0 |
 | large_signal | vs (0 to VDD in VDD/20 steps), vds (0 to VDD/2 in VDD/20 steps) | A/µm | gate and body at the rails | magnitude up to 0.01 |
 | channel_charge | vin (0 to VDD) | C/µm² | gate charge between the off and on rails, source and drain at vin, less the overlap charge | above 0 |
@@ -30,9 +31,13 @@ The corners are every `[[corner]]` of signoff/th_KIT.limits.toml at its own supp
 
 The last column is what the reader accepts. No device of either kit carries 10 mA per µm of width, and a resistance, channel charge or overlap capacitance of zero or below cannot be physical. Currents near zero carry either sign, because gmin and the junctions of an off device set them.
 
-For the pmos, off_current and hold_current are mirrored (vgs is the source-gate voltage, vds the source-drain voltage, and the current flows from source to drain), and in large_signal the source is the upper terminal. Currents are positive in the conducting direction. The gate current is the current into the gate, signed. The on-resistance is taken from half the difference of drain and source current, which removes the junction current of an off device. A channel current below 1 fA, which gmin sets (nfet_01v8_lvt near the supply at ss_cold), is read as 1 fA, and a channel current below −1 fA stops the driver.
+For the pmos, off_current, hold_current and hold_current_tied are mirrored (vgs is the source-gate voltage, vds the source-drain voltage, and the current flows from source to drain), and in large_signal the source is the upper terminal. Currents are positive in the conducting direction. The gate current is the current into the gate, signed. The on-resistance is taken from half the difference of drain and source current, which removes the junction current of an off device. A channel current below 1 fA, which gmin sets (nfet_01v8_lvt near the supply at ss_cold), is read as 1 fA, and a channel current below −1 fA stops the driver.
 
 The hold_current table is the hold-side device of the T-switch in hold. Its source is the hold node and its drain the shunted common node at VDD/2, and its body sits at the rail, so the source-body voltage raises the threshold. The off_current table keeps the source on the body and gave 14 times the hold-node current of the schematic's droop bench at fs.
+
+The junction table is positive in reverse bias and negative in forward bias, where current flows from the p side into the n side. Its axis steps by VDD/20 from 0 to VDD and by VDD/80 from 0 down to −0.3 VDD, which covers VDD/4 + 50 mV of forward bias at every supply of 1 V and above. The finer steps are needed because the forward current is exponential. More than VDD/16 into forward bias, the current of neighbouring points differs by at most 1.9 times at 85 °C (nfet_01v8_lvt at ff), so a value read halfway between them is at most 5 % high. In hold_current_tied the channel current and the junction current cancel near VDD/2, so a reading there carries a larger relative error, on currents of a few pA/µm.
+
+The hold_current_tied table is the SG13G2 hold-side pmos, whose body sits on the shunted common node (maktee::kits::bodies). Its source is forward-biased into the body when v is below VDD/2, by up to 0.3 VDD at VDD/5, and reverse-biased above. The deck makes it for every device of both kits. The junction forward sweep and this table run at an abstol of 1e-15 A in place of 1e-16 A, because at 1e-16 A no operating point was found for the 1 µm pmos in forward bias at fs. The forward sweep is one DC sweep from −VDD/80 down, so that each point starts from the one before.
 
 The channel charge follows its definition and so contains the gate-to-body part, which ends in the body rather than on the hold node. The released charge is the part that reaches source and drain, which is the one that sets the pedestal.
 
@@ -69,7 +74,9 @@ Every number, in the file and in the arguments of `value` and `axes`, must be a 
 
 tests/char.test compares one point of each table with a second ngspice run at tt, within 5 %. These checks use the middle width of the device (0.84 µm on SKY130, 0.3 µm on SG13G2) and its shortest length, except the gate current, which is checked at a length of 0.5 µm. The on-resistance is checked against the time constant of 1 pF, the off-current and the junction current against the droop of 1 pF, the channel charge and the released charge against the step the gate leaves on 1 pF, the large-signal current against the slope of a 1 pF discharge, and the SG13G2 gate current against the droop of 1 pF with the gate high and low. The width checks read on_resistance at mid-rail and tt between two table widths (nfet_01v8_lvt at 1.26 µm, sg13_lv_nmos at 0.6 µm, both at the shortest length) and compare it with a direct ngspice run at that width, within 10 %. The drift tests regenerate on_resistance (SKY130) and gate_current (SG13G2) at tt into build/tests/ and compare every value at every width with the committed file within 1 %.
 
-The reader is tested on hand tables in tests/cases/, loaded under a kit named small that the tests add to the kits. The driver is tested on a copy of the project with a stand-in for ngspice first on PATH, which writes the data of the on_resistance and large_signal decks at a current the test chooses. These tests run in seconds and cover the limits file, the output checks and the rename of the table.
+The forward bias is checked at ff, where it matters most, also within 5 %. The junction table at VDD/4 of forward bias (sg13_lv_pmos and nfet_01v8_lvt) and hold_current_tied at VDD/4 from the off rail (sg13_lv_pmos) are compared with the droop of 1 pF. Each run starts half of its 2 mV droop beyond the grid point, so that the table is read at a grid point and not between two forward points. In the run of `tclsh tests/run.tcl 'char*'` that accompanied the tables, the three agreed within 0.2 % (−5.812e-11 against −5.809e-11 A, 2.310e-7 against 2.306e-7 A and −2.889e-11 against −2.888e-11 A).
+
+The reader is tested on hand tables in tests/cases/, loaded under a kit named small that the tests add to the kits, and on a junction entry with forward points and a hold_current_tied entry written by the tests. The driver is tested on a copy of the project with a stand-in for ngspice first on PATH, which writes the data of the on_resistance, large_signal and off_current decks at a current the test chooses. These tests run in seconds and cover the limits file, the output checks, the rename of the table, and a junction sweep one forward point short and a missing hold_current_tied file, both of which the driver refuses.
 
 ## Limitations
 
@@ -95,6 +102,6 @@ SG13G2 fingers between 0.15 and 0.3 µm are predicted worst, because the per-µm
 | released_charge | 14 % | 5 % |
 | gate_current | not made | 35 % |
 
-Both tables of this section were made while large_signal still had vds steps of VDD/40 and values had five digits. They compare grid points of equal voltage, so the coarser vds grid of the committed tables does not enter them, but a large_signal value between the present grid points carries an interpolation error in vds that was not measured. The gate_current grid has VDD/4 steps in source and drain voltage, so a bias between grid points is interpolated coarsely. The hold-state bias (source and drain at VDD/4) is a grid point.
+Both tables of this section were made while large_signal still had vds steps of VDD/40 and values had five digits, and before the junction table reached into forward bias and hold_current_tied was made, so neither covers those. They compare grid points of equal voltage, so the coarser vds grid of the committed tables does not enter them, but a large_signal value between the present grid points carries an interpolation error in vds that was not measured. The gate_current grid has VDD/4 steps in source and drain voltage, so a bias between grid points is interpolated coarsely. The hold-state bias (source and drain at VDD/4) is a grid point.
 
 Currents below about 1 fA per device are set by gmin and carry no information.

@@ -1,6 +1,6 @@
 # Sizer
 
-The sizer chooses the unit finger of the T-switch from a written specification and the device tables of char/. It is Tcl in the maktee package (maktee/sizer.tcl) and runs no simulator. `make size` runs bin/size on sizing/th_KIT.tcl and writes build/KIT/sizer/sizes.tcl with a report beside it (build/KIT/sizer/sizes.txt) that gives every figure at every corner. The netlist writer and the layout script read build/KIT/sizes.tcl, which is the sizer's file unless the kit has hand sizes in sizing/hand_KIT.tcl. SKY130 is built from the sizer's sizes. The sizes file names its generator in its first line.
+The sizer chooses the unit finger of the T-switch from a written specification and the device tables of char/. It is Tcl in the maktee package (maktee/sizer.tcl) and runs no simulator. `make size` runs bin/size on sizing/th_KIT.tcl and writes build/KIT/sizer/sizes.tcl with a report beside it (build/KIT/sizer/sizes.txt) that gives every figure at every corner. The netlist writer and the layout script read build/KIT/sizes.tcl, which is the sizer's file unless the kit has hand sizes in sizing/hand_KIT.tcl. SKY130 is built from the sizer's sizes. The sizes file names its generator in its first line. `tclsh bin/size SPECIFICATION -check SIZES` prints the same report for the unit finger of a sizes file and writes nothing. It leaves out the settling when a finger length is not a length of the tables.
 
 Every switch device of th_tswitch, th_plain and th_stack is built from one nmos and one pmos unit finger. The sizer picks the finger's width and length per type. The finger counts are fixed by the cells.
 
@@ -45,11 +45,11 @@ Both specifications list the five corners of the limits file. The SKY130 file ad
 | flatness | largest over least plain-gate resistance over the signal range |
 | held error | ρ · (Q_p − Q_n) / (2C), where Q is the released_charge of the hold-side gate's four fingers per type and ρ the dummy residual of the corner's process |
 | held_error_bow_mv | largest deviation of the held error from the best straight line, at nine levels from VDD/4 to 3VDD/4 |
-| sndr_db | the sndr row's 64 samples, each the input plus the held error less C · R(v) · dv/dt, with R the plain-gate resistance at the sample's level and dv/dt the sine's slope at the sampling instant; signal bin over every other bin but DC, from sums over the samples |
-| leakage_pa | current into out in hold at VDD/4 and 3VDD/4 with mid at VDD/2, the larger magnitude, from the hold_current table of the hold-side gate and the junction table for the dummy's four other diffusion strips per type |
-| leakage_ratio | the leakage bench's ratio: th_plain's current into out at VDD/2, worst over the input from 0 to VDD in steps of VDD/20, over th_tswitch's. Plain's current is the channel of its two fingers per type (hold_current less the input-side junction) and half of th_tswitch's junction strips. th_tswitch's is the sum of the magnitudes of its nmos and pmos junctions on out, because the extracted junctions came out larger than the tables' signed sum (3.31 pA against 1.79 pA on the hand-sized block) |
-| gate_pa | SG13G2 only, gate_current of the hold-side gate (gate at its off rail, source at the held level, drain at VDD/2) and of the dummy (gate at its on rail, source and drain at the held level), all counted against out |
-| droop_mv | (abs(leakage) + gate current) over the hold time less 0.1 µs, on the corner's capacitance |
+| sndr_db | the sndr row's 64 samples, each the input plus the held error less C · R(v) · dv/dt plus (I_f(v) + I_g(v)) · t_hold / C, with R the plain-gate resistance at the sample's level, dv/dt the sine's slope at the sampling instant, I_f the forward junction current and I_g the gate current on out (section Bodies) and t_hold the hold time; signal bin over every other bin but DC, from sums over the samples |
+| leakage_pa | current into out in hold with mid at VDD/2, at the level of droop_mv, from the hold-side gate's table (hold_current, or hold_current_tied for a pmos body on mid) and the junction table for the dummy's four other diffusion strips per type at the bias of their body |
+| leakage_ratio | the leakage bench's ratio: th_plain's current into out at VDD/2, worst over the input from 0 to VDD in steps of VDD/20, over th_tswitch's. Plain's current is the channel of its two fingers per type (hold_current less the input-side junction) and half of th_tswitch's junction strips. th_tswitch's is the sum of the magnitudes of its nmos and pmos currents on out at the bodies of the kit, because the extracted junctions came out larger than the tables' signed sum (3.31 pA against 1.79 pA on the hand-sized block) |
+| gate_pa | SG13G2 only, the signed gate_current of the hold-side gate (gate at its off rail, source at the held level, drain at VDD/2) and of the dummy (gate at its on rail, source and drain at the held level), at the level of droop_mv. What flows into a gate leaves it onto out, and the hold-side gate's whole current is counted against out |
+| droop_mv | leakage_pa plus gate_pa with their signs, at whichever of VDD/4 and 3VDD/4 gives the larger magnitude, over the hold time less 0.1 µs, on the corner's capacitance |
 | input_move_mv | 0.035 mV plus the off_current of the hold-side gate's four fingers at no gate-source voltage, over 0.125 ns, on the corner's capacitance. The drain-source voltage is that of mid at the rail and out at the far end of the signal range (3VDD/4), the larger of the nmos and the pmos current is taken |
 | shunt_ns | time for mid to come from VDD/4 off analog ground to the tracking band through the shunt, with mid's capacitance taken as twice the overlap capacitance of the nine fingers per type on it |
 | shunt_drop_mv | the input-side gate's leakage with the input at a rail, through the shunt, printed only |
@@ -87,6 +87,19 @@ The input move is the hold-side gate's off current with mid at the rail the inpu
 What made the held error flat on SKY130 is kept as rules that the sizer writes into every sizes file. Each dummy device has its own inverter, fed from the hold-side gate net of its type, which is a property of the cells, and the two inverters that drive the hold-side gate are 0.5 µm long (driver_length). SG13G2 takes the same ratio of driver length to logic length (0.43 µm). The phase generator's other sizes are fixed per kit in the sizer's rules. The SG13G2 values are not yet simulated.
 
 The capacitor is a square plate whose side gives the specified capacitance at the typical corner from the kit's area and edge capacitance, rounded up to 0.1 µm. The capacitance at each corner follows from the capacitor corner of the limits file.
+
+## Bodies
+
+The relations read the tables at the bias that the bodies of maktee::kits::bodies give in hold, with out at the held level and mid at VDD/2. Every nmos body and every body of th_plain stays on its rail.
+
+| kit | hold-side pmos body | pmos dummy body |
+|---|---|---|
+| sky130 | vdd | vdd |
+| sg13g2 | mid | out |
+
+A hold-side pmos on mid is read from hold_current_tied, which holds its channel and its junction on out with the body at the drain. That junction is forward-biased above analog ground, by VDD/4 at 3VDD/4, and reverse-biased below. The dummy's junctions on out carry no bias and are read from the junction table at zero. At the leakage row's condition out and mid both sit at analog ground, so neither pmos on out carries junction bias, and th_tswitch's current there is that of its nmos. A body on any other net stops the sizer with the net's name.
+
+The droop adds the hold-node current and the gate current at each held level with their signs and takes the level with the larger sum. A sum of magnitudes would add the gate current of the dummy nmos, which charges out at VDD/4, to the forward current, which discharges it at 3VDD/4. The sndr relation takes the forward current of the out-side strips of every pmos whose body lies below out, from the forward part of the junction table, and the gate current. The forward current flows only on samples above analog ground. The gate current of the dummy nmos charges out at low levels and that of the dummy pmos discharges it at high ones. Both bend the held sine, and in part they cancel. The reverse junction and channel currents stay out of the sndr relation, as before the bodies were tied. The SKY130 tables hold no gate current and its bodies are never forward-biased, so `tclsh bin/size sizing/th_sky130.tcl` writes the same sizes file and the same report, run time aside, as before.
 
 ## Results
 
@@ -129,9 +142,7 @@ The held-error relation is the weak part of the sizer. Its dummy residual was fi
 
 ### SG13G2
 
-`make size KIT=sg13g2` stops without writing sizes, and the item is open in signoff/pending (maktee:sizer_sg13g2). No size meets the droop, sndr and leakage_ratio limits together, although each is met alone. With the nmos at its minimum width of 0.15 µm and the droop, input move and sndr limits met, a scan of every fifth width and every table length gave a leakage ratio of 5.2 at most (nmos 0.15/0.2 µm, pmos 0.15/0.13 µm, at ss) against 25. Before the leakage_ratio relation was added, the sizer chose nmos fingers of 0.15/0.2 µm and pmos fingers of 0.15/0.13 µm, with a predicted worst sndr of 67.3 dB at ss and droop of 0.43 mV at ff.
-
-The block on SG13G2 is built from hand sizes in sizing/hand_sg13g2.tcl, which are the sizer's unit finger with the leakage_ratio limit set aside (nmos 0.15/0.2 µm, pmos 0.15/0.13 µm). Their predicted figures were compared once with the benches on the schematic netlist (`signoff sim signoff/th_sg13g2.toml BENCH --schematic` at commit 60e499a), at the corner where each is worst.
+With every body on a rail, no size met the droop, sndr and leakage_ratio limits together, although each was met alone. With the nmos at its minimum width of 0.15 µm and the droop, input move and sndr limits met, a scan of every fifth width and every table length gave a leakage ratio of 5.2 at most (nmos 0.15/0.2 µm, pmos 0.15/0.13 µm, at ss) against 25. There the plain gate leaked 14.5 pA on the schematic and the T-switch 2.6 pA, most of it the pmos junctions on out and the gate current of the dummy. Those sizes became the hand sizes of the block, and their predicted figures were compared once with the benches on the schematic netlist (`signoff sim signoff/th_sg13g2.toml BENCH --schematic` at commit 60e499a), at the corner where each is worst.
 
 | figure | corner | predicted | schematic | ratio |
 |---|---|---|---|---|
@@ -141,7 +152,29 @@ The block on SG13G2 is built from hand sizes in sizing/hand_sg13g2.tcl, which ar
 | sndr_db | ss | 67.25 | 67.76 | |
 | leakage_ratio | ss | 5.20 | 5.54 | 1.07 |
 
-The leakage ratio at ss is the row that no size reaches. There the plain gate leaks 14.5 pA on the schematic and the T-switch 2.6 pA, most of it the junctions on out and the gate current of the dummy. Both grow with the finger width as fast as the plain gate's channel current, so a wider finger does not raise the ratio.
+With the bodies of the section above, `tclsh bin/size sizing/th_sg13g2.tcl` writes sizes. It chose nmos fingers of 0.15/0.2 µm and pmos fingers of 0.15/0.13 µm after 13 designs, with the sndr limit at ss binding (66.51 dB against 66 with the margin), a droop of 0.664 mV at ff and a leakage ratio of 117.7 at ss. On their schematic the sndr bench read 68.26 dB at ss and 66.38 dB at ff, against 66.51 and 67.17 dB predicted. The block is still built from sizing/hand_sg13g2.tcl, whose pmos finger is now 0.4 µm long. That length lies between the table lengths of 0.2 and 0.5 µm, so its figures are read between them, and its settling is not computed. `tclsh bin/size sizing/th_sg13g2.tcl -check sizing/hand_sg13g2.tcl` gave the following, with the tables of this change.
+
+| figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| droop_mv | 0.319 | 0.150 | 0.742 | 0.254 | 0.189 |
+| leakage_pa | −29.5 | −16.1 | −55.2 | −23.0 | −17.6 |
+| gate_pa | −2.8 | −0.6 | −12.5 | −2.7 | −1.5 |
+| leakage_ratio | 668 | 118 | 1726 | 344 | 2362 |
+| sndr_db | 69.70 | 63.24 | 67.31 | 69.05 | 69.85 |
+
+The hand sizes miss the sizer's sndr limit at ss, where the longer pmos finger raises the tracking lag. The droop is worst at ff and 3VDD/4, where 52.0 of the 55.2 pA out of the hold node is the forward current of the hold-side pmos's out-side junctions.
+
+The droop relation was compared with the droop bench at ff on the schematic (`signoff sim` on a copy of signoff/th_sg13g2.toml that reads the schematics netlisted from the sizes, as in tests/sizer.test, sizer.droop_against_schematic_sg13g2). Each held level is compared with its sign. Summing the magnitudes of the hold-node and gate currents, as the relation did before the bodies were tied, gave 0.954 mV for the hand sizes.
+
+| sizes | held at | predicted (mV) | schematic (mV) | ratio |
+|---|---|---|---|---|
+| hand, pmos 0.15/0.4 µm | VDD/4 | 0.353 | 0.334 | 0.95 |
+| hand, pmos 0.15/0.4 µm | 3VDD/4 | −0.742 | −0.716 | 0.97 |
+| sizer, pmos 0.15/0.13 µm | 3VDD/4 | −0.664 | −0.641 | 0.96 |
+
+For the hand sizes the sndr relation gave 67.31 dB at ff against 63.15 dB on the schematic sndr bench (`signoff sim` on the same copy, sndr and held_error at ff). The held error is the part that misses. The schematic held_error bench's bow was 0.134 mV against the relation's 0.049 mV, whose dummy residual on SG13G2 is the largest SKY130 value and not a measured one.
+
+The hold-side pmos on mid has no body effect in track, because its body follows its source, so the pmos half of the T-switch conducts better than the plain gate's pmos, which shares its finger and cannot be sized apart within the whole-finger rule. On SG13G2 the twice-the-width rule and the 10 % on-resistance test of tests/sizer.test therefore apply to the nmos, and the pmos difference is printed. One ngspice run at tt and VDD/2 of the hand sizes (sizer.resistance_halves_sg13g2) gave 13.81 kΩ for the nmos half of both the T-switch and the plain gate, as the sizer predicts, and 71.24 kΩ for the pmos half of the T-switch against 89.90 kΩ for the plain gate's (ratio 0.792, sizer 88.96 kΩ).
 
 ## Benchmark
 
@@ -151,8 +184,12 @@ The leakage ratio at ss is the row that no size reaches. There the plain gate le
 
 - The held error's bow was 1.7 to 1.9 times the prediction on the first three sizer designs (table above), and the relation cannot rank the nmos width, which is therefore fixed.
 - The input move rests on two constants fitted to the SKY130 extractions, which SG13G2 takes unmeasured. The leakage ratio read 1.1 to 1.6 times above the capacitance-only extraction, and the margin covers it.
-- The tables hold lengths at three values per device, and the sizer does not interpolate between them.
+- The tables hold lengths at three values per device, and the search takes only those. The figures of a sizes file at another length are read linearly between two table lengths, and its settling is not computed.
 - The settling figure leaves out the phase generator's delay from the clock edge, which the track bench includes.
 - The gate current of the hold-side device is counted whole against out, although part of it flows to mid.
+- The gate_current table keeps the body on its rail, while on SG13G2 the hold-side pmos's body sits on mid and the dummy pmos's on out.
+- The input move leaves out the forward junction. While mid follows an input at VSS, the hold-side pmos's junction on out is forward-biased by up to 3VDD/4, beyond the tables.
+- On SG13G2 the dummy's n-well on out forms a junction with the substrate, reverse-biased by the held level, which neither the tables nor the schematic hold.
+- The sndr relation leaves out the reverse junction and channel currents on out, a few pA at 85 °C on either kit.
 - Mid's junction capacitance is not in the tables, so the shunt time is an estimate. It is below 2 ns on both kits against a limit of 100 ns.
 - A search where the tracking limit binds computes the settling of many candidates and takes many minutes, so the tests take the target just inside reach on the droop.
