@@ -18,10 +18,10 @@ xhold_side_n1 mid hold_side_n out vss ${switch_nmos} w=${switch_n_width} l=${swi
 xhold_side_n2 mid hold_side_n out vss ${switch_nmos} w=${switch_n_width} l=${switch_n_length}
 xhold_side_n3 mid hold_side_n out vss ${switch_nmos} w=${switch_n_width} l=${switch_n_length}
 xhold_side_n4 mid hold_side_n out vss ${switch_nmos} w=${switch_n_width} l=${switch_n_length}
-xhold_side_p1 mid hold_side_p out vdd ${switch_pmos} w=${switch_p_width} l=${switch_p_length}
-xhold_side_p2 mid hold_side_p out vdd ${switch_pmos} w=${switch_p_width} l=${switch_p_length}
-xhold_side_p3 mid hold_side_p out vdd ${switch_pmos} w=${switch_p_width} l=${switch_p_length}
-xhold_side_p4 mid hold_side_p out vdd ${switch_pmos} w=${switch_p_width} l=${switch_p_length}
+xhold_side_p1 mid hold_side_p out ${hold_side_p_body} ${switch_pmos} w=${switch_p_width} l=${switch_p_length}
+xhold_side_p2 mid hold_side_p out ${hold_side_p_body} ${switch_pmos} w=${switch_p_width} l=${switch_p_length}
+xhold_side_p3 mid hold_side_p out ${hold_side_p_body} ${switch_pmos} w=${switch_p_width} l=${switch_p_length}
+xhold_side_p4 mid hold_side_p out ${hold_side_p_body} ${switch_pmos} w=${switch_p_width} l=${switch_p_length}
 
 * shunt, mid to analog ground in hold
 xshunt_n mid shunt_n agnd vss ${switch_nmos} w=${switch_n_width} l=${switch_n_length}
@@ -30,8 +30,8 @@ xshunt_p mid shunt_p agnd vdd ${switch_pmos} w=${switch_p_width} l=${switch_p_le
 * dummy, half the hold-side gate, on in hold
 xdummy_n1 out dummy_n out vss ${switch_nmos} w=${switch_n_width} l=${switch_n_length}
 xdummy_n2 out dummy_n out vss ${switch_nmos} w=${switch_n_width} l=${switch_n_length}
-xdummy_p1 out dummy_p out vdd ${switch_pmos} w=${switch_p_width} l=${switch_p_length}
-xdummy_p2 out dummy_p out vdd ${switch_pmos} w=${switch_p_width} l=${switch_p_length}
+xdummy_p1 out dummy_p out ${dummy_p_body} ${switch_pmos} w=${switch_p_width} l=${switch_p_length}
+xdummy_p2 out dummy_p out ${dummy_p_body} ${switch_pmos} w=${switch_p_width} l=${switch_p_length}
 
 xhold out vss ${capacitor} w=${capacitor_width} l=${capacitor_length}
 .ends th_tswitch

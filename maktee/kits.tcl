@@ -20,6 +20,17 @@ namespace eval maktee::kits {
         }
     }
 
+    # bodies of the hold-side pmos and the pmos dummy, which the netlist writer
+    # puts into the templates. On SG13G2 the hold-side pmos sits in an n-well of
+    # its own on mid, so that its junctions on out carry no bias while mid is
+    # shunted, and the dummy in one on out, whose junctions then never carry
+    # bias. SKY130 keeps both on the rail, because VDD/4 of forward bias at
+    # 1.98 V would put nanoamperes on out.
+    variable bodies {
+        sky130 {hold_side_p_body vdd dummy_p_body vdd}
+        sg13g2 {hold_side_p_body mid dummy_p_body out}
+    }
+
     # suffix of a width or length in a netlist: the SKY130 models are scaled to um,
     # the SG13G2 models take metres
     variable units {sky130 {} sg13g2 u}
@@ -68,4 +79,10 @@ proc maktee::kits::unit {kit} {
     variable units
     devices $kit
     return [dict get $units $kit]
+}
+
+proc maktee::kits::bodies {kit} {
+    variable bodies
+    devices $kit
+    return [dict get $bodies $kit]
 }

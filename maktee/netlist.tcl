@@ -70,6 +70,7 @@ proc maktee::netlist::write {template_paths sizes output_path} {
             dict append sizes $key $unit
         }
     }
+    set sizes [dict merge $sizes [maktee::kits::bodies [dict get $sizes kit]]]
     set parts {}
     foreach path $template_paths {
         if {![file exists $path]} {

@@ -374,3 +374,31 @@ case netlist.kit_units {
             "w=[dict get $sizes switch_n_width]$suffix"
     }
 }
+
+proc lookup_list {dictionary key} {
+    return [expr {[dict exists $dictionary $key] ? [dict get $dictionary $key] : {}}]
+}
+
+# the hold-side pmos and the pmos dummy take their bodies from the kit description
+case netlist.kit_bodies {
+    set folder [test_folder]
+    foreach {kit sizes_path hold dummy} [list \
+        sky130 $::hand_path vdd vdd \
+        sg13g2 [file join $::root sizing hand_sg13g2.tcl] mid out] {
+        set sizes [maktee::sizes::read $sizes_path]
+        foreach cell {th_tswitch th_stack} {
+            set output [file join $folder $kit $cell.spice]
+            maktee::netlist::write [list [file join $::root cells $cell.spice] [phases_template]] $sizes $output
+            set text [read_text $output]
+            set bodies [dict create]
+            set pmos [dict get $sizes switch_pmos]
+            foreach {whole name body} [regexp -all -inline -line "^x(\\w+?)\\d \\S+ \\S+ \\S+ (\\S+) $pmos " $text] {
+                dict set bodies $name [lsort -unique [concat [lookup_list $bodies $name] $body]]
+            }
+            check_equal "$kit $cell hold-side pmos bodies" [dict get $bodies hold_side_p] $hold
+            check_equal "$kit $cell dummy pmos bodies" [dict get $bodies dummy_p] $dummy
+            check_equal "$kit $cell input-side pmos bodies" [dict get $bodies input_side_p] vdd
+        }
+    }
+    check_error {maktee::kits::bodies nokit} "*no kit nokit*"
+}
