@@ -12,7 +12,7 @@ if {[catch {
     source $env(SIZES)
     source [file join $here common.tcl]
     source [file join $here [dict get $sizes kit].tcl]
-    layout::build $env(CELL) $env(NETLIST) $env(GDS) [dict get $probes $env(CELL)]
+    layout::build $env(CELL) $env(NETLIST) $env(GDS) [dict get $probes $env(CELL)] $phases {mid out}
 } message]} {
     puts stderr "layout: $message\n$::errorInfo"
     exit 1

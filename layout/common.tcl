@@ -294,7 +294,7 @@ proc layout::terminal_orders {device} {
 
 # pair the nmos and pmos of each instance in netlist order, and turn each
 # pair so that equal nets share a column.
-proc layout::make_slots {devices} {
+proc layout::make_slots {devices rails} {
     set groups {}
     foreach device $devices {
         set kind [dict get $device kind]
@@ -314,8 +314,9 @@ proc layout::make_slots {devices} {
         set nmos [dict get $members nmos]
         set pmos [dict get $members pmos]
         set count [expr {max([llength $nmos], [llength $pmos])}]
+        set members {}
         for {set index 0} {$index < $count} {incr index} {
-            set slot [dict create group $group]
+            set slot [dict create group $group well [dict get $rails pmos]]
             set n [lindex $nmos $index]
             set p [lindex $pmos $index]
             set best -1
@@ -344,6 +345,9 @@ proc layout::make_slots {devices} {
                     [dict get $device w] [dict get $device l] $side]
                 dict set slot $row [dict create device $device geometry $geometry \
                     left [lindex $order 0] right [lindex $order 1] gate [dict get $device gate]]
+                if {$row eq "pmos"} {
+                    dict set slot well [dict get $device body]
+                }
             }
             set offset 0
             set half 0
@@ -354,19 +358,67 @@ proc layout::make_slots {devices} {
                     set half [expr {max($half, [half_width $geometry])}]
                 }
             }
+            if {[quiet_slot $slot]} {
+                set offset [expr {max($offset, [kit::rule quiet_column_space])}]
+            }
             dict set slot offset $offset
             dict set slot half $half
-            lappend slots $slot
+            lappend members $slot
+        }
+
+        # slots on the rail's well first, then each well of its own in one run
+        set wells [unique [lmap slot $members {dict get $slot well}]]
+        set rail [list [dict get $rails pmos]]
+        foreach well [concat [intersect $wells $rail] [difference $wells $rail]] {
+            foreach slot $members {
+                if {[dict get $slot well] eq $well} {
+                    lappend slots $slot
+                }
+            }
         }
     }
     return $slots
+}
+
+# a slot whose gate is a phase net and one of whose terminals is a quiet net
+proc layout::quiet_slot {slot} {
+    variable floor
+    set quiet [lookup $floor quiet]
+    set loud [lookup $floor phases]
+    set gated 0
+    set terminal 0
+    foreach row {nmos pmos} {
+        if {![dict exists $slot $row]} {
+            continue
+        }
+        if {[dict get $slot $row gate] in $loud} {
+            set gated 1
+        }
+        foreach part {left right} {
+            if {[dict get $slot $row $part] in $quiet} {
+                set terminal 1
+            }
+        }
+    }
+    return [expr {$gated && $terminal}]
 }
 
 proc layout::pitch {a b} {
     set pads [expr {[kit::rule via1] + 2 * [kit::rule via1_extra] + [kit::rule pad_space]}]
     set by_columns [expr {[dict get $a offset] + [dict get $b offset] + $pads}]
     set by_diffusion [expr {[dict get $a half] + [dict get $b half] + [kit::rule diff_space]}]
-    return [grid [expr {max($by_columns, $by_diffusion)}]]
+    set by_wells 0
+    if {[dict get $a well] ne [dict get $b well]} {
+        set by_wells [expr {[well_reach $a] + [well_reach $b] + [kit::rule well_gap]}]
+    }
+    return [grid [expr {max($by_columns, $by_diffusion, $by_wells)}]]
+}
+
+# half the width of a slot's n-well, which holds its diffusion and the columns
+# that a well tap may reach
+proc layout::well_reach {slot} {
+    set pad [expr {[kit::rule via1] / 2 + [kit::rule via1_extra]}]
+    return [expr {max([dict get $slot half], [dict get $slot offset] + $pad) + [kit::rule well_enclosure]}]
 }
 
 proc layout::extent {slot} {
@@ -631,9 +683,67 @@ proc layout::assign_tracks {slice extras} {
         dict set columns $band,$net $xs
         dict lappend intervals $band [list $net $left $right]
     }
-    lassign [pack [dict get $intervals 0]] lower_tracks lower_count
-    lassign [pack [dict get $intervals 1]] upper_tracks upper_count
+    lassign [separate {*}[pack [dict get $intervals 0]] [dict get $intervals 0]] lower_tracks lower_count
+    lassign [separate {*}[pack [dict get $intervals 1]] [dict get $intervals 1]] upper_tracks upper_count
+
+    # the last lower track and the first upper one are neighbours too
+    set spans [concat [dict get $intervals 0] [dict get $intervals 1]]
+    set last [lmap {net track} $lower_tracks {expr {$track == $lower_count - 1 ? $net : [continue]}}]
+    set first [lmap {net track} $upper_tracks {expr {$track == 0 ? $net : [continue]}}]
+    if {[clash $last $first $spans]} {
+        incr lower_count [kit::rule quiet_tracks]
+    }
     return [list $columns $lower_tracks $lower_count $upper_tracks $upper_count]
+}
+
+# A quiet net's track and a phase net's track that run beside each other are
+# moved apart by blank tracks, as many as the kit's rules ask for, because the
+# edges of the hold-side phases couple onto mid while the switch still conducts.
+proc layout::separate {tracks count intervals} {
+    set blank [kit::rule quiet_tracks]
+    set shift 0
+    set moved [dict create]
+    for {set track 0} {$track < $count} {incr track} {
+        set here [lmap {net index} $tracks {expr {$index == $track ? $net : [continue]}}]
+        if {$track > 0 && [clash $previous $here $intervals]} {
+            incr shift $blank
+        }
+        dict set moved $track [expr {$track + $shift}]
+        set previous $here
+    }
+    set result [dict create]
+    dict for {net track} $tracks {
+        dict set result $net [dict get $moved $track]
+    }
+    return [list $result [expr {$count + $shift}]]
+}
+
+# two groups of nets on neighbouring tracks hold a quiet and a phase net whose spans overlap
+proc layout::clash {first second intervals} {
+    variable floor
+    if {[kit::rule quiet_tracks] == 0} {
+        return 0
+    }
+    set quiet [lookup $floor quiet]
+    set loud [lookup $floor phases]
+    set spans [dict create]
+    foreach interval $intervals {
+        lassign $interval net left right
+        dict set spans $net [list $left $right]
+    }
+    foreach a $first {
+        foreach b $second {
+            if {!(($a in $quiet && $b in $loud) || ($a in $loud && $b in $quiet))} {
+                continue
+            }
+            lassign [dict get $spans $a] a1 a2
+            lassign [dict get $spans $b] b1 b2
+            if {$a1 < $b2 && $b1 < $a2} {
+                return 1
+            }
+        }
+    }
+    return 0
 }
 
 proc layout::compare_spans {a b} {
@@ -645,7 +755,7 @@ proc layout::compare_spans {a b} {
 # floorplan
 
 proc layout::supplies {devices} {
-    set rails [dict create]
+    set counts [dict create nmos {} pmos {}]
     set capacitors {}
     foreach device $devices {
         set kind [dict get $device kind]
@@ -653,15 +763,28 @@ proc layout::supplies {devices} {
             lappend capacitors $device
             continue
         }
-        set body [dict get $device body]
-        if {[dict exists $rails $kind] && [dict get $rails $kind] ne $body} {
-            error "[dict get $device name]: $kind bodies on [dict get $rails $kind] and $body, but one well of each kind is drawn"
+        dict with counts {
+            dict incr $kind [dict get $device body]
         }
-        dict set rails $kind $body
     }
+
+    # the body most devices of a kind share is its rail. Other pmos bodies get
+    # n-wells of their own, while every nmos sits in the one substrate.
+    set rails [dict create]
     foreach kind {nmos pmos} {
-        if {![dict exists $rails $kind]} {
+        set bodies [dict get $counts $kind]
+        if {[dict size $bodies] == 0} {
             error "no $kind in the netlist, and every slice holds both"
+        }
+        if {$kind eq "nmos" && [dict size $bodies] > 1} {
+            error "nmos bodies on [join [dict keys $bodies] { and }], but the substrate is one net"
+        }
+        set most 0
+        dict for {body count} $bodies {
+            if {$count > $most} {
+                set most $count
+                dict set rails $kind $body
+            }
         }
     }
     if {[llength $capacitors] != 1} {
@@ -797,6 +920,16 @@ proc layout::draw_slice {index base} {
     set wire_half [expr {[kit::rule wire] / 2}]
     set tap_half [expr {[kit::rule tap_height] / 2}]
     set row_gap [expr {$tap_half + [kit::rule tap_to_diff]}]
+    set runs [well_runs $slice [dict get $rails pmos]]
+
+    # a well of its own keeps the well gap from the rail's well and holds its
+    # tap between the pmos row and the rail
+    set pmos_gap $row_gap
+    if {[lsearch -exact -not [lmap run $runs {lindex $run 0}] [dict get $rails pmos]] >= 0} {
+        set enclosure [kit::rule well_enclosure]
+        set pmos_gap [expr {$tap_half + 2 * $enclosure + [kit::rule well_gap] \
+            + [kit::rule tap_height] + [kit::rule tap_to_diff]}]
+    }
 
     # tracks
     set extras [dict create]
@@ -834,7 +967,7 @@ proc layout::draw_slice {index base} {
         set below_pmos [expr {$first_track + ($track_count - 1) * $pitch + $half_pad}]
     }
     set pmos_top [grid [expr {$below_pmos + [kit::rule pad_space] - $pmos_bottom}]]
-    set height [grid [expr {$pmos_top + $row_gap}]]
+    set height [grid [expr {$pmos_top + $pmos_gap}]]
     set transform [list [expr {$index % 2}] $base $height]
     set track_y [dict create]
     dict for {net track} $lower_tracks {
@@ -873,6 +1006,10 @@ proc layout::draw_slice {index base} {
                 set sy1 [expr {$sy1 + $origin_y}]
                 set sy2 [expr {$sy2 + $origin_y}]
                 if {[dict get $slot $row $part] eq [dict get $rails $row]} {
+                    if {$row eq "pmos" && [dict get $slot well] ne [dict get $rails pmos]} {
+                        error "[dict get $slot pmos device name] has a terminal on the rail\
+                            but sits in a well of its own, whose tap blocks the way"
+                    }
                     draw m1 $sx1 $rail_y $sx2 [expr {$row eq "nmos" ? $sy2 : $sy1}]
                     continue
                 }
@@ -933,12 +1070,92 @@ proc layout::draw_slice {index base} {
         }
     }
 
-    # nwell from the pmos row up to the rail
+    # nwell from the pmos row up to the rail, or short of it for a well of its own
     set reach [expr {[kit::rule tap_reach] + [kit::rule well_enclosure]}]
-    draw nwell -$reach [expr {$pmos_top + $pmos_lowest}] [expr {[dict get $floor rows_right] + $reach}] $height
+    set well_bottom [expr {$pmos_top + $pmos_lowest}]
+    set island_top [expr {$height - $tap_half - [kit::rule well_enclosure] - [kit::rule well_gap]}]
+    set last [expr {[llength $runs] - 1}]
+    for {set run 0} {$run <= $last} {incr run} {
+        lassign [lindex $runs $run] well members
+        set first_slot [lindex $members 0]
+        set last_slot [lindex $members end]
+        set left [expr {$run == 0 ? -$reach : [dict get $first_slot x] - [well_reach $first_slot]}]
+        set right [expr {$run == $last ? [dict get $floor rows_right] + $reach \
+            : [dict get $last_slot x] + [well_reach $last_slot]}]
+        if {$well eq [dict get $rails pmos]} {
+            draw nwell $left $well_bottom $right $height
+        } else {
+            set left [expr {[dict get $first_slot x] - [well_reach $first_slot]}]
+            set right [expr {[dict get $last_slot x] + [well_reach $last_slot]}]
+            draw nwell $left $well_bottom $right $island_top
+            draw_well_tap $well $members $via_y \
+                [expr {$island_top - [kit::rule well_enclosure] - $tap_half}]
+        }
+    }
 
     set transform {0 0 0}
     return $height
+}
+
+# runs of neighbouring slots that share a well, as {well slots} pairs
+proc layout::well_runs {slice rail} {
+    set runs {}
+    set previous ""
+    foreach slot [dict get $slice slots] {
+        set well [dict get $slot well]
+        if {[llength $runs] == 0 || $well ne $previous} {
+            lappend runs [list $well [list $slot]]
+        } else {
+            lset runs end 1 [concat [lindex $runs end 1] [list $slot]]
+        }
+        set previous $well
+    }
+    set wells [lmap run $runs {lindex $run 0}]
+    if {[llength [unique $wells]] != [llength $wells]} {
+        error "the well of [join [unique $wells] {, }] is split across its slice"
+    }
+    return $runs
+}
+
+# a tap strip along a well of its own, joined to the well's net through a
+# column of one of its devices, which is stretched from its terminal to the strip
+proc layout::draw_well_tap {well members via_y y} {
+    set pad [expr {[kit::rule via1] / 2 + [kit::rule via1_extra]}]
+    set wire_half [expr {[kit::rule wire] / 2}]
+    set tap_half [expr {[kit::rule tap_height] / 2}]
+    set contact_half [expr {[kit::rule tap_contact] / 2}]
+    set rail_half [expr {[kit::rule rail_height] / 2}]
+    set inset [kit::rule tap_contact_end]
+
+    set column ""
+    set left Inf
+    set right -Inf
+    foreach slot $members {
+        set x [dict get $slot x]
+        set offset [dict get $slot offset]
+        set side [expr {max([dict get $slot half], $offset + $pad)}]
+        set left [expr {min($left, $x - $side)}]
+        set right [expr {max($right, $x + $side)}]
+        foreach part {left right} sign {-1 1} {
+            if {$column eq "" && [dict get $slot pmos $part] eq $well} {
+                set column [expr {$x + $sign * $offset}]
+            }
+        }
+    }
+    if {$column eq ""} {
+        error "no device in the well of $well has a terminal on $well to tap it from"
+    }
+
+    draw ntap $left [expr {$y - $tap_half}] $right [expr {$y + $tap_half}]
+    draw ntap_contact [expr {$left + $inset}] [expr {$y - $contact_half}] \
+        [expr {$right - $inset}] [expr {$y + $contact_half}]
+    draw mcon [expr {$left + $inset}] [expr {$y - $contact_half}] \
+        [expr {$right - $inset}] [expr {$y + $contact_half}]
+    draw li [expr {$left + $inset - [kit::rule li_end]}] [expr {$y - $contact_half}] \
+        [expr {$right - $inset + [kit::rule li_end]}] [expr {$y + $contact_half}]
+    draw m1 $left [expr {$y - $rail_half}] $right [expr {$y + $rail_half}]
+    draw m2 [expr {$column - $wire_half}] [dict get $via_y pmos,$column] [expr {$column + $wire_half}] $y
+    via1 $column $y
 }
 
 proc layout::draw_rails {ys} {
@@ -1060,7 +1277,7 @@ proc layout::draw_labels {ports probes} {
     }
 }
 
-proc layout::build {cell netlist_path gds_path probes} {
+proc layout::build {cell netlist_path gds_path probes {phases {}} {quiet {}}} {
     variable floor
     kit::start
 
@@ -1072,9 +1289,10 @@ proc layout::build {cell netlist_path gds_path probes} {
     lassign [supplies $devices] rails capacitor
     set cap [kit::capacitor [dict get $capacitor model] [dict get $capacitor w] [dict get $capacitor l]]
     set floor [dict create rails $rails cap $cap spots {} spine_points {} \
-        cap_top [dict get $capacitor top] cap_bottom [dict get $capacitor bottom]]
+        cap_top [dict get $capacitor top] cap_bottom [dict get $capacitor bottom] \
+        phases $phases quiet $quiet]
 
-    set slots [make_slots $devices]
+    set slots [make_slots $devices $rails]
     lassign [dict get $cap dielectric] x1 y1 x2 y2
     dict set floor slices [make_slices $slots [expr {$x2 - $x1}]]
     plan_spine

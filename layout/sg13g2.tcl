@@ -15,7 +15,10 @@ namespace eval kit {
     # the narrow devices reach up to 0.38 um past the diffusion, hence the
     # wide tap_to_diff. Column ends of the two bands meet at one x, so the
     # track pitch is two via pads and a space. plate_space keeps the
-    # TopMetal1 strap 0.74 um from the dielectric (MIM.e asks 0.6).
+    # TopMetal1 strap 0.74 um from the dielectric (MIM.e asks 0.6). well_gap
+    # is the p-well between n-wells of different nets (NW.b1). quiet_tracks and
+    # quiet_column_space keep mid and out further from the phase nets, whose
+    # edges couple onto mid while the hold-side gate still conducts.
     variable rules {
         grid 5
         m1_space 210 wire 210
@@ -24,7 +27,8 @@ namespace eval kit {
         plate_via_margin 0 plate_via_inset 600 plate_via_pitch 2000
         stack_side 620 stack_margin 50 strap_width 1640 strap_inset 500 strap_overlap 1000
         tap_height 320 tap_contact 240 tap_contact_end 70 li_end 50 rail_height 480
-        tap_to_diff 680 tap_reach 200 well_enclosure 310
+        tap_to_diff 680 tap_reach 200 well_enclosure 310 well_gap 1800
+        quiet_tracks 1 quiet_column_space 600
         column_space 440 track_pitch 500 pad_space 300 diff_space 300
         pad 500 pad_clearance 1000 rail_label_inset 400
     }

@@ -10,7 +10,9 @@ namespace eval kit {
 
     # rules in nm, as Magic's contact types draw them. The deck measures the
     # metal3 clearance of the bottom plate from the dielectric grown by 0.14 um,
-    # hence 1.34 um for plate_space.
+    # hence 1.34 um for plate_space. well_gap is the space between n-wells of
+    # different nets (nwell.2a). The signed-off floorplan keeps no blank track
+    # or wider column between the phase nets and mid or out.
     variable rules {
         grid 5
         m1_space 140 wire 260
@@ -20,7 +22,8 @@ namespace eval kit {
         plate_via_margin 300 plate_via_inset 600 plate_via_pitch 2000
         stack_side 600 stack_margin 50 strap_width 800 strap_inset 500 strap_overlap 1000
         tap_height 410 tap_contact 170 tap_contact_end 120 li_end 80 rail_height 480
-        tap_to_diff 300 tap_reach 200 well_enclosure 180
+        tap_to_diff 300 tap_reach 200 well_enclosure 180 well_gap 1270
+        quiet_tracks 0 quiet_column_space 400
         column_space 400 track_pitch 460 pad_space 140 diff_space 280
         pad 500 pad_clearance 1000 rail_label_inset 400
     }

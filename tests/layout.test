@@ -6,9 +6,9 @@ set layout_sizes {
         th_stack {29.22 22.60}
     }
     sg13g2 {
-        th_tswitch {29.90 27.00}
+        th_tswitch {36.05 27.00}
         th_plain {30.47 27.00}
-        th_stack {31.40 27.00}
+        th_stack {36.73 27.00}
     }
 }
 
@@ -101,4 +101,121 @@ case layout.flatten_refuses_bad_lines {
     set circuits [layout_call layout::read_netlist [layout_case layout_garbled]]
     check_error {layout_call layout::flatten $circuits layout_missing} "*no layout for model layout_gone"
     check_error {layout_call layout::flatten $circuits layout_garbled} {*"0,42"*}
+}
+
+# wells of their own, with a stand-in for the kit's generator, which needs Magic
+$layout_procs eval {
+    proc kit::transistor {model w l side} {
+        return [dict create cell stand_in bbox {-300 -300 300 300} gate_x 0 gate_y 0 \
+            gate {-100 -100 100 100} diff {-200 -200 200 200} strips {{-250 -200 -150 200} {150 -200 250 200}}]
+    }
+}
+
+proc layout_wells {} {
+    set circuits [layout_call layout::read_netlist [layout_case layout_wells]]
+    set devices [layout_call layout::flatten $circuits layout_wells]
+    lassign [layout_call layout::supplies $devices] rails
+    return [list $devices $rails]
+}
+
+case layout.rail_is_the_common_body {
+    lassign [layout_wells] devices rails
+    check_equal "rails" $rails {nmos vss pmos vdd}
+}
+
+case layout.one_substrate {
+    set circuits [layout_call layout::read_netlist [layout_case layout_wells]]
+    set devices [layout_call layout::flatten $circuits layout_two_substrates]
+    check_error {layout_call layout::supplies $devices} "*nmos bodies on vss and out*"
+}
+
+case layout.each_well_in_one_run {
+    lassign [layout_wells] devices rails
+    set slots [layout_call layout::make_slots $devices $rails]
+    set order [lmap slot $slots {
+        list [dict get $slot pmos device name] [dict get $slot well]
+    }]
+    check_equal "slots" $order {{xp1 vdd} {xp3 vdd} {xp2 mid} {xp5 mid} {xp4 out}}
+    set nmos [lmap slot $slots {
+        expr {[dict exists $slot nmos] ? [dict get $slot nmos device name] : ""}
+    }]
+    check_equal "nmos partners" $nmos {xn1 xn3 xn2 {} xn4}
+}
+
+case layout.wells_kept_apart {
+    lassign [layout_wells] devices rails
+    set slots [layout_call layout::make_slots $devices $rails]
+    set same [layout_call layout::pitch [lindex $slots 2] [lindex $slots 3]]
+    set apart [layout_call layout::pitch [lindex $slots 1] [lindex $slots 2]]
+    set reach [expr {[layout_call layout::well_reach [lindex $slots 1]] \
+        + [layout_call layout::well_reach [lindex $slots 2]]}]
+    check_equal "pitch between wells" $apart [expr {$reach + [layout_call kit::rule well_gap]}]
+    check_below "pitch within a well" $same $apart
+}
+
+case layout.split_well_refused {
+    lassign [layout_wells] devices rails
+    set slots [layout_call layout::make_slots $devices $rails]
+    set split [list [lindex $slots 2] [lindex $slots 0] [lindex $slots 3]]
+    check_error {layout_call layout::well_runs [dict create slots $split] vdd} "*well of mid, vdd is split*"
+    set runs [layout_call layout::well_runs [dict create slots $slots] vdd]
+    check_equal "runs" [lmap run $runs {list [lindex $run 0] [llength [lindex $run 1]]}] {{vdd 2} {mid 2} {out 1}}
+}
+
+case layout.well_tap_needs_its_net {
+    lassign [layout_wells] devices rails
+    set slots [layout_call layout::make_slots $devices $rails]
+    set slot [lindex $slots 4]
+    dict set slot x 1000
+    check_equal "terminals" [lmap part {left right} {dict get $slot pmos $part}] {out out}
+    dict set slot pmos left in
+    dict set slot pmos right mid
+    check_error {layout_call layout::draw_well_tap out [list $slot] {} 0} "*no device in the well of out*"
+}
+
+# tracks of quiet nets kept from tracks of phase nets
+proc with_quiet_rules {script} {
+    layout_call set layout::floor [dict create phases {hold_side_n hold_side_p} quiet {mid out}]
+    layout_call dict set kit::rules quiet_tracks 1
+    try {
+        return [uplevel 1 $script]
+    } finally {
+        layout_call dict set kit::rules quiet_tracks 0
+        layout_call set layout::floor {}
+    }
+}
+
+case layout.quiet_tracks_apart {
+    with_quiet_rules {
+        set intervals {{mid 0 5000} {hold_side_n 1000 6000} {in 0 3000}}
+        lassign [layout_call layout::separate {mid 0 hold_side_n 1 in 2} 3 $intervals] tracks count
+        check_equal "quiet first" $tracks {mid 0 hold_side_n 2 in 3}
+        check_equal "quiet first, count" $count 4
+        lassign [layout_call layout::separate {hold_side_n 0 mid 1 in 2} 3 $intervals] tracks count
+        check_equal "phase first" $tracks {hold_side_n 0 mid 2 in 3}
+        lassign [layout_call layout::separate {mid 0 in 1 hold_side_n 2} 3 $intervals] tracks count
+        check_equal "with a track between" [list $tracks $count] {{mid 0 in 1 hold_side_n 2} 3}
+    }
+}
+
+case layout.quiet_tracks_side_by_side_only {
+    with_quiet_rules {
+        set intervals {{mid 0 5000} {hold_side_n 5000 9000}}
+        lassign [layout_call layout::separate {mid 0 hold_side_n 1} 2 $intervals] tracks count
+        check_equal "spans that only touch" [list $tracks $count] {{mid 0 hold_side_n 1} 2}
+    }
+    set intervals {{mid 0 5000} {hold_side_n 1000 6000}}
+    lassign [layout_call layout::separate {mid 0 hold_side_n 1} 2 $intervals] tracks count
+    check_equal "kit without the rule" [list $tracks $count] {{mid 0 hold_side_n 1} 2}
+}
+
+case layout.quiet_slot {
+    with_quiet_rules {
+        set slot [dict create nmos [dict create gate hold_side_n left mid right out]]
+        check_equal "phase gate on mid" [layout_call layout::quiet_slot $slot] 1
+        dict set slot nmos gate dummy_n
+        check_equal "other gate" [layout_call layout::quiet_slot $slot] 0
+        set slot [dict create pmos [dict create gate hold_side_p left in right vdd]]
+        check_equal "phase gate off quiet nets" [layout_call layout::quiet_slot $slot] 0
+    }
 }

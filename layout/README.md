@@ -21,6 +21,10 @@ Every gate and every drain or source that is not on its row's supply gets a meta
 
 Nets that join slices, rails of one supply, and nets with no common column climb a spine of metal2 lines left of the rows. The capacitor lies over all slices with its bottom plate on metal3, and the spare strip of that plate sits over the bottom-plate net's spine line, where via2 joins them. The top plate leaves on metal4 beyond the far edge of the plate and drops through a via stack to its own track.
 
+The rail of each kind is the body that most of its devices share. Every nmos must sit on one substrate net. A pmos whose body is another net sits in an n-well of its own: the slots of each instance are ordered so that the rail's well comes first and each other well forms one run, neighbouring runs of different wells are kept `well_gap` apart, and such a well stops `well_gap` short of the rail's well. Its tap is a strip of ntap between the pmos row and the rail, joined to the well's net by one of the run's columns, which is stretched from its terminal to the strip. A slice that holds such a well is therefore taller by the gap and the tap. A device in such a well must have no terminal on the rail, and one of its devices must have a terminal on the well's net.
+
+The nets that block.tcl names as phases and as quiet (mid and out) are kept apart where the kit's rules ask for it. A slot whose gate is a phase net and one of whose terminals is a quiet net gets columns at least `quiet_column_space` from its gate column, and `quiet_tracks` blank tracks are put between a quiet net's track and a phase net's track that would otherwise run side by side, also across the two bands. Both rules are off on SKY130, whose signed-off floorplan is kept as it is.
+
 Ports are labelled on metal in netlist order, and the nets that the testbenches probe get plain labels. A port that no device uses (agnd of th_plain and th_stack) is drawn as a metal2 pad left of the spine, so that every block has the same pins.
 
 ## Kit file
@@ -62,3 +66,5 @@ The taps are drawn as psubdiff and nsubdiff with the contact and Via1 in one 0.2
 The capacitor is a cap_cmim whose Metal5 bottom plate is 0.6 um larger than the MIM on every side. The strip on the spine side lies over the bottom plate's Metal3 line and is reached through Via3, a Metal4 pad and Via4 every 2 um. The top plate leaves on a TopMetal1 strap 1.64 um wide, kept 0.74 um from the MIM (MIM.e), and drops through TopVia1, Via4, Via3 and Via2 to its Metal2 track.
 
 The Metal3 column ends of the two bands meet at one x, so the track pitch is 0.5 um (one via pad and one space). The plate is taller than the two slices, so every SG13G2 block is 27.00 um high.
+
+The hold-side pmos of th_tswitch and th_stack sits in an n-well on mid and the pmos dummy in one on out (maktee::kits::bodies), 1.8 um (NW.b1) from each other and from the vdd wells. quiet_tracks is 1 and quiet_column_space 0.6 um on this kit. On the extracted th_tswitch they took the coupling of hold_side_n to mid from 3.7 to 2.0 fF and of hold_side_p to mid from 2.2 to 1.5 fF, and the SNDR that the held error allows from 60.6 to 63.4 dB at worst (held_error bench at the five corners in `signoff run`, the sign-off runs before and after the rules on the working tree after commit 4f9b58b, described in the SG13G2 block description).
