@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Each finding of the design review of the track-and-hold plan, and each case of the second reading, is listed with the test or run that covers it. A finding that is still open names the step that will cover it.
+Each finding of the design review of the track-and-hold plan, and each case of the second reading, is listed with the test or run that covers it. A finding that is still open names the step that will cover it. From 13 on, the rows carry the numbers of the review of the SG13G2 body tie.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ Each finding of the design review of the track-and-hold plan, and each case of t
      - The switch that meets the sndr row settles far inside 1000 ns, so halving a series gate does not fail the tracking row.
      - high
      - A project row, settling_target, on track.settle_ns at 1.25 times the worst extracted settling. The half_series_width fault must fail it. The second entry, half_series_width_tracking, names the tracking row and is listed in signoff/pending because tracking cannot catch it.
-     - signoff faults check in CI on both kits, entries half_series_width and half_series_width_tracking (settling_target 148 ns on SKY130 and 170 ns on SG13G2).
+     - signoff faults check in CI on both kits, entries half_series_width and half_series_width_tracking (settling_target 148 ns on SKY130 and 395 ns on SG13G2).
    * - 3
      - A failed crossing would add a whole cold corner, whose leakage ratio can never close.
      - high
      - Only the failed figure is kept as a row with its own temperature and supply, or listed as pending.
-     - Partly. The track, droop, phases, sndr and held_error benches ran once at the crossings on both kits (the block descriptions, sections Crossings). On SG13G2 the slow and cold crossing missed the sndr row (42.63 dB), so that figure alone is the project row sndr_cold of signoff/th_sg13g2.toml at ss and -40 C, run by CI and open in signoff/pending with its reason. The crossing study with the leakage benches and its write-up is open (maktee:crossing_study in signoff/pending).
+     - Partly. The track, droop, phases, sndr and held_error benches ran once at the crossings on both kits (the block descriptions, sections Crossings). On SG13G2 the slow and cold crossing missed the sndr row (42.63 dB on the former block, 56.75 dB on the block with the hold-side pmos on mid), so that figure alone is the project row sndr_cold of signoff/th_sg13g2.toml at ss and -40 C, run by CI and open in signoff/pending with its reason. On that block the crossing with the bcs capacitor and resistor corner at ss missed the sndr row as well (59.58 dB), which is listed under the crossing study. The crossing study with the leakage benches and its write-up is open (maktee:crossing_study in signoff/pending).
    * - 4
      - Settling predicted from the small-signal resistance overstates the transient by about 1.5 times.
      - medium
@@ -36,7 +36,7 @@ Each finding of the design review of the track-and-hold plan, and each case of t
      - The droop budget is 89 pA at the ff corner with the low capacitor corner, not 100 pA, and SG13G2 gate current is not counted.
      - medium
      - The droop row is read at every corner of the limits file, among them ff with the low capacitor corner (0.88 pF). The SG13G2 part waits for that block.
-     - signoff spec check, droop row at ff on both kits. On SG13G2 the extracted block drooped 0.372 mV at ff with the bcs capacitor (about 34 pA out of the hold node, against a budget of about 91 pA), 0.428 mV predicted by the sizer from the gate_current and hold_current tables (th_tswitch on SG13G2, section Droop and gate current). The gate_current table of SG13G2 (tests/char.test checks it against the droop of 1 pF with the gate high and low) gives 0.24 pA at tt and 1.6 pA at ff into the gate of one 0.15/0.13 um sg13_lv_nmos at VDD with source and drain at VDD/4 (85 C), the dummy's bias in hold, and 0.52 pA and 2.4 pA out of one sg13_lv_pmos gate at 0 with source and drain at 3VDD/4.
+     - signoff spec check, droop row at ff on both kits. On SG13G2 the extracted block drooped 0.667 mV at ff with the bcs capacitor (about 60 pA out of the hold node, against a budget of about 91 pA), most of it the forward current of row 13, against 0.742 mV predicted by the sizer (th_tswitch on SG13G2, section Droop and forward current). The gate_current table of SG13G2 (tests/char.test checks it against the droop of 1 pF with the gate high and low) gives 0.24 pA at tt and 1.6 pA at ff into the gate of one 0.15/0.13 um sg13_lv_nmos at VDD with source and drain at VDD/4 (85 C), the dummy's bias in hold, and 0.52 pA and 2.4 pA out of one sg13_lv_pmos gate at 0 with source and drain at 3VDD/4.
    * - 6.1
      - The input may move at the clk edge, before the hold-side gate is off, and the droop row reads only from 0.1 us on.
      - medium
@@ -52,3 +52,23 @@ Each finding of the design review of the track-and-hold plan, and each case of t
      - high
      - Each dummy device is driven by an inverter of its own from the hold-side gate net of its type, so that it turns on after that device is off. The nmos dummy had been on hold_side_p, which moves before hold_side_n, so it drew its channel charge through a still conducting switch at the lower levels. The two hold-side drivers are 0.5 um long, which slows the hold-side edges that couple onto mid and out. The search, with the figure of every attempt, is in the block description, section SNDR.
      - Binding rows sndr and sndr_mismatch in signoff run at every corner and eight seeds (64.77 dB worst, at fs, and 67.36 dB worst under mismatch, on the sizer's sizes), the printed held_error_bow and held_error_sndr rows, and tests/sndr.test for the arithmetic. The crossings at ss and -40 C, at ff with 1.62 V and at ff and -40 C were run once outside CI (block description, section Crossings), where the sizer's sizes read 64.06 dB at worst.
+   * - 13
+     - The sizer cannot see the forward current of the hold-side pmos's junction on out, which is about 50 of the 52 to 58 pA that leave out at ff held at 3VDD/4 once that pmos sits on mid.
+     - high
+     - The junction tables run into forward bias to 0.3 VDD at every corner, a hold_current_tied table gives the hold-side device with its body at VDD/2, and the sizer's droop and SNDR relations take the forward current of the junctions on out for the bodies of the kit description.
+     - tests/char.test, char.check_forward_junction_sg13g2 and char.check_tied_hold_current_sg13g2 (table against the droop of 1 pF at ff within 0.2 %), and tests/sizer.test, sizer.droop_against_schematic_sg13g2 (0.742 mV predicted against 0.716 mV on the schematic at ff held at 3VDD/4). The droop row in signoff run reads 0.667 mV at ff (the SG13G2 block description, section Results).
+   * - 14
+     - With the hold-side pmos on mid the series path is stronger than the plain gate, and th_plain cannot take a pmos of its own width within the whole-finger rule.
+     - medium
+     - th_plain keeps two unit fingers with rail bodies. The pmos finger is 0.4 um long, so that equal_conductance holds as written. The sizer's twice-the-width and 10 % tests apply to the nmos on SG13G2 and print the pmos difference.
+     - Project row equal_conductance in signoff run at every corner (0.915 at worst, at ss), tests/sizer.test, sizer.paper_rule_sg13g2 and sizer.resistance_halves_sg13g2 (pmos halves 71.24 against 89.90 kOhm at tt, printed). The 0.13 um pmos read 0.854 at ss on the schematic (block description, section Rejected routes).
+   * - 15
+     - An isolated p-well for the hold-side nmos would form a vertical npn that neither netlist contains.
+     - medium
+     - The hold-side nmos stays in the substrate.
+     - tests/netlist.test, netlist.kit_bodies, and tests/layout.test, layout.one_substrate, which refuses an nmos body off the substrate net. Signoff's lvs compares every body of the three cells.
+   * - 16
+     - With every body on a rail the leakage ratio could reach 20 only near a width ratio W_n/W_p of 8, where the dummy nmos's gate current breaks the droop row at ff.
+     - low
+     - The hold-side pmos sits in an n-well on mid and the pmos dummy in one on out (layout/README.md, SG13G2), and the rejected routes are recorded with their figures.
+     - Binding row leakage_ratio in signoff run at every corner (140.4 at worst, at ss) and leakage_floor (17.6 at worst, at tt), both again in bin/junction_check in CI. The block description, section Rejected routes, gives the former 5.53 at ss.

@@ -152,7 +152,7 @@ With every body on a rail, no size met the droop, sndr and leakage_ratio limits 
 | sndr_db | ss | 67.25 | 67.76 | |
 | leakage_ratio | ss | 5.20 | 5.54 | 1.07 |
 
-With the bodies of the section above, `tclsh bin/size sizing/th_sg13g2.tcl` writes sizes. It chose nmos fingers of 0.15/0.2 µm and pmos fingers of 0.15/0.13 µm after 13 designs, with the sndr limit at ss binding (66.51 dB against 66 with the margin), a droop of 0.664 mV at ff and a leakage ratio of 117.7 at ss. On their schematic the sndr bench read 68.26 dB at ss and 66.38 dB at ff, against 66.51 and 67.17 dB predicted. The block is still built from sizing/hand_sg13g2.tcl, whose pmos finger is now 0.4 µm long. That length lies between the table lengths of 0.2 and 0.5 µm, so its figures are read between them, and its settling is not computed. `tclsh bin/size sizing/th_sg13g2.tcl -check sizing/hand_sg13g2.tcl` gave the following, with the tables of this change.
+With the bodies of the section above, `tclsh bin/size sizing/th_sg13g2.tcl` writes sizes. It chose nmos fingers of 0.15/0.2 µm and pmos fingers of 0.15/0.13 µm after 13 designs, with the sndr limit at ss binding (66.51 dB against 66 with the margin), a droop of 0.664 mV at ff and a leakage ratio of 117.7 at ss. On their schematic the sndr bench read 68.26 dB at ss and 66.38 dB at ff, against 66.51 and 67.17 dB predicted. The block is still built from sizing/hand_sg13g2.tcl, whose pmos finger is 0.4 µm long, because the sizer has no relation for the equal_conductance row, which 0.13 µm pmos fingers miss with the hold-side pmos on mid (0.854 at ss on the schematic, the SG13G2 block description, section Rejected routes). That length lies between the table lengths of 0.2 and 0.5 µm, so its figures are read between them, and its settling is not computed. `tclsh bin/size sizing/th_sg13g2.tcl -check sizing/hand_sg13g2.tcl` gave the following, with the tables of this change.
 
 | figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|

@@ -1,6 +1,6 @@
 # th_tswitch on SG13G2
 
-The SG13G2 block is the circuit of the SKY130 block (th_tswitch: track-and-hold with the analog T-switch) drawn with sg13_lv_nmos and sg13_lv_pmos at 1.2 V and a 1 pF cap_cmim hold capacitor. Its templates, phase generator, benches and comparison cells (th_plain, th_stack) are those of the SKY130 block, whose description covers the circuit, the phases and the benches. The sizes, the kit file of the layout script, the input's valid time and the settling_target limit differ, and the configuration adds one row for the slow and cold crossing.
+The SG13G2 block is the circuit of the SKY130 block (th_tswitch: track-and-hold with the analog T-switch) drawn with sg13_lv_nmos and sg13_lv_pmos at 1.2 V and a 1 pF cap_cmim hold capacitor. Its templates, phase generator, benches and comparison cells (th_plain, th_stack) are those of the SKY130 block, whose description covers the circuit, the phases and the benches. Two things differ in the circuit. The hold-side pmos sits in an n-well of its own tied to mid, and the pmos dummy in one tied to out. The sizes, the kit file of the layout script, the input's valid time and the settling_target limit differ as well, and the configuration adds one row for the slow and cold crossing.
 
 ## Ports
 
@@ -12,99 +12,121 @@ The SG13G2 block is the circuit of the SKY130 block (th_tswitch: track-and-hold 
 | agnd | input | analog ground, VDD/2 |
 | vdd, vss | supply | 1.2 V |
 
-The input must stay at the value to be held for 4 ns after clk falls (t_valid, benches/valid_sg13g2.sp). On the extracted block at ss the input moved to a rail 1.75 ns after clk falls changed the held value by 0.374 mV, and at 2 ns by 0.017 mV, so the hold-side gate is off between 1.75 and 2 ns and t_valid holds a margin of about two. The hold delay of the phases bench (10 % to 90 % of the whole edge) is 3.12 ns there, against 0.73 ns on the schematic, because the small hold-side drivers also charge the wiring of the hold-side nets.
+The input must stay at the value to be held for 4 ns after clk falls (t_valid, benches/valid_sg13g2.sp). On the extracted block the input_valid row, which moves the input to a rail exactly then, read at most 0.019 mV (results below). The hold delay of the phases bench (10 % to 90 % of the whole edge) is 3.25 ns at ss.
 
 ## Devices
 
-The sizes are hand sizes in sizing/hand_sg13g2.tcl, because the sizer finds no size that meets every limit on this kit (the sizer description, section SG13G2). They are the sizer's unit finger with the leakage_ratio limit set aside.
+The sizes are hand sizes in sizing/hand_sg13g2.tcl (see the sizer description, section SG13G2, for what the sizer writes on this kit).
 
-| device | type | fingers per type | unit finger n / p (W/L, um) |
-|---|---|---|---|
-| input-side gate, in to mid | sg13_lv_nmos, sg13_lv_pmos | 4 | 0.15/0.2, 0.15/0.13 |
-| hold-side gate, mid to out | same | 4 | same |
-| shunt, mid to agnd | same | 1 | same |
-| dummy, source and drain on out | same | 2 | same |
-| hold capacitor | cap_cmim | 25.8 x 25.8 um | |
+| device | type | fingers per type | body n / p | unit finger n / p (W/L, um) |
+|---|---|---|---|---|
+| input-side gate, in to mid | sg13_lv_nmos, sg13_lv_pmos | 4 | vss / vdd | 0.15/0.2, 0.15/0.4 |
+| hold-side gate, mid to out | same | 4 | vss / mid | same |
+| shunt, mid to agnd | same | 1 | vss / vdd | same |
+| dummy, source and drain on out | same | 2 | vss / out | same |
+| hold capacitor | cap_cmim | 25.8 x 25.8 um | | |
 
-The phase generator uses 0.3/0.13 um nmos and 0.6/0.13 um pmos inverters, 1.2 um pmos in the NOR gates, 0.15/2 um delay inverters and hold-side drivers 0.43 um long.
+The phase generator uses 0.3/0.13 um nmos and 0.6/0.13 um pmos inverters, 1.2 um pmos in the NOR gates, 0.15/2 um delay inverters and hold-side drivers 0.43 um long. th_plain keeps every body on a rail. th_stack has the bodies of th_tswitch, so that it still differs from it only in the shunt.
+
+The bodies come from the kit description (maktee::kits::bodies), which the netlist writer puts into the templates. At the leakage row's condition, out and mid both sit at analog ground, so the junctions of the hold-side pmos on out carry no bias, and the dummy's junctions carry none at any time. In hold, out stays within VDD/4 of mid. Above analog ground the hold-side pmos's p+ on out is therefore forward-biased into the mid well by up to VDD/4 (0.33 V at ff), and that current discharges out. At ff it is about 52 of the 55 pA that leave out held at 3VDD/4 (sizer description, section Forward bias). Below analog ground the junction is reversed, so the error is one-sided and bends the held sine as well as drooping it.
+
+The body tie takes the body effect off the hold-side pmos while tracking, so with the pmos of the former 0.13 um length the series path read 0.854 times the plain gate's resistance at ss (schematic, `signoff sim --schematic`). The pmos finger is 0.4 um long, which lowers the pmos share of the conductance and meets equal_conductance at every corner (0.915 at ss, results below). The nmos stays at the kit's minimum width, because its dummy's gate current sets the droop held at VDD/4.
 
 ## Layout
 
-The layout script draws the cells with Magic's SG13G2 device generators one metal above the SKY130 roles, because the device contacts land on Metal1 (layout/README.md). The MIM lies over the device rows with its bottom plate on Metal5 and its top plate on TopMetal1. The sizes are those that `make layout KIT=sg13g2` prints, and the areas come from the sign-off run below.
+The layout script draws the cells with Magic's SG13G2 device generators one metal above the SKY130 roles, because the device contacts land on Metal1 (layout/README.md). The MIM lies over the device rows with its bottom plate on Metal5 and its top plate on TopMetal1.
+
+The hold-side pmos fingers form one run in an n-well on mid and the dummy pmos fingers one in an n-well on out, at the end of the switch row. Each well is 1.8 um (NW.b1) from the other and from the vdd wells, stops 1.8 um short of the vdd rail's well, and is tapped by a strip of ntap between the pmos row and the rail. The strip joins its net through a column of a hold-side finger's mid terminal or a dummy finger's out terminal. The slice that holds them is taller by the gap and the strip, which the plate's height already allows. On this kit one blank track separates a track of mid or out from a track of a hold-side, input-side or shunt phase that runs beside it, and the columns of the switch slots stand 0.6 um from their gate columns. Without these two rules the extracted block missed the sndr row at every corner (58.73 dB at worst, see Rejected routes).
 
 | block | width x height | area |
 |---|---|---|
-| th_tswitch | 29.90 x 27.00 um | 807.3 um2 |
+| th_tswitch | 36.05 x 27.00 um | 973.5 um2 |
 | th_plain | 30.47 x 27.00 um | 822.7 um2 |
-| th_stack | 31.40 x 27.00 um | 847.8 um2 |
+| th_stack | 36.73 x 27.00 um | 991.7 um2 |
 
 th_tswitch meets the specification's stretch goal of 1000 um2.
 
 ## Results
 
-The figures below come from `signoff run signoff/th_sg13g2.toml` on an eight-core machine, on the tree of commit ef6edc0 before two changes of the layout script's structure that leave the GDS identical (KLayout XOR empty on every layer). `bash .ci/run` on a clean clone of commit ef6edc0, pinned to two cores with an empty HOME, gave the same row figures to the printed digits and took 40 minutes for both kits, of which the SG13G2 spec check took 794 s and its faults 180 s. The runs are at 85 C and the corners of the specification, on the layout extracted with wiring resistance and capacitance. DRC, LVS and extraction pass for the three cells. Each figure is the worst of its bench at that corner.
+The figures below come from `signoff run signoff/th_sg13g2.toml -j 5` on an eight-core machine, on the files of commit 50fa382 (the run read them before they were committed), which ended SIGNOFF OPEN with only sndr_cold and the half_series_width_tracking fault open. The runs are at 85 C and the corners of the specification, on the layout extracted with wiring resistance and capacitance. DRC, LVS and extraction pass for the three cells. Each figure is the worst of its bench at that corner.
 
 | row | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| tracking and settling_target, settle_ns | at most 1000 ns (tracking) and 170 ns (settling_target) | 65.0 | 135.7 | 38.3 | 71.7 | 93.1 |
-| droop, droop_mv | at most 1 mV | 0.095 | 0.041 | 0.372 | 0.059 | 0.090 |
-| input_valid, input_move_mv | at most 0.25 mV | 0.012 | 0.010 | 0.015 | 0.011 | 0.011 |
-| nonoverlap, nonoverlap_ns | at least 1 ns | 5.71 | 8.24 | 4.37 | 6.52 | 6.94 |
-| leakage_ratio, ratio | at least 20 | 69.7 | 5.53 (open) | 450 | 72.0 | 238 |
-| leakage_floor, floor_margin | at least 10 | 67730 | refused | refused | 57834 | refused |
-| equal_conductance, ratio | 0.9 to 1.1 | 1.0002 | 1.0002 | 1.0004 | 1.0002 | 1.0002 |
-| stack_conductance, stack_ratio | 0.99 to 1.01 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 |
-| sndr, sndr_db | at least 60 dB | 67.60 | 62.31 | 79.09 | 66.51 | 65.60 |
-| held_error_bow_mv (printed) | | 0.149 | 0.207 | 0.083 | 0.159 | 0.159 |
-| predicted_sndr_db (printed) | | 67.47 | 64.05 | 72.51 | 66.88 | 65.66 |
-| pedestal_mv (printed) | | -4.94 | -4.13 | -5.92 | -4.44 | -4.50 |
-| hold_delay_ns (printed) | | 2.19 | 3.12 | 1.68 | 2.60 | 2.59 |
+| tracking and settling_target, settle_ns | at most 1000 ns (tracking) and 395 ns (settling_target) | 182.0 | 316.1 | 108.0 | 211.0 | 230.2 |
+| droop, droop_mv | at most 1 mV | 0.302 | 0.143 | 0.667 | 0.243 | 0.172 |
+| input_valid, input_move_mv | at most 0.25 mV | 0.015 | 0.013 | 0.019 | 0.014 | 0.014 |
+| nonoverlap, nonoverlap_ns | at least 1 ns | 5.88 | 8.51 | 4.49 | 6.70 | 7.16 |
+| leakage_ratio, ratio | at least 20 | 2292 | 140.4 | 4983 | 250.1 | 4604 |
+| leakage_floor, floor_margin | at least 10 | 17.6 | 19.4 | 75.4 | 79.3 | 29.2 |
+| equal_conductance, ratio | 0.9 to 1.1 | 0.957 | 0.915 | 0.970 | 0.931 | 0.963 |
+| stack_conductance, stack_ratio | 0.99 to 1.01 | 0.9999 | 1.0000 | 0.9998 | 1.0000 | 0.9999 |
+| sndr, sndr_db | at least 60 dB | 60.75 | 60.44 | 60.66 | 61.23 | 61.36 |
+| held_error_bow_mv (printed) | | 0.205 | 0.231 | 0.246 | 0.220 | 0.187 |
+| predicted_sndr_db (printed) | | 63.47 | 63.44 | 65.52 | 63.51 | 63.52 |
+| pedestal_mv (printed) | | -2.99 | -2.55 | -3.43 | -2.68 | -2.74 |
+| hold_delay_ns (printed) | | 2.29 | 3.25 | 1.75 | 2.71 | 2.69 |
 
-Under mismatch at tt (sndr_mismatch, at least 60 dB) the eight seeds read 68.51, 68.37, 66.63, 67.81, 67.18, 68.42, 67.49 and 67.95 dB. The project row sndr_cold, the sndr row at ss and -40 C, read 42.63 dB.
+Under mismatch at tt (sndr_mismatch, at least 60 dB) the eight seeds read 60.25, 60.84, 61.11, 60.58, 60.97, 61.27, 61.45 and 60.36 dB. The project row sndr_cold, the sndr row at ss and -40 C, read 56.75 dB. The sndr rows are met with 0.25 dB to spare at worst, which is the weakest margin of the block.
 
-The leakage post refuses a run whose gmin floor reads zero, and prints none of its figures, so the leakage ratio at ss, ff and fs was read once from the data files of the same run (worst current over the sweep, th_plain over th_tswitch). At those three corners a tenfold gmin changed no digit of the T-switch's current. Since gmin carries nothing measurable at out there, the ratio is a reading, but the row cannot show it.
+The leakage bench reads its floor from the known conductance that its second sweep adds on out (the SKY130 description, section Benches), because ngspice applies no gmin inside the OSDI PSP devices. On the rc extraction the shift read 5.77 fA at tt against the 6.0 fA that 1e-14 S carries at 0.6 V, the same at every point of the sweep, and a third sweep identical to the first repeated its currents to the last digit (a copy of the run's tt deck with that sweep added). On the schematic the ammeter reads these currents in steps of 2^-49 A (1.78 fA), and `signoff sim signoff/th_sg13g2.toml leakage --schematic --samples 0` read the 5.4 fA at 1.08 V as 5.33 or 7.11 fA, which is why the post allows 40 %. The T-switch's own current is about 0.1 pA at tt and ss, because at the row's condition neither the hold-side gate nor any junction on out carries bias, so floor_margin there is below 20.
 
-The settling_target limit is 1.25 times the worst settling above (135.7 ns at ss). With the hold-side gate at half width (the half_series_width fault) the block settled in 194.6 ns at ss, 133.0 at fs, 101.0 at sf, 92.0 at tt and 53.4 at ff in the same run, so it fails settling_target at ss while the tracking row's 1000 ns cannot catch it. The shunt_on_sample_clock fault drooped 0.99 mV at tt, 0.06 at ss, 15.1 at ff, 1.02 at sf and 3.53 at fs, and fails the droop row.
+The settling_target limit is 1.25 times the worst settling above (316.1 ns at ss). With the hold-side gate at half width (the half_series_width fault) the block settled in 454.1 ns at ss, 331.0 at fs, 303.1 at sf, 261.9 at tt and 155.4 at ff in the same run, so it fails settling_target at ss while the tracking row's 1000 ns cannot catch it. The shunt_on_sample_clock fault drooped 1.32 mV at tt, 0.09 at ss, 37.2 at ff, 0.45 at sf and 6.83 at fs, and fails the droop row.
 
-The capacitance-only extraction read the T-switch's current as 3.21 pA at tt against 3.34 pA with "rc", so the junction area that the SKY130 extraction loses with "rc" is not lost here, and the junction check of the SKY130 block is not run on this one.
+The kT/C noise of the hold capacitor at 85 C (67 uV rms on the 1.1 pF of the wcs corner) alone allows 69.1 dB for the sndr row's sine at 1.08 V. Added to the 60.44 dB at ss it gives about 59.9 dB.
 
-The kT/C noise of the hold capacitor at 85 C (67 uV rms on the 1.1 pF of the wcs corner) alone allows 69.1 dB for the sndr row's sine at 1.08 V. Added to the 62.31 dB at ss it gives about 61.5 dB.
-
-The comparison figures come from the same run (the leakage currents at ss, ff and fs from its data files).
+The comparison figures come from the same run.
 
 | figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| tswitch_pa | 3.34 | 2.62 | 5.37 | 2.85 | 3.02 |
-| plain_pa | 233 | 14.5 | 2418 | 205 | 718 |
-| stack_pa | 181 | 7.23 | 1907 | 173 | 586 |
-| plain_droop_mv | 2.63 | 0.156 | 30.1 | 2.44 | 8.02 |
-| stack_droop_mv | 0.97 | 0.059 | 16.9 | 0.95 | 4.05 |
-| plain_kohm | 9.67 | 38.49 | 4.63 | 15.11 | 12.71 |
-| tswitch_kohm | 9.67 | 38.49 | 4.63 | 15.12 | 12.71 |
+| tswitch_pa | 0.102 | 0.103 | 0.485 | 0.422 | 0.156 |
+| plain_pa | 233 | 14.5 | 2419 | 106 | 718 |
+| stack_pa | 1005 | 76449 | 3291 | 112 | 4097 |
+| plain_droop_mv | 2.64 | 0.157 | 30.1 | 1.05 | 8.03 |
+| stack_droop_mv | 1.42 | 0.096 | 40.0 | 0.53 | 7.30 |
+| plain_kohm | 11.98 | 38.50 | 6.38 | 21.90 | 13.35 |
+| tswitch_kohm | 11.47 | 35.24 | 6.19 | 20.40 | 12.86 |
+
+th_stack leaks far more than before, because its mid floats in hold and follows the input towards a rail, which forward-biases the hold-side pmos's junction on out into the mid well by up to VDD/2. The tie to mid needs the shunt.
+
+Magic's resistance extraction writes zero junction area and perimeter on one side of each dummy finger here too, and bin/junction_check (the SKY130 description, section Results) runs on this block in CI. Its run on the same tree (build/junction/th_sg13g2) filled 10 terminals and met every row: droop 0.302, 0.143, 0.667, 0.243 and 0.172 mV, a leakage ratio of 2112, 130.4, 5091, 245.5 and 4868 and a floor_margin of 19.1, 20.9, 73.8, 80.8 and 27.7 at tt, ss, ff, sf and fs. Each filled terminal takes the 0.1005 um2 that the finger's other terminal carries, which is the diffusion drawn in the GDS (a 0.3 x 0.3 um contact pad and a 0.07 um neck beside the 0.15 um gate).
 
 ## Open rows
 
 | row | figure | reason |
 |---|---|---|
-| leakage_ratio | 5.53 at ss | At ss and 1.08 V the plain gate leaks 14.5 pA. The T-switch's 2.62 pA is the junctions on out and the gate current of the dummy, both of which grow with the finger width as fast as the plain gate's channel current. The sizer's scan of every size that meets the droop and sndr limits reached 5.2 at most. |
-| leakage_floor | refused at ss, ff and fs | the gmin floor reads 0.0 pA there |
-| sndr_cold | 42.63 dB at ss and -40 C | The plain gate's resistance at VDD/2 rises to about 180 kOhm at 1.08 V and -40 C (6.4 kOhm near VDD/4, from the device tables), and the tracking lag of the hold capacitor bends the held sine. The held error alone allows 63.0 dB there. Lowering the resistance about sevenfold would take about seven times the finger width, and with it the junction and gate currents on out, which would carry the droop at ff past 1 mV. |
-| faults:half_series_width_tracking | 194.6 ns at ss | the tracking row's 1000 ns cannot catch the half-width gate, so half_series_width fails settling_target instead |
+| sndr_cold | 56.75 dB at ss and -40 C | The series path is weakest near VDD/2 at 1.08 V and -40 C, and the tracking lag of the hold capacitor bends the held sine. The tie to mid raised the figure from 42.63 dB. Wider or shorter fingers carry more forward junction current and gate current onto out, which the droop at ff and the sndr rows at 85 C bound. |
+| faults:half_series_width_tracking | 454.1 ns at ss | the tracking row's 1000 ns cannot catch the half-width gate, so half_series_width fails settling_target instead |
 
-## Droop and gate current
+## Rejected routes
 
-The droop row holds with 0.372 mV at ff, where the bcs capacitor corner gives about 0.9 pF and the budget of 1 mV over 9.9 us is about 91 pA. The droop corresponds to about 34 pA out of the hold node. The sizer predicted 0.428 mV there, of which its gate_current table puts 31.8 pA in the gates on out (most of it the dummy, whose channel is on in hold), and the schematic read 0.385 mV.
+| route | figure | why it was left |
+|---|---|---|
+| every body on a rail (the former block) | leakage ratio 5.53 at ss on the extraction (commit 4f9b58b) | The T-switch's current at ss was the gate-edge part of the p+ junctions on out, 0.33 to 0.48 pA per 0.15 um edge, which grows with the pmos width as the plain gate's channel current grows with the nmos width. A ratio of 20 would need a width ratio W_n/W_p near 8, where the dummy nmos's gate current breaks the droop row at ff (design review, finding 16). The sizer's scan of every size that met droop and sndr reached 5.2. |
+| pmos dummy on mid | droop 1.20 mV at ff on the schematic with 0.13 um pmos fingers, 1.18 mV on the rc extraction with 0.4 um fingers | the dummy's junctions and its inverted channel on out are forward-biased into the mid well at 3VDD/4 |
+| pmos dummy on vdd | leakage ratio 11.3 at ss on the schematic with 0.13 um pmos fingers | the dummy's junctions on out carry VDD/2 of reverse bias at the leakage row's condition |
+| pmos fingers 0.13 um long | equal_conductance 0.854 at ss, 0.918 at ff on the schematic | the hold-side pmos has no body effect, so the series path is stronger than the plain gate |
+| nmos fingers 0.3/0.2 um with 0.13 um pmos | equal_conductance 0.875 at sf, droop 0.83 mV at ff on the schematic | the nmos share grows too little, and the dummy nmos's gate current grows with its area |
+| pmos fingers 0.3 to 0.36 um long | equal_conductance 0.897 at ss (0.3 um, schematic); 0.907 at ss and sndr 61.04 dB at worst (0.35 um, rc extraction) | below 0.3 um the row misses, and from 0.3 to 0.36 um the layout script's transistor cell breaks M1.b between the gate's Metal1 pad and a source or drain pad |
+| pmos fingers 0.5 um long | sndr 61.90 dB at ff on the schematic | more pmos channel charge, for no need of the row |
+| layout without the quiet-net rules | sndr 58.73 dB at tt, 58.44 dB under mismatch, held_error_sndr 60.60 dB at worst (rc extraction, 0.4 um pmos) | hold_side_n and hold_side_p coupled 3.7 and 2.2 fF onto mid, which reaches out through the hold-side gate while it turns off; with those couplings taken out of the extracted netlist by hand the bow fell from 0.296 to 0.104 mV at tt |
+| an isolated p-well for the hold-side nmos | not drawn | design review, finding 15 |
+
+The schematic figures come from `signoff sim --schematic` on copies of the configuration pointing at netlists of the named sizes, and the extraction figures from `signoff sim` on layouts built the same way from the working tree after commit 4f9b58b. None of these runs is part of the project's record beyond the figures above.
+
+## Droop and forward current
+
+The droop row holds with 0.667 mV at ff, where the bcs capacitor corner gives about 0.9 pF and the budget of 1 mV over 9.9 us is about 91 pA. Held at 3VDD/4 the droop corresponds to about 60 pA out of the hold node, nearly all of it the forward current of the hold-side pmos's junction on out. Held at VDD/4 the droop is 0.318 mV the other way, from the gate current of the dummy nmos, whose channel is on in hold. The sizer predicted 0.742 mV at 3VDD/4 and 0.353 mV at VDD/4 for these sizes, against 0.716 and 0.334 mV on the schematic (tests/sizer.test, sizer.droop_against_schematic_sg13g2).
 
 ## Crossings
 
-The track, droop, phases, sndr and held_error benches were run once on the rc extraction at the crossings of the operating range, with `signoff sim signoff/th_sg13g2.toml BENCH --corner C --at temp=-40` (or `--at vdd=1.08`), and with a copy of the configuration whose corners set the capacitor and resistor corner against the transistor corner, on the same tree as the results above. The slow and cold crossing missed the sndr row, so the figure is kept as the project row sndr_cold at ss and -40 C, which is open. Every other row held.
+The track, droop, phases, sndr and held_error benches were run once on the rc extraction of the same tree at the crossings of the operating range, with `signoff sim signoff/th_sg13g2.toml BENCH --corner C --at temp=-40` (or `--at vdd=1.08`), and with a copy of the configuration whose limits set the bcs capacitor and resistor corner against ss and wcs against ff. The slow and cold crossing misses the sndr row, and that figure is the project row sndr_cold, which is open. The crossing with the bcs passives at ss also misses it, by 0.42 dB. The smaller capacitance there makes the same injected charge a larger error (held_error_sndr 61.63 dB against 63.44 at ss). It is listed in signoff/pending under the crossing study and is not mended. Every other row held.
 
 | crossing | settle_ns | droop_mv | input_move_mv | nonoverlap_ns | hold_delay_ns | sndr_db |
 |---|---|---|---|---|---|---|
-| ss, 1.08 V, -40 C | 136.8 | 0.0028 | 0.010 | 5.86 | 2.54 | 42.63 |
-| ff, 1.08 V, 85 C | 52.7 | 0.161 | 0.013 | 5.58 | 2.17 | 70.68 |
-| ff, 1.32 V, -40 C | 31.0 | 0.117 | 0.015 | 3.01 | 1.29 | 69.47 |
-| ss with bcs capacitor and resistor corner | 114.0 | 0.049 | 0.012 | 8.24 | 3.12 | 61.21 |
-| ff with wcs capacitor and resistor corner | 45.0 | 0.306 | 0.013 | 4.37 | 1.68 | 80.48 |
+| ss, 1.08 V, -40 C | 247.4 | 0.0028 | 0.013 | 6.07 | 2.64 | 56.75 |
+| ff, 1.08 V, 85 C | 151.6 | 0.422 | 0.016 | 5.73 | 2.26 | 60.29 |
+| ff, 1.32 V, -40 C | 88.7 | 0.115 | 0.019 | 3.09 | 1.35 | 63.04 |
+| ss with bcs capacitor and resistor corner | 262.8 | 0.172 | 0.015 | 8.51 | 3.25 | 59.58 |
+| ff with wcs capacitor and resistor corner | 129.7 | 0.554 | 0.016 | 4.49 | 1.75 | 62.17 |
 
-The held_error deck was also run once with 33 levels from VDD/4 to 3VDD/4 at the five corners, in a copy of the project whose deck and post script differed only in the level count. The curve was smooth between the nine levels, and its bow read 0.174, 0.244, 0.092, 0.193 and 0.171 mV at tt, ss, ff, sf and fs against 0.149, 0.207, 0.083, 0.159 and 0.159 mV from nine levels. The SNDR predicted from 33 levels was 67.2, 63.7, 72.3, 66.5 and 65.4 dB, so the nine-level figure reads 0.2 to 0.4 dB high.
+The held_error deck was also run once with 33 levels from VDD/4 to 3VDD/4 at the five corners, in a copy whose deck and post script differed only in the level count (build/lead/sweep33). The curve was smooth between the nine levels (no second difference above 0.017 mV), and its bow read 0.217, 0.258, 0.283, 0.247 and 0.205 mV at tt, ss, ff, sf and fs against 0.205, 0.231, 0.246, 0.220 and 0.187 mV from nine levels. The SNDR predicted from 33 levels was 63.20, 63.07, 65.27, 63.27 and 63.22 dB, so the nine-level figure reads 0.2 to 0.4 dB high.

@@ -61,14 +61,14 @@ th_plain has half the width of each T-switch series gate, so its on-resistance e
 | track | settle_ns, settle_up_ns, settle_down_ns | input steps VDD/4 to 3VDD/4 and back in hold; time from the clk edge that opens tracking to the last exit from the band of 0.1 % of the step around the input |
 | droop | droop_mv, input_move_mv, pedestal_mv | six copies of the block: held at VDD/4 and 3VDD/4 with the input moved to either rail t_valid after clk falls, and two with the input kept still; droop from 0.1 us to 10 us of hold, the input move's effect against the still copy at 0.1 us, and the pedestal of the still copies |
 | phases | nonoverlap_ns, hold_gap_ns, track_gap_ns, hold_delay_ns | one hold and one track edge, thresholds as above from the corner's VDD, refused when the supply column is more than 1 mV away from it |
-| leakage | plain_pa, tswitch_pa, ratio, floor_pa, floor_margin | clk low, out of th_plain and th_tswitch held at agnd through an ammeter, input swept from VSS to VDD in steps of VDD/40; worst current magnitude over the sweep, and the sweep again at ten times gmin to read the floor |
+| leakage | plain_pa, tswitch_pa, ratio, floor_pa, floor_margin | clk low, out of th_plain and th_tswitch held at agnd through an ammeter, input swept from VSS to VDD in steps of VDD/40; worst current magnitude over the sweep, and the sweep again with 1e-14 S added from the T-switch's out to vss to read the floor |
 | stack_leakage | stack_pa | the same sweep on th_stack alone |
 | ron | plain_kohm, stack_kohm, tswitch_kohm, ratio, stack_ratio | clk high, out held at agnd, input swept from 2 mV below to 2 mV above agnd in steps of 0.5 mV; the inverse slope of a straight line fitted to the nine points, refused when a point lies more than 1 % of the current span off the line |
 | sndr | sndr_db | 64 periods of 1 us track and 10 us hold, a VDD/4-peak sine about agnd in bin 3 (about 4.26 kHz); out read as clk rises at the end of each hold; signal bin over every other bin but DC of a DFT with no window (tcllib math::fourier), refused when a least-squares sine fit at the same bin gives a ratio more than 0.1 dB away |
 | held_error | held_error_N_mv, held_error_bow_mv, held_error_slope, predicted_sndr_db | nine copies held at still levels from VDD/4 to 3VDD/4 in steps of VDD/16; held value less input 0.1 us after clk falls, its largest deviation from the best straight line, and the SNDR that this error alone allows for the sndr bench's sine, read between the levels linearly |
 | droop (comparison) | plain_droop_mv, stack_droop_mv | the droop bench's four rail cases on th_plain and th_stack |
 
-The stack has a bench of its own for leakage because its floating mid makes every DC point of the sweep fall back to ngspice's transient operating point, and with the stack in the same deck every point of the other two cells did so as well. The gmin floor is the largest change of the T-switch's current between gmin of 1e-15 S and 1e-14 S, divided by nine. Because it is millions of times below tswitch_pa, the leakage ratio is a reading and not a bound.
+The stack has a bench of its own for leakage because its floating mid makes every DC point of the sweep fall back to ngspice's transient operating point, and with the stack in the same deck every point of the other two cells did so as well. The floor (floor_pa) is the largest shift of the T-switch's current when the second sweep adds a resistor of 1e14 ohm from its out to vss, and the post refuses the run when the shift at any point is more than 40 % away from the 1e-14 S times VDD/2 that the resistor must carry. floor_margin, tswitch_pa over floor_pa, shows whether the leakage ratio is a reading or a bound.
 
 Every simulation runs with gmin of 1e-15 S and reltol of 1e-5, set in the sign-off configuration. The transient decks (track, droop, phases, sndr, held_error) also select ngspice's KLU solver, which ran the sndr bench on the rc extraction in 62 s against 195 s with the default solver, to the same SNDR within 0.0001 dB. The DC benches keep the default solver, because with KLU the stack's floating mid converged to another transient operating point at tt and stack_pa read 170936 pA against 4314 pA. At the default reltol of 1e-3 the droop of the extracted block at tt read 0.002, 0.045 and 0.016 mV with the input moved at 2, 3 and 5 ns, which is simulator noise. With 1e-5 it read 0.013 mV with the input moved at 3 ns. The waveforms are written by ngspice and measured by the Tcl post scripts beside each deck (benches/*.tcl), which fail on a missing, short or garbled file.
 
@@ -82,8 +82,8 @@ The figures below come from `signoff run signoff/th_sky130.toml` on an eight-cor
 | droop, droop_mv | at most 1 mV | 0.0048 | 0.0046 | 0.0015 | 0.0050 | 0.027 |
 | input_valid, input_move_mv | at most 0.25 mV | 0.038 | 0.031 | 0.050 | 0.034 | 0.053 |
 | nonoverlap, nonoverlap_ns | at least 1 ns | 5.69 | 8.88 | 4.03 | 8.07 | 6.83 |
-| leakage_ratio, ratio | at least 20 | 3529 | 239 | 36706 | 60.9 | 90054 |
-| leakage_floor, floor_margin | at least 10 | 19068 | 19063 | 11444 | 19065 | 28600 |
+| leakage_ratio, ratio | at least 20 | 3530 | 239 | 36706 | 60.9 | 90054 |
+| leakage_floor, floor_margin | at least 10 | 156.9 | 174.1 | 141.3 | 174.1 | 174.1 |
 | equal_conductance, ratio | 0.9 to 1.1 | 1.0006 | 1.0009 | 1.0006 | 1.0006 | 1.0009 |
 | stack_conductance, stack_ratio | 0.99 to 1.01 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 |
 | sndr, sndr_db | at least 60 dB | 67.72 | 68.98 | 65.90 | 70.94 | 64.77 |
@@ -92,13 +92,25 @@ The figures below come from `signoff run signoff/th_sky130.toml` on an eight-cor
 | pedestal_mv (printed) | | -3.35 | -2.88 | -3.97 | -3.29 | -2.86 |
 | hold_delay_ns (printed) | | 2.55 | 3.62 | 1.93 | 3.22 | 3.08 |
 
+The leakage_floor row and the leakage ratio at tt come from `signoff run signoff/th_sky130.toml -j 3` on the files of commit 50fa382, after the leakage bench moved to the known-conductance floor. Every other figure of the table repeated there to the printed digits, and a KLayout XOR of its three GDS against those of commit 4f9b58b was empty on every layer, with equal labels.
+
 Under mismatch at tt (sndr_mismatch, at least 60 dB) the eight seeds read 67.77, 67.59, 68.49, 67.36, 69.66, 68.11, 67.74 and 67.49 dB. The sndr runs take about 60 s each with the KLU solver, so the thirteen of them cost about 13 minutes of one core.
 
 The settling_target limit is 1.25 times the worst settling above (118.6 ns at ss). With the hold-side gate at half width (the half_series_width fault) the block settled in 168.7 ns at ss, 145.1 at sf, 112.8 at fs, 103.7 at tt and 68.7 at ff in the same run, so it fails settling_target at ss while the tracking row's 1000 ns cannot catch that fault. The shunt_on_sample_clock fault drooped 16.9 mV at tt, 0.83 at ss, 243 at ff, 0.29 at sf and 617 at fs.
 
 The hold delay is read at the 10 % and 90 % thresholds of the phases bench, so it counts the whole edge of the slower hold-side drivers and lies above the 3 ns valid time at ss and sf. The hold-side gate stops conducting earlier in the edge, where its gate passes the held level by a threshold, and the input_valid row, which moves the input to a rail exactly 3 ns after clk falls, holds at every corner with the figures above.
 
-Magic's resistance extraction gives the junction area that ext2spice merges onto one device of a net as zero, so the hold node's junction leakage reads 1.41 pA after "rc" where the capacitance-only extraction gives 3.56 pA at every corner. bin/junction_check (`make junction-check`, run by CI) therefore runs the droop and leakage benches again on the capacitance-only extraction. Its run on the same tree read droop_mv 0.046 at fs, input_move_mv 0.053 at fs and a leakage ratio of 23.9 at sf, and every row held. The leakage ratio at sf is the row with the least margin (19 %). The item stays open in signoff/pending with this reason.
+Magic's resistance extraction writes zero junction area and perimeter on one terminal of every device whose source and drain share a net, here one side of each dummy finger. Six of the eight diffusions per type on out keep their area (0.7308 of 0.9744 um2 of n diffusion and 1.0614 of 1.4152 um2 of p diffusion), so the T-switch's current reads 1.41 pA at tt after "rc". The capacitance-only extraction adds the whole diffusion of out once more on one terminal per type (1.7052 and 2.4766 um2, about 1.75 times the drawn area) and reads 3.56 pA. Both currents come from the leakage bench at tt on the tree of the run below.
+
+bin/junction_check (`make junction-check`, run by CI) therefore extracts with "rc" as the sign-off does, gives each zeroed terminal the area and perimeter that a device of the same model and sizes carries on the same net, and runs the droop and leakage benches on those netlists through the configuration's extracted key. Each source and drain of a dummy finger is drawn 0.29 um long beside the gate in the GDS, which gives the 0.1218 um2 (n, 0.42 um wide) and 0.1769 um2 (p, 0.61 um wide) that the finger's other terminal carries. Its run on the working tree after commit 4f9b58b, with the leakage bench's known-conductance floor (build/junction/th_sky130), read the figures below, and every row held. The item stays open in signoff/pending.
+
+| figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| tswitch_pa | 1.88 | 1.88 | 1.88 | 1.88 | 1.88 |
+| droop_mv | 0.0004 | 0.0085 | 0.0039 | 0.0092 | 0.031 |
+| input_move_mv | 0.038 | 0.031 | 0.050 | 0.034 | 0.053 |
+| leakage ratio | 2647 | 179 | 27537 | 45.5 | 67544 |
+| floor_margin | 209 | 232 | 188 | 232 | 232 |
 
 The kT/C noise of the 1 pF hold capacitor is not in a transient run. At 85 C it is 70.3 uV rms, which alone allows 73.1 dB for the sndr row's sine at 1.8 V and 72.2 dB at 1.62 V. Added to the worst transient figure (64.77 dB at fs, 1.62 V and the typical capacitor) it gives about 64.1 dB.
 
