@@ -687,7 +687,7 @@ proc layout::assign_tracks {slice extras} {
     lassign [separate {*}[pack [dict get $intervals 1]] [dict get $intervals 1]] upper_tracks upper_count
 
     # the last lower track and the first upper one are neighbours too
-    set spans [concat [dict get $intervals 0] [dict get $intervals 1]]
+    set spans [spans [concat [dict get $intervals 0] [dict get $intervals 1]]]
     set last [lmap {net track} $lower_tracks {expr {$track == $lower_count - 1 ? $net : [continue]}}]
     set first [lmap {net track} $upper_tracks {expr {$track == 0 ? $net : [continue]}}]
     if {[clash $last $first $spans]} {
@@ -701,11 +701,12 @@ proc layout::assign_tracks {slice extras} {
 # edges of the hold-side phases couple onto mid while the switch still conducts.
 proc layout::separate {tracks count intervals} {
     set blank [kit::rule quiet_tracks]
+    set spans [spans $intervals]
     set shift 0
     set moved [dict create]
     for {set track 0} {$track < $count} {incr track} {
         set here [lmap {net index} $tracks {expr {$index == $track ? $net : [continue]}}]
-        if {$track > 0 && [clash $previous $here $intervals]} {
+        if {$track > 0 && [clash $previous $here $spans]} {
             incr shift $blank
         }
         dict set moved $track [expr {$track + $shift}]
@@ -718,19 +719,23 @@ proc layout::separate {tracks count intervals} {
     return [list $result [expr {$count + $shift}]]
 }
 
+proc layout::spans {intervals} {
+    set spans [dict create]
+    foreach interval $intervals {
+        lassign $interval net left right
+        dict set spans $net [list $left $right]
+    }
+    return $spans
+}
+
 # two groups of nets on neighbouring tracks hold a quiet and a phase net whose spans overlap
-proc layout::clash {first second intervals} {
+proc layout::clash {first second spans} {
     variable floor
     if {[kit::rule quiet_tracks] == 0} {
         return 0
     }
     set quiet [lookup $floor quiet]
     set loud [lookup $floor phases]
-    set spans [dict create]
-    foreach interval $intervals {
-        lassign $interval net left right
-        dict set spans $net [list $left $right]
-    }
     foreach a $first {
         foreach b $second {
             if {!(($a in $quiet && $b in $loud) || ($a in $loud && $b in $quiet))} {
@@ -1079,14 +1084,17 @@ proc layout::draw_slice {index base} {
         lassign [lindex $runs $run] well members
         set first_slot [lindex $members 0]
         set last_slot [lindex $members end]
-        set left [expr {$run == 0 ? -$reach : [dict get $first_slot x] - [well_reach $first_slot]}]
-        set right [expr {$run == $last ? [dict get $floor rows_right] + $reach \
-            : [dict get $last_slot x] + [well_reach $last_slot]}]
+        set left [expr {[dict get $first_slot x] - [well_reach $first_slot]}]
+        set right [expr {[dict get $last_slot x] + [well_reach $last_slot]}]
         if {$well eq [dict get $rails pmos]} {
+            if {$run == 0} {
+                set left -$reach
+            }
+            if {$run == $last} {
+                set right [expr {[dict get $floor rows_right] + $reach}]
+            }
             draw nwell $left $well_bottom $right $height
         } else {
-            set left [expr {[dict get $first_slot x] - [well_reach $first_slot]}]
-            set right [expr {[dict get $last_slot x] + [well_reach $last_slot]}]
             draw nwell $left $well_bottom $right $island_top
             draw_well_tap $well $members $via_y \
                 [expr {$island_top - [kit::rule well_enclosure] - $tap_half}]
