@@ -30,7 +30,7 @@ namespace eval maktee::char {
                 sg13_lv_nmos {model sg13_lv_nmos polarity n widths {0.15 0.3 1.0} lengths {0.13 0.2 0.5}}
                 sg13_lv_pmos {model sg13_lv_pmos polarity p widths {0.15 0.3 1.0} lengths {0.13 0.2 0.5}}
             }
-            decks {off_current on_resistance large_signal channel_charge gate_current}
+            decks {off_current on_resistance large_signal channel_charge gate_current on_resistance_tied}
         }
     }
 
@@ -41,6 +41,7 @@ namespace eval maktee::char {
         large_signal {large_signal}
         channel_charge {channel_charge overlap released_charge}
         gate_current {gate_current}
+        on_resistance_tied {on_resistance_tied}
     }
     variable tables {
         off_current {
@@ -83,6 +84,10 @@ namespace eval maktee::char {
             axes {v} unit A/um
             about {current into the source (the hold node) at v from the off rail, gate at the off rail, drain and body at vdd/2, pmos mirrored}
         }
+        on_resistance_tied {
+            axes {vin} unit ohm*um
+            about {resistance times width at 1 mV drain-source, source and body at vin, gate at the rail}
+        }
     }
 
     # values that no device can give: a current above 10 mA per um, or a resistance,
@@ -98,6 +103,7 @@ namespace eval maktee::char {
         released_charge {}
         gate_current {within 0.01}
         hold_current_tied {within 0.01}
+        on_resistance_tied {above 0}
     }
 }
 

@@ -1,8 +1,8 @@
 # Device characterisation
 
-The sizer works from device tables measured with ngspice. `make char` runs bin/characterise once per kit. The driver reads the corners from the kit's limits file, writes one run folder per corner and deck under build/char/KIT/, runs the decks of this folder in parallel with one ngspice thread each, and reduces the results to char/sky130.tcl and char/sg13g2.tcl. Both files are generated, committed and byte-stable, so a rerun on an unchanged PDK leaves git clean. Values are written to four significant digits, which keeps each file under 1.3 MB.
+The sizer works from device tables measured with ngspice. `make char` runs bin/characterise once per kit. The driver reads the corners from the kit's limits file, writes one run folder per corner and deck under build/char/KIT/, runs the decks of this folder in parallel with one ngspice thread each, and reduces the results to char/sky130.tcl and char/sg13g2.tcl. Both files are generated, committed and byte-stable, so a rerun on an unchanged PDK leaves git clean. Values are written to four significant digits, which keeps each file under 1.4 MB (1.18 MB for SKY130 and 1.35 MB for SG13G2).
 
-Every device of a kit is simulated at three widths and three lengths, and every value is stored per µm of the width it was simulated at. All widths and lengths of a kit share one netlist and one sweep, so a deck runs once per corner. The widths and lengths are listed in the kit description in maktee/char.tcl and in the devices entries of each generated file. `make char JOBS=3` took 95 s for SKY130 and 471 s for SG13G2 on a machine shared with other runs. Most of the SG13G2 time went into the hold_current sweep at ss, where one operating point took about 400 s in a rerun of that deck alone.
+Every device of a kit is simulated at three widths and three lengths, and every value is stored per µm of the width it was simulated at. All widths and lengths of a kit share one netlist and one sweep, so a deck runs once per corner. The widths and lengths are listed in the kit description in maktee/char.tcl and in the devices entries of each generated file. `make char JOBS=3` took 95 s for SKY130 and 471 s for SG13G2 on a machine shared with other runs. Most of the SG13G2 time went into the hold_current sweep at ss, where one operating point took about 400 s in a rerun of that deck alone. The SG13G2 file was regenerated with on_resistance_tied by `bin/characterise sg13g2 -jobs 3` in 504 s on a shared machine, of which the off_current deck at ss took about 460 s, and every other table came out byte-identical.
 
 | kit | devices | widths (µm) | lengths (µm) |
 |---|---|---|---|
@@ -23,6 +23,7 @@ The corners are every `[[corner]]` of signoff/th_KIT.limits.toml at its own supp
 | hold_current | v (0 to VDD) | A/µm | gate and body at the off rail, drain at VDD/2, current into the source (the hold node) at v, its junction included | magnitude up to 0.01 |
 | hold_current_tied | v (VDD/5 to 4VDD/5 in VDD/80 steps) | A/µm | as hold_current, with the body at the drain's VDD/2 | magnitude up to 0.01 |
 | on_resistance | vin (0 to VDD in 50 mV steps) | Ω·µm | source at vin, drain 1 mV above, gate and body at the rails | above 0 |
+| on_resistance_tied | vin (0 to VDD in 50 mV steps) | Ω·µm | SG13G2 only, as on_resistance with the body at the source | above 0 |
 | large_signal | vs (0 to VDD in VDD/20 steps), vds (0 to VDD/2 in VDD/20 steps) | A/µm | gate and body at the rails | magnitude up to 0.01 |
 | channel_charge | vin (0 to VDD) | C/µm² | gate charge between the off and on rails, source and drain at vin, less the overlap charge | above 0 |
 | overlap | vin | F/µm | gate to source and drain, channel deep off | above 0 |
@@ -38,6 +39,8 @@ The hold_current table is the hold-side device of the T-switch in hold. Its sour
 The junction table is positive in reverse bias and negative in forward bias, where current flows from the p side into the n side. Its axis steps by VDD/20 from 0 to VDD and by VDD/80 from 0 down to −0.3 VDD, which covers VDD/4 + 50 mV of forward bias at every supply of 1 V and above. The finer steps are needed because the forward current is exponential. More than VDD/16 into forward bias, the current of neighbouring points differs by at most 1.9 times at 85 °C (nfet_01v8_lvt at ff), so a value read halfway between them is at most 5 % high. In hold_current_tied the channel current and the junction current cancel near VDD/2, so a reading there carries a larger relative error, on currents of a few pA/µm.
 
 The hold_current_tied table is the SG13G2 hold-side pmos, whose body sits on the shunted common node (maktee::kits::bodies). Its source is forward-biased into the body when v is below VDD/2, by up to 0.3 VDD at VDD/5, and reverse-biased above. The deck makes it for every device of both kits. The junction forward sweep and this table run at an abstol of 1e-15 A in place of 1e-16 A, because at 1e-16 A no operating point was found for the 1 µm pmos in forward bias at fs. The forward sweep is one DC sweep from −VDD/80 down, so that each point starts from the one before.
+
+The on_resistance_tied table is the SG13G2 hold-side pmos while the switch tracks. Its body is tied to the common node (maktee::kits::bodies), so it sits at the source and the device has no body effect, whereas on_resistance holds the body at the rail. Read at VDD/2 over every width and length, the tied pmos gives 0.51 to 0.60 times on_resistance at tt and 0.06 to 0.23 times at ss_cold, so on_resistance would overstate the series resistance of the T-switch. The nmos of the deck has its body on its source as well, so the table is defined for both devices, and at the rail where the body of a device sits on its source anyway the two tables agree.
 
 The channel charge follows its definition and so contains the gate-to-body part, which ends in the body rather than on the hold node. The released charge is the part that reaches source and drain, which is the one that sets the pedestal.
 
@@ -72,11 +75,11 @@ Every number, in the file and in the arguments of `value` and `axes`, must be a 
 
 ## Verification
 
-tests/char.test compares one point of each table with a second ngspice run at tt, within 5 %. These checks use the middle width of the device (0.84 µm on SKY130, 0.3 µm on SG13G2) and its shortest length, except the gate current, which is checked at a length of 0.5 µm. The on-resistance is checked against the time constant of 1 pF, the off-current and the junction current against the droop of 1 pF, the channel charge and the released charge against the step the gate leaves on 1 pF, the large-signal current against the slope of a 1 pF discharge, and the SG13G2 gate current against the droop of 1 pF with the gate high and low. The width checks read on_resistance at mid-rail and tt between two table widths (nfet_01v8_lvt at 1.26 µm, sg13_lv_nmos at 0.6 µm, both at the shortest length) and compare it with a direct ngspice run at that width, within 10 %. The drift tests regenerate on_resistance (SKY130) and gate_current (SG13G2) at tt into build/tests/ and compare every value at every width with the committed file within 1 %.
+tests/char.test compares one point of each table with a second ngspice run at tt, within 5 %. These checks use the middle width of the device (0.84 µm on SKY130, 0.3 µm on SG13G2) and its shortest length, except the gate current, which is checked at a length of 0.5 µm. The on-resistance is checked against the time constant of 1 pF, for on_resistance_tied with the body of the pmos on the input, the off-current and the junction current against the droop of 1 pF, the channel charge and the released charge against the step the gate leaves on 1 pF, the large-signal current against the slope of a 1 pF discharge, and the SG13G2 gate current against the droop of 1 pF with the gate high and low. The width checks read on_resistance at mid-rail and tt between two table widths (nfet_01v8_lvt at 1.26 µm, sg13_lv_nmos at 0.6 µm, both at the shortest length) and compare it with a direct ngspice run at that width, within 10 %. The drift tests regenerate on_resistance (SKY130) and gate_current and on_resistance_tied (SG13G2) at tt into build/tests/ and compare every value at every width with the committed file within 1 %. A further check reads both on-resistance tables of the committed SG13G2 file at every corner, width and length, and requires on_resistance_tied to lie below on_resistance at VDD/2 and to agree with it within 0.1 % at the rail where the body sits on the source.
 
 The forward bias is checked at ff, where it matters most, also within 5 %. The junction table at VDD/4 of forward bias (sg13_lv_pmos and nfet_01v8_lvt) and hold_current_tied at VDD/4 from the off rail (sg13_lv_pmos) are compared with the droop of 1 pF. Each run starts half of its 2 mV droop beyond the grid point, so that the table is read at a grid point and not between two forward points. In the run of `tclsh tests/run.tcl 'char*'` that accompanied the tables, the three agreed within 0.2 % (−5.812e-11 against −5.809e-11 A, 2.310e-7 against 2.306e-7 A and −2.889e-11 against −2.888e-11 A).
 
-The reader is tested on hand tables in tests/cases/, loaded under a kit named small that the tests add to the kits, and on a junction entry with forward points and a hold_current_tied entry written by the tests. The driver is tested on a copy of the project with a stand-in for ngspice first on PATH, which writes the data of the on_resistance, large_signal and off_current decks at a current the test chooses. These tests run in seconds and cover the limits file, the output checks, the rename of the table, and a junction sweep one forward point short and a missing hold_current_tied file, both of which the driver refuses.
+The reader is tested on hand tables in tests/cases/, loaded under a kit named small that the tests add to the kits, and on a junction entry with forward points and a hold_current_tied entry written by the tests. The driver is tested on a copy of the project with a stand-in for ngspice first on PATH, which writes the data of both on-resistance decks and the large_signal and off_current decks at a current the test chooses. These tests run in seconds and cover the limits file, the output checks, the rename of the table, a junction sweep one forward point short, a missing hold_current_tied file and a missing or garbled on_resistance_tied file, all of which the driver refuses, and a SKY130 run asked for on_resistance_tied, which is refused before ngspice starts.
 
 ## Limitations
 
@@ -102,6 +105,8 @@ SG13G2 fingers between 0.15 and 0.3 µm are predicted worst, because the per-µm
 | released_charge | 14 % | 5 % |
 | gate_current | not made | 35 % |
 
-Both tables of this section were made while large_signal still had vds steps of VDD/40 and values had five digits, and before the junction table reached into forward bias and hold_current_tied was made, so neither covers those. They compare grid points of equal voltage, so the coarser vds grid of the committed tables does not enter them, but a large_signal value between the present grid points carries an interpolation error in vds that was not measured. The gate_current grid has VDD/4 steps in source and drain voltage, so a bias between grid points is interpolated coarsely. The hold-state bias (source and drain at VDD/4) is a grid point.
+Both tables of this section were made while large_signal still had vds steps of VDD/40 and values had five digits, and before the junction table reached into forward bias and hold_current_tied and on_resistance_tied were made, so neither covers those. They compare grid points of equal voltage, so the coarser vds grid of the committed tables does not enter them, but a large_signal value between the present grid points carries an interpolation error in vds that was not measured. The gate_current grid has VDD/4 steps in source and drain voltage, so a bias between grid points is interpolated coarsely. The hold-state bias (source and drain at VDD/4) is a grid point.
+
+At the 1.08 V corners VDD/2 lies between the grid points 0.5 V and 0.55 V, where the pmos on-resistance falls by up to 7 times at ss_cold. A linear reading there is high. For sg13_lv_pmos at 0.15 µm and ss_cold, a direct operating point at 0.54 V gave 385 and 220 kΩ·µm for on_resistance at lengths of 0.2 and 0.5 µm against 596 and 324 kΩ·µm read from the table, and 41.9 and 45.7 kΩ·µm for on_resistance_tied against 49.5 and 49.6 kΩ·µm. At tt, where VDD/2 is a grid point, the same run agreed with the table to four digits.
 
 Currents below about 1 fA per device are set by gmin and carry no information.
