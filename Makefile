@@ -10,15 +10,12 @@ MAGICRC = $(MAGICRC_$(KIT))
 
 all: netlist layout
 
-# a kit whose sizer designs do not yet meet every row is built from hand sizes
-HAND = $(wildcard sizing/hand_$(KIT).tcl)
-
 size: $(BUILD)/sizer/sizes.tcl $(BUILD)/sizes.tcl
 
 $(BUILD)/sizer/sizes.tcl: sizing/th_$(KIT).tcl char/$(KIT).tcl bin/size maktee/*.tcl
 	tclsh bin/size $< $@
 
-$(BUILD)/sizes.tcl: $(if $(HAND),$(HAND),$(BUILD)/sizer/sizes.tcl)
+$(BUILD)/sizes.tcl: $(BUILD)/sizer/sizes.tcl
 	mkdir -p $(BUILD)
 	cp $< $@
 

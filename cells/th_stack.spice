@@ -4,14 +4,14 @@
 xphases clk hold_side_n hold_side_p input_side_n input_side_p shunt_n shunt_p dummy_n dummy_p vdd vss th_phases
 
 * input-side gate
-xinput_side_n1 in input_side_n mid vss ${switch_nmos} w=${switch_n_width} l=${switch_n_length}
-xinput_side_n2 in input_side_n mid vss ${switch_nmos} w=${switch_n_width} l=${switch_n_length}
-xinput_side_n3 in input_side_n mid vss ${switch_nmos} w=${switch_n_width} l=${switch_n_length}
-xinput_side_n4 in input_side_n mid vss ${switch_nmos} w=${switch_n_width} l=${switch_n_length}
-xinput_side_p1 in input_side_p mid vdd ${switch_pmos} w=${switch_p_width} l=${switch_p_length}
-xinput_side_p2 in input_side_p mid vdd ${switch_pmos} w=${switch_p_width} l=${switch_p_length}
-xinput_side_p3 in input_side_p mid vdd ${switch_pmos} w=${switch_p_width} l=${switch_p_length}
-xinput_side_p4 in input_side_p mid vdd ${switch_pmos} w=${switch_p_width} l=${switch_p_length}
+xinput_side_n1 in input_side_n mid vss ${switch_nmos} w=${input_side_n_width} l=${switch_n_length}
+xinput_side_n2 in input_side_n mid vss ${switch_nmos} w=${input_side_n_width} l=${switch_n_length}
+xinput_side_n3 in input_side_n mid vss ${switch_nmos} w=${input_side_n_width} l=${switch_n_length}
+xinput_side_n4 in input_side_n mid vss ${switch_nmos} w=${input_side_n_width} l=${switch_n_length}
+xinput_side_p1 in input_side_p mid vdd ${switch_pmos} w=${input_side_p_width} l=${switch_p_length}
+xinput_side_p2 in input_side_p mid vdd ${switch_pmos} w=${input_side_p_width} l=${switch_p_length}
+xinput_side_p3 in input_side_p mid vdd ${switch_pmos} w=${input_side_p_width} l=${switch_p_length}
+xinput_side_p4 in input_side_p mid vdd ${switch_pmos} w=${input_side_p_width} l=${switch_p_length}
 
 * hold-side gate
 xhold_side_n1 mid hold_side_n out vss ${switch_nmos} w=${switch_n_width} l=${switch_n_length}

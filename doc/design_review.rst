@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Each finding of the design review of the track-and-hold plan, and each case of the second reading, is listed with the test or run that covers it. A finding that is still open names the step that will cover it. From 13 on, the rows carry the numbers of the review of the SG13G2 body tie.
+Each finding of the design review of the track-and-hold plan, and each case of the second reading, is listed with the test or run that covers it. A finding that is still open names the step that will cover it. From 13 on, the rows carry the numbers of the review of the SG13G2 body tie. Rows 17.1 to 17.4 are cases found while the SG13G2 block was mended at ss and −40 °C and sized by the sizer.
 
 .. list-table::
    :header-rows: 1
@@ -60,8 +60,8 @@ Each finding of the design review of the track-and-hold plan, and each case of t
    * - 14
      - With the hold-side pmos on mid the series path is stronger than the plain gate, and th_plain cannot take a pmos of its own width within the whole-finger rule.
      - medium
-     - th_plain keeps two unit fingers with rail bodies. The pmos finger is 0.4 um long, so that equal_conductance holds as written. The sizer's twice-the-width and 10 % tests apply to the nmos on SG13G2 and print the pmos difference.
-     - Project row equal_conductance in signoff run at every corner (0.915 at worst, at ss), tests/sizer.test, sizer.paper_rule_sg13g2 and sizer.resistance_halves_sg13g2 (pmos halves 71.24 against 89.90 kOhm at tt, printed). The 0.13 um pmos read 0.854 at ss on the schematic (block description, section Rejected routes).
+     - th_plain keeps two fingers per type with rail bodies, at finger widths that the sizer solves for the series conductance from the device tables, the hold-side pmos on mid from on_resistance_tied.
+     - Project row equal_conductance in signoff run at every corner (0.937 at worst, at fs), the sizer's conductance_tolerance limit, tests/sizer.test, sizer.plain_width_by_hand, sizer.conductance_row_refuses and sizer.resistance_halves_sg13g2 (pmos half of the T-switch 24.93 kOhm against 24.97 predicted at tt).
    * - 15
      - An isolated p-well for the hold-side nmos would form a vertical npn that neither netlist contains.
      - medium
@@ -72,3 +72,23 @@ Each finding of the design review of the track-and-hold plan, and each case of t
      - low
      - The hold-side pmos sits in an n-well on mid and the pmos dummy in one on out (layout/README.md, SG13G2), and the rejected routes are recorded with their figures.
      - Binding row leakage_ratio in signoff run at every corner (140.4 at worst, at ss) and leakage_floor (17.6 at worst, at tt), both again in bin/junction_check in CI. The block description, section Rejected routes, gives the former 5.53 at ss.
+   * - 17.1
+     - The SG13G2 block missed the project's sndr_cold row at ss and −40 °C (56.75 dB), where both devices of each series gate conduct weakly near VDD/2 and the 1 us track did not settle the step from the previous sample.
+     - high
+     - The input-side gate's fingers are three times as wide as the hold-side gate's. Its junctions lie on in and mid, so the width costs neither droop nor leakage ratio.
+     - Project row sndr_cold in signoff run (61.72 dB), and the sizer's ss_cold corner with its own margin (tests/sizer.test, sizer.limit_checks_just_past and sizer.crossing_corner_skipped). The SG13G2 block description, section Rejected routes, records the widths tried.
+   * - 17.2
+     - The sizer wrote no SG13G2 sizes that the block could be built from: it had no relation for equal_conductance, read the hold-side pmos on mid with its body on the rail, and left the cold crossing out.
+     - high
+     - The plain gate's finger is solved for the series conductance, conductance_tolerance limits the ratio at every corner, the device tables hold on_resistance_tied, and the SG13G2 specification holds ss_cold. The hand sizes are removed.
+     - signoff run on the block built by make size KIT=sg13g2 (every row met), tests/sizer.test, sizer.plain_width_by_hand, sizer.conductance_row_refuses and sizer.resistance_halves_sg13g2, and tests/char.test for on_resistance_tied.
+   * - 17.3
+     - The sizer refused a SKY130 specification with droop at 0.0875 mV that its own landed design meets, because the coarse grid held no passing design and the fine grid was not searched. It also passed over designs with a longer nmos than one that settled too slowly, which can settle faster.
+     - high
+     - The fine grid is searched when the coarse pass finds nothing. A refusal names every row that no design meets with its limit and best figure, and the report gives the binding row and the search. A slow design rules out only designs of the same nmos length.
+     - tests/sizer.test, sizer.droop_found_off_coarse_grid, sizer.droop_fine_grid_edges, sizer.better_both_orders, sizer.refusal_best_both_orders, sizer.binding_both_orders and sizer.settling_longer_nmos_faster.
+   * - 17.4
+     - The tracking row cannot catch a half-width hold-side gate on either kit without a block slow enough to miss the sndr rows.
+     - medium
+     - settling_target catches it, and the analysis with three attempts per kit is recorded in each block description and in the fault's pending reason.
+     - Fault half_series_width in signoff run on both kits. The fault half_series_width_tracking stays in signoff/pending.

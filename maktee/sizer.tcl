@@ -10,6 +10,7 @@ namespace eval maktee::sizer {
         signal_high {unit VDD kind fraction}
         sndr {unit dB kind positive}
         sndr_margin {unit dB kind positive}
+        sndr_crossing_margin {unit dB kind positive}
         sine_samples {unit {} kind count}
         sine_bin {unit {} kind count}
         track_time {unit us kind positive}
@@ -17,6 +18,7 @@ namespace eval maktee::sizer {
         droop {unit mV kind positive}
         input_move {unit mV kind positive}
         leakage_ratio {unit {} kind positive}
+        conductance_tolerance {unit {} kind fraction}
         margin {unit {} kind fraction}
         corners {unit {} kind corners}
     }
@@ -42,6 +44,9 @@ namespace eval maktee::sizer {
     # unmeasured. least_nmos_width keeps the nmos finger at the kit's minimum width:
     # the held-error relation does not follow the nmos width, and the wider nmos
     # fingers lowered the SNDR at ff on the schematic and more on the extraction.
+    # input_side_scale is the input-side gate's finger width over the unit finger's.
+    # Its junctions lie on in and mid, so widening it costs no droop; on SG13G2 three
+    # times the width lifted the slow and cold SNDR from 56.75 to 61.25 dB (extracted).
     variable rules {
         sky130 {
             switch_nmos sky130_fd_pr__nfet_01v8_lvt switch_pmos sky130_fd_pr__pfet_01v8_lvt
@@ -52,6 +57,7 @@ namespace eval maktee::sizer {
             width_step 0.01 capacitor_step 0.1
             dummy_residual {tt 0.556 ss 0.147 ff 0.995 sf 0.238 fs 0.988}
             move_floor_mv 0.035 move_exposure_ns 0.125 least_nmos_width 1
+            input_side_scale 1
         }
         sg13g2 {
             switch_nmos sg13_lv_nmos switch_pmos sg13_lv_pmos
@@ -62,6 +68,7 @@ namespace eval maktee::sizer {
             width_step 0.01 capacitor_step 0.1
             dummy_residual {tt 1 ss 1 ff 1 sf 1 fs 1}
             move_floor_mv 0.035 move_exposure_ns 0.125 least_nmos_width 1
+            input_side_scale 3
         }
     }
 
@@ -288,17 +295,117 @@ proc maktee::sizer::levels {context corner count} {
     return $result
 }
 
-# resistance of the plain gate, two fingers per type, which equals the two series gates
-proc maktee::sizer::plain_resistance {context design corner v {types {n p}}} {
+# Finger width of a part. The hold-side gate, the shunt and the dummy use the unit
+# finger. A design read from a sizes file carries its own input-side and plain widths.
+proc maktee::sizer::part_width {context design part type} {
+    switch -- $part {
+        input {
+            if {[dict exists $design input_${type}_width]} {
+                return [dict get $design input_${type}_width]
+            }
+            set step [dict get $context rule width_step]
+            set scaled [expr {[dict get $context rule input_side_scale] * [dict get $design ${type}_width]}]
+            return [format %.2f [expr {round($scaled / $step) * $step}]]
+        }
+        plain {
+            if {[dict exists $design plain_${type}_width]} {
+                return [dict get $design plain_${type}_width]
+            }
+            return [plain_width $context $design $type]
+        }
+        hold - shunt - dummy {
+            return [dict get $design ${type}_width]
+        }
+    }
+    error "the sizer has no part $part"
+}
+
+# Conductance of one part's fingers of a type at source level v. A hold-side pmos
+# whose body sits on mid is read from on_resistance_tied, whose body follows the source.
+proc maktee::sizer::part_conductance {context design corner part type v} {
     variable fingers
+    set width [part_width $context $design $part $type]
+    set length [dict get $design ${type}_length]
+    set table on_resistance
+    if {$part eq "hold" && $type eq "p"} {
+        set body [dict get $context bodies hold_side_p_body]
+        switch -- $body {
+            vdd {}
+            mid {set table on_resistance_tied}
+            default {error "the sizer has no hold-side pmos relation for a body on $body"}
+        }
+    }
+    set per_um [value $context $table $type $corner $width $length [format %.6f $v]]
+    set count [dict get $fingers [expr {$part in {input hold} ? "series" : $part}]]
+    return [expr {$count * $width / $per_um}]
+}
+
+# the two series gates of th_tswitch, each its nmos and pmos in parallel
+proc maktee::sizer::series_resistance {context design corner v} {
+    set resistance 0.0
+    foreach part {input hold} {
+        set conductance 0.0
+        foreach type {n p} {
+            set conductance [expr {$conductance + [part_conductance $context $design $corner $part $type $v]}]
+        }
+        set resistance [expr {$resistance + 1.0 / $conductance}]
+    }
+    return $resistance
+}
+
+# the plain gate of th_plain, two fingers per type
+proc maktee::sizer::plain_resistance {context design corner v {types {n p}}} {
     set conductance 0.0
     foreach type $types {
-        set width [dict get $design ${type}_width]
-        set length [dict get $design ${type}_length]
-        set per_um [value $context on_resistance $type $corner $width $length [format %.6f $v]]
-        set conductance [expr {$conductance + [dict get $fingers plain] * $width / $per_um}]
+        set conductance [expr {$conductance + [part_conductance $context $design $corner plain $type $v]}]
     }
     return [expr {1.0 / $conductance}]
+}
+
+# Plain finger width of a type whose two fingers carry the conductance of that
+# type's two series gates in series, at agnd and the typical corner, to the width
+# step. With equal series gates it is the unit finger.
+proc maktee::sizer::plain_width {context design type} {
+    variable cache
+    variable fingers
+    set key [list plain [dict get $context kit] $type [dict get $design ${type}_width] \
+        [dict get $design ${type}_length] [part_width $context $design input $type]]
+    if {[dict exists $cache $key]} {
+        return [dict get $cache $key]
+    }
+    set corner [expr {[dict exists $context corners tt] ? "tt" : [lindex [dict keys [dict get $context corners]] 0]}]
+    set agnd [expr {[dict get $context corners $corner vdd] / 2}]
+    set length [dict get $design ${type}_length]
+    set input [part_conductance $context $design $corner input $type $agnd]
+    set hold [part_conductance $context $design $corner hold $type $agnd]
+    set target [expr {1.0 / (1.0 / $input + 1.0 / $hold)}]
+
+    set low [expr {max([dict get $context minimum $type], [lindex [dict get $context widths $type] 0])}]
+    set high [lindex [dict get $context widths $type] end]
+    set plain [dict get $fingers plain]
+    set at [format %.6f $agnd]
+    set widest [expr {$plain * $high / [value $context on_resistance $type $corner $high $length $at]}]
+    if {$widest < $target} {
+        error "no plain $type finger up to $high um carries the series gates' conductance"
+    }
+    for {set i 0} {$i < 40} {incr i} {
+        set middle [expr {($low + $high) / 2}]
+        if {$plain * $middle / [value $context on_resistance $type $corner $middle $length $at] < $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set step [dict get $context rule width_step]
+    set width [format %.2f [expr {round(($low + $high) / 2 / $step) * $step}]]
+    dict set cache $key $width
+    return $width
+}
+
+# the equal_conductance row, series path over the plain gate at agnd
+proc maktee::sizer::conductance_ratio {context design corner} {
+    set agnd [expr {[dict get $context corners $corner vdd] / 2}]
+    return [expr {[series_resistance $context $design $corner $agnd] / [plain_resistance $context $design $corner $agnd]}]
 }
 
 # released charge of the hold-side gate, p less n, in coulombs
@@ -433,13 +540,17 @@ proc maktee::sizer::leakage_ratio {context design corner} {
         set tswitch [expr {$tswitch + [dict get $fingers series] * $width * abs($hold) \
             + ($out_strips - [dict get $fingers series]) * $width * abs($junction)}]
     }
-    set fixed [junction_current $context $design $corner $agnd [expr {$out_strips / 2}]]
+    set plain_design $design
+    foreach type {n p} {
+        dict set plain_design ${type}_width [part_width $context $design plain $type]
+    }
+    set fixed [junction_current $context $plain_design $corner $agnd [expr {$out_strips / 2}]]
     set worst 0.0
     for {set i 0} {$i <= 20} {incr i} {
         set v [expr {$vdd * $i / 20.0}]
         set current $fixed
         foreach type {n p} sense {-1 1} {
-            set width [dict get $design ${type}_width]
+            set width [dict get $plain_design ${type}_width]
             set length [dict get $design ${type}_length]
             set bias [format %.6f [expr {$type eq "n" ? $v : $vdd - $v}]]
             # the table's current less its own junction on the input side is the channel's
@@ -502,7 +613,7 @@ proc maktee::sizer::predicted_sndr {context design corner} {
         set v [format %.5f [expr {$centre + $amplitude * sin($phase)}]]
         set slope [expr {$amplitude * $omega * cos($phase)}]
         set error [held_error $context $design $corner $v]
-        set resistance [plain_resistance $context $design $corner $v]
+        set resistance [series_resistance $context $design $corner $v]
         set current [expr {[forward_current $context $design $corner $v] + [gate_current $context $design $corner $v]}]
         set droop [expr {$current * $hold / $capacitance}]
         lappend samples [expr {$v + $error - $capacitance * $resistance * $slope + $droop}]
@@ -559,21 +670,31 @@ proc maktee::sizer::droop {context design corner} {
     return [list [expr {abs($worst) * $window / $capacitance * 1e3}] $leakage $gate]
 }
 
-# the search's check of one corner, cheapest figure first
+# limit rows other than the settling, cheapest first
+variable maktee::sizer::rows {conductance_error droop_mv input_move_mv leakage_ratio shunt_ns sndr_db sndr_crossing_db}
+
+proc maktee::sizer::row {context design corner name} {
+    switch -- $name {
+        droop_mv {return [lindex [droop $context $design $corner] 0]}
+        input_move_mv {return [input_move $context $design $corner]}
+        leakage_ratio {return [lindex [leakage_ratio $context $design $corner] 0]}
+        shunt_ns {return [shunt_time $context $design $corner]}
+        sndr_db - sndr_crossing_db {return [predicted_sndr $context $design $corner]}
+        conductance_error {return [expr {abs([conductance_ratio $context $design $corner] - 1)}]}
+    }
+    error "the sizer has no row $name"
+}
+
+# the search's check of one corner
 proc maktee::sizer::corner_passes {context design corner} {
+    variable rows
     set limits [limits $context]
-    foreach {name script} {
-        droop_mv {lindex [droop $context $design $corner] 0}
-        input_move_mv {input_move $context $design $corner}
-        leakage_ratio {lindex [leakage_ratio $context $design $corner] 0}
-        shunt_ns {shunt_time $context $design $corner}
-        sndr_db {predicted_sndr $context $design $corner}
-    } {
+    foreach name $rows {
         if {![applies $context $corner $name]} {
             continue
         }
         lassign [dict get $limits $name] sense bound
-        set value [eval $script]
+        set value [row $context $design $corner $name]
         if {$sense eq "max" ? $value > $bound : $value < $bound} {
             return 0
         }
@@ -588,9 +709,10 @@ proc maktee::sizer::corner_figures {context design corner} {
 
     set resistances {}
     foreach v [levels $context $corner 21] {
-        lappend resistances [plain_resistance $context $design $corner $v]
+        lappend resistances [series_resistance $context $design $corner $v]
     }
-    set ron [plain_resistance $context $design $corner $agnd]
+    set ron [series_resistance $context $design $corner $agnd]
+    set ratio [conductance_ratio $context $design $corner]
 
     set nine [levels $context $corner 9]
     set errors [lmap v $nine {expr {[held_error $context $design $corner $v] * 1e3}}]
@@ -600,9 +722,12 @@ proc maktee::sizer::corner_figures {context design corner} {
 
     return [dict create \
         ron_kohm [expr {$ron / 1e3}] \
+        conductance_ratio $ratio \
+        conductance_error [expr {abs($ratio - 1)}] \
         flatness [expr {[tcl::mathfunc::max {*}$resistances] / [tcl::mathfunc::min {*}$resistances]}] \
         held_error_bow_mv [dict get $fit bow] \
-        sndr_db [predicted_sndr $context $design $corner] \
+        sndr_db [set sndr [predicted_sndr $context $design $corner]] \
+        sndr_crossing_db $sndr \
         leakage_pa [expr {$leakage * 1e12}] \
         gate_pa [expr {$gate * 1e12}] \
         droop_mv $droop \
@@ -635,11 +760,13 @@ proc maktee::sizer::shunt_time {context design corner} {
     set vdd [dict get $context corners $corner vdd]
     set capacitance 0.0
     foreach type {n p} {
-        set width [dict get $design ${type}_width]
         set length [dict get $design ${type}_length]
-        set overlap [value $context overlap $type $corner $width $length [format %.6f [expr {$vdd / 2}]]]
-        set count [expr {2 * [dict get $fingers series] + [dict get $fingers shunt]}]
-        set capacitance [expr {$capacitance + 2 * $count * $width * $overlap / 2}]
+        foreach part {input hold shunt} {
+            set width [part_width $context $design $part $type]
+            set overlap [value $context overlap $type $corner $width $length [format %.6f [expr {$vdd / 2}]]]
+            set count [dict get $fingers [expr {$part eq "shunt" ? "shunt" : "series"}]]
+            set capacitance [expr {$capacitance + 2 * $count * $width * $overlap / 2}]
+        }
     }
     set step [expr {([dict get $specification signal_high] - 0.5) * $vdd}]
     set band [expr {[dict get $specification tracking_accuracy] * $step}]
@@ -651,15 +778,15 @@ proc maktee::sizer::shunt_drop {context design corner} {
     set vds [expr {[dict get $context corners $corner vdd] / 2}]
     set worst 0.0
     foreach type {n p} {
-        set worst [expr {max($worst, [series_off_current $context $design $corner $type $vds])}]
+        set worst [expr {max($worst, [series_off_current $context $design $corner $type $vds input])}]
     }
     return [expr {$worst * [shunt_resistance $context $design $corner] * 1e3}]
 }
 
 # off current of one series gate's fingers of a type, with no gate-source voltage
-proc maktee::sizer::series_off_current {context design corner type vds} {
+proc maktee::sizer::series_off_current {context design corner type vds {part hold}} {
     variable fingers
-    set width [dict get $design ${type}_width]
+    set width [part_width $context $design $part $type]
     set length [dict get $design ${type}_length]
     set per_um [value $context off_current $type $corner $width $length 0 [format %.6f $vds]]
     return [expr {[dict get $fingers series] * $width * abs($per_um)}]
@@ -737,12 +864,12 @@ proc maktee::sizer::grid_current {grid source drain} {
 
 # current of one series gate from the upper node a to the lower node b. Below the
 # first drain step the small-signal conductance of the on_resistance table sets the slope.
-proc maktee::sizer::gate_current_between {context design corner upper lower} {
+proc maktee::sizer::gate_current_between {context design corner upper lower {part hold}} {
     variable fingers
     set drain [expr {$upper - $lower}]
     set current 0.0
     foreach type {n p} {
-        set width [dict get $design ${type}_width]
+        set width [part_width $context $design $part $type]
         set length [dict get $design ${type}_length]
         set grid [current_grid $context $type $corner $width $length]
         set source [expr {$type eq "n" ? $lower : $upper}]
@@ -762,20 +889,21 @@ proc maktee::sizer::gate_current_between {context design corner upper lower} {
     return $current
 }
 
-proc maktee::sizer::series_current {context design corner upper lower} {
+proc maktee::sizer::series_current {context design corner upper lower {parts {input hold}}} {
+    lassign $parts upper_part lower_part
     set low $lower
     set high $upper
     for {set i 0} {$i < 24} {incr i} {
         set middle [expr {($low + $high) / 2}]
-        set first [gate_current_between $context $design $corner $upper $middle]
-        set second [gate_current_between $context $design $corner $middle $lower]
+        set first [gate_current_between $context $design $corner $upper $middle $upper_part]
+        set second [gate_current_between $context $design $corner $middle $lower $lower_part]
         if {$first > $second} {
             set low $middle
         } else {
             set high $middle
         }
     }
-    return [gate_current_between $context $design $corner $upper [expr {($low + $high) / 2}]]
+    return [gate_current_between $context $design $corner $upper [expr {($low + $high) / 2}] $upper_part]
 }
 
 proc maktee::sizer::settling {context design corner} {
@@ -797,7 +925,7 @@ proc maktee::sizer::settling {context design corner} {
             if {$direction eq "up"} {
                 set current [series_current $context $design $corner $high [expr {$high - $u}]]
             } else {
-                set current [series_current $context $design $corner [expr {$low + $u}] $low]
+                set current [series_current $context $design $corner [expr {$low + $u}] $low {hold input}]
             }
             set integrand [expr {$u / $current}]
             if {$previous ne ""} {
@@ -818,20 +946,34 @@ proc maktee::sizer::limits {context} {
     set specification [dict get $context specification]
     set margin [dict get $specification margin]
     set hold [expr {[dict get $specification hold_time] * 1e3}]
-    return [dict create \
+    set result [dict create \
         settle_ns [list max [expr {[dict get $specification tracking_time] / (1 + $margin)}] tracking_time] \
         sndr_db [list min [expr {[dict get $specification sndr] + [dict get $specification sndr_margin]}] sndr] \
         droop_mv [list max [expr {[dict get $specification droop] / (1 + $margin)}] droop] \
         input_move_mv [list max [expr {[dict get $specification input_move] / (1 + $margin)}] input_move] \
         shunt_ns [list max [expr {0.01 * $hold}] hold_time] \
-        leakage_ratio [list min [expr {[dict get $specification leakage_ratio] * (1 + $margin)}] leakage_ratio]]
+        leakage_ratio [list min [expr {[dict get $specification leakage_ratio] * (1 + $margin)}] leakage_ratio] \
+        conductance_error [list max [dict get $specification conductance_tolerance] conductance_tolerance]]
+
+    # the sndr row at a crossing of the operating range has a margin of its own
+    dict for {corner about} [dict get $context corners] {
+        if {[dict get $about crossing]} {
+            dict set result sndr_crossing_db [list min [expr {[dict get $specification sndr] \
+                + [dict get $specification sndr_crossing_margin]}] sndr]
+            break
+        }
+    }
+    return $result
 }
 
-variable maktee::sizer::crossing_figures {sndr_db settle_ns shunt_ns}
+variable maktee::sizer::crossing_figures {sndr_crossing_db settle_ns shunt_ns}
 
 proc maktee::sizer::applies {context corner name} {
     variable crossing_figures
-    return [expr {![dict get $context corners $corner crossing] || $name in $crossing_figures}]
+    if {[dict get $context corners $corner crossing]} {
+        return [expr {$name in $crossing_figures}]
+    }
+    return [expr {$name ne "sndr_crossing_db"}]
 }
 
 proc maktee::sizer::worst {context figures name} {
@@ -848,6 +990,32 @@ proc maktee::sizer::worst {context figures name} {
         }
     }
     return [list $worst $at]
+}
+
+# 1 when figure a is better than figure b for a row of the given sense
+proc maktee::sizer::better {sense a b} {
+    switch -- $sense {
+        max {return [expr {$a < $b}]}
+        min {return [expr {$a > $b}]}
+    }
+    error "the sizer has no limit sense '$sense'"
+}
+
+# the row nearest its limit, as a fraction of the limit, at the row's worst corner
+proc maktee::sizer::binding {context figures} {
+    set result {}
+    dict for {name limit} [limits $context] {
+        if {![dict exists [lindex [dict values $figures] 0] $name]} {
+            continue
+        }
+        lassign $limit sense bound
+        lassign [worst $context $figures $name] value at
+        set room [expr {($sense eq "max" ? $bound - $value : $value - $bound) / double($bound)}]
+        if {$result eq "" || $room < [lindex $result 3]} {
+            set result [list $name $value $at $room]
+        }
+    }
+    return $result
 }
 
 proc maktee::sizer::meets {context figures names} {
@@ -896,7 +1064,8 @@ proc maktee::sizer::passes {context design} {
 proc maktee::sizer::widths {context type} {
     set step [dict get $context rule width_step]
     set least [expr {max([dict get $context minimum $type], [lindex [dict get $context widths $type] 0])}]
-    set most [lindex [dict get $context widths $type] end]
+    # the input-side finger must lie within the tables as well
+    set most [expr {[lindex [dict get $context widths $type] end] / [dict get $context rule input_side_scale]}]
     if {$type eq "n" && [dict get $context rule least_nmos_width]} {
         set most $least
     }
@@ -949,11 +1118,24 @@ proc maktee::sizer::design {n_width n_length p_width p_length} {
     return [dict create n_width $n_width n_length $n_length p_width $p_width p_length $p_length]
 }
 
-# Settling falls with width and rises with length, so a design no wider and no
-# shorter than one that settled too slowly is passed over without a run.
-proc maktee::sizer::first {context designs tried_name} {
+proc maktee::sizer::finger {design} {
+    return "n [dict get $design n_width]/[dict get $design n_length],\
+        p [dict get $design p_width]/[dict get $design p_length] um"
+}
+
+# Settling falls with width and rises with the pmos length, so a design no wider,
+# with no shorter pmos and the same nmos length as one that settled too slowly is
+# passed over without a run. The nmos length is left out, because a longer nmos
+# settled up to 2.4 % faster on SKY130 and up to 15 % faster on SG13G2. With 0.13 um
+# pmos fingers on SG13G2 the settling rises by up to 0.3 % from 0.25 to 0.3 um, which
+# is accepted. A caller can hand in the slow designs of an earlier pass by name.
+proc maktee::sizer::first {context designs tried_name {slow_name ""}} {
     upvar 1 $tried_name tried
-    set slow {}
+    if {$slow_name ne ""} {
+        upvar 1 $slow_name slow
+    } else {
+        set slow {}
+    }
     foreach candidate $designs {
         lassign $candidate area n_width n_length p_width p_length
         set design [design $n_width $n_length $p_width $p_length]
@@ -961,7 +1143,7 @@ proc maktee::sizer::first {context designs tried_name} {
         set dominated 0
         foreach other $slow {
             lassign $other other_n_width other_n_length other_p_width other_p_length
-            if {$n_length >= $other_n_length && $p_length >= $other_p_length
+            if {$n_length == $other_n_length && $p_length >= $other_p_length
                     && $n_width <= $other_n_width && $p_width <= $other_p_width} {
                 set dominated 1
                 break
@@ -979,21 +1161,62 @@ proc maktee::sizer::first {context designs tried_name} {
     return {}
 }
 
-# a coarse grid first, then every design of the fine grid with less area
-proc maktee::sizer::size {specification {path specification}} {
-    set context [context $specification]
-    set tried 0
-    set found [first $context [candidates $context [coarse [widths $context n]] [coarse [widths $context p]]] tried]
-    if {$found eq ""} {
-        error [unreachable $context $path]
+# the fine grid of the search, in words
+proc maktee::sizer::grid {context} {
+    set parts {}
+    set count 1
+    foreach type {n p} {
+        set all [widths $context $type]
+        set lengths [lengths $context $type]
+        set count [expr {$count * [llength $all] * [llength $lengths]}]
+        if {[llength $all] == 1} {
+            set span "1 width ([lindex $all 0] um)"
+        } else {
+            set span "[llength $all] widths ([lindex $all 0] to [lindex $all end] um)"
+        }
+        lappend parts "$type $span, lengths [join $lengths { }] um"
     }
-    set finer [first $context [candidates $context [widths $context n] [widths $context p] \
-        [dict get $found area]] tried]
-    if {$finer ne ""} {
-        set found $finer
+    return "$count designs, width step [dict get $context rule width_step] um; [join $parts {; }]"
+}
+
+# A coarse grid first, then every design of the fine grid with less area. When
+# the coarse grid holds no design that meets every limit, the rest of the fine
+# grid is searched before the specification is refused.
+proc maktee::sizer::size {specification {path specification}} {
+    set started [clock milliseconds]
+    set context [context $specification]
+    set n_widths [widths $context n]
+    set p_widths [widths $context p]
+    set tried 0
+    set slow {}
+    set coarse_designs [candidates $context [coarse $n_widths] [coarse $p_widths]]
+    set found [first $context $coarse_designs tried slow]
+    if {$found ne ""} {
+        set pass coarse
+        set finer [first $context [candidates $context $n_widths $p_widths [dict get $found area]] tried]
+        if {$finer ne ""} {
+            set found $finer
+            set pass fine
+        }
+    } else {
+        # every coarse design failed, so they are left out and their slow ones kept
+        set seen [dict create]
+        foreach candidate $coarse_designs {
+            dict set seen [lrange $candidate 1 end] 1
+        }
+        set rest [lmap candidate [candidates $context $n_widths $p_widths] {
+            expr {[dict exists $seen [lrange $candidate 1 end]] ? [continue] : $candidate}
+        }]
+        set found [first $context $rest tried slow]
+        set pass whole
+    }
+    set search [dict create tried $tried pass $pass grid [grid $context] \
+        seconds [expr {([clock milliseconds] - $started) / 1000.0}]]
+    if {$found eq ""} {
+        error [unreachable $context $path $search $started]
     }
     return [dict create context $context design [dict get $found design] \
-        figures [dict get $found figures] tried $tried]
+        figures [dict get $found figures] tried $tried search $search]
 }
 
 # the figures of the unit finger of a sizes file, for a report
@@ -1004,6 +1227,10 @@ proc maktee::sizer::check {specification sizes path} {
     }
     set design [design [dict get $sizes switch_n_width] [dict get $sizes switch_n_length] \
         [dict get $sizes switch_p_width] [dict get $sizes switch_p_length]]
+    foreach type {n p} {
+        dict set design input_${type}_width [dict get $sizes input_side_${type}_width]
+        dict set design plain_${type}_width [dict get $sizes plain_${type}_width]
+    }
 
     # the settling reads large_signal at a table length only
     set result [dict create context $context design $design source $path]
@@ -1017,63 +1244,80 @@ proc maktee::sizer::check {specification sizes path} {
     return $result
 }
 
-# the first limit that no design meets, with the best figure of the search grid
-proc maktee::sizer::unreachable {context path} {
+# Every limit that no design of the fine grid meets, with the best figure found.
+# The settling is taken at the widest design of each pair of lengths only, because
+# it falls with width and a run costs as much as every other figure of a design.
+proc maktee::sizer::unreachable {context path search started} {
+    variable rows
+    set limits [limits $context]
     set best [dict create]
-    set coarse [dict create]
-    foreach type {n p} {
-        set all [widths $context $type]
-        dict set coarse $type [coarse $all [expr {max(1, [llength $all] / 12)}]]
-    }
-    foreach n_length [lengths $context n] {
-        foreach p_length [lengths $context p] {
-            foreach n_width [dict get $coarse n] {
-                foreach p_width [dict get $coarse p] {
-                    set design [design $n_width $n_length $p_width $p_length]
-                    set figures [evaluate $context $design]
-                    dict for {name limit} [limits $context] {
-                        if {$name eq "settle_ns"} {
-                            continue
-                        }
-                        lassign [worst $context $figures $name] value at
-                        set sense [lindex $limit 0]
-                        if {![dict exists $best $name] || \
-                            ($sense eq "max" ? $value < [lindex [dict get $best $name] 0] \
-                                : $value > [lindex [dict get $best $name] 0])} {
-                            dict set best $name [list $value $at $design]
-                        }
-                    }
+    set count 0
+    foreach candidate [candidates $context [widths $context n] [widths $context p]] {
+        lassign $candidate area n_width n_length p_width p_length
+        set design [design $n_width $n_length $p_width $p_length]
+        incr count
+        set figures [dict create]
+        dict for {corner about} [dict get $context corners] {
+            foreach name $rows {
+                if {[applies $context $corner $name]} {
+                    dict set figures $corner $name [row $context $design $corner $name]
                 }
+            }
+        }
+        foreach name $rows {
+            if {![dict exists $limits $name]} {
+                continue
+            }
+            lassign [worst $context $figures $name] value at
+            if {![dict exists $best $name] || \
+                    [better [lindex [dict get $limits $name] 0] $value [lindex [dict get $best $name] 0]]} {
+                dict set best $name [list $value $at $design]
             }
         }
     }
 
-    # settling is least with the widest and shortest fingers
     set n_width [lindex [widths $context n] end]
     set p_width [lindex [widths $context p] end]
-    set design [design $n_width [lindex [lengths $context n] 0] $p_width [lindex [lengths $context p] 0]]
-    set figures [dict create]
-    dict for {corner about} [dict get $context corners] {
-        dict set figures $corner [settling $context $design $corner]
-    }
-    lassign [worst $context $figures settle_ns] value at
-    dict set best settle_ns [list $value $at $design]
-
-    dict for {name limit} [limits $context] {
-        lassign $limit sense bound field
-        lassign [dict get $best $name] value at design
-        if {$sense eq "max" ? $value > $bound : $value < $bound} {
-            return "specification $path: no size reaches $field; $name must be\
-                [expr {$sense eq "max" ? "at most" : "at least"}] [format %.4g $bound] with the margin,\
-                and the best reachable is [format %.4g $value] at $at\
-                (n [dict get $design n_width]/[dict get $design n_length],\
-                p [dict get $design p_width]/[dict get $design p_length] um)"
+    foreach n_length [lengths $context n] {
+        foreach p_length [lengths $context p] {
+            set design [design $n_width $n_length $p_width $p_length]
+            set figures [dict create]
+            dict for {corner about} [dict get $context corners] {
+                dict set figures $corner [settling $context $design $corner]
+            }
+            lassign [worst $context $figures settle_ns] value at
+            if {![dict exists $best settle_ns] || \
+                    [better [lindex [dict get $limits settle_ns] 0] $value [lindex [dict get $best settle_ns] 0]]} {
+                dict set best settle_ns [list $value $at $design]
+            }
         }
     }
-    return "specification $path: no single size meets every limit together, although each is\
-        reached alone; best figures: [join [lmap {name entry} $best {
-            format "%s %.4g at %s" $name [lindex $entry 0] [lindex $entry 1]
-        }] {, }]"
+
+    set missed {}
+    dict for {name limit} $limits {
+        lassign $limit sense bound field
+        lassign [dict get $best $name] value at design
+        if {[better $sense $bound $value]} {
+            lappend missed "no size reaches $field; $name must be\
+                [expr {$sense eq "max" ? "at most" : "at least"}] [format %.4g $bound] with the margin,\
+                and the best reachable is [format %.4g $value] at $at ([finger $design])"
+        }
+    }
+    if {[llength $missed] == 0} {
+        set missed [list "no single size meets every limit together, although each is reached alone;\
+            best figures: [join [lmap name [dict keys $limits] {
+                lassign [dict get $best $name] value at design
+                format "%s %.4g at %s (%s)" $name $value $at [finger $design]
+            }] {, }]"]
+    }
+    set total [expr {([clock milliseconds] - $started) / 1000.0}]
+    lappend missed [format "search: %d designs tried in %.1f s, on the coarse grid of every sixth width\
+        and then on the rest of the fine grid, none meeting every limit; the best figures took %.1f s more" \
+        [dict get $search tried] [dict get $search seconds] [expr {$total - [dict get $search seconds]}]]
+    lappend missed "grid: [dict get $search grid]"
+    lappend missed "best figures over all $count designs of the fine grid, settle_ns over its widest\
+        design of each pair of lengths"
+    return "specification $path: [join $missed \n]"
 }
 
 # sizes file and report
@@ -1090,6 +1334,12 @@ proc maktee::sizer::sizes {result} {
     dict set sizes switch_n_length [dict get $design n_length]
     dict set sizes switch_p_width [dict get $design p_width]
     dict set sizes switch_p_length [dict get $design p_length]
+    foreach type {n p} {
+        dict set sizes input_side_${type}_width [part_width $context $design input $type]
+    }
+    foreach type {n p} {
+        dict set sizes plain_${type}_width [part_width $context $design plain $type]
+    }
     foreach key {logic_n_width logic_p_width nor_p_width logic_length delay_n_width delay_p_width
         delay_length driver_length} {
         dict set sizes $key [dict get $rule $key]
@@ -1122,17 +1372,22 @@ proc maktee::sizer::report {result} {
         [dict get $design n_width] [dict get $design n_length] [dict get $design p_width] \
         [dict get $design p_length] [dict get $fingers series] [dict get $fingers plain] \
         [dict get $fingers dummy] [dict get $fingers shunt]]
-    lappend lines [format "series gate width n %.2f um, p %.2f um; plain gate n %.2f um, p %.2f um" \
+    lappend lines [format "input-side finger n %s um, p %s um; plain gate finger n %s um, p %s um" \
+        [part_width $context $design input n] [part_width $context $design input p] \
+        [part_width $context $design plain n] [part_width $context $design plain p]]
+    lappend lines [format "series gate width n %.2f um, p %.2f um on the input side, n %.2f um, p %.2f um on the hold side; plain gate n %.2f um, p %.2f um" \
+        [expr {[dict get $fingers series] * [part_width $context $design input n]}] \
+        [expr {[dict get $fingers series] * [part_width $context $design input p]}] \
         [expr {[dict get $fingers series] * [dict get $design n_width]}] \
         [expr {[dict get $fingers series] * [dict get $design p_width]}] \
-        [expr {[dict get $fingers plain] * [dict get $design n_width]}] \
-        [expr {[dict get $fingers plain] * [dict get $design p_width]}]]
+        [expr {[dict get $fingers plain] * [part_width $context $design plain n]}] \
+        [expr {[dict get $fingers plain] * [part_width $context $design plain p]}]]
     lappend lines "capacitor [dict get $context side] x [dict get $context side] um"
     if {[dict exists $result note]} {
         lappend lines [dict get $result note]
     }
     lappend lines ""
-    set names {settle_ns sndr_db held_error_bow_mv ron_kohm flatness leakage_pa gate_pa droop_mv input_move_mv leakage_ratio shunt_ns shunt_drop_mv capacitance_pf}
+    set names {settle_ns sndr_db held_error_bow_mv ron_kohm conductance_ratio conductance_error flatness leakage_pa gate_pa droop_mv input_move_mv leakage_ratio shunt_ns shunt_drop_mv capacitance_pf}
     set names [lmap name $names {expr {[dict exists [lindex [dict values $figures] 0] $name] ? $name : [continue]}}]
     lappend lines [format "%-8s %s" corner [join [lmap name $names {format %-18s $name}] ""]]
     dict for {corner values} $figures {
@@ -1142,13 +1397,31 @@ proc maktee::sizer::report {result} {
     }
     lappend lines ""
     dict for {name limit} [limits $context] {
-        if {$name ni $names} {
+        if {![dict exists [lindex [dict values $figures] 0] $name]} {
             continue
         }
         lassign $limit sense bound field
         lassign [worst $context $figures $name] value at
         lappend lines [format "%-14s worst %-10s at %-4s %s %-10s (from %s)" $name [format %.4g $value] $at \
             [expr {$sense eq "max" ? "at most" : "at least"}] [format %.4g $bound] $field]
+    }
+
+    lappend lines ""
+    lassign [binding $context $figures] name value at room
+    lassign [dict get [limits $context] $name] sense bound
+    lappend lines [format "binding: %s %.4g at %s, %s %.4g, %.1f %% of the limit %s" $name $value $at \
+        [expr {$sense eq "max" ? "at most" : "at least"}] $bound [expr {100 * abs($room)}] \
+        [expr {$room < 0 ? "past it" : "to spare"}]]
+    if {[dict exists $result search]} {
+        set search [dict get $result search]
+        set how [dict get {
+            coarse "found on the coarse grid of every sixth width, none with less area on the fine grid"
+            fine "found on the fine grid with less area than the coarse grid's choice"
+            whole "found on the fine grid after the coarse grid of every sixth width held none"
+        } [dict get $search pass]]
+        lappend lines [format "search: %d designs tried in %.1f s, %s" [dict get $search tried] \
+            [dict get $search seconds] $how]
+        lappend lines "grid: [dict get $search grid]"
     }
     return [join $lines \n]\n
 }

@@ -11,6 +11,10 @@ namespace eval maktee::sizes {
         switch_n_length {length switch_nmos}
         switch_p_width {width switch_pmos}
         switch_p_length {length switch_pmos}
+        input_side_n_width {width switch_nmos}
+        input_side_p_width {width switch_pmos}
+        plain_n_width {width switch_nmos}
+        plain_p_width {width switch_pmos}
         logic_n_width {width logic_nmos}
         logic_p_width {width logic_pmos}
         nor_p_width {width logic_pmos}

@@ -12,6 +12,7 @@ dict set specification signal_high 0.75
 # sndr row: 64 held samples of a sine in bin 3, 1 us track and 10 us hold
 dict set specification sndr 60
 dict set specification sndr_margin 6
+dict set specification sndr_crossing_margin 6
 dict set specification sine_samples 64
 dict set specification sine_bin 3
 dict set specification track_time 1
@@ -20,6 +21,7 @@ dict set specification hold_time 10
 dict set specification droop 1
 dict set specification input_move 0.25
 dict set specification leakage_ratio 20
+dict set specification conductance_tolerance 0.1
 # 0.5 covers the leakage ratio, which the sizer read 1.1 to 1.6 times above the
 # capacitance-only extraction on its designs.
 dict set specification margin 0.5

@@ -358,7 +358,7 @@ case netlist.kit_units {
     set folder [test_folder]
     foreach {kit sizes_path suffix} [list \
         sky130 $::hand_path "" \
-        sg13g2 [file join $::root sizing hand_sg13g2.tcl] u] {
+        sg13g2 [file join $::root tests cases hand_sg13g2.tcl] u] {
         set sizes [maktee::sizes::read $sizes_path]
         set output [file join $folder $kit th_tswitch.spice]
         maktee::netlist::write [list [file join $::root cells th_tswitch.spice] [phases_template]] $sizes $output
@@ -371,7 +371,7 @@ case netlist.kit_units {
             }
         }
         check_equal "$kit first switch width" [lindex [regexp -inline {xinput_side_n1 \S+ \S+ \S+ \S+ \S+ (w=\S+)} $text] 1] \
-            "w=[dict get $sizes switch_n_width]$suffix"
+            "w=[dict get $sizes input_side_n_width]$suffix"
     }
 }
 
@@ -384,7 +384,7 @@ case netlist.kit_bodies {
     set folder [test_folder]
     foreach {kit sizes_path hold dummy} [list \
         sky130 $::hand_path vdd vdd \
-        sg13g2 [file join $::root sizing hand_sg13g2.tcl] mid out] {
+        sg13g2 [file join $::root tests cases hand_sg13g2.tcl] mid out] {
         set sizes [maktee::sizes::read $sizes_path]
         foreach cell {th_tswitch th_stack} {
             set output [file join $folder $kit $cell.spice]

@@ -10,6 +10,10 @@ dict set sizes switch_n_width 0.15
 dict set sizes switch_n_length 0.13
 dict set sizes switch_p_width 0.15
 dict set sizes switch_p_length 0.13
+dict set sizes input_side_n_width 0.15
+dict set sizes input_side_p_width 0.15
+dict set sizes plain_n_width 0.15
+dict set sizes plain_p_width 0.15
 
 dict set sizes logic_n_width 0.15
 dict set sizes logic_p_width 0.15

@@ -1,5 +1,5 @@
-# hand sizes. The pmos finger is 0.4 um long, so that the hold-side pmos, whose body sits on
-# mid, keeps the series path within 10 % of the plain gate's resistance at every corner.
+# the SG13G2 hand sizes of the block before the sizer's, with the input-side gate three times
+# as wide and the plain gate of equal conductance, kept as a sizes file for the tests
 dict set sizes kit sg13g2
 dict set sizes switch_nmos sg13_lv_nmos
 dict set sizes switch_pmos sg13_lv_pmos
@@ -11,6 +11,10 @@ dict set sizes switch_n_width 0.15
 dict set sizes switch_n_length 0.2
 dict set sizes switch_p_width 0.15
 dict set sizes switch_p_length 0.4
+dict set sizes input_side_n_width 0.45
+dict set sizes input_side_p_width 0.45
+dict set sizes plain_n_width 0.3
+dict set sizes plain_p_width 0.3
 
 dict set sizes logic_n_width 0.3
 dict set sizes logic_p_width 0.6

@@ -7,12 +7,12 @@ maktee sizes leakage-suppressed analog switches and signs off the blocks built f
 | command | what it does |
 |---|---|
 | `make signoff` | sizes the switch from sizing/th_sky130.tcl, writes the netlists, draws the layout with Magic and runs `signoff run signoff/th_sky130.toml` |
-| `make signoff KIT=sg13g2` | the same on SG13G2 from the hand sizes in sizing/hand_sg13g2.tcl, with signoff/th_sg13g2.toml |
+| `make signoff KIT=sg13g2` | the same on SG13G2, with signoff/th_sg13g2.toml |
 | `make test` | runs the tests under tcltest (tests/run.tcl): the configuration reader, sizes, netlist writer, layout, bench measurements, spectrum arithmetic and device tables; the last line reads `N passed, N failed` |
 
 A case listed in tests/known_misses.txt is skipped in that count and printed with its reason, and `tclsh tests/run.tcl -misses` runs those cases alone. `tclsh tests/run.tcl PATTERN` runs the cases whose names match a glob.
 
-`make size`, `make netlist` and `make layout` run the steps one at a time. `make size` runs the sizer (doc/sizer.md) on the kit's specification and writes build/KIT/sizer/sizes.tcl with a report beside it. The block is built from build/KIT/sizes.tcl, which is the sizer's file, or a copy of sizing/hand_KIT.tcl for a kit that has hand sizes (SG13G2, where the sizer reaches no size that meets every limit). `make bench-sizer` times the sizer against an ngspice search on the track bench. `make char` regenerates the committed device tables of char/ for both kits (char/README.md). Everything they write goes under build/, which is never committed. `bash .ci/run` installs the distribution packages it needs, runs the tests, builds both kits from source and signs both off.
+`make size`, `make netlist` and `make layout` run the steps one at a time. `make size` runs the sizer (doc/sizer.md) on the kit's specification and writes build/KIT/sizer/sizes.tcl with a report beside it. The block is built from build/KIT/sizes.tcl, a copy of the sizer's file, on both kits. `make bench-sizer` times the sizer against an ngspice search on the track bench. `make char` regenerates the committed device tables of char/ for both kits (char/README.md). Everything they write goes under build/, which is never committed. `bash .ci/run` installs the distribution packages it needs, runs the tests, builds both kits from source and signs both off.
 
 ## Sign-off
 
@@ -42,7 +42,7 @@ The SKY130 (sky130A) and IHP SG13G2 (ihp-sg13g2) PDKs are expected under $PDK_RO
 | bin/ | the commands size (specification to sizes), netlist (sizes and templates to a netlist), characterise (device tables), junction_check and bench_sizer |
 | cells/ | schematic templates, one file per cell |
 | char/ | characterisation decks and the generated device tables |
-| sizing/ | the sizer's specification per kit, and the SG13G2 hand sizes |
+| sizing/ | the sizer's specification per kit |
 | maktee/ | the Tcl package: kit descriptions, configuration and sizes readers, sizer, netlist writer, measurements, spectrum arithmetic, table reader |
 | layout/ | Magic Tcl scripts, one kit file per PDK |
 | benches/ | ngspice testbenches, their Tcl post-processing and the t_valid of each kit |

@@ -1,16 +1,19 @@
 # Sizer
 
-The sizer chooses the unit finger of the T-switch from a written specification and the device tables of char/. It is Tcl in the maktee package (maktee/sizer.tcl) and runs no simulator. `make size` runs bin/size on sizing/th_KIT.tcl and writes build/KIT/sizer/sizes.tcl with a report beside it (build/KIT/sizer/sizes.txt) that gives every figure at every corner. The netlist writer and the layout script read build/KIT/sizes.tcl, which is the sizer's file unless the kit has hand sizes in sizing/hand_KIT.tcl. SKY130 is built from the sizer's sizes. The sizes file names its generator in its first line. `tclsh bin/size SPECIFICATION -check SIZES` prints the same report for the unit finger of a sizes file and writes nothing. It leaves out the settling when a finger length is not a length of the tables.
+The sizer chooses the unit finger of the T-switch from a written specification and the device tables of char/. It is Tcl in the maktee package (maktee/sizer.tcl) and runs no simulator. `make size` runs bin/size on sizing/th_KIT.tcl and writes build/KIT/sizer/sizes.tcl with a report beside it (build/KIT/sizer/sizes.txt) that gives every figure at every corner. The netlist writer and the layout script read build/KIT/sizes.tcl, a copy of the sizer's file, and both kits are built from it. The sizes file names its generator in its first line. `tclsh bin/size SPECIFICATION -check SIZES` prints the same report for the unit finger of a sizes file and writes nothing. It leaves out the settling when a finger length is not a length of the tables.
 
-Every switch device of th_tswitch, th_plain and th_stack is built from one nmos and one pmos unit finger. The sizer picks the finger's width and length per type. The finger counts are fixed by the cells.
+The sizer picks the width and length per type of the unit finger, from which the hold-side gate, the shunt and the dummy of th_tswitch are built. The other parts take the unit finger's length and a width of their own. The finger counts are fixed by the cells.
 
-| part | fingers per type |
-|---|---|
-| series gate, input side and hold side | 4 |
-| plain gate of th_plain | 2 |
-| dummy of th_tswitch | 2 |
-| dummy of th_plain | 1 |
-| shunt | 1 |
+| part | fingers per type | finger width |
+|---|---|---|
+| hold-side series gate | 4 | unit finger |
+| input-side series gate | 4 | input_side_scale times the unit finger, to the width step |
+| plain gate of th_plain | 2 | solved so that its two fingers carry the conductance of that type's two series gates in series, at VDD/2 and tt, to the width step |
+| dummy of th_tswitch | 2 | unit finger |
+| dummy of th_plain | 1 | the plain gate's finger |
+| shunt | 1 | unit finger |
+
+input_side_scale is a rule of the kit, 1 on SKY130 and 3 on SG13G2. The input-side gate's junctions lie on in and mid, and in hold mid is shunted to analog ground, so its width costs neither droop nor leakage ratio. On SG13G2 three times the width lifted the sndr row at ss and −40 °C from 56.75 to 61.25 dB on the extraction (SG13G2 block description, section Rejected routes). With a scale of 1 the plain finger is the unit finger, and the SKY130 sizes, figures and layout are those of the former sizer.
 
 ## Specification
 
@@ -25,36 +28,39 @@ Every switch device of th_tswitch, th_plain and th_stack is built from one nmos 
 | signal_low, signal_high | VDD | held signal range |
 | sndr | dB | SNDR row |
 | sndr_margin | dB | added to sndr for the sizer's limit |
+| sndr_crossing_margin | dB | added to sndr for the limit at a crossing corner (ss_cold) |
 | sine_samples, sine_bin | | the sndr row's sine, coherently sampled |
 | track_time, hold_time | µs | the sndr row's clock |
 | droop | mV | droop row, over the hold time less 0.1 µs |
 | input_move | mV | input_valid row, the held value's change when the input moves to a rail in hold |
 | leakage_ratio | | the leakage row's ratio, multiplied by 1 + margin |
+| conductance_tolerance | | largest relative difference of the series path's resistance at VDD/2 from the plain gate's (the equal_conductance row) |
 | margin | | the tracking time, the droop and the input move are divided by 1 + margin |
 
-A missing or unknown field, a kit that maktee does not know, a corner that the tables do not hold, and a value that is zero, negative, not a finite decimal number, or not a whole number where one is needed, stop the sizer with a message that names the file and the field. A specification that no size can meet stops it with the field that cannot be reached and the best figure found, or, when each limit is reached alone but not together, with the best figure of each.
+A missing or unknown field, a kit that maktee does not know, a corner that the tables do not hold, and a value that is zero, negative, not a finite decimal number, or not a whole number where one is needed, stop the sizer with a message that names the file and the field. A specification that no design of the search grid meets stops the sizer. The message names every field that no design reaches, with its limit after the margin, the best figure found and the corner and design where it was found. When each limit is reached alone but not together, the message says so and gives the best figure of each. The best figures are taken over every design of the fine grid, except the settling, which is taken at the widest design of each pair of lengths because it falls with width. The message also gives the designs tried, the grid and the time taken. With the droop limit at 1e-6 mV added to a copy of sizing/th_sky130.tcl, `tclsh bin/size` tried 1143 designs in 0.5 s and took 25.5 s more for the best figures.
 
-Both specifications list the five corners of the limits file. The SKY130 file adds ss_cold, the ss corner at −40 °C, which the tables hold for this purpose, so that the sizer covers the slow and cold crossing of the operating range. Only the sndr, settling and shunt limits apply there, because the leakage at −40 °C lies below the gmin floor. The SG13G2 file leaves it out, because with it no size met the droop and sndr limits together (best 59.2 dB at ss_cold with 0.78 mV of predicted droop, found before the nmos width was fixed).
+Both specifications list the five corners of the limits file and ss_cold, the ss corner at −40 °C, which the tables hold for this purpose, so that the sizer covers the slow and cold crossing of the operating range. Only the sndr, settling and shunt limits apply there, because the leakage at −40 °C lies below the gmin floor. The sndr limit at the crossing takes sndr_crossing_margin in place of sndr_margin. SKY130 gives 6 dB for both. SG13G2 gives 2 dB at the crossing, because on the sized block the relation read 1.0 dB above the extracted sndr at ss and −40 °C and 2.7 dB above at ff (section SG13G2).
 
 ## Relations
 
 | figure | relation |
 |---|---|
-| settle_ns | t = C · ∫ dv / I over the step from VDD/4 to 3VDD/4 and back, to the band. I is the large_signal current through the two series gates, with mid solved so that both carry the same current. Below the first drain step of the table (VDD/20) the current rises from the on_resistance slope to the table value along a parabola |
-| ron_kohm | plain gate (two fingers per type) at VDD/2 from on_resistance, equal to the two series gates of four by the finger counts |
-| flatness | largest over least plain-gate resistance over the signal range |
+| settle_ns | t = C · ∫ dv / I over the step from VDD/4 to 3VDD/4 and back, to the band. I is the large_signal current through the two series gates at their own widths, with mid solved so that both carry the same current. Below the first drain step of the table (VDD/20) the current rises from the on_resistance slope to the table value along a parabola |
+| ron_kohm | the series path at VDD/2: the input-side gate and the hold-side gate in series, each its nmos and pmos fingers in parallel, from on_resistance, and for a hold-side pmos with its body on mid from on_resistance_tied |
+| conductance_ratio | ron_kohm over the plain gate's resistance at VDD/2 (its two fingers per type in parallel), the equal_conductance row; conductance_error is its distance from 1 |
+| flatness | largest over least series-path resistance over the signal range |
 | held error | ρ · (Q_p − Q_n) / (2C), where Q is the released_charge of the hold-side gate's four fingers per type and ρ the dummy residual of the corner's process |
 | held_error_bow_mv | largest deviation of the held error from the best straight line, at nine levels from VDD/4 to 3VDD/4 |
-| sndr_db | the sndr row's 64 samples, each the input plus the held error less C · R(v) · dv/dt plus (I_f(v) + I_g(v)) · t_hold / C, with R the plain-gate resistance at the sample's level, dv/dt the sine's slope at the sampling instant, I_f the forward junction current and I_g the gate current on out (section Bodies) and t_hold the hold time; signal bin over every other bin but DC, from sums over the samples |
+| sndr_db | the sndr row's 64 samples, each the input plus the held error less C · R(v) · dv/dt plus (I_f(v) + I_g(v)) · t_hold / C, with R the series-path resistance at the sample's level, dv/dt the sine's slope at the sampling instant, I_f the forward junction current and I_g the gate current on out (section Bodies) and t_hold the hold time; signal bin over every other bin but DC, from sums over the samples |
 | leakage_pa | current into out in hold with mid at VDD/2, at the level of droop_mv, from the hold-side gate's table (hold_current, or hold_current_tied for a pmos body on mid) and the junction table for the dummy's four other diffusion strips per type at the bias of their body |
-| leakage_ratio | the leakage bench's ratio: th_plain's current into out at VDD/2, worst over the input from 0 to VDD in steps of VDD/20, over th_tswitch's. Plain's current is the channel of its two fingers per type (hold_current less the input-side junction) and half of th_tswitch's junction strips. th_tswitch's is the sum of the magnitudes of its nmos and pmos currents on out at the bodies of the kit, because the extracted junctions came out larger than the tables' signed sum (3.31 pA against 1.79 pA on the hand-sized block) |
+| leakage_ratio | the leakage bench's ratio: th_plain's current into out at VDD/2, worst over the input from 0 to VDD in steps of VDD/20, over th_tswitch's. Plain's current is the channel of its two fingers per type (hold_current less the input-side junction) and half of th_tswitch's junction strips, at the plain gate's finger width. th_tswitch's is the sum of the magnitudes of its nmos and pmos currents on out at the bodies of the kit, because the extracted junctions came out larger than the tables' signed sum (3.31 pA against 1.79 pA on the hand-sized block) |
 | gate_pa | SG13G2 only, the signed gate_current of the hold-side gate (gate at its off rail, source at the held level, drain at VDD/2) and of the dummy (gate at its on rail, source and drain at the held level), at the level of droop_mv. What flows into a gate leaves it onto out, and the hold-side gate's whole current is counted against out |
 | droop_mv | leakage_pa plus gate_pa with their signs, at whichever of VDD/4 and 3VDD/4 gives the larger magnitude, over the hold time less 0.1 µs, on the corner's capacitance |
 | input_move_mv | 0.035 mV plus the off_current of the hold-side gate's four fingers at no gate-source voltage, over 0.125 ns, on the corner's capacitance. The drain-source voltage is that of mid at the rail and out at the far end of the signal range (3VDD/4), the larger of the nmos and the pmos current is taken |
-| shunt_ns | time for mid to come from VDD/4 off analog ground to the tracking band through the shunt, with mid's capacitance taken as twice the overlap capacitance of the nine fingers per type on it |
+| shunt_ns | time for mid to come from VDD/4 off analog ground to the tracking band through the shunt, with mid's capacitance taken as twice the overlap capacitance of the nine fingers per type on it, each at its own width |
 | shunt_drop_mv | the input-side gate's leakage with the input at a rail, through the shunt, printed only |
 
-The search walks designs in order of the hold-side gate area (W_n L_n + W_p L_p), first on a coarse grid of every sixth width and then on every 0.01 µm width with less area than the coarse choice, and takes the first that meets every limit at every corner, because channel charge and leakage grow with the area. Lengths are those of the tables. The pmos width runs between the kit's minimum and the widest table width, and the nmos width stays at the minimum. Settling is computed only for designs that meet the other limits, and a design no wider and no shorter than one that settled too slowly is passed over.
+The search walks designs in order of the hold-side gate area (W_n L_n + W_p L_p) and takes the first that meets every limit at every corner, because channel charge and leakage grow with the area. Its grid holds every 0.01 µm width and every length of the tables. The pmos width runs between the kit's minimum and the widest table width, and the nmos width stays at the minimum, which gives 1143 designs on SKY130. On SG13G2 the pmos width stops at a third of the widest table width, so that the input-side finger stays within the tables, which gives 171 designs. A coarse pass over every sixth width is made first. When it finds a design, the fine grid is searched below that design's area. When it finds none, the rest of the fine grid is searched before the specification is refused. Settling is computed only for designs that meet the other limits. A design no wider, with no shorter pmos and with the same nmos length as one that settled too slowly is passed over. The nmos length is not used for this, because a longer nmos finger settled faster in places (by up to 2.4 % on SKY130 at ss, fs and ss_cold, and up to 15 % on SG13G2). The report names the binding row, which is the row nearest its limit as a fraction of the limit, with its corner, and gives the designs tried, the pass that found the design, the grid and the time taken. `tclsh bin/size sizing/th_sky130.tcl OUT` tried 227 designs in 4.1 s and found nmos 0.42/0.3 µm and pmos 0.61/0.5 µm below the coarse choice. With the droop limit at 0.0875 mV added to a copy of that file, no coarse design met the droop, and the pass over the rest of the fine grid found the same finger after 351 designs in 3.1 s. Its predicted droop is 0.0565 mV against 0.0583 mV after the margin.
 
 The n/p ratio is not fixed by a rule of its own. Flattening R(v) alone always asked for the widest pmos of the tables (the flatness at ss with 0.5 µm pmos fingers was 11.0 at 0.42 µm and 3.25 at 1.68 µm), which multiplies the pmos channel charge. The sndr relation weighs the two, because the tracking lag grows with R(v) and the held error with the charge.
 
@@ -152,29 +158,47 @@ With every body on a rail, no size met the droop, sndr and leakage_ratio limits 
 | sndr_db | ss | 67.25 | 67.76 | |
 | leakage_ratio | ss | 5.20 | 5.54 | 1.07 |
 
-With the bodies of the section above, `tclsh bin/size sizing/th_sg13g2.tcl` writes sizes. It chose nmos fingers of 0.15/0.2 µm and pmos fingers of 0.15/0.13 µm after 13 designs, with the sndr limit at ss binding (66.51 dB against 66 with the margin), a droop of 0.664 mV at ff and a leakage ratio of 117.7 at ss. On their schematic the sndr bench read 68.26 dB at ss and 66.38 dB at ff, against 66.51 and 67.17 dB predicted. The block is still built from sizing/hand_sg13g2.tcl, whose pmos finger is 0.4 µm long, because the sizer has no relation for the equal_conductance row, which 0.13 µm pmos fingers miss with the hold-side pmos on mid (0.854 at ss on the schematic, the SG13G2 block description, section Rejected routes). That length lies between the table lengths of 0.2 and 0.5 µm, so its figures are read between them, and its settling is not computed. `tclsh bin/size sizing/th_sg13g2.tcl -check sizing/hand_sg13g2.tcl` gave the following, with the tables of this change.
+With the bodies of the section above and every series finger at the unit width, the sizer chose nmos fingers of 0.15/0.2 µm and pmos fingers of 0.15/0.13 µm, which missed equal_conductance (0.854 at ss on the schematic) and sndr_cold (56.75 dB on the former hand-sized block). Three changes made its design the block's:
 
-| figure | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|
-| droop_mv | 0.319 | 0.150 | 0.742 | 0.254 | 0.189 |
-| leakage_pa | −29.5 | −16.1 | −55.2 | −23.0 | −17.6 |
-| gate_pa | −2.8 | −0.6 | −12.5 | −2.7 | −1.5 |
-| leakage_ratio | 668 | 118 | 1726 | 344 | 2362 |
-| sndr_db | 69.70 | 63.24 | 67.31 | 69.05 | 69.85 |
+| change | why |
+|---|---|
+| input-side gate at input_side_scale 3 | sndr_cold, section Specification and the SG13G2 block description |
+| plain gate solved for the series conductance, and the conductance_tolerance row | the plain gate cannot be half a series gate once the two series gates differ |
+| on_resistance_tied for the hold-side pmos on mid | the pmos with its body on its source reads about half the resistance of on_resistance at tt and up to a twelfth at ss and −40 °C in the tables (char/README.md), so without it the plain pmos came out too narrow and the cold sndr was ranked wrongly |
+| ss_cold in the specification with sndr_crossing_margin 2 | without the crossing the search stopped at 0.15/0.13 µm pmos fingers, whose sndr at ss and −40 °C read 60.65 dB on the schematic against 64.47 dB for 0.2 µm fingers |
 
-The hand sizes miss the sizer's sndr limit at ss, where the longer pmos finger raises the tracking lag. The droop is worst at ff and 3VDD/4, where 52.0 of the 55.2 pA out of the hold node is the forward current of the hold-side pmos's out-side junctions.
+`make size KIT=sg13g2` now writes nmos fingers of 0.15/0.2 µm and pmos fingers of 0.15/0.2 µm, input-side fingers of 0.45 µm and a plain gate of 0.28 µm nmos and 0.40 µm pmos fingers. It tried 39 designs in 2.5 s, and the sndr limit at ss_cold binds (62.72 against 62 dB). The block is built from these sizes, and its `signoff run` (SG13G2 block description, section Results) met every row. The table sets the sizer's figure beside the extraction's at the corner where the extraction is worst.
 
-The droop relation was compared with the droop bench at ff on the schematic (`signoff sim` on a copy of signoff/th_sg13g2.toml that reads the schematics netlisted from the sizes, as in tests/sizer.test, sizer.droop_against_schematic_sg13g2). Each held level is compared with its sign. Summing the magnitudes of the hold-node and gate currents, as the relation did before the bodies were tied, gave 0.954 mV for the hand sizes.
+| figure | corner | predicted | rc extraction | ratio |
+|---|---|---|---|---|
+| settle_ns | ss | 124.4 | 125.3 | 1.01 |
+| ron_kohm, tswitch_kohm | tt | 7.156 | 7.23 | 1.01 |
+| conductance_ratio, equal_conductance | fs | 0.942 | 0.937 | 0.99 |
+| droop_mv | ff | 0.681 | 0.609 | 0.89 |
+| input_move_mv | ff | 0.036 | 0.016 | 0.43 |
+| sndr_db | ff | 67.37 | 64.70 | |
+| sndr_db | ss, −40 °C | 62.72 | 61.72 | |
+| leakage_ratio | ss | 244.8 | 435.3 | 1.78 |
+
+The held error is still the weak part at 85 °C, where the sndr relation reads 2.7 dB high at ff. The input move and the leakage ratio are both rated on the safe side.
+
+One ngspice run at tt and VDD/2 (tests/sizer.test, sizer.resistance_halves_sg13g2) sets each type's half of the T-switch and of the plain gate against the relation, on the block's sizes and on the former hand sizes kept in tests/cases/hand_sg13g2.tcl.
+
+| sizes | half | ngspice (kΩ) | sizer (kΩ) |
+|---|---|---|---|
+| block | pmos, T-switch | 24.93 | 24.97 |
+| block | pmos, plain gate | 24.79 | 24.87 |
+| hand, pmos 0.15/0.4 µm | nmos, T-switch | 10.29 | 10.21 |
+| hand, pmos 0.15/0.4 µm | pmos, T-switch | 42.92 | 42.65 |
+| hand, pmos 0.15/0.4 µm | pmos, plain gate | 48.52 | 48.84 |
+
+The droop relation was compared with the droop bench at ff on the schematic (`signoff sim` on a copy of signoff/th_sg13g2.toml that reads the schematics netlisted from the sizes, as in tests/sizer.test, sizer.droop_against_schematic_sg13g2). Each held level is compared with its sign. Summing the magnitudes of the hold-node and gate currents, as the relation did before the bodies were tied, gave 0.954 mV for the former hand sizes.
 
 | sizes | held at | predicted (mV) | schematic (mV) | ratio |
 |---|---|---|---|---|
 | hand, pmos 0.15/0.4 µm | VDD/4 | 0.353 | 0.334 | 0.95 |
 | hand, pmos 0.15/0.4 µm | 3VDD/4 | −0.742 | −0.716 | 0.97 |
 | sizer, pmos 0.15/0.13 µm | 3VDD/4 | −0.664 | −0.641 | 0.96 |
-
-For the hand sizes the sndr relation gave 67.31 dB at ff against 63.15 dB on the schematic sndr bench (`signoff sim` on the same copy, sndr and held_error at ff). The held error is the part that misses. The schematic held_error bench's bow was 0.134 mV against the relation's 0.049 mV, whose dummy residual on SG13G2 is the largest SKY130 value and not a measured one.
-
-The hold-side pmos on mid has no body effect in track, because its body follows its source, so the pmos half of the T-switch conducts better than the plain gate's pmos, which shares its finger and cannot be sized apart within the whole-finger rule. On SG13G2 the twice-the-width rule and the 10 % on-resistance test of tests/sizer.test therefore apply to the nmos, and the pmos difference is printed. One ngspice run at tt and VDD/2 of the hand sizes (sizer.resistance_halves_sg13g2) gave 13.81 kΩ for the nmos half of both the T-switch and the plain gate, as the sizer predicts, and 71.24 kΩ for the pmos half of the T-switch against 89.90 kΩ for the plain gate's (ratio 0.792, sizer 88.96 kΩ).
 
 ## Benchmark
 
@@ -187,7 +211,9 @@ The hold-side pmos on mid has no body effect in track, because its body follows 
 - The tables hold lengths at three values per device, and the search takes only those. The figures of a sizes file at another length are read linearly between two table lengths, and its settling is not computed.
 - The settling figure leaves out the phase generator's delay from the clock edge, which the track bench includes.
 - The gate current of the hold-side device is counted whole against out, although part of it flows to mid.
-- The gate_current table keeps the body on its rail, while on SG13G2 the hold-side pmos's body sits on mid and the dummy pmos's on out.
+- The gate_current and large_signal tables keep the body on its rail, while on SG13G2 the hold-side pmos's body sits on mid and the dummy pmos's on out. The settling through a hold-side pmos on mid is therefore rated slow, and on the sized block it still came within 1 % of the extraction at ss.
+- The input-side scale is a rule of the kit and is not searched.
+- At 1.08 V, VDD/2 lies between the on_resistance grid points of 0.5 and 0.55 V, and the reading between them overstates the resistance near the threshold. A direct ngspice run at 0.54 V and ss, −40 °C gave 385 kΩ·µm where the table reads 596 kΩ·µm for the 0.15/0.2 µm pmos (41.9 against 49.5 kΩ·µm with the body on the source).
 - The input move leaves out the forward junction. While mid follows an input at VSS, the hold-side pmos's junction on out is forward-biased by up to 3VDD/4, beyond the tables.
 - On SG13G2 the dummy's n-well on out forms a junction with the substrate, reverse-biased by the held level, which neither the tables nor the schematic hold.
 - The sndr relation leaves out the reverse junction and channel currents on out, a few pA at 85 °C on either kit.

@@ -49,10 +49,10 @@ Two cells of the same ports, phase generator, capacitor and floorplan differ fro
 
 | cell | switch | dummy |
 |---|---|---|
-| th_plain | one transmission gate of two unit fingers per type, in to out, on the hold-side phases | one finger per type |
+| th_plain | one transmission gate of two fingers per type, in to out, on the hold-side phases | one finger per type |
 | th_stack | the input-side and hold-side gates of th_tswitch, with no shunt, so mid floats in hold | two fingers per type |
 
-th_plain has half the width of each T-switch series gate, so its on-resistance equals that of the two series gates in series (Ishida et al., Section IV). The agnd port of th_plain and th_stack connects to nothing and is drawn as a pad beside the rows, so that the three blocks have the same pins.
+th_plain has half the width of each T-switch series gate, so its on-resistance equals that of the two series gates in series (Ishida et al., Section IV). Its finger is solved by the sizer for that conductance, which on SKY130, where the two series gates are alike and every body sits on a rail, is the unit finger. The agnd port of th_plain and th_stack connects to nothing and is drawn as a pad beside the rows, so that the three blocks have the same pins.
 
 ## Benches
 
@@ -169,6 +169,18 @@ The cause was found by simulation before the circuit was changed, in two steps.
 Attempt 5 missed 60 dB at ss and -40 C (59.2 dB), where the narrow pmos leaves a large on-resistance near VDD/4 and the tracking lag bends the held value. Attempt 9 read 60.9 dB there and attempt 10 62.5 dB, so attempt 10 was chosen. It keeps every size of the landed block and changes only the phase generator. Its figures with resistance extraction are in Results. The design target of 66 dB is not met at ff (62.64 dB) or fs (64.43 dB), nor for one seed under mismatch (64.97 dB).
 
 The predicted SNDR is the held error at the nine still levels, read between them linearly and applied to the 64 samples of the sndr bench's sine. At tt it gives 68.16 dB against 67.10 dB from the sndr bench, 1.06 dB apart. It leaves out the tracking lag and the timing of the sampling instant, which the sndr bench includes.
+
+## Half-width fault
+
+The half_series_width fault keeps two of the four hold-side fingers per type, which multiplies the series resistance by (R_in + 2 R_h) / (R_in + R_h), always below 2. The tracking row (1000 ns) can therefore fail under the fault only if the healthy block settles in more than 1000 ns over that ratio, above 500 ns even with an ideal input-side gate, while the sndr rows need the same path to settle within the 1 us track. On this block the ratio is 1.42 (118.6 and 168.7 ns at ss), and settling_target catches the fault. The three attempts below were run on the rc extraction with `signoff sim` on layouts built from copies of the sizes (build/x17h), the faulted ones with the fault's patch applied to a copy of the templates. None made the tracking row catch the fault, so it is out of reach without weakening the block.
+
+| attempt | sizes changed | healthy settle_ns at ss | faulted settle_ns at ss | ratio | tracking fails | other rows |
+|---|---|---|---|---|---|---|
+| 1 | input-side fingers three times as wide (1.26 and 1.83 um) | 83.4 | 133.6 | 1.60 | no | sndr 66.4 dB worst, equal_conductance 0.65 to 0.68 with the plain gate left at the unit finger |
+| 2 | input-side fingers six times as wide (2.52 and 3.66 um) | 76.3 | 126.5 | 1.66 | no | input_valid 0.525 mV at fs, equal_conductance 0.57 to 0.59 |
+| 3 | unit fingers longer, nmos 0.5 um, pmos 3.1 um | 618.3 | 890.9 | 1.44 | no | sndr 49.1 to 54.4 dB, 54.2 dB at ss and -40 C, input_valid 11.8 mV at ss |
+
+In attempt 3 the track-only scan at ss gave 216.3, 408.1, 503.9, 599.0, 618.3 and 637.6 ns at pmos lengths of 1.0, 2.0, 2.5, 3.0, 3.1 and 3.2 um, and at its ratio the healthy block would need about 694 ns, which was not run because the block had already failed the sndr and input_valid rows.
 
 ## Crossings
 
