@@ -18,7 +18,7 @@ A case listed in tests/known_misses.txt is skipped in that count and printed wit
 
 `signoff` is the project's sign-off tool. It checks DRC and LVS, extracts the layout and runs the benches of benches/ on the extracted netlist at every corner of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the project's one list of open items, which CI prints.
 
-`make signoff` ends in SIGNOFF OPEN today on both kits, because signoff/pending still holds rows: on SG13G2 the SNDR at ss and -40 C and the sizer, then the crossing study, the datasheets, the next release's blocks, on both kits the half_series_width_tracking fault, which the tracking row cannot catch, and the junction area that the rc extraction drops, for which `make junction-check` stands in. The per-corner figures of a run are in build/signoff/NAME/spec/table.md and spec/values.csv beside it, and every run's deck and log below build/signoff/NAME/.
+`make signoff` ends in SIGNOFF OPEN today on both kits, because signoff/pending still holds rows: the crossing study, the datasheets, the next release's blocks, on both kits the half_series_width_tracking fault, which analysis and three attempts put out of the tracking row's reach, and the junction area that the rc extraction drops, for which `make junction-check` stands in. The per-corner figures of a run are in build/signoff/NAME/spec/table.md and spec/values.csv beside it, and every run's deck and log below build/signoff/NAME/.
 
 ## Tools
 
