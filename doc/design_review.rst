@@ -31,7 +31,7 @@ Each finding of the design review of the track-and-hold plan, and each case of t
      - Settling predicted from the small-signal resistance overstates the transient by about 1.5 times.
      - medium
      - Characterisation sweeps the large-signal current and the sizer integrates it.
-     - The large_signal table (char/, made by ``make char``) and its check in tests/char.test against the slope of a 1 pF discharge (4.214e-5 A from the table, 4.21e-5 A from the transient, SKY130 pfet at tt). For the SKY130 unit switch at ss, C R ln 1000 with R at the step's final value over the large-signal integral was 0.96 for the rising step and 0.84 for the falling one, and 1.27 and 4.1 with R at mid-rail. These ratios were computed once outside the tests, from the first tables, which had a single reference width. The sizer integrates t = C ∫ dv / I over the step from the large_signal table (doc/sizer.md), and tests/sizer.test compares its worst settling with the track bench on the schematic of the sized block within 20 % (96.0 ns predicted against 100.1 ns on the sizer's sizes, and 70.1 against 76.9 ns on the former hand sizes). On the extraction the sizer's sizes settled in 118.6 ns at ss.
+     - The large_signal table (char/, made by ``make char``) and its check in tests/char.test against the slope of a 1 pF discharge (4.214e-5 A from the table, 4.21e-5 A from the transient, SKY130 pfet at tt). The sizer integrates t = C ∫ dv / I over the step from the large_signal table (doc/sizer.md), and tests/sizer.test compares its worst settling with the track bench on the schematic of the sized block within 20 % (96.0 ns predicted against 100.1 ns on the sizer's sizes, and 70.1 against 76.9 ns on the former hand sizes). On the extraction the sizer's sizes settled in 118.6 ns at ss.
    * - 5
      - The droop budget is 89 pA at the ff corner with the low capacitor corner, not 100 pA, and SG13G2 gate current is not counted.
      - medium

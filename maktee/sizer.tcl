@@ -149,6 +149,20 @@ proc maktee::sizer::check_specification {specification path} {
         error "specification $path gives sine_bin [dict get $specification sine_bin],\
             which is not below half of sine_samples"
     }
+
+    # the sndr row samples the sine coherently, which needs gcd(bin, samples) = 1
+    set bin [dict get $specification sine_bin]
+    set samples [dict get $specification sine_samples]
+    set common $bin
+    set rest $samples
+    while {$rest != 0} {
+        lassign [list $rest [expr {$common % $rest}]] common rest
+    }
+    if {$common != 1} {
+        error "specification $path gives sine_bin $bin, which shares the factor $common with\
+            sine_samples $samples, so the sndr row's sine would repeat within its samples"
+    }
+
     set known [maktee::char::corners $kit]
     foreach corner [dict get $specification corners] {
         if {![dict exists $known $corner]} {

@@ -24,6 +24,25 @@ proc test_folder {} {
     return $folder
 }
 
+# a build folder below the test's own, as make takes it
+proc test_build {} {
+    return [file join build tests $::current_test build]
+}
+
+# every file and folder below a folder, as paths relative to it
+proc listing {folder} {
+    set found {}
+    foreach path [glob -nocomplain -directory $folder *] {
+        lappend found [file tail $path]
+        if {[file isdirectory $path]} {
+            foreach below [listing $path] {
+                lappend found [file join [file tail $path] $below]
+            }
+        }
+    }
+    return [lsort $found]
+}
+
 # commands
 
 proc run_command {where log command} {
@@ -39,6 +58,24 @@ proc run_command {where log command} {
         error "cannot run [lindex $command 0]: $message"
     }
     return [dict create status $status stdout [read_text $log.out] stderr [read_text $log.err]]
+}
+
+# a shell script in place of a tool, in a folder that the test puts on PATH
+proc stand_in {folder name body} {
+    set path [file join $folder $name]
+    write_text $path "#!/bin/sh\n$body\n"
+    file attributes $path -permissions 0755
+    return $path
+}
+
+proc check_refused_run {run pattern} {
+    if {[dict get $run status] == 0} {
+        error "the command exited with status 0: [string trim [dict get $run stdout]]"
+    }
+    set message [string trim [dict get $run stderr]]
+    if {![string match $pattern $message]} {
+        error "the command stopped with '$message', which does not match '$pattern'"
+    }
 }
 
 # simulator settings, corner and post commands of the sign-off configuration

@@ -63,6 +63,37 @@ case layout.garbled_sizes_path_fails {
     }
 }
 
+# a build that cannot be drawn stops before its first step and writes nothing
+case layout.refused_before_first_step {
+    set folder [test_folder]
+    set build [file join $::root [test_build]]
+    set sky130 [read_text [file join $::root tests cases hand_sky130.tcl]]
+    set sg13g2 [read_text [file join $::root tests cases hand_sg13g2.tcl]]
+    foreach {name environment sizes pattern} [list \
+            unset_pdk_root {env -u PDK_ROOT} $sky130 "*make: PDK_ROOT is not set*" \
+            empty_pdk_root {env PDK_ROOT=} $sky130 "*make: PDK_ROOT is not set*" \
+            pdk_root_without_kit [list env PDK_ROOT=$folder] $sky130 "*make: PDK_ROOT=$folder holds no sky130 PDK*" \
+            other_kit {} $sg13g2 "kit_check: */sizes.tcl gives kit sg13g2 where KIT is sky130*" \
+            nokit {} "dict set sizes kit nokit\n" "kit_check: */sizes.tcl gives kit nokit where KIT is sky130*"] {
+        file delete -force $build
+        file mkdir [file join $build sizer]
+        write_text [file join $build sizer sizes.tcl] $sizes
+        write_text [file join $build sizes.tcl] $sizes
+        set make [run_command $::root [file join $folder $name] \
+            [concat $environment [list make layout KIT=sky130 BUILD=[test_build]]]]
+        check_refused_run $make $pattern
+        check_equal "build after $name" [listing $build] {sizer sizer/sizes.tcl sizes.tcl}
+    }
+
+    # the netlists draw nothing, so they need no PDK
+    write_text [file join $build sizer sizes.tcl] $sky130
+    write_text [file join $build sizes.tcl] $sky130
+    set make [run_command $::root [file join $folder netlist] \
+        [list env -u PDK_ROOT make netlist KIT=sky130 BUILD=[test_build]]]
+    check_equal "make netlist status" [dict get $make status] 0
+    check_equal "spice" [listing [file join $build spice]] {th_plain.spice th_stack.spice th_tswitch.spice}
+}
+
 # netlist reader and flattening, which are plain Tcl and load without Magic
 set layout_procs [interp create]
 foreach part {common sky130} {

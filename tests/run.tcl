@@ -34,7 +34,9 @@ if {$run_misses} {
     tcltest::configure -match [dict keys $misses]
 }
 
+set cases {}
 proc case {name body} {
+    lappend ::cases $name
     set constraints [expr {[dict exists $::misses $name] ? "known_miss" : ""}]
     tcltest::test $name [expr {$constraints eq "" ? "" : [dict get $::misses $name]}] \
         -constraints $constraints -setup [list set ::current_test $name] \
@@ -43,7 +45,7 @@ proc case {name body} {
 
 set started [clock milliseconds]
 source [file join $root tests helpers.tcl]
-foreach part {config rows measure garbled sizes netlist sizer runner track droop phases leakage ron sndr char layout junction} {
+foreach part {config rows measure garbled sizes netlist sizer runner track droop phases leakage ron sndr char layout junction crossings} {
     source [file join $root tests $part.test]
 }
 
@@ -53,6 +55,12 @@ set skipped [expr {$run_misses ? 0 : [llength [lmap name [dict keys $misses] {
     expr {[string match $pattern $name] ? $name : [continue]}
 }]]}]
 tcltest::cleanupTests
+
+# a pattern that names no case is a mistake, not a run with nothing to fail
+if {!$run_misses && [lsearch -glob $cases $pattern] < 0} {
+    puts stderr "no case matches '$pattern'"
+    exit 1
+}
 
 puts ""
 if {$skipped} {

@@ -29,7 +29,7 @@ input_side_scale is a rule of the kit, 1 on SKY130 and 3 on SG13G2. The input-si
 | sndr | dB | SNDR row |
 | sndr_margin | dB | added to sndr for the sizer's limit |
 | sndr_crossing_margin | dB | added to sndr for the limit at a crossing corner (ss_cold) |
-| sine_samples, sine_bin | | the sndr row's sine, coherently sampled |
+| sine_samples, sine_bin | | the sndr row's sine, coherently sampled, so sine_bin is below half of sine_samples and coprime with it |
 | track_time, hold_time | µs | the sndr row's clock |
 | droop | mV | droop row, over the hold time less 0.1 µs |
 | input_move | mV | input_valid row, the held value's change when the input moves to a rail in hold |
@@ -37,7 +37,7 @@ input_side_scale is a rule of the kit, 1 on SKY130 and 3 on SG13G2. The input-si
 | conductance_tolerance | | largest relative difference of the series path's resistance at VDD/2 from the plain gate's (the equal_conductance row) |
 | margin | | the tracking time, the droop and the input move are divided by 1 + margin |
 
-A missing or unknown field, a kit that maktee does not know, a corner that the tables do not hold, and a value that is zero, negative, not a finite decimal number, or not a whole number where one is needed, stop the sizer with a message that names the file and the field. A specification that no design of the search grid meets stops the sizer. The message names every field that no design reaches, with its limit after the margin, the best figure found and the corner and design where it was found. When each limit is reached alone but not together, the message says so and gives the best figure of each. The best figures are taken over every design of the fine grid, except the settling, which is taken at the widest design of each pair of lengths because it falls with width. The message also gives the designs tried, the grid and the time taken. With the droop limit at 1e-6 mV added to a copy of sizing/th_sky130.tcl, `tclsh bin/size` tried 1143 designs in 0.5 s and took 25.5 s more for the best figures.
+A missing or unknown field, a kit that maktee does not know, a corner that the tables do not hold, a sine_bin that shares a factor with sine_samples, and a value that is zero, negative, not a finite decimal number, or not a whole number where one is needed, stop the sizer with a message that names the file and the field. A specification that no design of the search grid meets stops the sizer. The message names every field that no design reaches, with its limit after the margin, the best figure found and the corner and design where it was found. When each limit is reached alone but not together, the message says so and gives the best figure of each. The best figures are taken over every design of the fine grid, except the settling, which is taken at the widest design of each pair of lengths because it falls with width. The message also gives the designs tried, the grid and the time taken. With the droop limit at 1e-6 mV added to a copy of sizing/th_sky130.tcl, `tclsh bin/size` tried 1143 designs in 0.5 s and took 25.5 s more for the best figures.
 
 Both specifications list the five corners of the limits file and ss_cold, the ss corner at −40 °C, which the tables hold for this purpose, so that the sizer covers the slow and cold crossing of the operating range. Only the sndr, settling and shunt limits apply there, because the leakage at −40 °C lies below the gmin floor. The sndr limit at the crossing takes sndr_crossing_margin in place of sndr_margin. SKY130 gives 6 dB for both. SG13G2 gives 2 dB at the crossing, because on the sized block the relation read 1.0 dB above the extracted sndr at ss and −40 °C and 2.7 dB above at ff (section SG13G2).
 

@@ -139,14 +139,25 @@ The block as signed off settles in 125.3 ns at ss, and 199.8 ns with the fault (
 
 ## Crossings
 
-The track, droop, phases, sndr and held_error benches were run once on the rc extraction of the same tree at the crossings of the operating range, with `signoff sim signoff/th_sg13g2.toml BENCH --corner C --at temp=-40` (or `--at vdd=1.08`), and with a copy of the configuration whose limits set the bcs capacitor and resistor corner against ss and wcs against ff (build/x17/cross). Every row held. The crossing with the bcs passives at ss, which missed the sndr row on the former block (59.58 dB), read 64.41 dB, and 61.29 dB at -40 C. The leakage benches were not run at the crossings.
+The crossing study of the SKY130 block (the SKY130 description, section Crossings) runs on this block with `make crossings KIT=sg13g2` and writes the table "th_tswitch at the crossings on SG13G2". Its crossings are tt at 27 C, ss at 1.08 V and -40 C, ff at 1.08 V and 85 C, ff at 1.32 V and -40 C, and ss with the bcs resistor and capacitor corner and ff with the wcs one, both at 85 C. The configuration's sndr_cold row adds a sndr run at -40 C to the crossings that do not set the temperature, which the tool leaves out of the table.
 
-| crossing | settle_ns | droop_mv | input_move_mv | nonoverlap_ns | hold_delay_ns | sndr_db |
-|---|---|---|---|---|---|---|
-| ss, 1.08 V, -40 C | 112.0 | 0.0027 | 0.010 | 6.06 | 2.63 | 61.72 |
-| ff, 1.08 V, 85 C | 61.9 | 0.462 | 0.013 | 5.72 | 2.26 | 63.16 |
-| ff, 1.32 V, -40 C | 37.1 | 0.115 | 0.015 | 3.08 | 1.35 | 70.52 |
-| ss with bcs capacitor and resistor corner | 105.4 | 0.169 | 0.012 | 8.50 | 3.26 | 64.41 |
-| ff with wcs capacitor and resistor corner | 53.1 | 0.507 | 0.013 | 4.48 | 1.75 | 66.22 |
+The figures below come from `make crossings KIT=sg13g2 JOBS=4` (384 s on four cores of a shared machine) on the working tree after commit e4da6d8, judged again with `bin/crossings sg13g2 -table-only` after the floor margin was no longer judged at 27 C, with the block of build/sg13g2 as built for the sign-off run. Each is the worst over the crossings at which its row is judged.
+
+| row | figure | limit | worst over the crossings |
+|---|---|---|---|
+| tracking and settling_target | settle_ns | at most 1000 ns and 157 ns | 112.0 ns at ss, -40 C |
+| droop | droop_mv | at most 1 mV | 0.507 mV at ff with the wcs passives |
+| input_valid | input_move_mv | at most 0.25 mV | 0.015 mV at ff, -40 C |
+| nonoverlap | nonoverlap_ns | at least 1 ns | 3.08 ns at ff, -40 C |
+| sndr | sndr_db | at least 60 dB | 61.72 dB at ss, -40 C |
+| leakage_ratio | ratio | at least 20 | 7.65 at ff, -40 C (missed) |
+| leakage_floor | floor_margin | at least 10 | 13.46 at ss with the bcs passives |
+| held_error_bow (printed) | held_error_bow_mv | | 0.212 mV at ss, -40 C |
+| held_error_sndr (printed) | predicted_sndr_db | | 65.44 dB at ss, -40 C |
+| droop_plain (printed) | plain_droop_mv | | 27.98 mV at ff, 1.08 V |
+| droop_stack (printed) | stack_droop_mv | | 42.14 mV at ff with the wcs passives |
+| leakage_stack (printed) | stack_pa | | 3411 pA at ff with the wcs passives |
+
+The tool reports four failures. At ff and -40 C the T-switch's current reads 0.481 pA, 72 times the floor, so the leakage ratio is a reading there, and it is 7.65 against the limit of 20. From ff at 85 C to ff at -40 C the current of th_plain fell from 2360 to 3.68 pA and that of th_tswitch only from 1.30 to 0.481 pA. At ss and -40 C the T-switch's current is 0.00089 pA, a sixth of the floor, and no ratio is formed. The other three failures are stack_leakage sweeps in which ngspice fell back to a transient operating point (at 2 of the 41 inputs at tt and 27 C, 30 at ss and -40 C and 5 at ff and -40 C), whose stack_pa of 47732, 23167 and 21818 pA are no readings.
 
 The held_error deck was also run once with 33 levels from VDD/4 to 3VDD/4 at the five corners, in a copy whose deck and post script differed only in the level count (build/x17/sweep33). The curve was smooth between the nine levels (no second difference above 0.010 mV), and its bow read 0.104, 0.145, 0.113, 0.128 and 0.105 mV at tt, ss, ff, sf and fs against 0.101, 0.132, 0.095, 0.109 and 0.103 mV from nine levels. The SNDR predicted from 33 levels was 69.89, 68.02, 73.46, 69.15 and 68.50 dB, so the nine-level figure reads 0.25 to 0.34 dB high.

@@ -12,7 +12,7 @@ The input reaches the hold node (out) through two complementary transmission gat
 | agnd | input | analog ground, VDD/2 |
 | vdd, vss | supply | 1.8 V |
 
-The input must stay at the value to be held for 3 ns after clk falls (t_valid). After that it may move anywhere between the rails. On the extracted block the hold-side gate is off 1.55 ns after clk falls at the ss corner (1.58 ns at ss and -40 C), so t_valid holds a margin of about two. An input that moved 1 ns after clk falls changed the held value by 1.9 mV at ss, because the hold-side gate was still on.
+The input must stay at the value to be held for 3 ns after clk falls (t_valid). After that it may move anywhere between the rails. The valid time was set on the extracted hand-sized block, whose hold-side gate was off 1.55 ns after clk fell at ss (hold_delay_ns of `signoff run signoff/th_sky130.toml` on the tree of commit e41c507) and 1.58 ns at ss, 1.62 V and -40 C (the crossing runs of the same commit, `signoff sim signoff/th_sky130.toml phases --corner ss` with the temperature and supply set by `--at`), so t_valid held a margin of about two. At the valid time of 1 ns that the droop bench used before that commit, the input_valid row failed at ss, because the hold-side gate was still on.
 
 ## Devices
 
@@ -70,7 +70,7 @@ th_plain has half the width of each T-switch series gate, so its on-resistance e
 
 The stack has a bench of its own for leakage because its floating mid makes every DC point of the sweep fall back to ngspice's transient operating point, and with the stack in the same deck every point of the other two cells did so as well. The floor (floor_pa) is the largest shift of the T-switch's current when the second sweep adds a resistor of 1e14 ohm from its out to vss, and the post refuses the run when the shift at any point is more than 40 % away from the 1e-14 S times VDD/2 that the resistor must carry. floor_margin, tswitch_pa over floor_pa, shows whether the leakage ratio is a reading or a bound.
 
-Every simulation runs with gmin of 1e-15 S and reltol of 1e-5, set in the sign-off configuration. The transient decks (track, droop, phases, sndr, held_error) also select ngspice's KLU solver, which ran the sndr bench on the rc extraction in 62 s against 195 s with the default solver, to the same SNDR within 0.0001 dB. The DC benches keep the default solver, because with KLU the stack's floating mid converged to another transient operating point at tt and stack_pa read 170936 pA against 4314 pA. At the default reltol of 1e-3 the droop of the extracted block at tt read 0.002, 0.045 and 0.016 mV with the input moved at 2, 3 and 5 ns, which is simulator noise. With 1e-5 it read 0.013 mV with the input moved at 3 ns. The waveforms are written by ngspice and measured by the Tcl post scripts beside each deck (benches/*.tcl), which fail on a missing, short or garbled file.
+Every simulation runs with gmin of 1e-15 S and reltol of 1e-5, set in the sign-off configuration. The transient decks (track, droop, phases, sndr, held_error) also select ngspice's KLU solver, which is faster on the rc extraction. The DC benches keep the default solver, because with KLU the stack's floating mid converged to another transient operating point at tt and stack_pa read 170936 pA against 4314 pA. At ngspice's default reltol of 1e-3 the droop of the extracted hand-sized block at tt changed with the time at which the input moved, which is simulator noise. With 1e-5 it read 0.013 mV with the input moved at 3 ns (the droop row of `signoff run signoff/th_sky130.toml` on the tree of commit e41c507). The waveforms are written by ngspice and measured by the Tcl post scripts beside each deck (benches/*.tcl), which fail on a missing, short or garbled file.
 
 ## Results
 
@@ -184,16 +184,27 @@ In attempt 3 the track-only scan at ss gave 216.3, 408.1, 503.9, 599.0, 618.3 an
 
 ## Crossings
 
-The track, droop, phases, sndr and held_error benches were run once on the rc extraction of the sizer's sizes at the crossings that the operating range allows, with `signoff sim signoff/th_sky130.toml BENCH --corner C --at temp=-40` (or `--at vdd=1.62`), and with a copy of the configuration whose corners set the capacitor and resistor corner against the transistor corner. They ran in a copy of the project at commit 71d7068 with the same unit finger as commit 26d5ccd, whose cells, benches and sizes are the same. Every row held, so no row was added. The ss crossing at -40 C settled in 120.3 ns, above the 118.6 ns of the ss corner, but settling_target is judged at the corners only and would hold there too.
+The benches are also run at the crossings of the operating range that the corners of the specification do not reach. `make crossings KIT=sky130` runs bin/crossings on the built block (JOBS runs at a time, 2 unless given, one core each). It starts one `signoff sim` of the track, droop, phases, sndr, held_error, leakage and stack_leakage benches per crossing on the rc extraction, reads the figure lines that each run prints, judges them against the rows of the sign-off configuration and writes the generated table "th_tswitch at the crossings on SKY130", which names the command of every figure. A run that exits non-zero because a row is missed is read like any other. A missing log, an unread figure line or a bench that printed nothing stops the tool before the table is written.
 
-| crossing | settle_ns | droop_mv | input_move_mv | nonoverlap_ns | hold_delay_ns | sndr_db |
-|---|---|---|---|---|---|---|
-| ss, 1.62 V, -40 C | 120.3 | 0.0006 | 0.031 | 8.41 | 3.56 | 64.06 |
-| ff, 1.62 V, 85 C | 67.7 | 0.0068 | 0.043 | 6.30 | 2.71 | 66.00 |
-| ff, 1.98 V, -40 C | 41.5 | 0.0006 | 0.047 | 3.37 | 1.66 | 67.48 |
-| ss with low capacitor and resistor corner | 97.6 | 0.0060 | 0.038 | 8.88 | 3.62 | 67.83 |
-| ff with high capacitor and resistor corner | 59.4 | 0.0008 | 0.040 | 4.03 | 1.93 | 67.26 |
+The crossings are tt at 27 C, ss at 1.62 V and -40 C, ff at 1.62 V (the supply of the ss corner) and 85 C, ff at 1.98 V and -40 C, and ss with the low resistor and capacitor corner and ff with the high one, both at 85 C. For the last two the tool writes a copy of the configuration under build/crossings/sky130 whose limits file exchanges the passive corners of ss and ff. At 27 C and -40 C the hold-node currents are expected below the floor of the leakage bench, so the floor margin is not judged there, and the leakage ratio is formed only where the floor margin meets the leakage_floor row. A leakage sweep in which ngspice fell back to a transient operating point gives no DC reading, and the tool counts it as a failure.
 
-The hand-sized block read 62.72, 63.90 and 64.16 dB at the first three crossings on the same benches (commit b63ca21).
+The figures below come from `make crossings KIT=sky130 JOBS=4` (481 s on four cores of a shared machine) on the working tree after commit e4da6d8, judged again with `bin/crossings sky130 -table-only` after the floor margin was no longer judged at 27 C, with the block of build/sky130 as built for the sign-off run. Each is the worst over the crossings at which its row is judged.
+
+| row | figure | limit | worst over the crossings |
+|---|---|---|---|
+| tracking and settling_target | settle_ns | at most 1000 ns and 148 ns | 120.28 ns at ss, -40 C |
+| droop | droop_mv | at most 1 mV | 0.0068 mV at ff, 1.62 V |
+| input_valid | input_move_mv | at most 0.25 mV | 0.047 mV at ff, -40 C |
+| nonoverlap | nonoverlap_ns | at least 1 ns | 3.37 ns at ff, -40 C |
+| sndr | sndr_db | at least 60 dB | 64.06 dB at ss, -40 C |
+| leakage_ratio | ratio | at least 20 | 238.6 at ss with the low passives, formed at the three crossings at 85 C |
+| leakage_floor | floor_margin | at least 10 | 141.3 at ff with the high passives, judged at the three crossings at 85 C |
+| held_error_bow (printed) | held_error_bow_mv | | 0.325 mV at ss, -40 C |
+| held_error_sndr (printed) | predicted_sndr_db | | 66.43 dB at ss, -40 C |
+| droop_plain (printed) | plain_droop_mv | | 522 mV at ff, 1.62 V |
+| droop_stack (printed) | stack_droop_mv | | 271 mV at ff, 1.62 V |
+| leakage_stack (printed) | stack_pa | | 25938 pA at ff with the high passives |
+
+The tool reports two failures. At tt and 27 C the T-switch's current reads 0.0038 pA against a floor of 0.0090 pA (floor margin 0.42), so the leakage ratio is no reading at room temperature. The specification judges both rows at 85 C, where the current is 1.41 pA. At ss and -40 C ngspice fell back to a transient operating point at two inputs of each leakage sweep (0.2 and 0.3 of VDD), where both ammeters read -37 to -65 nA, so tswitch_pa (65120 pA), plain_pa and the ratio of that run are no readings. The stack_leakage sweep at ff and -40 C did the same at one input (0.925 of VDD) and read stack_pa as 85857 pA. At ff and -40 C the T-switch's current is 0.00067 pA, a fifteenth of the floor.
 
 The held_error bench reads nine levels. Its deck was also run once with 33 levels from VDD/4 to 3VDD/4 (steps of VDD/64) on the rc extraction of the sizer's sizes at the five corners, in a copy of the project at commit 26d5ccd whose deck and post script differed only in the level count. The curve was smooth between the nine levels, and its bow read 0.240, 0.185, 0.357, 0.144 and 0.305 mV at tt, ss, ff, sf and fs against 0.248, 0.169, 0.322, 0.121 and 0.311 mV from nine levels. The SNDR predicted from 33 levels was 68.2, 70.2, 66.1, 72.2 and 65.3 dB, so the nine-level figure reads 0.4 to 0.8 dB high. The same sweep on the hand-sized block (commit b63ca21) gave the same spread.
