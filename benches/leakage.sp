@@ -21,6 +21,8 @@ rknown tswitch_out vss 1e14 m=0
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+* more iterations per sweep point, because at -40 C the sweeps fell back to transient operating points
+option itl1=500 itl2=500
 dc vsweep 0 1 0.025
 wrdata leakage.data v(in) i(vplain) i(vtswitch)
 

@@ -17,6 +17,8 @@ xstack in stack_out clk agnd vdd vss th_stack
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+* more iterations per sweep point, because at -40 C the sweeps fell back to transient operating points
+option itl1=500 itl2=500
 dc vsweep 0 1 0.025
 wrdata leakage.data v(in) i(vstack)
 .endc

@@ -26,12 +26,12 @@ ss_fast_passives and ff_slow_passives read build/crossings/sg13g2/passives/th_sg
 | sndr.sndr_db | sndr | at least 60 dB | 68.353 | 61.721 | 63.156 | 70.515 | 64.405 | 66.217 | 61.721 (ss_cold) | met |
 | held_error.held_error_bow_mv | held_error_bow (stretch) | none | 0.13349 | 0.21228 | 0.095061 | 0.11881 | 0.16443 | 0.080869 | 0.21228 (ss_cold) | printed |
 | held_error.predicted_sndr_db | held_error_sndr (stretch) | none | 68.534 | 65.436 | 70.267 | 69.452 | 66.469 | 75.051 | 65.436 (ss_cold) | printed |
-| leakage.tswitch_pa | none | none | 0.12279 | 0.00088818 | 0.18341 | 0.48073 | 0.07172 | 1.2994 | 1.2994 (ff_slow_passives) | printed |
+| leakage.tswitch_pa | none | none | 0.12279 | 0.0011102 | 0.18341 | 0.48073 | 0.07172 | 1.2994 | 1.2994 (ff_slow_passives) | printed |
 | leakage.plain_pa | none | none | 20.271 | 0.012023 | 2145.9 | 3.6778 | 31.222 | 2360.4 | 2360.4 (ff_slow_passives) | printed |
-| stack_leakage.stack_pa | leakage_stack (stretch) | none | 47732 (transient op) | 23167 (transient op) | 2453.7 | 21818 (transient op) | 71.531 | 3410.9 | 3410.9 (ff_slow_passives) | printed; no DC reading at tt_27, ss_cold, ff_cold |
+| stack_leakage.stack_pa | leakage_stack (stretch) | none | 2351.8 (transient op) | 26096 (transient op) | 2453.7 | 95291 (transient op) | 71.531 | 3410.9 | 3410.9 (ff_slow_passives) | printed; no DC reading at tt_27, ss_cold, ff_cold |
 | leakage.floor_pa | none | none | 0.0062172 | 0.0053291 | 0.0053291 | 0.0066613 | 0.0053291 | 0.0066613 | 0.0066613 (ff_cold) | printed |
 | leakage.ratio | leakage_ratio | at least 20 | 165.08 | below floor | 11700 | 7.6504 | 435.33 | 1816.5 | 7.6504 (ff_cold) | missed at ff_cold; not formed at ss_cold |
-| leakage.floor_margin | leakage_floor | at least 10 | 19.75 | 0.16667 | 34.417 | 72.167 | 13.458 | 195.07 | 13.458 (ss_fast_passives) | met; not judged at tt_27, ss_cold, ff_cold |
+| leakage.floor_margin | leakage_floor | at least 10 | 19.75 | 0.20833 | 34.417 | 72.167 | 13.458 | 195.07 | 13.458 (ss_fast_passives) | met; not judged at tt_27, ss_cold, ff_cold |
 
 A limit is the tightest of the rows that read the figure at every corner, and a value equal to it meets it. The worst is taken over the crossings where the figure is judged. Rows with mismatch samples (sndr_mismatch) or with their own corners or conditions (sndr_cold) are not judged here.
 

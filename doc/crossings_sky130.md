@@ -26,12 +26,12 @@ ss_fast_passives and ff_slow_passives read build/crossings/sky130/passives/th_sk
 | sndr.sndr_db | sndr | at least 60 dB | 68.905 | 64.057 | 65.996 | 67.478 | 67.828 | 67.258 | 64.057 (ss_cold) | met |
 | held_error.held_error_bow_mv | held_error_bow (stretch) | none | 0.2404 | 0.32493 | 0.27678 | 0.29006 | 0.2031 | 0.25961 | 0.32493 (ss_cold) | printed |
 | held_error.predicted_sndr_db | held_error_sndr (stretch) | none | 70.415 | 66.434 | 66.872 | 68.395 | 69.184 | 68.127 | 66.434 (ss_cold) | printed |
-| leakage.tswitch_pa | none | none | 0.0037748 | 65120 (transient op) | 1.4114 | 0.00066613 | 1.411 | 1.4118 | 1.4118 (ff_slow_passives) | printed; no DC reading at ss_cold |
-| leakage.plain_pa | none | none | 170.48 | 36826 (transient op) | 45320 | 23.738 | 336.69 | 51820 | 51820 (ff_slow_passives) | printed; no DC reading at ss_cold |
-| stack_leakage.stack_pa | leakage_stack (stretch) | none | 69.627 | 0.00044409 | 24845 | 85857 (transient op) | 162.9 | 25938 | 25938 (ff_slow_passives) | printed; no DC reading at ff_cold |
-| leakage.floor_pa | none | none | 0.0089928 | 0.00811 (transient op) | 0.0081046 | 0.009992 | 0.0081046 | 0.009992 | 0.009992 (ff_cold) | printed; no DC reading at ss_cold |
-| leakage.ratio | leakage_ratio | at least 20 | below floor | 0.5655 (transient op) | 32109 | below floor | 238.62 | 36706 | 238.62 (ss_fast_passives) | met; not formed at tt_27, ff_cold; no DC reading at ss_cold |
-| leakage.floor_margin | leakage_floor | at least 10 | 0.41975 | 8.0296e+06 (transient op) | 174.15 | 0.066667 | 174.1 | 141.29 | 141.29 (ff_slow_passives) | met; not judged at tt_27, ff_cold; no DC reading at ss_cold |
+| leakage.tswitch_pa | none | none | 0.0037748 | 0.00077716 | 1.4114 | 0.00066613 | 1.411 | 1.4118 | 1.4118 (ff_slow_passives) | printed |
+| leakage.plain_pa | none | none | 170.48 | 0.0046629 | 45320 | 23.738 | 336.69 | 51820 | 51820 (ff_slow_passives) | printed |
+| stack_leakage.stack_pa | leakage_stack (stretch) | none | 69.627 | 0.00044409 | 24845 | 7.4349 | 162.9 | 25938 | 25938 (ff_slow_passives) | printed |
+| leakage.floor_pa | none | none | 0.0089928 | 0.0081046 | 0.0081046 | 0.009992 | 0.0081046 | 0.009992 | 0.009992 (ff_cold) | printed |
+| leakage.ratio | leakage_ratio | at least 20 | below floor | below floor | 32109 | below floor | 238.62 | 36706 | 238.62 (ss_fast_passives) | met; not formed at tt_27, ss_cold, ff_cold |
+| leakage.floor_margin | leakage_floor | at least 10 | 0.41975 | 0.09589 | 174.15 | 0.066667 | 174.1 | 141.29 | 141.29 (ff_slow_passives) | met; not judged at tt_27, ss_cold, ff_cold |
 
 A limit is the tightest of the rows that read the figure at every corner, and a value equal to it meets it. The worst is taken over the crossings where the figure is judged. Rows with mismatch samples (sndr_mismatch) are not judged here.
 

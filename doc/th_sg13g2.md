@@ -141,7 +141,7 @@ The block as signed off settles in 125.3 ns at ss, and 199.8 ns with the fault (
 
 The crossing study of the SKY130 block (the SKY130 description, section Crossings) runs on this block with `make crossings KIT=sg13g2` and writes the table "th_tswitch at the crossings on SG13G2". Its crossings are tt at 27 C, ss at 1.08 V and -40 C, ff at 1.08 V and 85 C, ff at 1.32 V and -40 C, and ss with the bcs resistor and capacitor corner and ff with the wcs one, both at 85 C. The configuration's sndr_cold row adds a sndr run at -40 C to the crossings that do not set the temperature, which the tool leaves out of the table.
 
-The figures below come from `make crossings KIT=sg13g2 JOBS=4` (384 s on four cores of a shared machine) on the working tree after commit e4da6d8, judged again with `bin/crossings sg13g2 -table-only` after the floor margin was no longer judged at 27 C, with the block of build/sg13g2 as built for the sign-off run. Each is the worst over the crossings at which its row is judged.
+The figures below come from `tclsh bin/crossings sg13g2 -jobs 3` (724 s on three cores of a shared machine, the command that `make crossings KIT=sg13g2 JOBS=3` runs) on the working tree after commit 2eda987 with the leakage benches' iteration limits raised, with the block of build/sg13g2 as built for the sign-off run. Each is the worst over the crossings at which its row is judged.
 
 | row | figure | limit | worst over the crossings |
 |---|---|---|---|
@@ -158,6 +158,6 @@ The figures below come from `make crossings KIT=sg13g2 JOBS=4` (384 s on four co
 | droop_stack (printed) | stack_droop_mv | | 42.14 mV at ff with the wcs passives |
 | leakage_stack (printed) | stack_pa | | 3411 pA at ff with the wcs passives |
 
-The tool reports four failures. At ff and -40 C the T-switch's current reads 0.481 pA, 72 times the floor, so the leakage ratio is a reading there, and it is 7.65 against the limit of 20. From ff at 85 C to ff at -40 C the current of th_plain fell from 2360 to 3.68 pA and that of th_tswitch only from 1.30 to 0.481 pA. At ss and -40 C the T-switch's current is 0.00089 pA, a sixth of the floor, and no ratio is formed. The other three failures are stack_leakage sweeps in which ngspice fell back to a transient operating point (at 2 of the 41 inputs at tt and 27 C, 30 at ss and -40 C and 5 at ff and -40 C), whose stack_pa of 47732, 23167 and 21818 pA are no readings.
+The tool reports four failures. At ff and -40 C the T-switch's current reads 0.481 pA, 72 times the floor, so the leakage ratio is a reading there, and it is 7.65 against the limit of 20. From ff at 85 C to ff at -40 C the current of th_plain fell from 2360 to 3.68 pA and that of th_tswitch only from 1.30 to 0.481 pA. At ss and -40 C the T-switch's current is 0.0011 pA, a fifth of the floor, and no ratio is formed. The other three failures are stack_leakage sweeps in which ngspice fell back to a transient operating point (at 2 of the 41 inputs at tt and 27 C, 27 at ss and -40 C and 5 at ff and -40 C), whose stack_pa of 2352, 26096 and 95291 pA are no readings. th_stack's mid floats in hold, and 500 iterations per operating point (itl1 and itl2) did not bring these points to a DC solution, and a trial with 5000 at ss and ff at -40 C still fell back at 4 and 3 inputs before it was stopped after 10 minutes (build/x18b). Both failures stay in the pending row of the crossing study.
 
 The held_error deck was also run once with 33 levels from VDD/4 to 3VDD/4 at the five corners, in a copy whose deck and post script differed only in the level count (build/x17/sweep33). The curve was smooth between the nine levels (no second difference above 0.010 mV), and its bow read 0.104, 0.145, 0.113, 0.128 and 0.105 mV at tt, ss, ff, sf and fs against 0.101, 0.132, 0.095, 0.109 and 0.103 mV from nine levels. The SNDR predicted from 33 levels was 69.89, 68.02, 73.46, 69.15 and 68.50 dB, so the nine-level figure reads 0.25 to 0.34 dB high.

@@ -188,7 +188,7 @@ The benches are also run at the crossings of the operating range that the corner
 
 The crossings are tt at 27 C, ss at 1.62 V and -40 C, ff at 1.62 V (the supply of the ss corner) and 85 C, ff at 1.98 V and -40 C, and ss with the low resistor and capacitor corner and ff with the high one, both at 85 C. For the last two the tool writes a copy of the configuration under build/crossings/sky130 whose limits file exchanges the passive corners of ss and ff. At 27 C and -40 C the hold-node currents are expected below the floor of the leakage bench, so the floor margin is not judged there, and the leakage ratio is formed only where the floor margin meets the leakage_floor row. A leakage sweep in which ngspice fell back to a transient operating point gives no DC reading, and the tool counts it as a failure.
 
-The figures below come from `make crossings KIT=sky130 JOBS=4` (481 s on four cores of a shared machine) on the working tree after commit e4da6d8, judged again with `bin/crossings sky130 -table-only` after the floor margin was no longer judged at 27 C, with the block of build/sky130 as built for the sign-off run. Each is the worst over the crossings at which its row is judged.
+The figures below come from `tclsh bin/crossings sky130 -jobs 3` (604 s on three cores of a shared machine, the command that `make crossings KIT=sky130 JOBS=3` runs) on the working tree after commit 2eda987 with the leakage benches' iteration limits raised, with the block of build/sky130 as built for the sign-off run. Each is the worst over the crossings at which its row is judged.
 
 | row | figure | limit | worst over the crossings |
 |---|---|---|---|
@@ -205,6 +205,6 @@ The figures below come from `make crossings KIT=sky130 JOBS=4` (481 s on four co
 | droop_stack (printed) | stack_droop_mv | | 271 mV at ff, 1.62 V |
 | leakage_stack (printed) | stack_pa | | 25938 pA at ff with the high passives |
 
-The tool reports two failures. At tt and 27 C the T-switch's current reads 0.0038 pA against a floor of 0.0090 pA (floor margin 0.42), so the leakage ratio is no reading at room temperature. The specification judges both rows at 85 C, where the current is 1.41 pA. At ss and -40 C ngspice fell back to a transient operating point at two inputs of each leakage sweep (0.2 and 0.3 of VDD), where both ammeters read -37 to -65 nA, so tswitch_pa (65120 pA), plain_pa and the ratio of that run are no readings. The stack_leakage sweep at ff and -40 C did the same at one input (0.925 of VDD) and read stack_pa as 85857 pA. At ff and -40 C the T-switch's current is 0.00067 pA, a fifteenth of the floor.
+Every judged figure met its limit. At tt and 27 C the T-switch's current reads 0.0038 pA against a floor of 0.0090 pA (floor margin 0.42), and at -40 C 0.0008 pA or less, so the leakage ratio is no reading there. The specification judges both rows at 85 C, where the current is 1.41 pA. In the first run of the study, before the leakage decks allowed 500 iterations per operating point (itl1 and itl2), ngspice fell back to a transient operating point at two inputs of the leakage sweep at ss and -40 C, where both ammeters read -37 to -65 nA, and at one input of the stack_leakage sweep at ff and -40 C (85857 pA). The same benches at the five corners gave the same figures to the last digit with and without the raised limits (build/x18).
 
 The held_error bench reads nine levels. Its deck was also run once with 33 levels from VDD/4 to 3VDD/4 (steps of VDD/64) on the rc extraction of the sizer's sizes at the five corners, in a copy of the project at commit 26d5ccd whose deck and post script differed only in the level count. The curve was smooth between the nine levels, and its bow read 0.240, 0.185, 0.357, 0.144 and 0.305 mV at tt, ss, ff, sf and fs against 0.248, 0.169, 0.322, 0.121 and 0.311 mV from nine levels. The SNDR predicted from 33 levels was 68.2, 70.2, 66.1, 72.2 and 65.3 dB, so the nine-level figure reads 0.4 to 0.8 dB high. The same sweep on the hand-sized block (commit b63ca21) gave the same spread.
