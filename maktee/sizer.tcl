@@ -381,7 +381,6 @@ proc maktee::sizer::plain_resistance {context design corner v {types {n p}}} {
 # step. With equal series gates it is the unit finger.
 proc maktee::sizer::plain_width {context design type} {
     variable cache
-    variable fingers
     set key [list plain [dict get $context kit] $type [dict get $design ${type}_width] \
         [dict get $design ${type}_length] [part_width $context $design input $type]]
     if {[dict exists $cache $key]} {
@@ -389,22 +388,21 @@ proc maktee::sizer::plain_width {context design type} {
     }
     set corner [expr {[dict exists $context corners tt] ? "tt" : [lindex [dict keys [dict get $context corners]] 0]}]
     set agnd [expr {[dict get $context corners $corner vdd] / 2}]
-    set length [dict get $design ${type}_length]
     set input [part_conductance $context $design $corner input $type $agnd]
     set hold [part_conductance $context $design $corner hold $type $agnd]
     set target [expr {1.0 / (1.0 / $input + 1.0 / $hold)}]
 
     set low [expr {max([dict get $context minimum $type], [lindex [dict get $context widths $type] 0])}]
     set high [lindex [dict get $context widths $type] end]
-    set plain [dict get $fingers plain]
-    set at [format %.6f $agnd]
-    set widest [expr {$plain * $high / [value $context on_resistance $type $corner $high $length $at]}]
-    if {$widest < $target} {
+    set trial $design
+    dict set trial plain_${type}_width $high
+    if {[part_conductance $context $trial $corner plain $type $agnd] < $target} {
         error "no plain $type finger up to $high um carries the series gates' conductance"
     }
     for {set i 0} {$i < 40} {incr i} {
         set middle [expr {($low + $high) / 2}]
-        if {$plain * $middle / [value $context on_resistance $type $corner $middle $length $at] < $target} {
+        dict set trial plain_${type}_width $middle
+        if {[part_conductance $context $trial $corner plain $type $agnd] < $target} {
             set low $middle
         } else {
             set high $middle
@@ -726,7 +724,7 @@ proc maktee::sizer::corner_figures {context design corner} {
         lappend resistances [series_resistance $context $design $corner $v]
     }
     set ron [series_resistance $context $design $corner $agnd]
-    set ratio [conductance_ratio $context $design $corner]
+    set ratio [expr {$ron / [plain_resistance $context $design $corner $agnd]}]
 
     set nine [levels $context $corner 9]
     set errors [lmap v $nine {expr {[held_error $context $design $corner $v] * 1e3}}]
