@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Each finding of the design review of the track-and-hold plan, and each case of the second reading, is listed with the test or run that covers it. A finding that is still open names the step that will cover it. From 13 on, the rows carry the numbers of the review of the SG13G2 body tie. Rows 17.1 to 17.4 are cases found while the SG13G2 block was mended at ss and −40 °C and sized by the sizer.
+Each finding of the design review of the track-and-hold plan, and each case of the second reading, is listed with the test or run that covers it. A finding that is still open names the step that will cover it. From 13 on, the rows carry the numbers of the review of the SG13G2 body tie. Rows 17.1 to 17.4 are cases found while the SG13G2 block was mended at ss and −40 °C and sized by the sizer, rows 18.1 and 18.2 cases of the crossing study.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ Each finding of the design review of the track-and-hold plan, and each case of t
      - A failed crossing would add a whole cold corner, whose leakage ratio can never close.
      - high
      - Only the failed figure is kept as a row with its own temperature and supply, or listed as pending.
-     - Partly. The track, droop, phases, sndr and held_error benches ran once at the crossings on both kits (the block descriptions, sections Crossings). On SG13G2 the slow and cold crossing missed the sndr row (42.63 dB on the former block, 56.75 dB on the block with the hold-side pmos on mid), so that figure alone is the project row sndr_cold of signoff/th_sg13g2.toml at ss and -40 C, run by CI and open in signoff/pending with its reason. On that block the crossing with the bcs capacitor and resistor corner at ss missed the sndr row as well (59.58 dB), which is listed under the crossing study. The crossing study with the leakage benches and its write-up is open (maktee:crossing_study in signoff/pending).
+     - ``make crossings KIT=sky130`` and ``make crossings KIT=sg13g2`` run every bench of the study, the leakage and stack_leakage sweeps among them, at the crossings on both kits and write the generated tables "th_tswitch at the crossings on SKY130" and "... on SG13G2" (block descriptions, sections Crossings), with tests/crossings.test for the runner. SKY130 meets every judged figure. On SG13G2 two figures missed, each kept alone as a project row of signoff/th_sg13g2.toml at its crossing, run by CI: sndr_cold at ss and -40 C (met since, 61.72 dB) and leakage_ratio_cold at ff and -40 C (7.65 against 20, open in signoff/pending with its reason).
    * - 4
      - Settling predicted from the small-signal resistance overstates the transient by about 1.5 times.
      - medium
@@ -40,7 +40,7 @@ Each finding of the design review of the track-and-hold plan, and each case of t
    * - 6.1
      - The input may move at the clk edge, before the hold-side gate is off, and the droop row reads only from 0.1 us on.
      - medium
-     - The port table states a valid time of 3 ns after clk falls, twice the hold-side gate's turn-off delay at ss after extraction. The droop bench moves the input to a rail exactly then and compares the held value with a copy whose input stays still. At 1 ns the extracted block missed by 1.9 mV at ss.
+     - The port table states a valid time of 3 ns after clk falls, twice the hold-side gate's turn-off delay at ss after extraction. The droop bench moves the input to a rail exactly then and compares the held value with a copy whose input stays still. At a valid time of 1 ns the extracted hand-sized block missed the input_valid row at ss (SKY130 block description, section Ports).
      - Project row input_valid (droop.input_move_mv at most 0.25 mV) at every corner.
    * - 6.2
      - The 1 ns non-overlap between series and shunt conduction was required but never measured.
@@ -92,3 +92,13 @@ Each finding of the design review of the track-and-hold plan, and each case of t
      - medium
      - settling_target catches it, and the analysis with three attempts per kit is recorded in each block description and in the fault's pending reason.
      - Fault half_series_width in signoff run on both kits. The fault half_series_width_tracking stays in signoff/pending.
+   * - 18.1
+     - On SG13G2's rc extraction the stack_leakage sweep at 27 C and -40 C fell back to transient operating points, which read tens of nanoamperes, because th_stack's mid floats in hold as 21 nodes joined by ohmic resistors.
+     - medium
+     - The crossing runner runs the leakage sweeps on the schematic as well, and its figures stand in, marked, where the rc sweep fell back; a sweep that falls back on both is a failure. Solver settings that were tried are recorded in the SG13G2 block description, section Crossings.
+     - tests/crossings.test, crossings.schematic_stands_in, crossings.schematic_fallbacks_read, crossings.folder_matches and crossings.transient_sweep_fails, and the SG13G2 table (30.4, 0.0067 and 0.62 pA from the schematic).
+   * - 18.2
+     - On SG13G2 at ff and -40 C the T-switch's hold-node current (0.481 pA) stands 72 times above the floor, so the leakage ratio is a reading there, and it misses (7.65 against 20): the current is the dummies' gate current, which the T-switch does not suppress.
+     - medium
+     - The figure alone is the project row leakage_ratio_cold at ff and -40 C. The runner keeps a figure missed at a crossing that such a row holds and reports it.
+     - signoff run on SG13G2 (the row fails and stays in signoff/pending with its analysis); tests/crossings.test, crossings.row_covers and crossings.missed_figure_kept_by_row.

@@ -189,15 +189,34 @@ proc maktee::crossings::log {plan crossing} {
     return [out $plan $crossing].log
 }
 
+proc maktee::crossings::schematic_out {plan crossing} {
+    return [out $plan $crossing]_schematic
+}
+
+proc maktee::crossings::schematic_log {plan crossing} {
+    return [schematic_out $plan $crossing].log
+}
+
 # one run of every bench at the crossing, on one core so that the command is the same for any JOBS
 proc maktee::crossings::command {plan crossing} {
     variable benches
-    set at {}
+    return [list signoff sim [dict get $crossing config] {*}$benches {*}[conditions $crossing] \
+        --samples 0 -j 1 --out [out $plan $crossing]]
+}
+
+proc maktee::crossings::conditions {crossing} {
+    set options [list --corner [dict get $crossing corner]]
     foreach {key value} [dict get $crossing at] {
-        lappend at --at $key=$value
+        lappend options --at $key=$value
     }
-    return [list signoff sim [dict get $crossing config] {*}$benches --corner [dict get $crossing corner] \
-        {*}$at --samples 0 -j 1 --out [out $plan $crossing]]
+    return $options
+}
+
+# the sweeps again on the schematic, which stand in where the rc extraction finds no DC point
+proc maktee::crossings::schematic_command {plan crossing} {
+    variable sweeps
+    return [list signoff sim [dict get $crossing config] {*}$sweeps {*}[conditions $crossing] \
+        --schematic --samples 0 -j 1 --out [schematic_out $plan $crossing]]
 }
 
 proc maktee::crossings::read_text {path} {
@@ -215,11 +234,11 @@ proc maktee::crossings::write_text {path text} {
 
 # reading the runs
 
-proc maktee::crossings::read_run {path crossing} {
+proc maktee::crossings::read_run {path crossing {benches {}}} {
     if {![file isfile $path]} {
         error "no log $path, so crossing [dict get $crossing name] did not run"
     }
-    return [figures [read_text $path] $crossing]
+    return [figures [read_text $path] $crossing $benches]
 }
 
 proc maktee::crossings::condition_text {crossing} {
@@ -255,9 +274,11 @@ proc maktee::crossings::label_matches {label crossing} {
 
 # the figures that signoff sim printed for each bench at the crossing's own conditions;
 # a row missed is no fault of the run, so the exit status is not read
-proc maktee::crossings::figures {text crossing} {
-    variable benches
+proc maktee::crossings::figures {text crossing {benches {}}} {
     variable figures
+    if {![llength $benches]} {
+        set benches $maktee::crossings::benches
+    }
     set name [dict get $crossing name]
     set lines [split [string trimright $text \n] \n]
     if {![llength [lsearch -all -regexp $lines {^Not a sign-off\.}]]} {
@@ -322,25 +343,76 @@ proc maktee::crossings::transient_points {text} {
     return [llength [regexp -all -inline -line {^Note: Transient op started} $text]]
 }
 
-proc maktee::crossings::read_fallbacks {plan} {
+# a run folder such as ss_temp_-40.0 names the crossing's corner and exactly its changes
+proc maktee::crossings::folder_matches {folder crossing} {
+    set words [split $folder _]
+    if {[llength $words] % 2 != 1} {
+        return 0
+    }
+    set label [lindex $words 0]
+    foreach {key value} [lrange $words 1 end] {
+        append label " $key=$value"
+    }
+    return [label_matches $label $crossing]
+}
+
+proc maktee::crossings::read_schematic_runs {plan} {
+    variable sweeps
+    set results [dict create]
+    foreach crossing [dict get $plan crossings] {
+        dict set results [dict get $crossing name] [read_run [schematic_log $plan $crossing] $crossing $sweeps]
+    }
+    return $results
+}
+
+# fallbacks of each sweep, in the runs of the rc extraction or, with schematic, of the schematic
+proc maktee::crossings::read_fallbacks {plan {schematic 0}} {
     variable sweeps
     set result [dict create]
     foreach crossing [dict get $plan crossings] {
         set name [dict get $crossing name]
+        set run [expr {$schematic ? [schematic_out $plan $crossing] : [out $plan $crossing]}]
         foreach bench $sweeps {
-            set folder [file join [out $plan $crossing] spec $bench]
-            set logs [lsort [glob -nocomplain -type f -directory $folder */run.log]]
-            if {![llength $logs]} {
-                error "crossing $name: no ngspice log of bench $bench under $folder"
+            set folder [file join $run spec $bench]
+            set logs {}
+            foreach path [lsort [glob -nocomplain -type f -directory $folder */run.log]] {
+                if {[folder_matches [file tail [file dirname $path]] $crossing]} {
+                    lappend logs $path
+                }
             }
-            set count 0
-            foreach path $logs {
-                incr count [transient_points [read_text $path]]
+            if {[llength $logs] != 1} {
+                error "crossing $name: [llength $logs] ngspice logs of bench $bench at [condition_text $crossing]\
+                    under $folder, where one is expected"
             }
-            dict set result $name $bench $count
+            dict set result $name $bench [transient_points [read_text [lindex $logs 0]]]
         }
     }
     return $result
+}
+
+# where the rc sweep fell back and the schematic's did not, the schematic's figures stand in;
+# returns the results to judge and the source of each sweep: rc, schematic or transient
+proc maktee::crossings::stand_in {plan results fallbacks schematic schematic_fallbacks} {
+    variable sweeps
+    set sources [dict create]
+    foreach crossing [dict get $plan crossings] {
+        set name [dict get $crossing name]
+        foreach bench $sweeps {
+            if {![dict exists $fallbacks $name $bench]} {
+                error "no ngspice logs of bench $bench read for crossing $name"
+            }
+            if {[dict get $fallbacks $name $bench] == 0} {
+                dict set sources $name $bench rc
+            } elseif {[dict exists $schematic $name $bench] && [dict exists $schematic_fallbacks $name $bench]
+                    && [dict get $schematic_fallbacks $name $bench] == 0} {
+                dict set sources $name $bench schematic
+                dict set results $name $bench [dict get $schematic $name $bench]
+            } else {
+                dict set sources $name $bench transient
+            }
+        }
+    }
+    return [list $results $sources]
 }
 
 # judging
@@ -434,16 +506,63 @@ proc maktee::crossings::formed {plan results} {
     return $names
 }
 
+# a row with conditions of its own that holds the figure at exactly this crossing: its corner
+# among the row's corners, the configuration's own passives and the same changes as the row's at
+proc maktee::crossings::row_covers {plan row crossing} {
+    if {[dict get $crossing config] ne [dict get $plan config] || [dict exists $row samples]} {
+        return 0
+    }
+    if {[dict exists $row corners] && [dict get $crossing corner] ni [dict get $row corners]} {
+        return 0
+    }
+    set at [expr {[dict exists $row at] ? [dict get $row at] : {}}]
+    set changes [dict get $crossing at]
+    if {[lsort [dict keys $at]] ne [lsort [dict keys $changes]]} {
+        return 0
+    }
+    dict for {key value} $changes {
+        set found 0
+        foreach allowed [dict get $at $key] {
+            if {[maktee::decimal $allowed] && abs($allowed - $value) <= 1e-9 * max(1.0, abs($value))} {
+                set found 1
+            }
+        }
+        if {!$found} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# the row of its own conditions that keeps a missed figure at a crossing, or nothing
+proc maktee::crossings::keeping_row {plan bench figure crossing} {
+    foreach row [dict get $plan rows] {
+        if {[dict exists $row figure] && [dict get $row figure] eq "$bench.$figure"
+                && ([dict exists $row min] || [dict exists $row max])
+                && !([dict exists $row stretch] && [dict get $row stretch])
+                && [row_covers $plan $row $crossing]} {
+            return [dict get $row name]
+        }
+    }
+    return {}
+}
+
 # one line per figure: its values, worst crossing, limit and the crossings that fail it
-proc maktee::crossings::judge {plan results fallbacks} {
+proc maktee::crossings::judge {plan results sources} {
     variable figures
+    variable sweeps
     foreach crossing [dict get $plan crossings] {
         set name [dict get $crossing name]
         if {![dict exists $results $name]} {
             error "no figures of crossing $name"
         }
-        if {![dict exists $fallbacks $name]} {
-            error "no ngspice logs read for crossing $name"
+        foreach bench $sweeps {
+            if {![dict exists $sources $name $bench]} {
+                error "no source of bench $bench for crossing $name"
+            }
+            if {[dict get $sources $name $bench] ni {rc schematic transient}} {
+                error "crossing $name: bench $bench has the unknown source '[dict get $sources $name $bench]'"
+            }
         }
     }
     set formed [formed $plan $results]
@@ -457,13 +576,17 @@ proc maktee::crossings::judge {plan results fallbacks} {
                 [lmap name [dict get $rows stretch] {string cat "$name (stretch)"}]] \
             left [dict get $rows left] limit [limit_text $least $most $unit] \
             limited [expr {$least ne "" || $most ne ""}] \
-            values {} worst {} skipped {} missed {} transient {}]
+            values {} worst {} skipped {} missed {} kept {} transient {} schematic {}]
         set judged {}
         foreach crossing [dict get $plan crossings] {
             set name [dict get $crossing name]
             set value [dict get $results $name $bench $figure]
             dict set line values $name $value
-            if {[dict exists $fallbacks $name $bench] && [dict get $fallbacks $name $bench] > 0} {
+            set source [expr {[dict exists $sources $name $bench] ? [dict get $sources $name $bench] : "rc"}]
+            if {$source eq "schematic"} {
+                dict lappend line schematic $name
+            }
+            if {$source eq "transient"} {
                 dict lappend line transient $name
             } elseif {$figure eq "ratio" && $name ni $formed} {
                 dict lappend line skipped $name
@@ -473,6 +596,10 @@ proc maktee::crossings::judge {plan results fallbacks} {
                 lappend judged $name $value
                 if {![within $value $least $most]} {
                     dict lappend line missed $name
+                    set row [keeping_row $plan $bench $figure $crossing]
+                    if {$row ne ""} {
+                        dict set line kept $name $row
+                    }
                 }
             }
         }
@@ -484,21 +611,37 @@ proc maktee::crossings::judge {plan results fallbacks} {
     return $lines
 }
 
-# every figure that misses its limit or could not be read, and each sweep with fallbacks once
+# every figure that misses its limit, unless a row of its own conditions keeps it, or could not
+# be read, and each sweep with fallbacks once
 proc maktee::crossings::failures {lines} {
     set result {}
     set sweeps [dict create]
     foreach line $lines {
         set figure [dict get $line bench].[dict get $line figure]
         foreach name [dict get $line missed] {
-            lappend result "$figure at $name is [dict get $line values $name], [dict get $line limit]"
+            if {![dict exists $line kept $name]} {
+                lappend result "$figure at $name is [dict get $line values $name], [dict get $line limit]"
+            }
         }
         foreach name [dict get $line transient] {
             dict lappend sweeps "[dict get $line bench] at $name" [dict get $line figure]
         }
     }
     dict for {where names} $sweeps {
-        lappend result "$where fell back to transient operating points, so its figures ([join $names {, }]) are no DC readings"
+        lappend result "$where fell back to transient operating points on the rc extraction and on the\
+            schematic, so its figures ([join $names {, }]) are no DC readings"
+    }
+    return $result
+}
+
+# the missed figures that rows of their own conditions keep
+proc maktee::crossings::kept {lines} {
+    set result {}
+    foreach line $lines {
+        dict for {name row} [dict get $line kept] {
+            lappend result "[dict get $line bench].[dict get $line figure] at $name is\
+                [dict get $line values $name], [dict get $line limit], kept as row $row"
+        }
     }
     return $result
 }
@@ -509,7 +652,9 @@ proc maktee::crossings::status {line} {
     if {![dict get $line limited]} {
         set text printed
     } elseif {[llength [dict get $line missed]]} {
-        set text "missed at [join [dict get $line missed] {, }]"
+        set text "missed at [join [lmap name [dict get $line missed] {
+            expr {[dict exists $line kept $name] ? "$name (kept as row [dict get $line kept $name])" : $name}
+        }] {, }]"
     } else {
         set text met
     }
@@ -517,18 +662,21 @@ proc maktee::crossings::status {line} {
         set verb [expr {[dict get $line figure] eq "ratio" ? "not formed" : "not judged"}]
         append text "; $verb at [join [dict get $line skipped] {, }]"
     }
+    if {[llength [dict get $line schematic]]} {
+        append text "; schematic at [join [dict get $line schematic] {, }]"
+    }
     if {[llength [dict get $line transient]]} {
         append text "; no DC reading at [join [dict get $line transient] {, }]"
     }
     return $text
 }
 
-proc maktee::crossings::table {plan results fallbacks} {
+proc maktee::crossings::table {plan results sources} {
     variable benches
     variable cold
     variable sweeps
     set kit [dict get $plan kit]
-    set lines [judge $plan $results $fallbacks]
+    set lines [judge $plan $results $sources]
     set crossings [dict get $plan crossings]
     set names [lmap crossing $crossings {dict get $crossing name}]
     set copied [lmap crossing $crossings {
@@ -551,6 +699,13 @@ proc maktee::crossings::table {plan results fallbacks} {
             | [dict get $crossing temp] C | [passives_text [dict get $crossing passives]]\
             | `[command $plan $crossing]` |\n"
     }
+    append text "\nEach crossing also runs the sweeps [join $sweeps { and }] on the schematic netlists, whose figures"
+    append text " stand in where the sweep on the rc extraction fell back to a transient operating point:\n\n"
+    append text "| crossing | schematic command |\n"
+    append text "|---|---|\n"
+    foreach crossing $crossings {
+        append text "| [dict get $crossing name] | `[schematic_command $plan $crossing]` |\n"
+    }
     if {[llength $copied]} {
         append text "\n[join $copied { and }] read [dict get $plan copy], a copy of the configuration whose limits"
         append text " file gives corner ss the passives of ff ([passives_text [dict get $plan fast]])"
@@ -568,6 +723,8 @@ proc maktee::crossings::table {plan results fallbacks} {
             set value [dict get $line values $name]
             if {$name in [dict get $line transient]} {
                 lappend cells "$value (transient op)"
+            } elseif {$name in [dict get $line schematic]} {
+                lappend cells "$value (schematic)"
             } elseif {[dict get $line figure] eq "ratio" && $name in [dict get $line skipped]} {
                 lappend cells "below floor"
             } else {
@@ -608,8 +765,11 @@ proc maktee::crossings::table {plan results fallbacks} {
     append text " so the floor margin is not judged there and tswitch_pa, plain_pa and floor_pa are given. The leakage"
     append text " ratio is formed and judged only where the floor margin meets [limit_text $least $most {}],"
     append text " at any crossing, and reads below floor elsewhere. Where the DC sweep"
-    append text " of [join $sweeps { or }] fell back to a transient operating point (ngspice's log of the run says"
-    append text " Transient op started) its figures are marked transient op and are not judged, because such points"
-    append text " have read tens of nanoamperes, far off the points beside them.\n"
+    append text " of [join $sweeps { or }] on the rc extraction fell back to a transient operating point (ngspice's log"
+    append text " of the run says Transient op started), such points have read tens of nanoamperes, far off the points"
+    append text " beside them, so the figures of that bench come from the schematic run of the crossing, marked"
+    append text " schematic. Where that run fell back as well they are marked transient op and are not judged."
+    append text " A figure missed at a crossing that a row of the configuration holds at exactly that crossing"
+    append text " (its corners and at) is kept as that row, which the sign-off run judges.\n"
     return $text
 }

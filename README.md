@@ -12,7 +12,7 @@ The tools listed under Tools and both PDKs under $PDK_ROOT must be in place. `ma
 |---|---|
 | `make signoff` | sizes the switch from sizing/th_sky130.tcl, writes the netlists, draws the layout with Magic and runs `signoff run signoff/th_sky130.toml` |
 | `make signoff KIT=sg13g2` | the same on SG13G2, with signoff/th_sg13g2.toml |
-| `make crossings KIT=sky130` | runs the benches at the crossings of the operating range on the built block, JOBS at a time, and writes the generated table doc/crossings_KIT.md; it exits non-zero when a figure fails its row |
+| `make crossings KIT=sky130` | runs the benches at the crossings of the operating range on the built block, JOBS at a time, and writes the generated table doc/crossings_KIT.md; it prints each figure that misses at a crossing where a row of the configuration holds it, and exits non-zero when any other figure fails its row or a sweep finds no DC point on the rc extraction and the schematic |
 | `make test` | runs the tests under tcltest (tests/run.tcl): the configuration reader, sizes, netlist writer, layout, bench measurements, spectrum arithmetic and device tables; the last line reads `N passed, N failed` |
 
 A case listed in tests/known_misses.txt is skipped in that count and printed with its reason, and `tclsh tests/run.tcl -misses` runs those cases alone. `tclsh tests/run.tcl PATTERN` runs the cases whose names match a glob, and fails when no case matches.
@@ -32,7 +32,7 @@ Before its first step every build checks that the sizes files already in build/K
 
 `signoff` is the project's sign-off tool. It checks DRC and LVS, extracts the layout and runs the benches of benches/ on the extracted netlist at every corner of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the project's one list of open items, which CI prints.
 
-`make signoff` ends in SIGNOFF OPEN today on both kits, because signoff/pending still holds rows: the crossing study, the datasheets, the next release's blocks, on both kits the half_series_width_tracking fault, which analysis and three attempts put out of the tracking row's reach, and the junction area that the rc extraction drops, for which `make junction-check` stands in. The per-corner figures of a run are in build/signoff/NAME/spec/table.md and spec/values.csv beside it, and every run's deck and log below build/signoff/NAME/.
+`make signoff` ends in SIGNOFF OPEN today on both kits, because signoff/pending still holds rows: the datasheets, the next release's blocks, on SG13G2 the leakage ratio at ff and -40 C (leakage_ratio_cold, a row of the crossing study), on both kits the half_series_width_tracking fault, which analysis and three attempts put out of the tracking row's reach, and the junction area that the rc extraction drops, for which `make junction-check` stands in. The per-corner figures of a run are in build/signoff/NAME/spec/table.md and spec/values.csv beside it, and every run's deck and log below build/signoff/NAME/.
 
 ## Tools
 

@@ -2,7 +2,7 @@
 
 The sizer works from device tables measured with ngspice. `make char` runs bin/characterise once per kit. The driver reads the corners from the kit's limits file, writes one run folder per corner and deck under build/char/KIT/, runs the decks of this folder in parallel with one ngspice thread each, and reduces the results to char/sky130.tcl and char/sg13g2.tcl. Both files are generated, committed and byte-stable, so a rerun on an unchanged PDK leaves git clean. Values are written to four significant digits, which keeps each file under 1.4 MB (1.18 MB for SKY130 and 1.35 MB for SG13G2).
 
-Every device of a kit is simulated at three widths and three lengths, and every value is stored per µm of the width it was simulated at. All widths and lengths of a kit share one netlist and one sweep, so a deck runs once per corner. The widths and lengths are listed in the kit description in maktee/char.tcl and in the devices entries of each generated file. `make char JOBS=3` took 95 s for SKY130 and 471 s for SG13G2 on a machine shared with other runs, in the run that made the tables of commit fc0c57d. Most of the SG13G2 time went into the hold_current sweep at ss, where one operating point took about 400 s in a rerun of that deck alone. The SG13G2 file of commit 15bd77e was regenerated with on_resistance_tied by `bin/characterise sg13g2 -jobs 3` in 504 s on a shared machine, of which the off_current deck at ss took about 460 s, and every other table came out byte-identical.
+Every device of a kit is simulated at three widths and three lengths, and every value is stored per µm of the width it was simulated at. All widths and lengths of a kit share one netlist and one sweep, so a deck runs once per corner. The widths and lengths are listed in the kit description in maktee/char.tcl and in the devices entries of each generated file. `make char JOBS=3` took 95 s for SKY130 and 471 s for SG13G2 on a machine shared with other runs, in the run that made the tables of commit fc0c57d. Most of the SG13G2 time went into the hold_current sweep at ss. The SG13G2 file of commit 15bd77e was regenerated with on_resistance_tied by `bin/characterise sg13g2 -jobs 3` in 504 s on a shared machine, of which the off_current deck at ss took about 460 s, and every other table came out byte-identical.
 
 | kit | devices | widths (µm) | lengths (µm) |
 |---|---|---|---|
@@ -87,6 +87,6 @@ The per-µm values are not linear in width, so a finger between two table widths
 
 The gate_current grid has VDD/4 steps in source and drain voltage, so a bias between grid points is interpolated coarsely. The hold-state bias (source and drain at VDD/4) is a grid point.
 
-At the 1.08 V corners VDD/2 lies between the grid points 0.5 V and 0.55 V, where the pmos on-resistance falls by up to 7 times at ss_cold. A linear reading there is high. For sg13_lv_pmos at 0.15 µm and ss_cold, a direct operating point at 0.54 V gave 385 and 220 kΩ·µm for on_resistance at lengths of 0.2 and 0.5 µm against 596 and 324 kΩ·µm read from the table, and 41.9 and 45.7 kΩ·µm for on_resistance_tied against 49.5 and 49.6 kΩ·µm. At tt, where VDD/2 is a grid point, the same run agreed with the table to four digits.
+At the 1.08 V corners VDD/2 lies between the grid points 0.5 V and 0.55 V, where the pmos on-resistance falls by up to 7 times at ss_cold. A linear reading there is high. For sg13_lv_pmos at 0.15 µm and ss_cold, a direct operating point at 0.54 V (one ngspice op of four such devices with the gate at 0 V, the source at 0.54 V and the drain 1 mV above it, the body on the rail and on the source, at lengths of 0.2 and 0.5 µm; a one-off deck in the working tree of commit 15bd77e, not committed) gave 385 and 220 kΩ·µm for on_resistance at lengths of 0.2 and 0.5 µm against 596 and 324 kΩ·µm read from the table, and 41.9 and 45.7 kΩ·µm for on_resistance_tied against 49.5 and 49.6 kΩ·µm. At tt, where VDD/2 is a grid point, the same run agreed with the table to four digits.
 
 Currents below about 1 fA per device are set by gmin and carry no information.

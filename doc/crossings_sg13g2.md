@@ -12,6 +12,17 @@ Each crossing is one signoff sim run of the benches track, droop, phases, sndr, 
 | ss_fast_passives | ss | 1.08 V | 85 C | res bcs, cap bcs | `signoff sim build/crossings/sg13g2/passives/th_sg13g2.toml track droop phases sndr held_error leakage stack_leakage --corner ss --samples 0 -j 1 --out build/crossings/sg13g2/ss_fast_passives` |
 | ff_slow_passives | ff | 1.32 V | 85 C | res wcs, cap wcs | `signoff sim build/crossings/sg13g2/passives/th_sg13g2.toml track droop phases sndr held_error leakage stack_leakage --corner ff --samples 0 -j 1 --out build/crossings/sg13g2/ff_slow_passives` |
 
+Each crossing also runs the sweeps leakage and stack_leakage on the schematic netlists, whose figures stand in where the sweep on the rc extraction fell back to a transient operating point:
+
+| crossing | schematic command |
+|---|---|
+| tt_27 | `signoff sim signoff/th_sg13g2.toml leakage stack_leakage --corner tt --at temp=27 --schematic --samples 0 -j 1 --out build/crossings/sg13g2/tt_27_schematic` |
+| ss_cold | `signoff sim signoff/th_sg13g2.toml leakage stack_leakage --corner ss --at temp=-40 --schematic --samples 0 -j 1 --out build/crossings/sg13g2/ss_cold_schematic` |
+| ff_low | `signoff sim signoff/th_sg13g2.toml leakage stack_leakage --corner ff --at vdd=1.08 --schematic --samples 0 -j 1 --out build/crossings/sg13g2/ff_low_schematic` |
+| ff_cold | `signoff sim signoff/th_sg13g2.toml leakage stack_leakage --corner ff --at temp=-40 --schematic --samples 0 -j 1 --out build/crossings/sg13g2/ff_cold_schematic` |
+| ss_fast_passives | `signoff sim build/crossings/sg13g2/passives/th_sg13g2.toml leakage stack_leakage --corner ss --schematic --samples 0 -j 1 --out build/crossings/sg13g2/ss_fast_passives_schematic` |
+| ff_slow_passives | `signoff sim build/crossings/sg13g2/passives/th_sg13g2.toml leakage stack_leakage --corner ff --schematic --samples 0 -j 1 --out build/crossings/sg13g2/ff_slow_passives_schematic` |
+
 ss_fast_passives and ff_slow_passives read build/crossings/sg13g2/passives/th_sg13g2.toml, a copy of the configuration whose limits file gives corner ss the passives of ff (res bcs, cap bcs) and ff those of ss (res wcs, cap wcs).
 
 | figure | rows | limit | tt_27 | ss_cold | ff_low | ff_cold | ss_fast_passives | ff_slow_passives | worst | status |
@@ -28,11 +39,11 @@ ss_fast_passives and ff_slow_passives read build/crossings/sg13g2/passives/th_sg
 | held_error.predicted_sndr_db | held_error_sndr (stretch) | none | 68.534 | 65.436 | 70.267 | 69.452 | 66.469 | 75.051 | 65.436 (ss_cold) | printed |
 | leakage.tswitch_pa | none | none | 0.12279 | 0.0011102 | 0.18341 | 0.48073 | 0.07172 | 1.2994 | 1.2994 (ff_slow_passives) | printed |
 | leakage.plain_pa | none | none | 20.271 | 0.012023 | 2145.9 | 3.6778 | 31.222 | 2360.4 | 2360.4 (ff_slow_passives) | printed |
-| stack_leakage.stack_pa | leakage_stack (stretch) | none | 2351.8 (transient op) | 26096 (transient op) | 2453.7 | 95291 (transient op) | 71.531 | 3410.9 | 3410.9 (ff_slow_passives) | printed; no DC reading at tt_27, ss_cold, ff_cold |
+| stack_leakage.stack_pa | leakage_stack (stretch) | none | 30.416 (schematic) | 0.0066631 (schematic) | 2453.7 | 0.61839 (schematic) | 71.531 | 3410.9 | 3410.9 (ff_slow_passives) | printed; schematic at tt_27, ss_cold, ff_cold |
 | leakage.floor_pa | none | none | 0.0062172 | 0.0053291 | 0.0053291 | 0.0066613 | 0.0053291 | 0.0066613 | 0.0066613 (ff_cold) | printed |
-| leakage.ratio | leakage_ratio | at least 20 | 165.08 | below floor | 11700 | 7.6504 | 435.33 | 1816.5 | 7.6504 (ff_cold) | missed at ff_cold; not formed at ss_cold |
+| leakage.ratio | leakage_ratio | at least 20 | 165.08 | below floor | 11700 | 7.6504 | 435.33 | 1816.5 | 7.6504 (ff_cold) | missed at ff_cold (kept as row leakage_ratio_cold); not formed at ss_cold |
 | leakage.floor_margin | leakage_floor | at least 10 | 19.75 | 0.20833 | 34.417 | 72.167 | 13.458 | 195.07 | 13.458 (ss_fast_passives) | met; not judged at tt_27, ss_cold, ff_cold |
 
-A limit is the tightest of the rows that read the figure at every corner, and a value equal to it meets it. The worst is taken over the crossings where the figure is judged. Rows with mismatch samples (sndr_mismatch) or with their own corners or conditions (sndr_cold) are not judged here.
+A limit is the tightest of the rows that read the figure at every corner, and a value equal to it meets it. The worst is taken over the crossings where the figure is judged. Rows with mismatch samples (sndr_mismatch) or with their own corners or conditions (sndr_cold, leakage_ratio_cold) are not judged here.
 
-At -40 and 27 C (tt_27, ss_cold, ff_cold) the hold-node currents are expected below the leakage floor, so the floor margin is not judged there and tswitch_pa, plain_pa and floor_pa are given. The leakage ratio is formed and judged only where the floor margin meets at least 10, at any crossing, and reads below floor elsewhere. Where the DC sweep of leakage or stack_leakage fell back to a transient operating point (ngspice's log of the run says Transient op started) its figures are marked transient op and are not judged, because such points have read tens of nanoamperes, far off the points beside them.
+At -40 and 27 C (tt_27, ss_cold, ff_cold) the hold-node currents are expected below the leakage floor, so the floor margin is not judged there and tswitch_pa, plain_pa and floor_pa are given. The leakage ratio is formed and judged only where the floor margin meets at least 10, at any crossing, and reads below floor elsewhere. Where the DC sweep of leakage or stack_leakage on the rc extraction fell back to a transient operating point (ngspice's log of the run says Transient op started), such points have read tens of nanoamperes, far off the points beside them, so the figures of that bench come from the schematic run of the crossing, marked schematic. Where that run fell back as well they are marked transient op and are not judged. A figure missed at a crossing that a row of the configuration holds at exactly that crossing (its corners and at) is kept as that row, which the sign-off run judges.

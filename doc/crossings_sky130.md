@@ -12,6 +12,17 @@ Each crossing is one signoff sim run of the benches track, droop, phases, sndr, 
 | ss_fast_passives | ss | 1.62 V | 85 C | res low, cap low | `signoff sim build/crossings/sky130/passives/th_sky130.toml track droop phases sndr held_error leakage stack_leakage --corner ss --samples 0 -j 1 --out build/crossings/sky130/ss_fast_passives` |
 | ff_slow_passives | ff | 1.98 V | 85 C | res high, cap high | `signoff sim build/crossings/sky130/passives/th_sky130.toml track droop phases sndr held_error leakage stack_leakage --corner ff --samples 0 -j 1 --out build/crossings/sky130/ff_slow_passives` |
 
+Each crossing also runs the sweeps leakage and stack_leakage on the schematic netlists, whose figures stand in where the sweep on the rc extraction fell back to a transient operating point:
+
+| crossing | schematic command |
+|---|---|
+| tt_27 | `signoff sim signoff/th_sky130.toml leakage stack_leakage --corner tt --at temp=27 --schematic --samples 0 -j 1 --out build/crossings/sky130/tt_27_schematic` |
+| ss_cold | `signoff sim signoff/th_sky130.toml leakage stack_leakage --corner ss --at temp=-40 --schematic --samples 0 -j 1 --out build/crossings/sky130/ss_cold_schematic` |
+| ff_low | `signoff sim signoff/th_sky130.toml leakage stack_leakage --corner ff --at vdd=1.62 --schematic --samples 0 -j 1 --out build/crossings/sky130/ff_low_schematic` |
+| ff_cold | `signoff sim signoff/th_sky130.toml leakage stack_leakage --corner ff --at temp=-40 --schematic --samples 0 -j 1 --out build/crossings/sky130/ff_cold_schematic` |
+| ss_fast_passives | `signoff sim build/crossings/sky130/passives/th_sky130.toml leakage stack_leakage --corner ss --schematic --samples 0 -j 1 --out build/crossings/sky130/ss_fast_passives_schematic` |
+| ff_slow_passives | `signoff sim build/crossings/sky130/passives/th_sky130.toml leakage stack_leakage --corner ff --schematic --samples 0 -j 1 --out build/crossings/sky130/ff_slow_passives_schematic` |
+
 ss_fast_passives and ff_slow_passives read build/crossings/sky130/passives/th_sky130.toml, a copy of the configuration whose limits file gives corner ss the passives of ff (res low, cap low) and ff those of ss (res high, cap high).
 
 | figure | rows | limit | tt_27 | ss_cold | ff_low | ff_cold | ss_fast_passives | ff_slow_passives | worst | status |
@@ -35,4 +46,4 @@ ss_fast_passives and ff_slow_passives read build/crossings/sky130/passives/th_sk
 
 A limit is the tightest of the rows that read the figure at every corner, and a value equal to it meets it. The worst is taken over the crossings where the figure is judged. Rows with mismatch samples (sndr_mismatch) are not judged here.
 
-At -40 and 27 C (tt_27, ss_cold, ff_cold) the hold-node currents are expected below the leakage floor, so the floor margin is not judged there and tswitch_pa, plain_pa and floor_pa are given. The leakage ratio is formed and judged only where the floor margin meets at least 10, at any crossing, and reads below floor elsewhere. Where the DC sweep of leakage or stack_leakage fell back to a transient operating point (ngspice's log of the run says Transient op started) its figures are marked transient op and are not judged, because such points have read tens of nanoamperes, far off the points beside them.
+At -40 and 27 C (tt_27, ss_cold, ff_cold) the hold-node currents are expected below the leakage floor, so the floor margin is not judged there and tswitch_pa, plain_pa and floor_pa are given. The leakage ratio is formed and judged only where the floor margin meets at least 10, at any crossing, and reads below floor elsewhere. Where the DC sweep of leakage or stack_leakage on the rc extraction fell back to a transient operating point (ngspice's log of the run says Transient op started), such points have read tens of nanoamperes, far off the points beside them, so the figures of that bench come from the schematic run of the crossing, marked schematic. Where that run fell back as well they are marked transient op and are not judged. A figure missed at a crossing that a row of the configuration holds at exactly that crossing (its corners and at) is kept as that row, which the sign-off run judges.

@@ -139,9 +139,9 @@ The block as signed off settles in 125.3 ns at ss, and 199.8 ns with the fault (
 
 ## Crossings
 
-The crossing study of the SKY130 block (the SKY130 description, section Crossings) runs on this block with `make crossings KIT=sg13g2` and writes the table "th_tswitch at the crossings on SG13G2". Its crossings are tt at 27 C, ss at 1.08 V and -40 C, ff at 1.08 V and 85 C, ff at 1.32 V and -40 C, and ss with the bcs resistor and capacitor corner and ff with the wcs one, both at 85 C. The configuration's sndr_cold row adds a sndr run at -40 C to the crossings that do not set the temperature, which the tool leaves out of the table.
+The crossing study of the SKY130 block (the SKY130 description, section Crossings) runs on this block with `make crossings KIT=sg13g2` and writes the table "th_tswitch at the crossings on SG13G2". Its crossings are tt at 27 C, ss at 1.08 V and -40 C, ff at 1.08 V and 85 C, ff at 1.32 V and -40 C, and ss with the bcs resistor and capacitor corner and ff with the wcs one, both at 85 C. The configuration's rows sndr_cold and leakage_ratio_cold add a sndr and a leakage run at -40 C to the crossings that do not set the temperature, which the tool leaves out of the table.
 
-The figures below come from `tclsh bin/crossings sg13g2 -jobs 3` (724 s on three cores of a shared machine, the command that `make crossings KIT=sg13g2 JOBS=3` runs) on the working tree after commit 2eda987 with the leakage benches' iteration limits raised, with the block of build/sg13g2 as built for the sign-off run. Each is the worst over the crossings at which its row is judged.
+The figures below come from `make crossings KIT=sg13g2 JOBS=3` (twelve runs in 669 s on three cores of a machine shared with the SKY130 study) on the working tree after commit 9948487, with the block rebuilt by that command from the sizer's sizes. Each is the worst over the crossings at which its row is judged.
 
 | row | figure | limit | worst over the crossings |
 |---|---|---|---|
@@ -150,7 +150,7 @@ The figures below come from `tclsh bin/crossings sg13g2 -jobs 3` (724 s on three
 | input_valid | input_move_mv | at most 0.25 mV | 0.015 mV at ff, -40 C |
 | nonoverlap | nonoverlap_ns | at least 1 ns | 3.08 ns at ff, -40 C |
 | sndr | sndr_db | at least 60 dB | 61.72 dB at ss, -40 C |
-| leakage_ratio | ratio | at least 20 | 7.65 at ff, -40 C (missed) |
+| leakage_ratio | ratio | at least 20 | 7.65 at ff, -40 C (missed, kept as row leakage_ratio_cold) |
 | leakage_floor | floor_margin | at least 10 | 13.46 at ss with the bcs passives |
 | held_error_bow (printed) | held_error_bow_mv | | 0.212 mV at ss, -40 C |
 | held_error_sndr (printed) | predicted_sndr_db | | 65.44 dB at ss, -40 C |
@@ -158,6 +158,10 @@ The figures below come from `tclsh bin/crossings sg13g2 -jobs 3` (724 s on three
 | droop_stack (printed) | stack_droop_mv | | 42.14 mV at ff with the wcs passives |
 | leakage_stack (printed) | stack_pa | | 3411 pA at ff with the wcs passives |
 
-The tool reports four failures. At ff and -40 C the T-switch's current reads 0.481 pA, 72 times the floor, so the leakage ratio is a reading there, and it is 7.65 against the limit of 20. From ff at 85 C to ff at -40 C the current of th_plain fell from 2360 to 3.68 pA and that of th_tswitch only from 1.30 to 0.481 pA. At ss and -40 C the T-switch's current is 0.0011 pA, a fifth of the floor, and no ratio is formed. The other three failures are stack_leakage sweeps in which ngspice fell back to a transient operating point (at 2 of the 41 inputs at tt and 27 C, 27 at ss and -40 C and 5 at ff and -40 C), whose stack_pa of 2352, 26096 and 95291 pA are no readings. th_stack's mid floats in hold, and 500 iterations per operating point (itl1 and itl2) did not bring these points to a DC solution, and a trial with 5000 at ss and ff at -40 C still fell back at 4 and 3 inputs before it was stopped after 10 minutes (build/x18b). Both failures stay in the pending row of the crossing study.
+The tool reports no failure, and one figure missed and kept as a row. At ff and -40 C the T-switch's current reads 0.481 pA, 72 times the floor, so the leakage ratio is a reading there, and it is 7.65 against the limit of 20. That figure alone is the project row leakage_ratio_cold of the configuration, the leakage_ratio row at ff and -40 C, which the sign-off run judges and signoff/pending holds open with its reason. From ff at 85 C to ff at -40 C the current of th_plain fell from 2360 to 3.68 pA and that of th_tswitch only from 1.30 to 0.481 pA. At ss and -40 C the T-switch's current is 0.0011 pA, a fifth of the floor, and no ratio is formed.
+
+The T-switch's 0.481 pA does not move with the input. One operating point of the ff and -40 C leakage deck at in = 0, with a 0 V source in each device terminal on out (a copy of the crossing's run folder in build/x18, not committed), split it into 0.92 pA into out from the two nmos dummies and 0.18 pA from the four hold-side pmos fingers, against 0.50 pA out of it through the two pmos dummies and 0.12 pA through the four hold-side nmos fingers. Both the drain and the source of a dummy sit on out, so its current is the gate current: in hold the dummies are on, with half the supply across the oxide. The T-switch takes the bias off the hold-side channel, not off any oxide, and the dummies are sized to cancel the hold-side gate's charge, so no change has been tried yet.
+
+On the rc extraction the stack_leakage sweeps fell back to a transient operating point at 2 of the 41 inputs at tt and 27 C, 27 at ss and -40 C and 5 at ff and -40 C, and read 2352, 26096 and 95291 pA, where the points beside them read about 0.1 pA. The schematic runs of those crossings found a DC point at every input and read 30.4, 0.0067 and 0.62 pA, which the table gives. Where both read, the schematic and the rc extraction agree within 5 % (2332 against 2454 pA at ff and 1.08 V, 70.8 against 71.5 pA at ss with the bcs passives, 3305 against 3411 pA at ff with the wcs ones). th_stack's mid floats in hold, and on the rc extraction it is 21 nodes joined by resistors of 1.5 Ohm to 2.3 kOhm, while every path out of it is below a picosiemens. Trials on copies of the decks (build/x18) still left points up to tens of nanoamperes off: at tt and 27 C and at ss and -40 C with abstol of 1e-16 A and vntol of 1e-9 V, rshunt of 1e15 Ohm, pivrel of 0.5, or ngspice's transient operating point run for 1e5 s; at tt and 27 C alone with a step of 0.005 of the supply, rshunt of 1e14 or 1e16 Ohm; and, in the first run of the study, at ss and ff at -40 C with 5000 iterations per operating point. rshunt of 1e14 Ohm found every point at ss and -40 C, where it read a flat 0.13 pA that the added conductance alone carries, and gmin of 1e-12 S found every point at tt and 27 C with a floor of 16 pA.
 
 The held_error deck was also run once with 33 levels from VDD/4 to 3VDD/4 at the five corners, in a copy whose deck and post script differed only in the level count (build/x17/sweep33). The curve was smooth between the nine levels (no second difference above 0.010 mV), and its bow read 0.104, 0.145, 0.113, 0.128 and 0.105 mV at tt, ss, ff, sf and fs against 0.101, 0.132, 0.095, 0.109 and 0.103 mV from nine levels. The SNDR predicted from 33 levels was 69.89, 68.02, 73.46, 69.15 and 68.50 dB, so the nine-level figure reads 0.25 to 0.34 dB high.

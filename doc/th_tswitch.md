@@ -70,7 +70,7 @@ th_plain has half the width of each T-switch series gate, so its on-resistance e
 
 The stack has a bench of its own for leakage because its floating mid makes every DC point of the sweep fall back to ngspice's transient operating point, and with the stack in the same deck every point of the other two cells did so as well. The floor (floor_pa) is the largest shift of the T-switch's current when the second sweep adds a resistor of 1e14 ohm from its out to vss, and the post refuses the run when the shift at any point is more than 40 % away from the 1e-14 S times VDD/2 that the resistor must carry. floor_margin, tswitch_pa over floor_pa, shows whether the leakage ratio is a reading or a bound.
 
-Every simulation runs with gmin of 1e-15 S and reltol of 1e-5, set in the sign-off configuration. The transient decks (track, droop, phases, sndr, held_error) also select ngspice's KLU solver, which is faster on the rc extraction. The DC benches keep the default solver, because with KLU the stack's floating mid converged to another transient operating point at tt and stack_pa read 170936 pA against 4314 pA. At ngspice's default reltol of 1e-3 the droop of the extracted hand-sized block at tt changed with the time at which the input moved, which is simulator noise. With 1e-5 it read 0.013 mV with the input moved at 3 ns (the droop row of `signoff run signoff/th_sky130.toml` on the tree of commit e41c507). The waveforms are written by ngspice and measured by the Tcl post scripts beside each deck (benches/*.tcl), which fail on a missing, short or garbled file.
+Every simulation runs with gmin of 1e-15 S and reltol of 1e-5, set in the sign-off configuration. The transient decks (track, droop, phases, sndr, held_error) also select ngspice's KLU solver, which is faster on the rc extraction. The DC benches keep the default solver, because in a trial with KLU the stack's floating mid fell to another transient operating point at tt and stack_pa read far above the default solver's; the figures of that trial were not kept. At ngspice's default reltol of 1e-3 the droop of the extracted hand-sized block at tt changed with the time at which the input moved, which is simulator noise. With 1e-5 it read 0.013 mV with the input moved at 3 ns (the droop row of `signoff run signoff/th_sky130.toml` on the tree of commit e41c507). The waveforms are written by ngspice and measured by the Tcl post scripts beside each deck (benches/*.tcl), which fail on a missing, short or garbled file.
 
 ## Results
 
@@ -184,11 +184,11 @@ In attempt 3 the track-only scan at ss gave 216.3, 408.1, 503.9, 599.0, 618.3 an
 
 ## Crossings
 
-The benches are also run at the crossings of the operating range that the corners of the specification do not reach. `make crossings KIT=sky130` runs bin/crossings on the built block (JOBS runs at a time, 2 unless given, one core each). It starts one `signoff sim` of the track, droop, phases, sndr, held_error, leakage and stack_leakage benches per crossing on the rc extraction, reads the figure lines that each run prints, judges them against the rows of the sign-off configuration and writes the generated table "th_tswitch at the crossings on SKY130", which names the command of every figure. A run that exits non-zero because a row is missed is read like any other. A missing log, an unread figure line or a bench that printed nothing stops the tool before the table is written.
+The benches are also run at the crossings of the operating range that the corners of the specification do not reach. `make crossings KIT=sky130` runs bin/crossings on the built block (JOBS runs at a time, 2 unless given, one core each). It starts one `signoff sim` of the track, droop, phases, sndr, held_error, leakage and stack_leakage benches per crossing on the rc extraction, and one of the leakage and stack_leakage benches on the schematic netlists. It reads the figure lines that each run prints, judges them against the rows of the sign-off configuration and writes the generated table "th_tswitch at the crossings on SKY130", which names the command of every figure. A run that exits non-zero because a row is missed is read like any other. A missing log, an unread figure line or a bench that printed nothing stops the tool before the table is written.
 
-The crossings are tt at 27 C, ss at 1.62 V and -40 C, ff at 1.62 V (the supply of the ss corner) and 85 C, ff at 1.98 V and -40 C, and ss with the low resistor and capacitor corner and ff with the high one, both at 85 C. For the last two the tool writes a copy of the configuration under build/crossings/sky130 whose limits file exchanges the passive corners of ss and ff. At 27 C and -40 C the hold-node currents are expected below the floor of the leakage bench, so the floor margin is not judged there, and the leakage ratio is formed only where the floor margin meets the leakage_floor row. A leakage sweep in which ngspice fell back to a transient operating point gives no DC reading, and the tool counts it as a failure.
+The crossings are tt at 27 C, ss at 1.62 V and -40 C, ff at 1.62 V (the supply of the ss corner) and 85 C, ff at 1.98 V and -40 C, and ss with the low resistor and capacitor corner and ff with the high one, both at 85 C. For the last two the tool writes a copy of the configuration under build/crossings/sky130 whose limits file exchanges the passive corners of ss and ff. At 27 C and -40 C the hold-node currents are expected below the floor of the leakage bench, so the floor margin is not judged there, and the leakage ratio is formed only where the floor margin meets the leakage_floor row. A leakage sweep in which ngspice fell back to a transient operating point gives no DC reading. The figures of that bench then come from the crossing's schematic run, marked schematic in the table, and only if that run fell back as well does the tool count a failure. A figure missed at a crossing is no failure where a row of the configuration holds that figure at exactly that crossing (its corners and at), because the sign-off run judges that row; the tool prints it as kept.
 
-The figures below come from `tclsh bin/crossings sky130 -jobs 3` (604 s on three cores of a shared machine, the command that `make crossings KIT=sky130 JOBS=3` runs) on the working tree after commit 2eda987 with the leakage benches' iteration limits raised, with the block of build/sky130 as built for the sign-off run. Each is the worst over the crossings at which its row is judged.
+The figures below come from `make crossings KIT=sky130 JOBS=3` (twelve runs in 538 s on three cores of a machine shared with the SG13G2 study) on the working tree after commit 9948487, with the block rebuilt by that command from the sizer's sizes. Each is the worst over the crossings at which its row is judged.
 
 | row | figure | limit | worst over the crossings |
 |---|---|---|---|
@@ -205,6 +205,6 @@ The figures below come from `tclsh bin/crossings sky130 -jobs 3` (604 s on three
 | droop_stack (printed) | stack_droop_mv | | 271 mV at ff, 1.62 V |
 | leakage_stack (printed) | stack_pa | | 25938 pA at ff with the high passives |
 
-Every judged figure met its limit. At tt and 27 C the T-switch's current reads 0.0038 pA against a floor of 0.0090 pA (floor margin 0.42), and at -40 C 0.0008 pA or less, so the leakage ratio is no reading there. The specification judges both rows at 85 C, where the current is 1.41 pA. In the first run of the study, before the leakage decks allowed 500 iterations per operating point (itl1 and itl2), ngspice fell back to a transient operating point at two inputs of the leakage sweep at ss and -40 C, where both ammeters read -37 to -65 nA, and at one input of the stack_leakage sweep at ff and -40 C (85857 pA). The same benches at the five corners gave the same figures to the last digit with and without the raised limits (build/x18).
+Every judged figure met its limit. At tt and 27 C the T-switch's current reads 0.0038 pA against a floor of 0.0090 pA (floor margin 0.42), and at -40 C 0.0008 pA or less, so the leakage ratio is no reading there. The specification judges both rows at 85 C, where the current is 1.41 pA. In the first run of the study, before the leakage decks allowed 500 iterations per operating point (itl1 and itl2), ngspice fell back to a transient operating point at two inputs of the leakage sweep at ss and -40 C, where both ammeters read -37 to -65 nA, and at one input of the stack_leakage sweep at ff and -40 C (85857 pA). The same benches at the five corners gave the same figures to the last digit with and without the raised limits (build/x18). No sweep of this run fell back. The schematic runs read stack_pa within 0.3 % of the rc extraction at four crossings, but 503.5 against 162.9 pA at ss with the low passives and 1.3e-5 against 4.4e-4 pA at ss and -40 C, far below the floor; the schematic's figures stand in for none of this table's.
 
 The held_error bench reads nine levels. Its deck was also run once with 33 levels from VDD/4 to 3VDD/4 (steps of VDD/64) on the rc extraction of the sizer's sizes at the five corners, in a copy of the project at commit 26d5ccd whose deck and post script differed only in the level count. The curve was smooth between the nine levels, and its bow read 0.240, 0.185, 0.357, 0.144 and 0.305 mV at tt, ss, ff, sf and fs against 0.248, 0.169, 0.322, 0.121 and 0.311 mV from nine levels. The SNDR predicted from 33 levels was 68.2, 70.2, 66.1, 72.2 and 65.3 dB, so the nine-level figure reads 0.4 to 0.8 dB high. The same sweep on the hand-sized block (commit b63ca21) gave the same spread.
