@@ -34,3 +34,14 @@ proc maktee::rows::require {text names} {
     }
     return $verdicts
 }
+
+# rows outside the named ones that missed, which also make signoff sim exit with 1
+proc maktee::rows::missed_elsewhere {text names} {
+    set others {}
+    dict for {name verdict} [verdicts $text] {
+        if {$name ni $names && $verdict eq "missed"} {
+            lappend others $name
+        }
+    }
+    return $others
+}

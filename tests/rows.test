@@ -29,3 +29,13 @@ case rows.garbled_fails {
     check_error [list maktee::rows::require "row droop, passed: 0.04" {droop}] "*cannot read the row line*"
     check_error [list maktee::rows::require "$::rows_met\nrow droop, met: 0.01" {droop}] "*droop is reported twice*"
 }
+
+# a row that junction_check does not judge missed, so signoff sim exits with 1 for it alone
+case rows.missed_elsewhere {
+    set text "$::rows_met\nrow leakage_ratio_cold, missed: 7.65 (at least 20) at ff temp=-40"
+    check_equal "others" [maktee::rows::missed_elsewhere $text {droop input_valid}] leakage_ratio_cold
+    check_equal "none" [maktee::rows::missed_elsewhere $::rows_met {droop input_valid}] {}
+    check_equal "a named row" [maktee::rows::missed_elsewhere [string map {"row droop, met:" "row droop, missed:"} $::rows_met] {droop}] {}
+    set text [string map {"row droop_plain, measured:" "row droop_plain, not measured:"} $::rows_met]
+    check_equal "not measured is no miss" [maktee::rows::missed_elsewhere $text {droop input_valid}] {}
+}
