@@ -5,12 +5,12 @@ SPECIFICATION = sizing/th_$(KIT).tcl
 MAGICRC_sky130 = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGICRC_sg13g2 = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGICRC = $(MAGICRC_$(KIT))
-BUILT = $(BUILD)/sizes.tcl $(CELLS:%=$(BUILD)/spice/%.spice) $(CELLS:%=$(BUILD)/gds/%.gds)
+BUILT = $(BUILD)/sizes.tcl $(CELLS:%=$(BUILD)/spice/%.spice) $(CELLS:%=$(BUILD)/gds/%.gds) $(CELLS:%=$(BUILD)/lef/%.lef)
 
 # goals that draw the layout, whose PDK is checked before the first step
-DRAWING = $(filter all layout signoff junction-check crossings $(BUILD)/gds/%,$(or $(MAKECMDGOALS),all))
+DRAWING = $(filter all layout signoff junction-check crossings $(BUILD)/gds/% $(BUILD)/lef/%,$(or $(MAKECMDGOALS),all))
 
-.PHONY: all size netlist layout signoff junction-check test char bench-sizer clean packages build-check
+.PHONY: all size netlist layout signoff junction-check test char bench-sizer clean packages plot-packages build-check datasheet
 .DELETE_ON_ERROR:
 
 all: netlist layout
@@ -31,12 +31,14 @@ netlist: $(CELLS:%=$(BUILD)/spice/%.spice)
 $(BUILD)/spice/%.spice: cells/%.spice cells/th_phases.spice $(BUILD)/sizes.tcl bin/netlist maktee/*.tcl | build-check
 	tclsh bin/netlist $(BUILD)/sizes.tcl $@ $< cells/th_phases.spice
 
-layout: $(CELLS:%=$(BUILD)/gds/%.gds)
+layout: $(CELLS:%=$(BUILD)/gds/%.gds) $(CELLS:%=$(BUILD)/lef/%.lef)
 
-$(BUILD)/gds/%.gds: layout/block.tcl layout/$(KIT).tcl layout/common.tcl $(BUILD)/sizes.tcl $(BUILD)/spice/%.spice | build-check
-	mkdir -p $(BUILD)/gds
+# one Magic run writes both views of a block
+$(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: layout/block.tcl layout/$(KIT).tcl layout/common.tcl $(BUILD)/sizes.tcl $(BUILD)/spice/%.spice | build-check
+	mkdir -p $(BUILD)/gds $(BUILD)/lef
 	cd $(BUILD)/gds && CELL=$* SIZES=$(CURDIR)/$(BUILD)/sizes.tcl NETLIST=$(CURDIR)/$(BUILD)/spice/$*.spice \
-		GDS=$(CURDIR)/$@ magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/block.tcl < /dev/null
+		GDS=$(CURDIR)/$(BUILD)/gds/$*.gds LEF=$(CURDIR)/$(BUILD)/lef/$*.lef \
+		magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/block.tcl < /dev/null
 
 # runs before the first step, so that a wrong kit or a missing PDK writes nothing
 build-check:
@@ -85,6 +87,20 @@ bench-sizer:
 .PHONY: crossings
 crossings: netlist layout
 	tclsh bin/crossings $(KIT) -jobs $(JOBS)
+
+# gnuplot for the datasheet's plots, installed when missing
+plot-packages:
+	@command -v gnuplot > /dev/null || { \
+		command -v apt-get > /dev/null || { echo "make: gnuplot is missing, and there is no apt-get to install it" >&2; exit 1; }; \
+		[ "$$(id -u)" = 0 ] || { echo "make: gnuplot is missing, which only root can install (apt-get install gnuplot-nox)" >&2; exit 1; }; \
+		echo "make: installing gnuplot-nox with apt-get"; \
+		export DEBIAN_FRONTEND=noninteractive; \
+		apt-get update -qq && apt-get install -y -qq gnuplot-nox > /dev/null || { echo "make: apt-get could not install gnuplot-nox" >&2; exit 1; }; \
+	}
+
+# datasheet and plots from the sign-off run in build/signoff/th_KIT, which make signoff leaves
+datasheet: packages plot-packages
+	tclsh bin/datasheet $(KIT)
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Each finding of the design review of the track-and-hold plan, and each case of the second reading, is listed with the test or run that covers it. A finding that is still open names the step that will cover it. From 13 on, the rows carry the numbers of the review of the SG13G2 body tie. Rows 17.1 to 17.4 are cases found while the SG13G2 block was mended at ss and −40 °C and sized by the sizer, rows 18.1 and 18.2 cases of the crossing study.
+Each finding of the design review of the track-and-hold plan, and each case of the second reading, is listed with the test or run that covers it. A finding that is still open names the step that will cover it. From 13 on, the rows carry the numbers of the review of the SG13G2 body tie. Rows 17.1 to 17.4 are cases found while the SG13G2 block was mended at ss and −40 °C and sized by the sizer, rows 18.1 and 18.2 cases of the crossing study, and rows 19.1 to 19.5 cases found while the datasheets and views were written.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,28 @@ Each finding of the design review of the track-and-hold plan, and each case of t
      - medium
      - The figure alone is the project row leakage_ratio_cold at ff and -40 C. The runner keeps a figure missed at a crossing that such a row holds and reports it.
      - signoff run on SG13G2 (the row fails and stays in signoff/pending with its analysis); tests/crossings.test, crossings.row_covers and crossings.missed_figure_kept_by_row.
+   * - 19.1
+     - A user of the block could not tell what agnd must supply, because no bench read the agnd current.
+     - medium
+     - The agnd bench reads the peak current that agnd sinks and sources at the hold edge, the charge of one edge, and the average and hold currents; the datasheet gives them.
+     - Stretch rows agnd_sink, agnd_source, agnd_charge, agnd_average and agnd_hold in signoff run on both kits; tests/agnd.test, with a stand-in of known charge and the hand tables of tests/garbled.test.
+   * - 19.2
+     - The on-resistance was read only at analog ground, so its change over the input range was nowhere in the sign-off.
+     - low
+     - The ron_sweep bench reads the series path of th_tswitch and th_plain at levels from VSS to VDD, and the datasheet plots it at every corner.
+     - Stretch rows ron_range, ron_range_plain and ron_spread in signoff run; tests/ron.test (ron_sweep.*) and tests/garbled.test; at VDD/2 it agrees with the ron bench (SKY130 description, section Benches).
+   * - 19.3
+     - Every port was a label on an inner track, so no abstract could be handed to the level above.
+     - high
+     - Each port runs on its own wire to the nearest cell edge and is labelled there; Magic writes the LEF beside the GDS, and the configurations list it.
+     - Signoff's lef check on both kits in CI, and tests/layout.test, layout.pin_escapes and layout.pins_on_edges.
+   * - 19.4
+     - clk reaches only gates, so a long wire on it at the level above can break the antenna rule.
+     - low
+     - No diode is drawn in the cell. The datasheet gives clk's gate area and leaves the repair to the level above.
+     - The datasheets, section Ports (gate area from the extracted netlist, tests/datasheet.test, datasheet.gate_area).
+   * - 19.5
+     - A symbol whose pins differ in order from the subcircuit's ports would netlist a wrong instance without any error.
+     - medium
+     - One xschem symbol per cell, with the pins in the order of the template's ports.
+     - tests/symbols.test, which reads each symbol and template and refuses swapped, missing and garbled pins.

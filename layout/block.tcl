@@ -13,6 +13,7 @@ if {[catch {
     source [file join $here common.tcl]
     source [file join $here [dict get $sizes kit].tcl]
     layout::build $env(CELL) $env(NETLIST) $env(GDS) [dict get $probes $env(CELL)] $phases {mid out}
+    lef write $env(LEF) -hide
 } message]} {
     puts stderr "layout: $message\n$::errorInfo"
     exit 1

@@ -205,6 +205,14 @@ proc layout::centred {role x y width height} {
         [expr {$x + $half_width}] [expr {$y + $half_height}]
 }
 
+# a straight wire of one net, kept in global coordinates for the pins
+proc layout::wire {net role x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    draw $role $x1 $y1 $x2 $y2
+    remember wires $net [list $role {*}[to_global $x1 $y1 $x2 $y2]]
+}
+
 # via1 with its metal1 stretched along x and its metal2 along y, which is how
 # every via here meets its wires.
 proc layout::via1 {x y} {
@@ -1047,7 +1055,7 @@ proc layout::draw_slice {index base} {
         } else {
             continue
         }
-        draw m2 [expr {$x - $wire_half}] $y [expr {$x + $wire_half}] $target
+        wire $net m2 [expr {$x - $wire_half}] $y [expr {$x + $wire_half}] $target
         if {![dict exists $floor spots $net]} {
             dict set floor spots $net [list m2 {*}[to_point $x [grid [expr {($y + $target) / 2}]]]]
         }
@@ -1057,7 +1065,7 @@ proc layout::draw_slice {index base} {
         lassign [split $key ,] band net
         set xs [lsort -integer [dict get $columns $key]]
         lassign [span $xs] left right
-        draw m1 $left [expr {$y - $wire_half}] $right [expr {$y + $wire_half}]
+        wire $net m1 $left [expr {$y - $wire_half}] $right [expr {$y + $wire_half}]
         foreach x $xs {
             via1 $x $y
         }
@@ -1191,7 +1199,7 @@ proc layout::draw_rails {ys} {
             [expr {$tap_x2 - $inset}] [expr {$y + $contact_half}]
         draw_global li [expr {$tap_x1 + $inset - [kit::rule li_end]}] [expr {$y - $contact_half}] \
             [expr {$tap_x2 - $inset + [kit::rule li_end]}] [expr {$y + $contact_half}]
-        draw_global m1 [dict get $floor left] [expr {$y - $rail_half}] [dict get $floor right] [expr {$y + $rail_half}]
+        wire $net m1 [dict get $floor left] [expr {$y - $rail_half}] [dict get $floor right] [expr {$y + $rail_half}]
         if {$net in [dict get $floor spine]} {
             via1 [dict get $floor spine_x $net] $y
             remember spine_points $net $y
@@ -1211,7 +1219,7 @@ proc layout::draw_spine {} {
             error "spine net $net reaches fewer than two places"
         }
         set x [dict get $floor spine_x $net]
-        draw_global m2 [expr {$x - $wire_half}] [lindex $ys 0] [expr {$x + $wire_half}] [lindex $ys end]
+        wire $net m2 [expr {$x - $wire_half}] [lindex $ys 0] [expr {$x + $wire_half}] [lindex $ys end]
     }
 }
 
@@ -1256,14 +1264,12 @@ proc layout::draw_pad {net y} {
     variable floor
     set size [kit::rule pad]
     set x [expr {[dict get $floor left] - [kit::rule pad_clearance] - $size / 2}]
-    draw_global m2 [expr {$x - $size / 2}] [expr {$y - $size / 2}] [expr {$x + $size / 2}] [expr {$y + $size / 2}]
+    wire $net m2 [expr {$x - $size / 2}] [expr {$y - $size / 2}] [expr {$x + $size / 2}] [expr {$y + $size / 2}]
     dict set floor spots $net [list m2 $x $y]
 }
 
-# ports in netlist order, then the probes
-proc layout::draw_labels {ports probes} {
+proc layout::draw_pads {ports} {
     variable floor
-    set index 0
     set pad_y 0
     foreach net $ports {
         if {![dict exists $floor spots $net]} {
@@ -1271,17 +1277,106 @@ proc layout::draw_labels {ports probes} {
             incr pad_y [expr {2 * [kit::rule pad_clearance]}]
         }
     }
-    foreach net [concat $ports $probes] {
+}
+
+# ways from a net's straight wires to the cell's edges, shortest first, as
+# {length role side box pin wire}. The box continues the wire at its own width up
+# to the edge, and the pin is the square of that width at the edge.
+proc layout::escapes {wires edges} {
+    lassign $edges left bottom right top
+    set found {}
+    foreach wire $wires {
+        lassign $wire role x1 y1 x2 y2
+        set width [expr {$x2 - $x1}]
+        set height [expr {$y2 - $y1}]
+        set ways {}
+        if {$width >= $height} {
+            lappend ways [expr {$x1 - $left}] left [list $left $y1 $x1 $y2] \
+                [list $left $y1 [expr {$left + $height}] $y2]
+            lappend ways [expr {$right - $x2}] right [list $x2 $y1 $right $y2] \
+                [list [expr {$right - $height}] $y1 $right $y2]
+        }
+        if {$height >= $width} {
+            lappend ways [expr {$y1 - $bottom}] bottom [list $x1 $bottom $x2 $y1] \
+                [list $x1 $bottom $x2 [expr {$bottom + $width}]]
+            lappend ways [expr {$top - $y2}] top [list $x1 $y2 $x2 $top] \
+                [list $x1 [expr {$top - $width}] $x2 $top]
+        }
+        foreach {length side box pin} $ways {
+            lappend found [list $length $role $side $box $pin [list $x1 $y1 $x2 $y2]]
+        }
+    }
+    return [lsort -integer -index 0 $found]
+}
+
+# no metal of the role, nor a via on it, of another net within its spacing
+# of the box. The wire that the box continues names its own net.
+proc layout::clear {role wire box} {
+    set types [join [lmap type [dict get {m1 {m1 mcon via1} m2 {m2 via1 via2}} $role] {kit::layer $type}] ,]
+    set space [kit::rule ${role}_space]
+    lassign $box x1 y1 x2 y2
+    box values [um [expr {$x1 - $space}]] [um [expr {$y1 - $space}]] [um [expr {$x2 + $space}]] [um [expr {$y2 + $space}]]
+    select clear
+    select area $types
+    lassign $wire x1 y1 x2 y2
+    set x [grid [expr {($x1 + $x2) / 2}]]
+    set y [grid [expr {($y1 + $y2) / 2}]]
+    box values [um $x] [um $y] [um $x] [um $y]
+    select less net $types
+    set found [lindex [what -list] 0]
+    select clear
+    return [expr {[llength $found] == 0}]
+}
+
+# every port leaves on the shortest clear continuation of one of its wires to
+# the edge of the cell as drawn so far
+proc layout::draw_pins {ports} {
+    variable floor
+    select top cell
+    set edges [lmap value [select bbox] {expr {round($value * 1000.0)}}]
+    select clear
+    foreach net $ports {
+        set chosen ""
+        foreach way [escapes [lookup $floor wires $net] $edges] {
+            lassign $way length role side box pin wire
+            if {$length == 0 || [clear $role $wire $box]} {
+                set chosen $way
+                break
+            }
+        }
+        if {$chosen eq ""} {
+            error "no wire of port $net has a clear way to the edge of the cell"
+        }
+        lassign $chosen length role side box pin
+        if {$length > 0} {
+            draw_global $role {*}$box
+        }
+        dict set floor pins $net [list $role {*}$pin]
+    }
+}
+
+# ports at their pins in netlist order, then the probes
+proc layout::draw_labels {ports probes} {
+    variable floor
+    set index 0
+    foreach net $ports {
+        lassign [dict get $floor pins $net] role x1 y1 x2 y2
+        box values [um $x1] [um $y1] [um $x2] [um $y2]
+        magic::label $net c [kit::layer $role]
+        port make [incr index]
+        if {$net eq [dict get $floor rails nmos]} {
+            port use ground
+        } elseif {$net eq [dict get $floor rails pmos]} {
+            port use power
+        }
+    }
+    foreach net $probes {
         if {![dict exists $floor spots $net]} {
             error "no metal of net $net to label"
         }
         lassign [dict get $floor spots $net] role x y
         box values [um $x] [um $y] [um $x] [um $y]
         magic::label $net c [kit::layer $role]
-        if {$net in $ports} {
-            incr index
-            port make $index
-        }
     }
 }
 
@@ -1320,7 +1415,10 @@ proc layout::build {cell netlist_path gds_path probes {phases {}} {quiet {}}} {
     draw_spine
     set reach [expr {[kit::rule tap_height] / 2 + [kit::rule well_enclosure]}]
     draw_capacitor -$reach [expr {$base + $reach}]
-    draw_labels [dict get $circuits $cell ports] $probes
+    set ports [dict get $circuits $cell ports]
+    draw_pads $ports
+    draw_pins $ports
+    draw_labels $ports $probes
     gds write $gds_path
 
     # size from magic's bounding box, so that the agnd pad and the device cells count

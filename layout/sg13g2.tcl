@@ -21,7 +21,7 @@ namespace eval kit {
     # edges couple onto mid while the hold-side gate still conducts.
     variable rules {
         grid 5
-        m1_space 210 wire 210
+        m1_space 210 m2_space 210 wire 210
         via1 200 via1_extra 45
         plate_via_pad 380 plate_via_space 110 plate_space 1200
         plate_via_margin 0 plate_via_inset 600 plate_via_pitch 2000

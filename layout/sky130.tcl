@@ -15,7 +15,7 @@ namespace eval kit {
     # or wider column between the phase nets and mid or out.
     variable rules {
         grid 5
-        m1_space 140 wire 260
+        m1_space 140 m2_space 140 wire 260
         via1 260 via1_extra 30
         via2 280 via2_extra 45 via2_m3 25 via3 320
         plate_via_pad 370 plate_via_space 100 plate_space 1340

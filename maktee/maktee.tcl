@@ -12,6 +12,6 @@ proc maktee::decimal {text} {
     return [expr {abs(double($text)) < Inf}]
 }
 
-foreach part {config kits sizes netlist measure char spectrum rows sizer junction crossings} {
+foreach part {config kits sizes netlist measure char spectrum rows sizer junction crossings datasheet} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }

@@ -1,6 +1,6 @@
 namespace eval maktee::measure {
     namespace export read_table crossings value_at settling droop worst nonoverlap leakage leakage_floor \
-        line_fit on_resistance run_directory corner_vdd check_supply print post
+        integral edge_current period_current line_fit on_resistance run_directory corner_vdd check_supply print post
 }
 
 # waveform files
@@ -383,6 +383,90 @@ proc maktee::measure::leakage_floor {table known_table cell conductance voltage 
     return [expr {[largest_magnitude $shifts] * 1e12}]
 }
 
+# analog ground current at the hold edge and over one clock period
+
+# trapezoids through the samples, the ends read between samples
+proc maktee::measure::integral {times values from to} {
+    if {!($to > $from)} {
+        error "nothing to integrate from [format %.4g $from] s to [format %.4g $to] s"
+    }
+    set previous_time $from
+    set previous_value [value_at $times $values $from]
+    set last [value_at $times $values $to]
+    set total 0.0
+    foreach time $times value $values {
+        if {$time <= $from} {
+            continue
+        }
+        if {$time >= $to} {
+            break
+        }
+        set total [expr {$total + ($time - $previous_time) * ($value + $previous_value) / 2.0}]
+        set previous_time $time
+        set previous_value $value
+    }
+    return [expr {$total + ($to - $previous_time) * ($last + $previous_value) / 2.0}]
+}
+
+# The hold current, read over the window's last span, is taken off the charge from the largest current on,
+# where the shunt closes, because leakage into mid reaches agnd only once the shunt conducts.
+# Spans and not single points are read, because ngspice's trapezoidal integration makes the ammeter
+# currents alternate from one time point to the next. Their integral is exact all the same.
+proc maktee::measure::edge_current {table names {window 50e-9} {span 10e-9}} {
+    set times [dict get $table time]
+    set edge [hold_edge $table]
+    set stop [expr {$edge + $window}]
+    set results {}
+    foreach name $names {
+        set values [dict get $table i(vsink_$name)]
+        set hold [expr {[integral $times $values [expr {$stop - $span}] $stop] / $span}]
+        set peak $edge
+        set largest [value_at $times $values $edge]
+        set inside [list $largest [value_at $times $values $stop]]
+        foreach time $times value $values {
+            if {$time > $edge && $time < $stop} {
+                lappend inside $value
+                if {abs($value) > abs($largest)} {
+                    set largest $value
+                    set peak $time
+                }
+            }
+        }
+        dict set results $name [dict create \
+            sink [expr {max(0.0, [tcl::mathfunc::max {*}$inside])}] \
+            source [expr {max(0.0, -[tcl::mathfunc::min {*}$inside])}] \
+            charge [expr {[integral $times $values $edge $stop] - $hold * ($stop - $peak)}]]
+    }
+    return $results
+}
+
+# average from a point in track before the first hold edge to the same point before the second,
+# and the hold current over the last span of hold
+proc maktee::measure::period_current {table names {lead 20e-9} {span 1e-6}} {
+    set falls [clock_edges $table fall]
+    set rises [clock_edges $table rise]
+    if {[llength $falls] != 2 || [llength $rises] != 1} {
+        error "one period holds two hold edges and a track edge, found [llength $falls] and [llength $rises]"
+    }
+    lassign $falls first second
+    set rise [lindex $rises 0]
+    if {!($first < $rise && $rise < $second)} {
+        error "the track edge does not lie between the two hold edges"
+    }
+    set times [dict get $table time]
+    set from [expr {$first - $lead}]
+    set to [expr {$second - $lead}]
+    set end [expr {$rise - $lead}]
+    set results {}
+    foreach name $names {
+        set values [dict get $table i(vsink_$name)]
+        dict set results $name [dict create \
+            average [expr {[integral $times $values $from $to] / ($to - $from)}] \
+            hold [expr {[integral $times $values [expr {$end - $span}] $end] / $span}]]
+    }
+    return $results
+}
+
 # least-squares line through the points
 proc maktee::measure::line_fit {xs ys} {
     set count [llength $xs]
@@ -436,4 +520,28 @@ proc maktee::measure::on_resistance {table cell {limit 0.01}} {
             more than the %.3g %% allowed" $cell [lindex $sweep $worst] [expr {$off * 100}] $cell [expr {$limit * 100}]]
     }
     return [expr {1.0 / abs($slope)}]
+}
+
+# on-resistance across the input range, from two sweeps of the level with the input
+# the offset above and below it; returns the levels and the resistance at each
+proc maktee::measure::resistance_sweep {above below cell offset} {
+    set levels [dict get $above v-sweep]
+    if {[llength $levels] < 2} {
+        error "the sweep holds [llength $levels] levels"
+    }
+    if {$levels ne [dict get $below v-sweep]} {
+        error "the two sweeps of $cell do not run over the same points"
+    }
+    if {!($offset > 0)} {
+        error "the offset must be positive, not $offset"
+    }
+    set resistances {}
+    foreach level $levels high [dict get $above i(v$cell)] low [dict get $below i(v$cell)] {
+        set difference [expr {abs($high - $low)}]
+        if {!($difference > 0)} {
+            error "$cell carries the same current at [format %.6g $level] V with the input above and below, so it is not conducting"
+        }
+        lappend resistances [expr {2 * $offset / $difference}]
+    }
+    return [dict create levels $levels resistances $resistances]
 }

@@ -67,6 +67,19 @@ set hand_figures {
     stack_leakage {
         stack_pa 0.6
     }
+    agnd {
+        agnd_sink_ua 18
+        agnd_source_ua 21
+        agnd_charge_fc 21.00495
+        agnd_average_na 9.635454
+        agnd_hold_na 10
+    }
+    ron_sweep {
+        plain_ron_max_kohm 4
+        plain_ron_spread 2
+        tswitch_ron_max_kohm 5
+        tswitch_ron_spread 2
+    }
     ron {
         plain_kohm 3.9964631
         stack_kohm 7.9929263
@@ -84,6 +97,8 @@ set bench_files {
     leakage {leakage.data leakage.data leakage_known.data leakage_known.data}
     stack_leakage {leakage.data stack_leakage.data}
     ron {ron.data ron.data}
+    agnd {agnd_edge.data agnd_edge.data agnd_period.data agnd_period.data}
+    ron_sweep {ron_sweep_above.data ron_sweep_above.data ron_sweep_below.data ron_sweep_below.data}
 }
 
 proc copy_hand_tables {bench folder {except ""}} {
@@ -194,7 +209,7 @@ set sweep_reasons {
     sweep_backwards "*v-sweep runs backwards*"
 }
 
-# the leakage post subtracts its two sweeps point by point
+# the leakage and ron_sweep posts pair their two sweeps point by point
 set pair_reasons {
     fewer_points "*same points*"
     other_points "*same points*"
@@ -224,6 +239,10 @@ foreach bench [dict keys $bench_files] {
         set prefix post.$bench
         if {$name eq "leakage_known.data"} {
             append prefix .known
+        } elseif {$name eq "agnd_period.data"} {
+            append prefix .period
+        } elseif {$name eq "ron_sweep_below.data"} {
+            append prefix .below
         }
         foreach {kind value} {huge_field 1e999 negative_huge_field -1e999 hex_field 0x10 octal_field 010} {
             case $prefix.$kind [list apply {{bench name source value} {
@@ -258,14 +277,16 @@ foreach bench {track droop phases} {
 }
 
 # one table garbled and the others intact
-foreach bench {leakage stack_leakage ron} {
+foreach bench {leakage stack_leakage ron ron_sweep} {
     foreach {name source} [dict get $bench_files $bench] {
         set prefix post.$bench
         if {$name eq "leakage_known.data"} {
             append prefix .known
+        } elseif {$name eq "ron_sweep_below.data"} {
+            append prefix .below
         }
         set garblings $sweep_reasons
-        if {$bench eq "leakage"} {
+        if {$bench in {leakage ron_sweep}} {
             set garblings [dict merge $garblings $pair_reasons]
         }
 

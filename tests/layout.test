@@ -204,6 +204,52 @@ case layout.well_tap_needs_its_net {
     check_error {layout_call layout::draw_well_tap out [list $slot] {} 0} "*no device in the well of out*"
 }
 
+# every port of a built block has a pin on the edge of its LEF macro
+case layout.pins_on_edges {
+    dict for {kit sizes} $::layout_sizes {
+        set folder [file join [test_folder_path] $kit]
+        file mkdir $folder
+        make_in_layout_build $folder layout $kit
+        set build [file join $::root [file dirname $::layout_build] $kit]
+        foreach cell [dict keys $sizes] {
+            set text [read_text [file join $build lef $cell.lef]]
+            regexp {ORIGIN (\S+) (\S+) ;} $text -> origin_x origin_y
+            regexp {SIZE (\S+) BY (\S+) ;} $text -> width height
+            set edges [list [expr {-$origin_x}] [expr {-$origin_y}] \
+                [expr {$width - $origin_x}] [expr {$height - $origin_y}]]
+            set circuits [layout_call layout::read_netlist [file join $build spice $cell.spice]]
+            foreach port [dict get $circuits $cell ports] {
+                if {![regexp "PIN $port\n(.*?)END $port\n" $text -> pin]} {
+                    error "$kit $cell has no pin $port"
+                }
+                set touching 0
+                foreach {whole x1 y1 x2 y2} [regexp -all -inline {RECT (\S+) (\S+) (\S+) (\S+) ;} $pin] {
+                    foreach value [list $x1 $y1 $x2 $y2] edge $edges {
+                        if {abs($value - $edge) < 0.0005} {
+                            set touching 1
+                        }
+                    }
+                }
+                if {!$touching} {
+                    error "$kit $cell pin $port lies inside the macro"
+                }
+            }
+        }
+    }
+}
+
+case layout.pin_escapes {
+    set wires {{m1 0 100 5000 360} {m2 3000 -500 3260 4000}}
+    set ways [layout_call layout::escapes $wires {-1000 -2000 10000 8000}]
+    check_equal "lengths" [lmap way $ways {lindex $way 0}] {1000 1500 4000 5000}
+    check_equal "sides" [lmap way $ways {lindex $way 2}] {left bottom top right}
+    check_equal "shortest" [lrange [lindex $ways 0] 1 end] \
+        {m1 left {-1000 100 0 360} {-1000 100 -740 360} {0 100 5000 360}}
+    check_equal "down" [lrange [lindex $ways 1] 3 4] {{3000 -2000 3260 -500} {3000 -2000 3260 -1740}}
+    set ways [layout_call layout::escapes {{m2 -1000 0 -500 500}} {-1000 0 10000 8000}]
+    check_equal "pad on two edges" [lmap way [lrange $ways 0 1] {lrange $way 0 2}] {{0 m2 left} {0 m2 bottom}}
+}
+
 # tracks of quiet nets kept from tracks of phase nets
 proc with_quiet_rules {script} {
     layout_call set layout::floor [dict create phases {hold_side_n hold_side_p} quiet {mid out}]

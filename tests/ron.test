@@ -141,3 +141,51 @@ case ron.kit_plain_by_hand {
     check_error [list check_near plain_kohm $bench [expr {2 * $hand}] 0.02]
     check_error [list check_near plain_kohm [expr {-$bench}] $hand 0.02]
 }
+
+# resistance across the input range: plain rises from 2 to 5.6 kOhm over 0 to 1.8 V, and the
+# T-switch falls from 4 to 2.2 kOhm, so the largest lies at the last level and at the first
+case ron_sweep.hand_figures {
+    set figures [bench_figures ron_sweep switch_sweep {
+        plain_base 2k plain_rise 1 tswitch_base 4k tswitch_rise -0.25
+    }]
+    check_near plain_ron_max_kohm [figure $figures plain_ron_max_kohm] 5.6 1e-4
+    check_near plain_ron_spread [figure $figures plain_ron_spread] 2.8 1e-4
+    check_near tswitch_ron_max_kohm [figure $figures tswitch_ron_max_kohm] 4 1e-4
+    check_near tswitch_ron_spread [figure $figures tswitch_ron_spread] [expr {1 / 0.55}] 1e-4
+}
+
+case ron_sweep.resistance_by_levels {
+    set above {v-sweep {0 0.5 1} i(vplain) {-1e-6 -0.5e-6 -0.25e-6}}
+    set below {v-sweep {0 0.5 1} i(vplain) {1e-6 0.5e-6 0.25e-6}}
+    set sweep [maktee::measure::resistance_sweep $above $below plain 1e-3]
+    check_equal levels [dict get $sweep levels] {0 0.5 1}
+    foreach resistance [dict get $sweep resistances] expected {1000 2000 4000} {
+        check_near resistance $resistance $expected 1e-12
+    }
+}
+
+case ron_sweep.refusals {
+    set above {v-sweep {0 0.5 1} i(vplain) {-1e-6 -0.5e-6 -0.25e-6}}
+    check_error {maktee::measure::resistance_sweep $above {v-sweep {0 0.5 1} i(vplain) {1e-6 -0.5e-6 0.25e-6}} plain 1e-3} \
+        "plain carries the same current at 0.5 V with the input above and below, so it is not conducting"
+    check_error {maktee::measure::resistance_sweep $above {v-sweep {0 0.6 1} i(vplain) {1e-6 0.5e-6 0.25e-6}} plain 1e-3} \
+        "the two sweeps of plain do not run over the same points"
+    check_error {maktee::measure::resistance_sweep {v-sweep 0 i(vplain) -1e-6} {v-sweep 0 i(vplain) 1e-6} plain 1e-3} \
+        "the sweep holds 1 levels"
+}
+
+case ron_sweep.missing_or_garbled_file {
+    set folder [test_folder]
+    set post [run_post ron_sweep $folder]
+    if {[dict get $post status] == 0 || ![string match "*ron_sweep_above.data is missing*" [dict get $post stderr]]} {
+        error "post without its data: status [dict get $post status], '[string trim [dict get $post stderr]]'"
+    }
+    set lines [list " v-sweep v(level) i(vplain) i(vtswitch)" " 0 0 -1e-6 -1e-6" " 0.5 0.5 -5e-7 -5e-7" " 1 1 -2.5e-7 -2.5e-7"]
+    write_text [file join $folder ron_sweep_above.data] [join $lines \n]\n
+    lset lines 2 " 0.5 0.5 5e-7 5e-7x"
+    write_text [file join $folder ron_sweep_below.data] [join $lines \n]\n
+    set post [run_post ron_sweep $folder]
+    if {[dict get $post status] == 0 || ![string match "*ron_sweep_below.data, line 3, column i(vtswitch): '5e-7x'*" [dict get $post stderr]]} {
+        error "post with a garbled line: status [dict get $post status], '[string trim [dict get $post stderr]]'"
+    }
+}

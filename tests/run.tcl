@@ -45,7 +45,7 @@ proc case {name body} {
 
 set started [clock milliseconds]
 source [file join $root tests helpers.tcl]
-foreach part {config rows measure garbled sizes netlist sizer runner track droop phases leakage ron sndr char layout junction crossings} {
+foreach part {config rows measure garbled sizes netlist sizer runner track droop phases leakage ron sndr char layout junction crossings symbols datasheet agnd} {
     source [file join $root tests $part.test]
 }
 

@@ -4,7 +4,7 @@ maktee sizes leakage-suppressed analog switches and signs off the blocks built f
 
 ## Set-up
 
-The tools listed under Tools and both PDKs under $PDK_ROOT must be in place. `make test` and `make signoff` do the rest of the set-up, so on a fresh machine they are the only commands needed. Both begin by checking the distribution packages that the steps use, tcl (tclsh and tcltest) and tcllib (math::fourier, for the sndr bench). A missing package is installed with `apt-get install -y -qq`, as the CI script does. Without apt-get, or when make does not run as root, they stop with a message that names the missing packages. No step draws plots, so gnuplot is not needed. `bash .ci/run` installs the distribution packages it needs, runs the tests, builds both kits from source and signs both off.
+The tools listed under Tools and both PDKs under $PDK_ROOT must be in place. `make test` and `make signoff` do the rest of the set-up, so on a fresh machine they are the only commands needed. Both begin by checking the distribution packages that the steps use, tcl (tclsh and tcltest) and tcllib (math::fourier, for the sndr bench). A missing package is installed with `apt-get install -y -qq`, as the CI script does. Without apt-get, or when make does not run as root, they stop with a message that names the missing packages. `make datasheet` also checks for gnuplot and installs gnuplot-nox when it is missing. `bash .ci/run` installs the distribution packages it needs, runs the tests, builds both kits from source and signs both off.
 
 ## Commands
 
@@ -13,6 +13,7 @@ The tools listed under Tools and both PDKs under $PDK_ROOT must be in place. `ma
 | `make signoff` | sizes the switch from sizing/th_sky130.tcl, writes the netlists, draws the layout with Magic and runs `signoff run signoff/th_sky130.toml` |
 | `make signoff KIT=sg13g2` | the same on SG13G2, with signoff/th_sg13g2.toml |
 | `make crossings KIT=sky130` | runs the benches at the crossings of the operating range on the built block, JOBS at a time, and writes the generated table doc/crossings_KIT.md; it prints each figure that misses at a crossing where a row of the configuration holds it, and exits non-zero when any other figure fails its row or a sweep finds no DC point on the rc extraction and the schematic |
+| `make datasheet KIT=sky130` | writes the datasheet doc/datasheets/th_tswitch_KIT.md and its plots (doc/datasheets/KIT/*.svg) from the sign-off run in build/signoff/th_KIT, which `make signoff` leaves; it refuses a run made from other files than those in the tree |
 | `make test` | runs the tests under tcltest (tests/run.tcl): the configuration reader, sizes, netlist writer, layout, bench measurements, spectrum arithmetic and device tables; the last line reads `N passed, N failed` |
 
 A case listed in tests/known_misses.txt is skipped in that count and printed with its reason, and `tclsh tests/run.tcl -misses` runs those cases alone. `tclsh tests/run.tcl PATTERN` runs the cases whose names match a glob, and fails when no case matches.
@@ -32,7 +33,7 @@ Before its first step every build checks that the sizes files already in build/K
 
 `signoff` is the project's sign-off tool. It checks DRC and LVS, extracts the layout and runs the benches of benches/ on the extracted netlist at every corner of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the project's one list of open items, which CI prints.
 
-`make signoff` ends in SIGNOFF OPEN today on both kits, because signoff/pending still holds rows: the datasheets, the next release's blocks, on SG13G2 the leakage ratio at ff and -40 C (leakage_ratio_cold, a row of the crossing study), on both kits the half_series_width_tracking fault, which analysis and three attempts put out of the tracking row's reach, and the junction area that the rc extraction drops, for which `make junction-check` stands in. The per-corner figures of a run are in build/signoff/NAME/spec/table.md and spec/values.csv beside it, and every run's deck and log below build/signoff/NAME/.
+`make signoff` ends in SIGNOFF OPEN today on both kits, because signoff/pending still holds rows: the next release's blocks, on SG13G2 the leakage ratio at ff and -40 C (leakage_ratio_cold, a row of the crossing study), on both kits the half_series_width_tracking fault, which analysis and three attempts put out of the tracking row's reach, and the junction area that the rc extraction drops, for which `make junction-check` stands in. The per-corner figures of a run are in build/signoff/NAME/spec/table.md and spec/values.csv beside it, and every run's deck and log below build/signoff/NAME/.
 
 ## Tools
 
@@ -45,6 +46,8 @@ Before its first step every build checks that the sizes files already in build/K
 | KLayout | DRC, through signoff |
 | Tcl 8.6 with tcltest | the maktee package, the netlist writer, the characterisation driver, the measurements and the tests |
 | tcllib | math::fourier, the spectrum of the sndr bench |
+| gnuplot | the datasheets' plots |
+| xschem | the cells' symbols (cells/*.sym) |
 | GNU Make | the steps |
 
 The SKY130 (sky130A) and IHP SG13G2 (ihp-sg13g2) PDKs are expected under $PDK_ROOT.
@@ -53,8 +56,8 @@ The SKY130 (sky130A) and IHP SG13G2 (ihp-sg13g2) PDKs are expected under $PDK_RO
 
 | folder | contents |
 |---|---|
-| bin/ | the commands size (specification to sizes), netlist (sizes and templates to a netlist), kit_check (the kit of a sizes file or specification against KIT), characterise (device tables), junction_check, bench_sizer and crossings (the crossing study) |
-| cells/ | schematic templates, one file per cell |
+| bin/ | the commands size (specification to sizes), netlist (sizes and templates to a netlist), kit_check (the kit of a sizes file or specification against KIT), characterise (device tables), junction_check, bench_sizer, crossings (the crossing study) and datasheet |
+| cells/ | schematic templates and xschem symbols, one of each per cell; a symbol's pins follow the ports of its template |
 | char/ | characterisation decks and the generated device tables |
 | sizing/ | the sizer's specification per kit |
 | maktee/ | the Tcl package: kit descriptions, configuration and sizes readers, sizer, netlist writer, measurements, spectrum arithmetic, table reader |
@@ -62,4 +65,4 @@ The SKY130 (sky130A) and IHP SG13G2 (ihp-sg13g2) PDKs are expected under $PDK_RO
 | benches/ | ngspice testbenches, their Tcl post-processing and the t_valid of each kit |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | tests, stand-in cells (tests/cases/) and planted faults (tests/faults/) |
-| doc/ | block descriptions, the sizer description, the design review table and the generated crossing tables |
+| doc/ | block descriptions, the sizer description, the design review table, the generated crossing tables and the generated datasheets (doc/datasheets/) |

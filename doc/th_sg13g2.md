@@ -9,7 +9,7 @@ The SG13G2 block is the circuit of the SKY130 block (th_tswitch: track-and-hold 
 | in | input | analog input, VDD/4 to 3VDD/4 while tracking, anywhere between the rails in hold |
 | out | output | hold node, top plate of the hold capacitor |
 | clk | input | sample clock, high to track |
-| agnd | input | analog ground, VDD/2 |
+| agnd | input | analog ground, VDD/2, whose currents are given under Results |
 | vdd, vss | supply | 1.2 V |
 
 The input must stay at the value to be held for 4 ns after clk falls (t_valid, benches/valid_sg13g2.sp). On the extracted block the input_valid row, which moves the input to a rail exactly then, read at most 0.016 mV (results below). The hold delay of the phases bench (10 % to 90 % of the whole edge) is 3.26 ns at ss.
@@ -92,6 +92,18 @@ The comparison figures come from the same run.
 th_stack leaks far more than th_tswitch, because its mid floats in hold and follows the input towards a rail, which forward-biases the hold-side pmos's junction on out into the mid well by up to VDD/2. The tie to mid needs the shunt.
 
 Magic's resistance extraction writes zero junction area and perimeter on one side of each dummy finger here too, and bin/junction_check (the SKY130 description, section Results) runs on this block in CI. Its run on the same tree (`tclsh bin/junction_check th_sg13g2`, build/junction/th_sg13g2) filled 10 terminals and met every row: droop 0.281, 0.141, 0.609, 0.247 and 0.168 mV, a leakage ratio of 4192, 393.9, 1830, 1757 and 4016 and a floor_margin of 13.0, 14.9, 193.6, 43.0 and 39.1 at tt, ss, ff, sf and fs. Each filled terminal takes the 0.1005 um2 that the finger's other terminal carries, which is the diffusion drawn in the GDS (a 0.3 x 0.3 um contact pad and a 0.07 um neck beside the 0.15 um gate).
+
+The currents of the agnd port come from `signoff sim signoff/th_sg13g2.toml agnd` on the working tree of this change (after commit 215640d), with the block built by `make layout KIT=sg13g2`, on the rc extraction at 85 C. The bench is the SKY130 block's (section Benches there), and its stretch rows print the figures below.
+
+| figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| agnd_sink_ua | 11.5 | 6.81 | 19.1 | 8.96 | 7.96 |
+| agnd_source_ua | 27.0 | 16.0 | 41.1 | 19.9 | 21.0 |
+| agnd_charge_fc | 17.9 | 16.3 | 19.5 | 16.3 | 16.1 |
+| agnd_average_na | 2.07 | 1.07 | 7.07 | 1.53 | 3.20 |
+| agnd_hold_na | 1.13 | 0.122 | 6.53 | 0.895 | 2.51 |
+
+The edge moves about 18 fC, the capacitance of mid times VDD/2, and agnd sources more than it sinks, because the copy with the input at VSS moves the larger charge at every corner. The hold current is the leakage of the input-side gate from the rail, far below SKY130's as plain_pa is, and at ff it flows out of agnd, through the input-side nmos to the input at VSS.
 
 ## Open rows
 

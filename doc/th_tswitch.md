@@ -9,7 +9,7 @@ The input reaches the hold node (out) through two complementary transmission gat
 | in | input | analog input, VDD/4 to 3VDD/4 while tracking, anywhere between the rails in hold |
 | out | output | hold node, top plate of the hold capacitor |
 | clk | input | sample clock, high to track |
-| agnd | input | analog ground, VDD/2 |
+| agnd | input | analog ground, VDD/2, whose currents are given under Results |
 | vdd, vss | supply | 1.8 V |
 
 The input must stay at the value to be held for 3 ns after clk falls (t_valid). After that it may move anywhere between the rails. The valid time was set on the extracted hand-sized block, whose hold-side gate was off 1.55 ns after clk fell at ss (hold_delay_ns of `signoff run signoff/th_sky130.toml` on the tree of commit e41c507) and 1.58 ns at ss, 1.62 V and -40 C (the crossing runs of the same commit, `signoff sim signoff/th_sky130.toml phases --corner ss` with the temperature and supply set by `--at`), so t_valid held a margin of about two. At the valid time of 1 ns that the droop bench used before that commit, the input_valid row failed at ss, because the hold-side gate was still on.
@@ -64,13 +64,19 @@ th_plain has half the width of each T-switch series gate, so its on-resistance e
 | leakage | plain_pa, tswitch_pa, ratio, floor_pa, floor_margin | clk low, out of th_plain and th_tswitch held at agnd through an ammeter, input swept from VSS to VDD in steps of VDD/40; worst current magnitude over the sweep, and the sweep again with 1e-14 S added from the T-switch's out to vss to read the floor |
 | stack_leakage | stack_pa | the same sweep on th_stack alone |
 | ron | plain_kohm, stack_kohm, tswitch_kohm, ratio, stack_ratio | clk high, out held at agnd, input swept from 2 mV below to 2 mV above agnd in steps of 0.5 mV; the inverse slope of a straight line fitted to the nine points, refused when a point lies more than 1 % of the current span off the line |
+| ron_sweep | tswitch_ron_max_kohm, tswitch_ron_spread, plain_ron_max_kohm, plain_ron_spread | clk high, out of th_tswitch and th_plain held at a level swept from VSS to VDD in steps of VDD/40, input 1 mV above and then 1 mV below it; 2 mV over the change of the current at each level, its largest value and its largest over least value; printed for the datasheet |
 | sndr | sndr_db | 64 periods of 1 us track and 10 us hold, a VDD/4-peak sine about agnd in bin 3 (about 4.26 kHz); out read as clk rises at the end of each hold; signal bin over every other bin but DC of a DFT with no window (tcllib math::fourier), refused when a least-squares sine fit at the same bin gives a ratio more than 0.1 dB away |
 | held_error | held_error_N_mv, held_error_bow_mv, held_error_slope, predicted_sndr_db | nine copies held at still levels from VDD/4 to 3VDD/4 in steps of VDD/16; held value less input 0.1 us after clk falls, its largest deviation from the best straight line, and the SNDR that this error alone allows for the sndr bench's sine, read between the levels linearly |
+| agnd | agnd_sink_ua, agnd_source_ua, agnd_charge_fc, agnd_average_na, agnd_hold_na | four copies, each on an analog ground source of its own that serves as its ammeter: two with the input at VDD and at VSS throughout, and two held at 3VDD/4 and VDD/4 with the input moved to the near rail t_valid after clk falls; the largest current that agnd sinks and sources within 50 ns of the hold edge and the charge moved in that time less the hold current, over the four copies, and on the two held copies the average over one period of the sndr bench's clock (1 us track, 10 us hold) and the current over the last microsecond of hold |
 | droop (comparison) | plain_droop_mv, stack_droop_mv | the droop bench's four rail cases on th_plain and th_stack |
 
 The stack has a bench of its own for leakage because its floating mid makes every DC point of the sweep fall back to ngspice's transient operating point, and with the stack in the same deck every point of the other two cells did so as well. The floor (floor_pa) is the largest shift of the T-switch's current when the second sweep adds a resistor of 1e14 ohm from its out to vss, and the post refuses the run when the shift at any point is more than 40 % away from the 1e-14 S times VDD/2 that the resistor must carry. floor_margin, tswitch_pa over floor_pa, shows whether the leakage ratio is a reading or a bound.
 
-Every simulation runs with gmin of 1e-15 S and reltol of 1e-5, set in the sign-off configuration. The transient decks (track, droop, phases, sndr, held_error) also select ngspice's KLU solver, which is faster on the rc extraction. The DC benches keep the default solver, because in a trial with KLU the stack's floating mid fell to another transient operating point at tt and stack_pa read far above the default solver's; the figures of that trial were not kept. At ngspice's default reltol of 1e-3 the droop of the extracted hand-sized block at tt changed with the time at which the input moved, which is simulator noise. With 1e-5 it read 0.013 mV with the input moved at 3 ns (the droop row of `signoff run signoff/th_sky130.toml` on the tree of commit e41c507). The waveforms are written by ngspice and measured by the Tcl post scripts beside each deck (benches/*.tcl), which fail on a missing, short or garbled file.
+The ron_sweep bench reads the same resistance as the ron bench at VDD/2. On the SG13G2 schematic at tt, `signoff sim signoff/th_sg13g2.toml ron_sweep --corner tt --schematic` gave 7.195 and 7.417 kOhm at 0.6 V for th_tswitch and th_plain, and the ron bench in the same way 7.1949 and 7.4169 kOhm.
+
+When the shunt closes at the hold edge, mid moves from the sampled level to analog ground, so agnd must take up or give the charge of mid's capacitance at every sample. The agnd bench gives what the agnd source has to supply. An input at a rail through track and hold lies outside the tracking range, but it bounds the charge of every input, including one that moves to a rail at t_valid while the input-side gate is still turning off. A held value at a rail also leaves the hold-side gate with no reverse gate-source voltage, so it leaks from out into mid for the whole hold, which no input in range causes. The average and hold currents are therefore read on the two copies held in range. In hold the input-side gate leaks from the rail into mid and the shunt carries that current into agnd, so at the sndr bench's rate the average is mostly hold current. At another sample rate f the average is at most about agnd_charge_fc times f plus agnd_hold_na. Each copy has its own agnd source, because with a 0 V ammeter in series with one shared source KLU stopped with a timestep too small on mid. Under trapezoidal integration the source currents alternate from one time point to the next, so the post integrates them and reads the hold current as an average over a span.
+
+Every simulation runs with gmin of 1e-15 S and reltol of 1e-5, set in the sign-off configuration. The transient decks (track, droop, phases, sndr, held_error, agnd) also select ngspice's KLU solver, which is faster on the rc extraction. The DC benches keep the default solver, because in a trial with KLU the stack's floating mid fell to another transient operating point at tt and stack_pa read far above the default solver's; the figures of that trial were not kept. At ngspice's default reltol of 1e-3 the droop of the extracted hand-sized block at tt changed with the time at which the input moved, which is simulator noise. With 1e-5 it read 0.013 mV with the input moved at 3 ns (the droop row of `signoff run signoff/th_sky130.toml` on the tree of commit e41c507). The waveforms are written by ngspice and measured by the Tcl post scripts beside each deck (benches/*.tcl), which fail on a missing, short or garbled file.
 
 ## Results
 
@@ -99,6 +105,18 @@ Under mismatch at tt (sndr_mismatch, at least 60 dB) the eight seeds read 67.77,
 The settling_target limit is 1.25 times the worst settling above (118.6 ns at ss). With the hold-side gate at half width (the half_series_width fault) the block settled in 168.7 ns at ss, 145.1 at sf, 112.8 at fs, 103.7 at tt and 68.7 at ff in the same run, so it fails settling_target at ss while the tracking row's 1000 ns cannot catch that fault. The shunt_on_sample_clock fault drooped 16.9 mV at tt, 0.83 at ss, 243 at ff, 0.29 at sf and 617 at fs.
 
 The hold delay is read at the 10 % and 90 % thresholds of the phases bench, so it counts the whole edge of the slower hold-side drivers and lies above the 3 ns valid time at ss and sf. The hold-side gate stops conducting earlier in the edge, where its gate passes the held level by a threshold, and the input_valid row, which moves the input to a rail exactly 3 ns after clk falls, holds at every corner with the figures above.
+
+The currents of the agnd port come from `signoff sim signoff/th_sky130.toml agnd` on the working tree of this change (after commit 215640d), with the block built by `make layout KIT=sky130` from the sizer's sizes, on the rc extraction at 85 C. They are printed by the stretch rows agnd_sink, agnd_source, agnd_charge, agnd_average and agnd_hold, and an agnd source must supply them at every corner.
+
+| figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| agnd_sink_ua | 32.2 | 20.9 | 43.8 | 23.1 | 24.4 |
+| agnd_source_ua | 45.1 | 28.7 | 64.6 | 34.8 | 35.6 |
+| agnd_charge_fc | 26.9 | 24.8 | 28.7 | 24.8 | 23.7 |
+| agnd_average_na | 10.6 | 2.21 | 95.8 | 1.55 | 231 |
+| agnd_hold_na | 9.96 | 0.672 | 104 | 0.171 | 253 |
+
+The charge is the capacitance of mid, about 28 fF, times VDD/2. The extraction puts 20.98 fF of wiring on mid (its 0.18 fF to agnd left out), the junctions of the nine diffusions per type on mid add about 4.4 fF and the devices' overlap about 2.7 fF, which is what the schematic netlist, without junctions and wiring, moves. The shunt's gate nets add 1.75 fC of sink to every edge through their wiring to mid. The peak is that charge over the shunt's turn-on, whose gates cross from 10 % to 90 % of VDD within 0.37 ns at tt while its single finger per type (about 11.9 kohm) discharges mid with a time constant of 0.31 ns. The hold current is the leakage of the input-side pmos with no gate-source voltage and VDD/2 across it, the bias at which th_plain's two fingers give plain_pa, so agnd_hold_na is twice plain_pa at every corner. Except at ss and sf, the hold current carries more charge through a 10 us hold than the edge does, so the average there changes little with the sample rate.
 
 Magic's resistance extraction writes zero junction area and perimeter on one terminal of every device whose source and drain share a net, here one side of each dummy finger. Six of the eight diffusions per type on out keep their area (0.7308 of 0.9744 um2 of n diffusion and 1.0614 of 1.4152 um2 of p diffusion), so the T-switch's current reads 1.41 pA at tt after "rc". The capacitance-only extraction adds the whole diffusion of out once more on one terminal per type (1.7052 and 2.4766 um2, about 1.75 times the drawn area) and reads 3.56 pA. Both currents come from the leakage bench at tt on the tree of the run below.
 

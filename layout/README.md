@@ -1,17 +1,18 @@
 # Layout
 
-Every block (th_tswitch, th_plain, th_stack) is drawn by Magic from its built netlist, so a change to a schematic template or to the sizes reaches the GDS through `make netlist layout` with no edit here. `make layout` runs layout/block.tcl in batch Magic once for each block, with four variables in the environment:
+Every block (th_tswitch, th_plain, th_stack) is drawn by Magic from its built netlist, so a change to a schematic template or to the sizes reaches the GDS through `make netlist layout` with no edit here. `make layout` runs layout/block.tcl in batch Magic once for each block, with five variables in the environment:
 
 | variable | value |
 | --- | --- |
 | CELL | the block's name, which also picks the nets that get probe labels |
 | SIZES | build/KIT/sizes.tcl, whose `kit` entry selects layout/KIT.tcl |
 | NETLIST | build/KIT/spice/CELL.spice |
-| GDS | build/KIT/gds/CELL.gds, the only file written |
+| GDS | build/KIT/gds/CELL.gds |
+| LEF | build/KIT/lef/CELL.lef, the abstract that Magic writes from the same cell |
 
 Magic reads the rc file of the PDK that KIT names, set in the Makefile as MAGICRC_sky130 (sky130A.magicrc) or MAGICRC_sg13g2 (ihp-sg13g2.magicrc).
 
-`make layout BUILD=FOLDER` puts the sizes, netlists and GDS under FOLDER in place of build/KIT. Each block prints a line with its width and height, the number of slices and the number of spine nets. The size is Magic's bounding box of the finished cell, so the device cells and the pad of an unused port are included.
+`make layout BUILD=FOLDER` puts the sizes, netlists, GDS and LEF under FOLDER in place of build/KIT. Each block prints a line with its width and height, the number of slices and the number of spine nets. The size is Magic's bounding box of the finished cell, so the device cells and the pad of an unused port are included.
 
 ## Floorplan
 
@@ -25,7 +26,31 @@ The rail of each kind is the body that most of its devices share. Every nmos mus
 
 The nets that block.tcl names as phases and as quiet (mid and out) are kept apart where the kit's rules ask for it. A slot whose gate is a phase net and one of whose terminals is a quiet net gets columns at least `quiet_column_space` from its gate column, and `quiet_tracks` blank tracks are put between a quiet net's track and a phase net's track that would otherwise run side by side, also across the two bands. Both rules are off on SKY130, whose signed-off floorplan is kept as it is.
 
-Ports are labelled on metal in netlist order, and the nets that the testbenches probe get plain labels. A port that no device uses (agnd of th_plain and th_stack) is drawn as a metal2 pad left of the spine, so that every block has the same pins.
+The nets that the testbenches probe get plain labels on their inner metal. A port that no device uses (agnd of th_plain and th_stack) is drawn as a metal2 pad left of the spine, so that every block has the same pins.
+
+## Pins
+
+Every port is brought out to the edge of the cell and labelled there, in netlist order, and `lef write -hide` turns the rest of the metal into obstructions. A port continues one of its own straight wires up to the edge at the wire's width: a track or rail runs on along metal1, and a column, spine line or pad runs on along metal2. Of these the shortest is taken whose path keeps `m1_space` or `m2_space` from every other net's metal and vias on its layer. The added wiring is nothing more than these continuations. The plates of the capacitor cover the cell on the metals above, so the pins stay on the two routing metals under them. The pin is the piece of the wire at the edge, vss carries USE GROUND and vdd USE POWER.
+
+The edges are those of Magic's bounding box, which is also the LEF's SIZE. Positions below are the pin's centre in um from the lower left corner of the macro.
+
+SKY130:
+
+| block | in | out | clk | agnd | vdd | vss |
+| --- | --- | --- | --- | --- | --- | --- |
+| th_tswitch | met2 top, x 12.40 | met1 right, y 15.62 | met2 bottom, x 5.82 | met2 top, x 24.08 | met1 left, y 12.18 | met1 left, y 2.62 |
+| th_plain | met2 top, x 17.22 | met1 right, y 16.96 | met2 bottom, x 6.86 | met2 left, y 3.12 | met1 right, y 11.30 | met1 right, y 3.12 |
+| th_stack | met2 top, x 15.16 | met1 right, y 16.09 | met2 bottom, x 7.32 | met2 left, y 2.62 | met1 right, y 12.18 | met1 right, y 2.62 |
+
+SG13G2:
+
+| block | in | out | clk | agnd | vdd | vss |
+| --- | --- | --- | --- | --- | --- | --- |
+| th_tswitch | Metal3 top, x 11.89 | Metal2 right, y 19.72 | Metal3 bottom, x 6.25 | Metal3 top, x 20.25 | Metal2 left, y 12.68 | Metal2 left, y 1.48 |
+| th_plain | Metal3 top, x 18.27 | Metal2 right, y 19.30 | Metal2 left, y 10.20 | Metal3 left, y 4.05 | Metal2 right, y 13.25 | Metal2 right, y 4.05 |
+| th_stack | Metal3 top, x 14.36 | Metal2 right, y 19.55 | Metal3 bottom, x 7.25 | Metal3 left, y 2.15 | Metal2 right, y 12.86 | Metal2 right, y 2.15 |
+
+Note that out leaves on its own track past the top plate's via stack, which adds 0.24 um of metal1 on SKY130 and 0.68 um of Metal2 on SG13G2. A port with no clear way to an edge stops the build.
 
 ## Kit file
 
