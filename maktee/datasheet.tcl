@@ -698,7 +698,8 @@ proc maktee::datasheet::build {kit root run} {
 }
 
 # gate area on a net of an extracted netlist, in um2, from each device whose gate is on
-# the net or one of its pieces (NET__...)
+# the net or one of its pieces (NET__...); sizes are in um, with the suffix u (SG13G2) or
+# without one (SKY130, whose models are scaled)
 proc maktee::datasheet::gate_area {path net} {
     if {![file isfile $path]} {
         error "no netlist $path"
@@ -712,8 +713,8 @@ proc maktee::datasheet::gate_area {path net} {
         if {$gate ne $net && ![string match ${net}__* $gate]} {
             continue
         }
-        if {![regexp {\sw=([0-9.eE+-]+)u\M} $line -> width] || ![regexp {\sl=([0-9.eE+-]+)u\M} $line -> length]
-                || ![maktee::decimal $width] || ![maktee::decimal $length]} {
+        if {![regexp {\sw=([0-9.eE+-]+)u?(\s|$)} $line -> width] || ![regexp {\sl=([0-9.eE+-]+)u?(\s|$)} $line -> length]
+                || ![maktee::decimal $width] || ![maktee::decimal $length] || $width < 0.01 || $length < 0.01} {
             error "netlist $path: cannot read the width and length of '$line'"
         }
         set area [expr {$area + $width * $length}]

@@ -223,12 +223,13 @@ case datasheet.gate_area {
         "X2 vss clk b vss sg13_lv_nmos w=0.3u l=0.13u"
         "X3 vss clkb c vss sg13_lv_nmos w=5u l=5u"
         "X4 clk d e vss sg13_lv_nmos w=5u l=5u"
+        "X5 vss__t1 clk__t4 f vss sky130_fd_pr__nfet_01v8 ad=0.1218 w=0.42 l=0.15"
         ".ends"
     } \n]\n
     set found [maktee::datasheet::gate_area $path clk]
-    check_equal "count" [dict get $found count] 2
-    check_near "area" [dict get $found area] [expr {1.5 * 0.13}] 1e-9
+    check_equal "count" [dict get $found count] 3
+    check_near "area" [dict get $found area] [expr {1.5 * 0.13 + 0.42 * 0.15}] 1e-9
     check_error {maktee::datasheet::gate_area $path agnd} "netlist */cell.spice holds no gate on agnd"
-    write_text $path "X1 vss clk b vss sg13_lv_nmos w=0.3 l=0.13u\n"
+    write_text $path "X1 vss clk b vss sg13_lv_nmos w=3e-07 l=0.13u\n"
     check_error {maktee::datasheet::gate_area $path clk} "netlist */cell.spice: cannot read the width and length of*"
 }
