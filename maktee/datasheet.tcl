@@ -644,6 +644,8 @@ proc maktee::datasheet::build {kit root run} {
     append text "| gap between series and shunt conduction at both clock edges | at least [number [lindex [dict get $nonoverlap least] 1] 3] ns ([lindex [dict get $nonoverlap least] 0]) |\n"
     append text "| track time for a full-range step (VDD/4 to 3VDD/4) to settle to 0.1 % | [number [dict get $settle worst] 4] ns at worst ([lindex [dict get $settle greatest] 0]) |\n"
     append text "| track and hold of the sndr bench | 1 us and 10 us |\n"
+    set moved [line_of $lines input_valid]
+    append text "\nThe sampling instant is where the hold-side gates have crossed 10 % and 90 % of VDD. t_valid is set by the input_valid row instead: an input that moves to a rail at t_valid changes the held value by at most [number [dict get $moved worst] 3] mV ([lindex [dict get $moved greatest] 0]), against [dict get $moved limit], so t_valid can come before the sampling instant.\n"
 
     append text "\n## Specification\n\n"
     append text "Least and greatest are over the places that the row is read at (the corners, mismatch samples or its own conditions). Worst is the figure that the sign-off run judges against the limit, and a printed row has none.\n\n"
