@@ -118,6 +118,8 @@ The currents of the agnd port come from `signoff sim signoff/th_sky130.toml agnd
 
 The charge is the capacitance of mid, about 28 fF, times VDD/2. The extraction puts 20.98 fF of wiring on mid (its 0.18 fF to agnd left out), the junctions of the nine diffusions per type on mid add about 4.4 fF and the devices' overlap about 2.7 fF, which is what the schematic netlist, without junctions and wiring, moves. The shunt's gate nets add 1.75 fC of sink to every edge through their wiring to mid. The peak is that charge over the shunt's turn-on, whose gates cross from 10 % to 90 % of VDD within 0.37 ns at tt while its single finger per type (about 11.9 kohm) discharges mid with a time constant of 0.31 ns. The hold current is the leakage of the input-side pmos with no gate-source voltage and VDD/2 across it, the bias at which th_plain's two fingers give plain_pa, so agnd_hold_na is twice plain_pa at every corner. Except at ss and sf, the hold current carries more charge through a 10 us hold than the edge does, so the average there changes little with the sample rate.
 
+The bench reads the rails and two held levels, so its deck was also run once with 17 still inputs from VSS to VDD in steps of VDD/16, at tt and ss on the rc extraction, in a copy of the project at commit 34c0eb0 whose configuration named that deck (`signoff sim signoff/th_sky130.toml agnd_sweep --corner tt,ss`, not committed). Charge and peaks grew steadily from VDD/2 to each rail, and every level stayed below the rail copies' figures: the largest charge between the rails was 24.07 fC at 15VDD/16 against 26.88 fC at VDD (tt), and 22.18 against 24.85 fC at ss. The steps are not even about VDD/2 (about 2.85 fC per step near VSS and 3.5 to 4.3 fC just above VDD/2 at tt), which that run did not explain.
+
 Magic's resistance extraction writes zero junction area and perimeter on one terminal of every device whose source and drain share a net, here one side of each dummy finger. Six of the eight diffusions per type on out keep their area (0.7308 of 0.9744 um2 of n diffusion and 1.0614 of 1.4152 um2 of p diffusion), so the T-switch's current reads 1.41 pA at tt after "rc". The capacitance-only extraction adds the whole diffusion of out once more on one terminal per type (1.7052 and 2.4766 um2, about 1.75 times the drawn area) and reads 3.56 pA. Both currents come from the leakage bench at tt on the tree of the run below.
 
 bin/junction_check (`make junction-check`, run by CI) therefore extracts with "rc" as the sign-off does, gives each zeroed terminal the area and perimeter that a device of the same model and sizes carries on the same net, and runs the droop and leakage benches on those netlists through the configuration's extracted key. Each source and drain of a dummy finger is drawn 0.29 um long beside the gate in the GDS, which gives the 0.1218 um2 (n, 0.42 um wide) and 0.1769 um2 (p, 0.61 um wide) that the finger's other terminal carries. Its run on the working tree after commit 4f9b58b, with the leakage bench's known-conductance floor (build/junction/th_sky130), read the figures below, and every row held. The item stays open in signoff/pending.
