@@ -157,19 +157,19 @@ proc maktee::crossings::swap_passives {text first second} {
 
 # the copy of the configuration that the passive crossings run, paths relative to root
 proc maktee::crossings::write_passives {plan root} {
-    set source [read_text [file join $root [dict get $plan config]]]
+    set source [maktee::read_text [file join $root [dict get $plan config]]]
     set include "include = \"[dict get $plan limits]\""
     set at [lsearch -all [split $source \n] $include]
     if {[llength $at] != 1} {
         error "configuration [dict get $plan config] does not give '$include' on one line"
     }
-    set limits [swap_passives [read_text [file join $root [dict get $plan limits]]] ss ff]
+    set limits [swap_passives [maktee::read_text [file join $root [dict get $plan limits]]] ss ff]
     set lines [split $source \n]
     lset lines [lindex $at 0] "include = \"[dict get $plan copy_limits]\""
 
     file mkdir [file join $root [file dirname [dict get $plan copy]]]
-    write_text [file join $root [dict get $plan copy_limits]] $limits
-    write_text [file join $root [dict get $plan copy]] [join $lines \n]
+    maktee::write_text [file join $root [dict get $plan copy_limits]] $limits
+    maktee::write_text [file join $root [dict get $plan copy]] [join $lines \n]
 }
 
 proc maktee::crossings::crossing {plan name} {
@@ -219,26 +219,13 @@ proc maktee::crossings::schematic_command {plan crossing} {
         --schematic --samples 0 -j 1 --out [schematic_out $plan $crossing]]
 }
 
-proc maktee::crossings::read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc maktee::crossings::write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # reading the runs
 
 proc maktee::crossings::read_run {path crossing {benches {}}} {
     if {![file isfile $path]} {
         error "no log $path, so crossing [dict get $crossing name] did not run"
     }
-    return [figures [read_text $path] $crossing $benches]
+    return [figures [maktee::read_text $path] $crossing $benches]
 }
 
 proc maktee::crossings::condition_text {crossing} {
@@ -384,7 +371,7 @@ proc maktee::crossings::read_fallbacks {plan {schematic 0}} {
                 error "crossing $name: [llength $logs] ngspice logs of bench $bench at [condition_text $crossing]\
                     under $folder, where one is expected"
             }
-            dict set result $name $bench [transient_points [read_text [lindex $logs 0]]]
+            dict set result $name $bench [transient_points [maktee::read_text [lindex $logs 0]]]
         }
     }
     return $result

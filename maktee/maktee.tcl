@@ -12,6 +12,19 @@ proc maktee::decimal {text} {
     return [expr {abs(double($text)) < Inf}]
 }
 
+proc maktee::read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc maktee::write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
 foreach part {config kits sizes netlist measure char spectrum rows sizer junction crossings datasheet} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }

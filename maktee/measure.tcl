@@ -522,6 +522,18 @@ proc maktee::measure::on_resistance {table cell {limit 0.01}} {
     return [expr {1.0 / abs($slope)}]
 }
 
+# the ron_sweep bench's two tables in a folder, as levels and resistances per cell
+proc maktee::measure::resistance_sweeps {folder cells {offset 1e-3}} {
+    set columns [concat v-sweep [lmap cell $cells {string cat "i(v$cell)"}]]
+    set above [read_table [file join $folder ron_sweep_above.data] $columns]
+    set below [read_table [file join $folder ron_sweep_below.data] $columns]
+    set result [dict create]
+    foreach cell $cells {
+        dict set result $cell [resistance_sweep $above $below $cell $offset]
+    }
+    return $result
+}
+
 # on-resistance across the input range, from two sweeps of the level with the input
 # the offset above and below it; returns the levels and the resistance at each
 proc maktee::measure::resistance_sweep {above below cell offset} {

@@ -204,7 +204,7 @@ case datasheet.missing_plot_data_fails {
     set folder [test_folder]
     check_error {maktee::datasheet::spectrum [file join $folder sndr.data] 3} "waveform file */sndr.data is missing"
     check_error {maktee::datasheet::held_error [file join $folder held_error.data]} "waveform file */held_error.data is missing"
-    check_error {maktee::datasheet::resistance $folder {tswitch}} "waveform file */ron_sweep_above.data is missing"
+    check_error {maktee::measure::resistance_sweeps $folder {tswitch}} "waveform file */ron_sweep_above.data is missing"
     check_error {maktee::datasheet::currents [file join $folder leakage.data] {tswitch plain}} "waveform file */leakage.data is missing"
 }
 

@@ -1,17 +1,7 @@
 # files
 
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+interp alias {} read_text {} maktee::read_text
+interp alias {} write_text {} maktee::write_text
 
 proc test_folder_path {} {
     return [file join $::root build tests $::current_test]
