@@ -127,3 +127,8 @@ Each finding of the design review of the track-and-hold plan, and each case of t
      - medium
      - One xschem symbol per cell, with the pins in the order of the template's ports.
      - tests/symbols.test, which reads each symbol and template and refuses swapped, missing and garbled pins.
+   * - 28.1
+     - The SKY130 documents omitted the input frequency and source impedance behind the sndr figures, stated the hold-node current without out at agnd, and overstated the t_valid margin.
+     - medium
+     - Both documents and the valid-time deck state these conditions.
+     - tests/datasheet.test, datasheet.kit_notes.

@@ -1,6 +1,34 @@
 namespace eval maktee::datasheet {
     variable corners {tt ss ff sf fs}
     variable cells {tswitch plain stack}
+
+    # conditions of a kit's figures that the sign-off run does not state
+    variable notes {
+        sky130 {
+            in_function ", driven from a low-impedance source"
+            in "in must be driven from a low-impedance source. Every figure was read with an ideal source. Through 5 kOhm the sndr row fails at ff."
+            sndr_conditions ", for a sine in bin 3 only (about 4.3 kHz at 90.9 kS/s)"
+            sndr "The sndr rows hold for a sine in bin 3 (about 4.3 kHz at 90.9 kS/s). Near Nyquist (bin 31) the sndr row fails at ss, because the on-resistance of the series gates changes with the level and the lag of tracking bends the held samples."
+            valid "The block keeps little margin on t_valid: an input that moves 2.5 ns after clk falls fails the input_valid row at ss, sf and fs."
+            hold_condition " with out at agnd"
+            hold "With out held away from agnd the current is larger and depends on the corner, because the hold-side device then has up to VDD/4 across it."
+        }
+    }
+}
+
+# a kit's note, empty where the kit has none
+proc maktee::datasheet::note {kit key} {
+    variable notes
+    if {[dict exists $notes $kit $key]} {
+        return [dict get $notes $kit $key]
+    }
+    return ""
+}
+
+# a kit's note as a paragraph of its own
+proc maktee::datasheet::note_paragraph {kit key} {
+    set text [note $kit $key]
+    return [expr {$text eq "" ? "" : "\n$text\n"}]
 }
 
 # reading a sign-off run
@@ -596,8 +624,13 @@ proc maktee::datasheet::build {kit root run} {
         vss supply "ground"
     } {
         set place [pin_place $lef $port]
+        if {$port eq "in"} {
+            append function [note $kit in_function]
+        }
         append text "| $port | $direction | $function | [dict get $place edge] | [dict get $place layer] | [number [dict get $place x] 5] | [number [dict get $place y] 5] |\n"
     }
+
+    append text [note_paragraph $kit in]
 
     set clk_gates [gate_area [file join $run netlists th_tswitch.spice] clk]
     append text "\nclk drives only gates, [dict get $clk_gates count] devices of the phase generator with [number [dict get $clk_gates area] 3] um2 of gate between them. No antenna diode is drawn on it, so the level above must keep the metal on clk within the kit's antenna ratio for that gate area, or repair it with a diode or a jump to a higher metal next to the pin, as a router's antenna repair does. Every other port reaches a diffusion inside the cell.\n"
@@ -628,6 +661,7 @@ proc maktee::datasheet::build {kit root run} {
     append text "| track and hold of the sndr bench | 1 us and 10 us |\n"
     set moved [line_of $lines input_valid]
     append text "\nThe sampling instant is where the hold-side gates have crossed 10 % and 90 % of VDD. t_valid is set by the input_valid row instead: an input that moves to a rail at t_valid changes the held value by at most [number [dict get $moved worst] 3] mV ([lindex [dict get $moved greatest] 0]), against [dict get $moved limit], so t_valid can come before the sampling instant.\n"
+    append text [note_paragraph $kit valid] [note_paragraph $kit sndr]
 
     append text "\n## Specification\n\n"
     append text "Least and greatest are over the places that the row is read at (the corners, mismatch samples or its own conditions). Worst is the figure that the sign-off run judges against the limit, and a printed row has none.\n\n"
@@ -639,7 +673,11 @@ proc maktee::datasheet::build {kit root run} {
         set typical [expr {[dict get $line typical] eq "" ? "" : [number [dict get $line typical]]}]
         set worst [expr {[dict get $line limited] ? [string trim "[number [dict get $line worst]] $unit"] : ""}]
         set suffix [expr {$unit eq "" ? "" : " $unit"}]
-        append text "| [dict get $line name] | [dict get $line row figure] | [dict get $line conditions] | [dict get $line limit]\
+        set conditions [dict get $line conditions]
+        if {[dict get $line row figure] eq "sndr.sndr_db"} {
+            append conditions [note $kit sndr_conditions]
+        }
+        append text "| [dict get $line name] | [dict get $line row figure] | $conditions | [dict get $line limit]\
             | [number $low]$suffix ($low_where) | $typical | [number $high]$suffix ($high_where) | $worst | [dict get $line status] |\n"
     }
 
@@ -663,13 +701,14 @@ proc maktee::datasheet::build {kit root run} {
     append text "| figure | th_tswitch | th_plain | th_stack |\n|---|---|---|---|\n"
     append text "| on-resistance at agnd, tt (kOhm) | [join [lmap cell {tswitch plain stack} {number [dict get $resistances $cell]}] { | }] |\n"
     append text "| droop, worst over the corners (mV) | [number [dict get $droop tswitch]] | [number [lindex [dict get $droop plain] 1]] ([lindex [dict get $droop plain] 0]) | [number [lindex [dict get $droop stack] 1]] ([lindex [dict get $droop stack] 0]) |\n"
-    append text "| hold-node current, worst over the input and the corners (pA) | [join [lmap cell {tswitch plain stack} {string cat [number [lindex [dict get $leakage $cell] 1]] " ([lindex [dict get $leakage $cell] 0])"}] { | }] |\n"
+    append text "| hold-node current[note $kit hold_condition], worst over the input and the corners (pA) | [join [lmap cell {tswitch plain stack} {string cat [number [lindex [dict get $leakage $cell] 1]] " ([lindex [dict get $leakage $cell] 0])"}] { | }] |\n"
     append text "| area (um2) | [join [lmap cell {tswitch plain stack} {
         if {![dict exists $report figures th_$cell.area_um2]} {
             error "the report has no figure th_$cell.area_um2"
         }
         number [dict get $report figures th_$cell.area_um2]
     }] { | }] |\n"
+    append text [note_paragraph $kit hold]
 
     append text "\n## Plots\n\n"
     foreach plot $plots {

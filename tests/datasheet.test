@@ -233,3 +233,11 @@ case datasheet.gate_area {
     write_text $path "X1 vss clk b vss sg13_lv_nmos w=3e-07 l=0.13u\n"
     check_error {maktee::datasheet::gate_area $path clk} "netlist */cell.spice: cannot read the width and length of*"
 }
+
+case datasheet.kit_notes {
+    check_equal "sky130 input" [maktee::datasheet::note sky130 in_function] ", driven from a low-impedance source"
+    check_equal "sg13g2 input" [maktee::datasheet::note sg13g2 in_function] ""
+    check_equal "unknown key" [maktee::datasheet::note sky130 out] ""
+    check_equal "paragraph" [maktee::datasheet::note_paragraph sky130 hold] "\n[maktee::datasheet::note sky130 hold]\n"
+    check_equal "no paragraph" [maktee::datasheet::note_paragraph sg13g2 hold] ""
+}

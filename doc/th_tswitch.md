@@ -6,13 +6,13 @@ The input reaches the hold node (out) through two complementary transmission gat
 
 | port | direction | function |
 |---|---|---|
-| in | input | analog input, VDD/4 to 3VDD/4 while tracking, anywhere between the rails in hold |
+| in | input | analog input, VDD/4 to 3VDD/4 while tracking, anywhere between the rails in hold, driven from a low-impedance source |
 | out | output | hold node, top plate of the hold capacitor |
 | clk | input | sample clock, high to track |
 | agnd | input | analog ground, VDD/2, whose currents are given under Results |
 | vdd, vss | supply | 1.8 V |
 
-The input must stay at the value to be held for 3 ns after clk falls (t_valid). After that it may move anywhere between the rails. The valid time was set on the extracted hand-sized block, whose hold-side gate was off 1.55 ns after clk fell at ss (hold_delay_ns of `signoff run signoff/th_sky130.toml` on the tree of commit e41c507) and 1.58 ns at ss, 1.62 V and -40 C (the crossing runs of the same commit, `signoff sim signoff/th_sky130.toml phases --corner ss` with the temperature and supply set by `--at`), so t_valid held a margin of about two. At the valid time of 1 ns that the droop bench used before that commit, the input_valid row failed at ss, because the hold-side gate was still on.
+The input must stay at the value to be held for 3 ns after clk falls (t_valid). After that it may move anywhere between the rails. The valid time was set on the extracted hand-sized block, whose hold-side gate was off 1.55 ns after clk fell at ss (hold_delay_ns of `signoff run signoff/th_sky130.toml` on the tree of commit e41c507) and 1.58 ns at ss, 1.62 V and -40 C (the crossing runs of the same commit, `signoff sim signoff/th_sky130.toml phases --corner ss` with the temperature and supply set by `--at`). The landed block keeps little margin on t_valid: an input that moves 2.5 ns after clk falls fails the input_valid row at ss, sf and fs. At the valid time of 1 ns that the droop bench used before that commit, the input_valid row failed at ss, because the hold-side gate was still on.
 
 ## Devices
 
@@ -102,6 +102,10 @@ The leakage_floor row and the leakage ratio at tt come from `signoff run signoff
 
 Under mismatch at tt (sndr_mismatch, at least 60 dB) the eight seeds read 67.77, 67.59, 68.49, 67.36, 69.66, 68.11, 67.74 and 67.49 dB. The sndr runs take about 60 s each with the KLU solver, so the thirteen of them cost about 13 minutes of one core.
 
+The sndr rows hold for a sine in bin 3 (about 4.3 kHz at 90.9 kS/s). Near Nyquist (bin 31) the sndr row fails at ss, because the on-resistance of the series gates changes with the level and the lag of tracking bends the held samples.
+
+in must be driven from a low-impedance source. Every figure was read with an ideal source. Through 5 kOhm the sndr row fails at ff.
+
 The settling_target limit is 1.25 times the worst settling above (118.6 ns at ss). With the hold-side gate at half width (the half_series_width fault) the block settled in 168.7 ns at ss, 145.1 at sf, 112.8 at fs, 103.7 at tt and 68.7 at ff in the same run, so it fails settling_target at ss while the tracking row's 1000 ns cannot catch that fault. The shunt_on_sample_clock fault drooped 16.9 mV at tt, 0.83 at ss, 243 at ff, 0.29 at sf and 617 at fs.
 
 The hold delay is read at the 10 % and 90 % thresholds of the phases bench, so it counts the whole edge of the slower hold-side drivers and lies above the 3 ns valid time at ss and sf. The hold-side gate stops conducting earlier in the edge, where its gate passes the held level by a threshold, and the input_valid row, which moves the input to a rail exactly 3 ns after clk falls, holds at every corner with the figures above.
@@ -147,7 +151,7 @@ The comparison figures come from the same run.
 | plain_kohm | 5.93 | 12.46 | 3.65 | 7.36 | 9.41 |
 | tswitch_kohm | 5.93 | 12.47 | 3.65 | 7.37 | 9.41 |
 
-The T-switch's current is the reverse current of the drain junctions on out, which the models set by process-independent parameters, so it is the same at every corner at 85 C. The plain gate leaks most with the input at a rail, where its low-threshold pmos sees no gate-source voltage. The droop of th_plain and th_stack is far past the linear range at ff and fs, where the held value runs towards the rail within the hold time.
+With out at agnd, the T-switch's current is the reverse current of the drain junctions on out, which the models set by process-independent parameters, so it is the same at every corner at 85 C. With out held away from agnd the current is larger and depends on the corner, because the hold-side device then has up to VDD/4 across it. The plain gate leaks most with the input at a rail, where its low-threshold pmos sees no gate-source voltage. The droop of th_plain and th_stack is far past the linear range at ff and fs, where the held value runs towards the rail within the hold time.
 
 The widths and heights are those that `make layout` prints for the whole drawn cell, agnd pad included. The areas come from the sign-off run above.
 
